@@ -1,0 +1,1 @@
+//! Device generators (filled in by the generators' work).

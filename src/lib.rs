@@ -1,0 +1,4 @@
+//! ilogsizer: sizes current-mode log-domain filters and their bias, and draws them.
+
+pub mod kit;
+pub mod layout;
