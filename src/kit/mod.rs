@@ -2,6 +2,7 @@
 //! lives here, each with the name of the rule it comes from.
 
 pub mod layers;
+pub mod route;
 pub mod rules;
 
 use anyhow::{bail, Result};

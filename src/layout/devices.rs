@@ -1,1 +1,506 @@
-//! Device generators (filled in by the generators' work).
+//! Device generators: sg13_lv_nmos (alone and in an isolated PWell), sg13_lv_pmos and
+//! cap_cmim, drawn from the rules in `kit::rules`. All coordinates in nm; each cell's
+//! origin is the lower-left corner of its prBoundary, which keeps `CELL_MARGIN` clear
+//! around every drawn shape. The generators draw no labels: the level above labels
+//! its ports.
+//!
+//! MOS layout: one finger, gate poly vertical (L along x, W along y), one Cont column
+//! in source (left) and drain (right), the gate contact on a poly head above the Activ,
+//! the tap (ptap or ntap) to the left of the source. Landings: tap, s, g, d from left
+//! to right, at least `ROUTE_PITCH` apart in x. No Metal2 or Metal3 is drawn.
+
+use anyhow::{bail, Result};
+
+use super::geom::{Cell, Rect, Terminal};
+use crate::kit::layers::{self, Layer};
+use crate::kit::rules::*;
+
+/// prBoundary (189/4): the cell's outline. Neither the KLayout deck nor Magic's
+/// extraction reads it as a device layer.
+pub const PR_BOUNDARY: Layer = Layer { layer: 189, datatype: 4, name: "prBoundary" };
+
+fn floor_grid(v: i64) -> i64 {
+    v.div_euclid(GRID) * GRID
+}
+
+fn check_range(what: &str, name: &str, v: i64, min: i64, min_rule: &str, max: i64, max_rule: &str) -> Result<()> {
+    if v % GRID != 0 {
+        bail!("{name}: {what} = {v} nm is off the {GRID} nm grid (grid rule, section 3.1)");
+    }
+    if v < min {
+        bail!("{name}: {what} = {v} nm is below {min} nm ({min_rule})");
+    }
+    if v > max {
+        bail!("{name}: {what} = {v} nm is above {max} nm ({max_rule})");
+    }
+    Ok(())
+}
+
+fn check_mos(name: &str, w: i64, l: i64) -> Result<()> {
+    check_range(
+        "W",
+        name,
+        w,
+        MOS_W_MIN,
+        "MOS_W_MIN: one source/drain Cont, Cnt.c and Cnt.a, clear of the gate pad by M1.b",
+        MOS_W_MAX,
+        "MOS_W_MAX: the generator's one-finger maximum",
+    )?;
+    check_range(
+        "L",
+        name,
+        l,
+        MOS_L_MIN,
+        "Gat.a1/Gat.a2: min GatPoly width for a 1.2 V channel",
+        MOS_L_MAX,
+        "MOS_L_MAX: the model's 10 um range, architecture section 1",
+    )
+}
+
+/// A column of square Conts of pitch Cnt.a + Cnt.b filling [y0, y1] at x centre `cx`,
+/// centred in the span. Returns (lowest Cont's bottom, highest Cont's top).
+fn cont_column(cell: &mut Cell, cx: i64, y0: i64, y1: i64) -> (i64, i64) {
+    let pitch = CNT_A + CNT_B;
+    let n = ((y1 - y0 + CNT_B) / pitch).max(1);
+    let used = n * pitch - CNT_B;
+    let start = y0 + floor_grid((y1 - y0 - used) / 2);
+    for i in 0..n {
+        let y = start + i * pitch;
+        cell.add(layers::CONT, Rect::new(cx - CNT_A / 2, y, cx + CNT_A / 2, y + CNT_A));
+    }
+    (start, start + used)
+}
+
+/// What a drawn MOS core gives to the cell around it.
+struct Core {
+    /// Device Activ.
+    activ: Rect,
+    /// Source landing (x, y).
+    s: (i64, i64),
+    /// Tap landing (x, y), left of the source by ROUTE_PITCH.
+    tap: (i64, i64),
+    /// The tap's Activ.
+    tap_activ: Rect,
+}
+
+fn pad(cx: i64, cy: i64) -> Rect {
+    Rect::centred(cx, cy, TERM_PAD, TERM_PAD)
+}
+
+/// Draws one MOS finger with its Activ's lower-left at (0, 0), and its tap Activ with
+/// Conts and Metal1 (no implant). Adds the terminals d, g, s.
+fn mos_core(cell: &mut Cell, w: i64, l: i64) -> Core {
+    let (ax0, ay0) = (0, 0);
+    let ax1 = ax0 + 2 * SD_EXT + l;
+    let ay1 = ay0 + w;
+    let activ = Rect::new(ax0, ay0, ax1, ay1);
+    cell.add(layers::ACTIV, activ);
+
+    // Gate: poly from the bottom end cap (Gat.c) up through a head that holds the
+    // gate Cont (Cnt.e above the Activ, Cnt.d around it).
+    let gx0 = ax0 + SD_EXT;
+    let xg = gx0 + floor_grid(l / 2);
+    let head_top = ay1 + CNT_E + CNT_A + CNT_D;
+    cell.add(layers::GATPOLY, Rect::new(gx0, ay0 - GAT_C, gx0 + l, head_top));
+    let head_w = CNT_A + 2 * CNT_D;
+    if l < head_w {
+        // The widened head keeps Gat.d from the Activ.
+        cell.add(layers::GATPOLY, Rect::new(xg - head_w / 2, ay1 + GAT_D, xg + head_w / 2, head_top));
+    }
+    let gc = Rect::new(xg - CNT_A / 2, ay1 + CNT_E, xg + CNT_A / 2, ay1 + CNT_E + CNT_A);
+    cell.add(layers::CONT, gc);
+    // Gate pad: M1.c1 below the Cont, holds the Via1 above it.
+    let g_pad = Rect::new(xg - TERM_PAD / 2, gc.y0 - M1_C1, xg + TERM_PAD / 2, gc.y0 - M1_C1 + TERM_PAD);
+    cell.add(layers::METAL1, g_pad);
+    let g_land = (xg, g_pad.cy());
+    cell.terminals.push(Terminal { name: "g".into(), metal1: g_pad, landing: g_land });
+
+    // Source and drain: one Cont column each, Cnt.c inside the Activ, Cnt.f from the
+    // gate; its top Cont low enough that its Metal1 (M1.c1) keeps M1.b from the gate pad.
+    let c_top = g_pad.y0 - M1_B - M1_C1;
+    let (cy0, cy1) = cont_column(cell, ax0 + CNT_C + CNT_A / 2, ay0 + CNT_C, c_top);
+    cont_column(cell, ax1 - CNT_C - CNT_A / 2, ay0 + CNT_C, c_top);
+    let strip_w = CNT_A + 40;
+    let s_strip = Rect::new(ax0 + CNT_C + CNT_A / 2 - strip_w / 2, cy0 - M1_C1, ax0 + CNT_C + CNT_A / 2 + strip_w / 2, cy1 + M1_C1);
+    let d_strip = Rect::new(ax1 - CNT_C - CNT_A / 2 - strip_w / 2, cy0 - M1_C1, ax1 - CNT_C - CNT_A / 2 + strip_w / 2, cy1 + M1_C1);
+    cell.add(layers::METAL1, s_strip);
+    cell.add(layers::METAL1, d_strip);
+
+    // Landings: s and d at least ROUTE_PITCH from g, their pads' tops M1.b below the
+    // gate pad.
+    let y_land = floor_grid(s_strip.cy()).min(g_pad.y0 - M1_B - TERM_PAD / 2);
+    let xs = s_strip.cx().min(xg - ROUTE_PITCH);
+    let xd = d_strip.cx().max(xg + ROUTE_PITCH);
+    let s_pad = pad(xs, y_land);
+    let d_pad = pad(xd, y_land);
+    cell.add(layers::METAL1, s_pad);
+    cell.add(layers::METAL1, d_pad);
+    if xs < s_strip.x0 {
+        cell.add(layers::METAL1, Rect::new(xs, y_land - M1_A / 2 - 20, s_strip.x1, y_land + M1_A / 2 + 20));
+    }
+    if xd > d_strip.x1 {
+        cell.add(layers::METAL1, Rect::new(d_strip.x0, y_land - M1_A / 2 - 20, xd, y_land + M1_A / 2 + 20));
+    }
+    cell.terminals.push(Terminal { name: "d".into(), metal1: d_pad, landing: (xd, y_land) });
+    cell.terminals.push(Terminal { name: "s".into(), metal1: s_pad, landing: (xs, y_land) });
+
+    // Tap: one Cont column in a TAP_W Activ, ROUTE_PITCH left of the source landing
+    // (this keeps Act.b, pSD.d and pSD.c + pSD.d1 with room).
+    let xt = xs - ROUTE_PITCH;
+    let tap_len = w.max(TAP_MIN_LEN);
+    let tap_activ = Rect::new(xt - TAP_W / 2, ay0, xt + TAP_W / 2, ay0 + tap_len);
+    cell.add(layers::ACTIV, tap_activ);
+    let (ty0, ty1) = cont_column(cell, xt, tap_activ.y0 + CNT_C, tap_activ.y1 - CNT_C);
+    cell.add(layers::METAL1, Rect::new(xt - strip_w / 2, ty0 - M1_C1, xt + strip_w / 2, ty1 + M1_C1));
+    cell.add(layers::METAL1, pad(xt, y_land));
+
+    Core { activ, s: (xs, y_land), tap: (xt, y_land), tap_activ }
+}
+
+/// Moves the drawn shapes so that their bounding box starts at (CELL_MARGIN,
+/// CELL_MARGIN), and adds the prBoundary around them with CELL_MARGIN on every side.
+fn finish(cell: Cell) -> Cell {
+    let bb = cell.bbox().expect("a generator draws shapes");
+    let mut out = cell.shifted(CELL_MARGIN - bb.x0, CELL_MARGIN - bb.y0);
+    let bb = out.bbox().unwrap();
+    out.add(PR_BOUNDARY, Rect::new(0, 0, bb.x1 + CELL_MARGIN, bb.y1 + CELL_MARGIN));
+    out
+}
+
+/// sg13_lv_nmos, one finger, W and L in nm, with its own ptap (bulk) to the left.
+/// Terminals d, g, s, b.
+pub fn nmos(name: &str, w: i64, l: i64) -> Result<Cell> {
+    check_mos(name, w, l)?;
+    let mut cell = Cell::new(name);
+    let core = mos_core(&mut cell, w, l);
+    // ptap: pSD around the tap Activ (pSD.c1, pSD.a), Cnt.g2 over its Conts.
+    cell.add(layers::PSD, core.tap_activ.grow(PSD_C1.max((PSD_A - TAP_W + 1) / 2)));
+    let b_pad = pad(core.tap.0, core.tap.1);
+    cell.terminals.insert(0, Terminal { name: "b".into(), metal1: b_pad, landing: core.tap });
+    Ok(finish(cell))
+}
+
+/// sg13_lv_nmos, one finger, in an isolated PWell: nBuLay under the hole of an NWell
+/// ring; the ring has an ntap along its left side; the PWell's ptap is tied to the
+/// source by Metal1, so the bulk is the source net. Terminals d, g, s, ring.
+pub fn nmos_iso(name: &str, w: i64, l: i64) -> Result<Cell> {
+    check_mos(name, w, l)?;
+    let mut cell = Cell::new(name);
+    let core = mos_core(&mut cell, w, l);
+    cell.add(layers::PSD, core.tap_activ.grow(PSD_C1.max((PSD_A - TAP_W + 1) / 2)));
+    // Tie ptap to source in Metal1.
+    let (xt, y) = core.tap;
+    cell.add(layers::METAL1, Rect::new(xt, y - M1_A / 2 - 20, core.s.0, y + M1_A / 2 + 20));
+
+    // The hole: nmosi.c around every Activ inside.
+    let hole = core.activ.union(&core.tap_activ).grow(NMOSI_C);
+    let outer = hole.grow(ISO_RING_W);
+    cell.add(layers::NWELL, Rect::new(outer.x0, outer.y0, outer.x1, hole.y0));
+    cell.add(layers::NWELL, Rect::new(outer.x0, hole.y1, outer.x1, outer.y1));
+    cell.add(layers::NWELL, Rect::new(outer.x0, hole.y0, hole.x0, hole.y1));
+    cell.add(layers::NWELL, Rect::new(hole.x1, hole.y0, outer.x1, hole.y1));
+    cell.add(layers::NBULAY, hole.grow(ISO_NBL_PAST_HOLE));
+
+    // The ring's ntap: in the left side, centred on the band where NWell and nBuLay
+    // overlap, as long as the hole.
+    let xr = hole.x0 - ISO_NBL_PAST_HOLE / 2;
+    let ntap = Rect::new(xr - TAP_W / 2, hole.y0, xr + TAP_W / 2, hole.y1);
+    cell.add(layers::ACTIV, ntap);
+    let (ty0, ty1) = cont_column(&mut cell, xr, ntap.y0 + CNT_C, ntap.y1 - CNT_C);
+    let strip_w = CNT_A + 40;
+    cell.add(layers::METAL1, Rect::new(xr - strip_w / 2, ty0 - M1_C1, xr + strip_w / 2, ty1 + M1_C1));
+    let yr = y;
+    let r_pad = pad(xr, yr);
+    cell.add(layers::METAL1, r_pad);
+    cell.terminals.insert(0, Terminal { name: "ring".into(), metal1: r_pad, landing: (xr, yr) });
+    if xt - xr < ROUTE_PITCH {
+        bail!("{name}: ring landing {} nm from the ptap, less than ROUTE_PITCH", xt - xr);
+    }
+    Ok(finish(cell))
+}
+
+/// sg13_lv_pmos, one finger, in an NWell with its own ntap to the left.
+/// Terminals d, g, s, b.
+pub fn pmos(name: &str, w: i64, l: i64) -> Result<Cell> {
+    check_mos(name, w, l)?;
+    let mut cell = Cell::new(name);
+    let core = mos_core(&mut cell, w, l);
+    // pSD: pSD.c around the P+Activ along x, pSD.i past the gate along y.
+    cell.add(layers::PSD, core.activ.grow_xy(PSD_C, PSD_I));
+    // NWell: NW.c around the P+Activ, NW.e around the ntap.
+    let nw = core.activ.grow(NW_C).union(&core.tap_activ.grow(NW_E));
+    cell.add(layers::NWELL, nw);
+    let b_pad = pad(core.tap.0, core.tap.1);
+    cell.terminals.insert(0, Terminal { name: "b".into(), metal1: b_pad, landing: core.tap });
+    Ok(finish(cell))
+}
+
+/// cap_cmim of a w x l MIM (nm): Metal5 bottom plate (MIM.c around the MIM), Vmim
+/// array as the kit's cmim PCell draws it (TV1.a squares, VMIM_SPACE apart, MIM.d
+/// inside), TopMetal1 plate (TV1.d around the Vmim). Above the plate, two via stacks
+/// (Via4 to Via1, pads of TERM_PAD) land on Metal1: minus from a Metal5 tongue of the
+/// bottom plate, plus from a Metal5 island under a TopVia1 that a TopMetal1 strap
+/// joins to the top plate. Terminals plus (top plate) and minus (bottom plate).
+pub fn cap_cmim(name: &str, w: i64, l: i64) -> Result<Cell> {
+    check_range("w", name, w, CMIM_MIN_SIDE, "CMIM_MIN_SIDE: two Vmim columns, so the TopMetal1 plate meets TM1.a", CMIM_MAX_SIDE, "MIM.g: max MIM area per device")?;
+    check_range("l", name, l, CMIM_MIN_SIDE, "CMIM_MIN_SIDE: two Vmim rows, so the TopMetal1 plate meets TM1.a", CMIM_MAX_SIDE, "MIM.g: max MIM area per device")?;
+    if (w as i128) * (l as i128) > MIM_G_NM2 {
+        bail!("{name}: MIM area {} um^2 is above 5625 um^2 (MIM.g)", (w as i128 * l as i128) / 1_000_000);
+    }
+    let mut cell = Cell::new(name);
+    let mim = Rect::new(0, 0, w, l);
+    cell.add(layers::MIM, mim);
+    let m5 = mim.grow(MIM_C);
+    cell.add(layers::METAL5, m5);
+
+    // Vmim array, as the kit's PCell: count, then centre on the grid.
+    let pitch = TV1_A + VMIM_SPACE;
+    let nx = (w - 2 * MIM_D + VMIM_SPACE) / pitch;
+    let ny = (l - 2 * MIM_D + VMIM_SPACE) / pitch;
+    let span_x = nx * pitch - VMIM_SPACE;
+    let span_y = ny * pitch - VMIM_SPACE;
+    let ox = floor_grid((w - span_x) / 2);
+    let oy = floor_grid((l - span_y) / 2);
+    for i in 0..nx {
+        for j in 0..ny {
+            let x = ox + i * pitch;
+            let y = oy + j * pitch;
+            cell.add(layers::VMIM, Rect::new(x, y, x + TV1_A, y + TV1_A));
+        }
+    }
+    let tm = Rect::new(ox, oy, ox + span_x, oy + span_y).grow(TV1_D);
+    cell.add(layers::TOPMETAL1, tm);
+
+    // Stacks above the bottom plate: the plus island Mn.e above the plate.
+    let half_island = (TV1_A + 2 * TV1_C) / 2;
+    let ys = m5.y1 + MN_E + half_island + 10;
+    let xp = tm.x1 - TM1_A / 2;
+    let xm = xp - ROUTE_PITCH;
+    // Plus: TopMetal1 strap (TM1.a wide) from the plate over the island, TopVia1,
+    // Metal5 island (TV1.c).
+    cell.add(layers::TOPMETAL1, Rect::new(xp - TM1_A / 2, tm.y1 - TM1_A / 2, xp + TM1_A / 2, ys + TV1_A / 2 + TV1_D));
+    cell.add(layers::TOPVIA1, Rect::centred(xp, ys, TV1_A, TV1_A));
+    cell.add(layers::METAL5, Rect::centred(xp, ys, 2 * half_island, 2 * half_island));
+    // Minus: Metal5 tongue of the bottom plate.
+    cell.add(layers::METAL5, Rect::new(xm - half_island, m5.y1 - half_island, xm + half_island, ys + half_island));
+    for (x, tname) in [(xm, "minus"), (xp, "plus")] {
+        for (via, metal) in [
+            (layers::VIA4, Some(layers::METAL4)),
+            (layers::VIA3, Some(layers::METAL3)),
+            (layers::VIA2, Some(layers::METAL2)),
+            (layers::VIA1, Some(layers::METAL1)),
+        ] {
+            cell.add(via, Rect::centred(x, ys, V1_A, V1_A));
+            if let Some(m) = metal {
+                cell.add(m, pad(x, ys));
+            }
+        }
+        cell.terminals.push(Terminal { name: tname.into(), metal1: pad(x, ys), landing: (x, ys) });
+    }
+    Ok(finish(cell))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::gds;
+
+    fn roundtrip(c: &Cell) -> Cell {
+        let dir = std::env::temp_dir().join(format!("ilogsizer-devices-{}", std::process::id()));
+        let path = dir.join(format!("{}.gds", c.name));
+        gds::write(c, &path).unwrap();
+        // Shapes as read back from the GDS; terminals are not written to it.
+        let mut back = gds::read(&path, &c.name).unwrap();
+        assert_eq!(back.shapes.len(), c.shapes.len());
+        back.terminals = c.terminals.clone();
+        back
+    }
+
+    fn inter(a: &Rect, b: &Rect) -> Option<Rect> {
+        let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
+        (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
+    }
+
+    /// Min enclosure of `inner` by `outer` (negative when not inside).
+    fn enclosure(outer: &Rect, inner: &Rect) -> i64 {
+        (inner.x0 - outer.x0).min(inner.y0 - outer.y0).min(outer.x1 - inner.x1).min(outer.y1 - inner.y1)
+    }
+
+    /// The gate rectangles (Activ AND GatPoly) of the widest GatPoly shapes.
+    fn gates(c: &Cell) -> Vec<Rect> {
+        let mut out = vec![];
+        for a in c.on(layers::ACTIV) {
+            for p in c.on(layers::GATPOLY) {
+                if let Some(r) = inter(a, p) {
+                    out.push(r);
+                }
+            }
+        }
+        out
+    }
+
+    fn check_terminals(c: &Cell, names: &[&str]) {
+        let got: Vec<&str> = c.terminals.iter().map(|t| t.name.as_str()).collect();
+        for n in names {
+            assert!(got.contains(n), "{}: no terminal {n}", c.name);
+        }
+        assert_eq!(got.len(), names.len());
+        let top = c.bbox().unwrap().y1;
+        for t in &c.terminals {
+            let via = Rect::centred(t.landing.0, t.landing.1, V1_A, V1_A);
+            assert!(enclosure(&t.metal1, &via) >= V1_C1, "{}: {} pad holds no Via1", c.name, t.name);
+            assert!(c.on(layers::METAL1).any(|r| r.contains(&t.metal1)), "{}: {} pad not drawn", c.name, t.name);
+            // The column up to the top edge holds no Metal2 but the landing's own pad.
+            let col = Rect::new(t.landing.0 - 300, t.landing.1, t.landing.0 + 300, top);
+            for m2 in c.on(layers::METAL2) {
+                if m2.overlaps(&col) {
+                    assert!(m2.contains(&via), "{}: Metal2 in {}'s column", c.name, t.name);
+                }
+            }
+            for u in &c.terminals {
+                if u.name != t.name {
+                    assert!((u.landing.0 - t.landing.0).abs() >= ROUTE_PITCH, "{}: {} and {} too close", c.name, t.name, u.name);
+                }
+            }
+        }
+        for s in &c.shapes {
+            for v in [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1] {
+                assert_eq!(v % GRID, 0, "{}: off grid on {}", c.name, s.layer.name);
+            }
+        }
+        // Margin: every drawn shape CELL_MARGIN inside the prBoundary at the origin.
+        let is_bound = |l: &Layer| (l.layer, l.datatype) == (PR_BOUNDARY.layer, PR_BOUNDARY.datatype);
+        let b: Vec<&Rect> = c.shapes.iter().filter(|s| is_bound(&s.layer)).map(|s| &s.rect).collect();
+        assert_eq!(b.len(), 1);
+        assert_eq!((b[0].x0, b[0].y0), (0, 0));
+        for s in c.shapes.iter().filter(|s| !is_bound(&s.layer)) {
+            assert!(enclosure(b[0], &s.rect) >= CELL_MARGIN, "{}: {} inside the margin", c.name, s.layer.name);
+        }
+        assert!(c.on(layers::METAL3).all(|r| c.on(layers::VIA2).any(|v| r.contains(v))));
+    }
+
+    fn check_mos_core(c: &Cell, w: i64, l: i64) {
+        let g = gates(c);
+        assert_eq!(g.len(), 1, "{}: one gate", c.name);
+        assert_eq!(g[0].height(), w, "{}: W", c.name);
+        assert_eq!(g[0].width(), l, "{}: L", c.name);
+        for cont in c.on(layers::CONT) {
+            assert_eq!((cont.width(), cont.height()), (CNT_A, CNT_A));
+            let in_activ = c.on(layers::ACTIV).any(|a| enclosure(a, cont) >= CNT_C);
+            let on_poly = c.on(layers::GATPOLY).any(|p| enclosure(p, cont) >= CNT_D);
+            assert!(in_activ || on_poly, "{}: Cont not enclosed", c.name);
+            assert!(c.on(layers::METAL1).any(|m| m.contains(cont)), "{}: Cont not under Metal1", c.name);
+        }
+        assert!(c.on(layers::METAL2).next().is_none());
+    }
+
+    #[test]
+    fn nmos_reads_back() {
+        for (w, l) in [(2000, 5000), (400, 130), (10_000, 1000)] {
+            let c = roundtrip(&nmos("n", w, l).unwrap());
+            check_mos_core(&c, w, l);
+            check_terminals(&c, &["b", "d", "g", "s"]);
+            let psd: Vec<&Rect> = c.on(layers::PSD).collect();
+            assert_eq!(psd.len(), 1);
+            let tap = c.on(layers::ACTIV).find(|a| psd[0].overlaps(a)).unwrap();
+            assert!(enclosure(psd[0], tap) >= PSD_C1);
+            assert!(psd[0].width() >= PSD_A);
+            assert!(c.on(layers::NWELL).next().is_none());
+        }
+    }
+
+    #[test]
+    fn pmos_reads_back() {
+        for (w, l) in [(2000, 5000), (400, 130)] {
+            let c = roundtrip(&pmos("p", w, l).unwrap());
+            check_mos_core(&c, w, l);
+            check_terminals(&c, &["b", "d", "g", "s"]);
+            let nw: Vec<&Rect> = c.on(layers::NWELL).collect();
+            let psd: Vec<&Rect> = c.on(layers::PSD).collect();
+            assert_eq!((nw.len(), psd.len()), (1, 1));
+            let g = gates(&c)[0];
+            let dev = c.on(layers::ACTIV).find(|a| a.contains(&g)).unwrap();
+            let tap = c.on(layers::ACTIV).find(|a| !a.contains(&g)).unwrap();
+            assert!(enclosure(nw[0], dev) >= NW_C);
+            assert!(enclosure(nw[0], tap) >= NW_E);
+            assert!(enclosure(psd[0], &g) >= PSD_I);
+            assert!(enclosure(psd[0], dev) >= PSD_C);
+            assert!(!psd[0].overlaps(tap));
+        }
+    }
+
+    #[test]
+    fn nmos_iso_reads_back() {
+        let (w, l) = (2000, 5000);
+        let c = roundtrip(&nmos_iso("ni", w, l).unwrap());
+        check_mos_core(&c, w, l);
+        check_terminals(&c, &["ring", "d", "g", "s"]);
+        let nbl: Vec<&Rect> = c.on(layers::NBULAY).collect();
+        assert_eq!(nbl.len(), 1);
+        let nw: Vec<&Rect> = c.on(layers::NWELL).collect();
+        assert_eq!(nw.len(), 4);
+        let outer = nw.iter().fold(*nw[0], |a, r| a.union(r));
+        // The hole: what the four ring pieces leave free.
+        let hole = Rect::new(
+            nw.iter().map(|r| r.x1).filter(|&x| x < outer.x1).min().unwrap(),
+            nw.iter().map(|r| r.y1).filter(|&y| y < outer.y1).min().unwrap(),
+            nw.iter().map(|r| r.x0).filter(|&x| x > outer.x0).max().unwrap(),
+            nw.iter().map(|r| r.y0).filter(|&y| y > outer.y0).max().unwrap(),
+        );
+        let inside: Vec<&Rect> = c.on(layers::ACTIV).filter(|a| hole.overlaps(a)).collect();
+        assert_eq!(inside.len(), 2);
+        for a in &inside {
+            assert!(enclosure(&hole, a) >= NMOSI_C);
+            assert!(enclosure(nbl[0], a) >= NMOSI_B);
+        }
+        assert_eq!(nbl[0].x0 - outer.x0, ISO_RING_W - ISO_NBL_PAST_HOLE);
+        assert!(ISO_NBL_PAST_HOLE >= NMOSI_D);
+        // ptap and source on one Metal1 bar.
+        let s = c.terminal("s").unwrap();
+        let ptap = inside.iter().find(|a| c.on(layers::PSD).any(|p| p.contains(a))).unwrap();
+        assert!(c.on(layers::METAL1).any(|m| m.x0 <= ptap.cx() && m.x1 >= s.landing.0 && m.y0 <= s.landing.1 && m.y1 >= s.landing.1));
+    }
+
+    #[test]
+    fn cap_reads_back() {
+        for (w, l) in [(10_000, 10_000), (2400, 2400), (5005, 3000)] {
+            let c = roundtrip(&cap_cmim("c", w, l).unwrap());
+            check_terminals(&c, &["minus", "plus"]);
+            let mim: Vec<&Rect> = c.on(layers::MIM).collect();
+            assert_eq!(mim.len(), 1);
+            assert_eq!((mim[0].width(), mim[0].height()), (w, l));
+            let plate = c.on(layers::METAL5).find(|m| m.contains(mim[0])).unwrap();
+            assert_eq!(enclosure(plate, mim[0]), MIM_C);
+            let mut n = 0;
+            for v in c.on(layers::VMIM) {
+                assert!(enclosure(mim[0], v) >= MIM_D);
+                assert_eq!(v.width(), TV1_A);
+                n += 1;
+            }
+            assert!(n >= 4);
+            let tm = c.on(layers::TOPMETAL1).find(|t| t.overlaps(mim[0])).unwrap();
+            assert!(tm.width() >= TM1_A && tm.height() >= TM1_A);
+            for t in &c.terminals {
+                assert!(!t.metal1.overlaps(plate), "landing under the plate");
+            }
+        }
+    }
+
+    #[test]
+    fn just_past_rules_fails() {
+        let e = nmos("n", MOS_W_MIN - GRID, 1000).unwrap_err().to_string();
+        assert!(e.contains("below") && e.contains("Cnt"), "{e}");
+        let e = pmos("p", 1000, GAT_A1 - GRID).unwrap_err().to_string();
+        assert!(e.contains("Gat.a1"), "{e}");
+        let e = nmos_iso("i", 1002, 1000).unwrap_err().to_string();
+        assert!(e.contains("grid"), "{e}");
+        let e = nmos("n", 1000, MOS_L_MAX + GRID).unwrap_err().to_string();
+        assert!(e.contains("above"), "{e}");
+        let e = cap_cmim("c", CMIM_MIN_SIDE - GRID, 5000).unwrap_err().to_string();
+        assert!(e.contains("TM1.a"), "{e}");
+        let e = cap_cmim("c", 75_000, 75_005).unwrap_err().to_string();
+        assert!(e.contains("MIM.g"), "{e}");
+        assert!(nmos("n", MOS_W_MIN, GAT_A1).is_ok());
+        assert!(cap_cmim("c", CMIM_MIN_SIDE, CMIM_MIN_SIDE).is_ok());
+    }
+}

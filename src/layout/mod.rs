@@ -1,5 +1,7 @@
 //! The tiler: device generators, placement, routing, GDS and LEF.
 
+pub mod block;
 pub mod devices;
 pub mod gds;
 pub mod geom;
+pub mod lef;

@@ -1,0 +1,51 @@
+# ilogsizer: the main job builds every netlist and layout from source; `make check`
+# passes the tests and signs off each design.
+#
+#   make          netlists, GDS and LEF of every block, into build/
+#   make views    copies the built netlists and LEF over the committed views
+#   make check    cargo test, then `signoff run` whole on each block, then the pending list
+
+BLOCKS   := lowpass1
+CARGO    ?= cargo
+BIN      := target/release/ilogsizer
+SIGNOFF  ?= signoff
+
+NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice)
+LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
+GDS      := $(BLOCKS:%=build/gds/%.gds)
+
+.PHONY: all views test check signoff pending clean FORCE
+.DELETE_ON_ERROR:
+
+all: $(NETLISTS) $(GDS) $(LEFS)
+
+$(BIN): FORCE
+	$(CARGO) build --release --locked
+
+build/views/netlist/%.spice: designs/%.toml $(BIN)
+	$(BIN) netlist $* --out build/views
+
+build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN)
+	$(BIN) layout $* --out build/views
+
+views: all
+	mkdir -p netlist lef
+	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
+
+test:
+	$(CARGO) test --release --locked
+
+signoff: all
+	@set -e; for b in $(BLOCKS); do \
+	  echo "== signoff run signoff/$$b.toml"; \
+	  $(SIGNOFF) run signoff/$$b.toml; \
+	done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

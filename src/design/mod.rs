@@ -1,0 +1,206 @@
+//! The design description: one file per block (designs/NAME.toml) that both the
+//! netlister and the tiler read, so schematic and layout are two renderings of one intent.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+
+use crate::kit;
+
+/// Device kinds the tool draws and netlists.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Kind {
+    /// sg13_lv_nmos, bulk on the substrate (the ground net).
+    Nmos,
+    /// sg13_lv_nmos in its own isolated p-well, bulk tied to its source.
+    NmosIso,
+    /// sg13_lv_pmos, bulk on the supply net.
+    Pmos,
+    /// cap_cmim, top plate `plus`, bottom plate `minus`.
+    CapCmim,
+}
+
+impl Kind {
+    pub fn model(&self) -> &'static str {
+        match self {
+            Kind::Nmos | Kind::NmosIso => "sg13_lv_nmos",
+            Kind::Pmos => "sg13_lv_pmos",
+            Kind::CapCmim => "cap_cmim",
+        }
+    }
+    pub fn is_mos(&self) -> bool { !matches!(self, Kind::CapCmim) }
+}
+
+/// One device as the design file gives it. Sizes in um.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Device {
+    pub name: String,
+    #[serde(rename = "type")]
+    pub kind: Kind,
+    pub w: f64,
+    pub l: f64,
+    /// What the device does, in words (kept in the netlist as a comment).
+    #[serde(default)]
+    pub role: String,
+    pub d: Option<String>,
+    pub g: Option<String>,
+    pub s: Option<String>,
+    pub plus: Option<String>,
+    pub minus: Option<String>,
+}
+
+/// A block's design file.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Design {
+    pub name: String,
+    pub kit: String,
+    /// Ports in the subcircuit's order.
+    pub ports: Vec<String>,
+    pub supply: String,
+    pub ground: String,
+    /// Lines of text written at the head of the netlist.
+    #[serde(default)]
+    pub about: Vec<String>,
+    #[serde(rename = "device")]
+    pub devices: Vec<Device>,
+}
+
+/// A device's terminals and nets after validation, bulk included.
+#[derive(Debug, Clone)]
+pub struct Pins {
+    pub names: Vec<(&'static str, String)>,
+}
+
+impl Design {
+    /// designs/NAME.toml under `root`, read and validated. An unknown block is an error.
+    pub fn load(root: &Path, block: &str) -> Result<Design> {
+        if block.is_empty() || !block.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("'{block}' is not a block name (letters, digits and _ only)");
+        }
+        let path: PathBuf = root.join("designs").join(format!("{block}.toml"));
+        if !path.exists() {
+            bail!("unknown block '{block}': no design file {}", path.display());
+        }
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+        let d = Design::parse(&text).with_context(|| format!("in {}", path.display()))?;
+        if d.name != block {
+            bail!("{} names the block '{}', not '{block}'", path.display(), d.name);
+        }
+        Ok(d)
+    }
+
+    pub fn parse(text: &str) -> Result<Design> {
+        let d: Design = toml::from_str(text).map_err(|e| anyhow!("garbled design file: {e}"))?;
+        d.validate()?;
+        Ok(d)
+    }
+
+    /// Every terminal's net, bulk included, in the kit's order (d g s b; plus minus).
+    pub fn pins(&self, dev: &Device) -> Result<Pins> {
+        let need = |t: &'static str, v: &Option<String>| -> Result<(&'static str, String)> {
+            match v {
+                Some(n) if !n.trim().is_empty() => Ok((t, n.clone())),
+                _ => Err(anyhow!("device {}: terminal {t} has no net", dev.name)),
+            }
+        };
+        let forbid = |t: &str, v: &Option<String>| -> Result<()> {
+            if v.is_some() {
+                bail!("device {}: a {:?} has no terminal {t}", dev.name, dev.kind);
+            }
+            Ok(())
+        };
+        let names = match dev.kind {
+            Kind::CapCmim => {
+                forbid("d", &dev.d)?;
+                forbid("g", &dev.g)?;
+                forbid("s", &dev.s)?;
+                vec![need("plus", &dev.plus)?, need("minus", &dev.minus)?]
+            }
+            _ => {
+                forbid("plus", &dev.plus)?;
+                forbid("minus", &dev.minus)?;
+                let d = need("d", &dev.d)?;
+                let g = need("g", &dev.g)?;
+                let s = need("s", &dev.s)?;
+                let b = match dev.kind {
+                    Kind::Nmos => self.ground.clone(),
+                    Kind::NmosIso => s.1.clone(),
+                    _ => self.supply.clone(),
+                };
+                vec![d, g, s, ("b", b)]
+            }
+        };
+        Ok(Pins { names })
+    }
+
+    fn validate(&self) -> Result<()> {
+        kit::check_kit(&self.kit)?;
+        if self.devices.is_empty() {
+            bail!("block {} has no device", self.name);
+        }
+        let mut seen = BTreeSet::new();
+        for p in &self.ports {
+            if !seen.insert(p.as_str()) {
+                bail!("port {p} is listed twice");
+            }
+        }
+        for n in [&self.supply, &self.ground] {
+            if !seen.contains(n.as_str()) {
+                bail!("supply or ground net {n} is not a port");
+            }
+        }
+        let mut names = BTreeSet::new();
+        for dev in &self.devices {
+            if dev.name.is_empty() || !dev.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                bail!("device name '{}' is not a name (letters, digits and _ only)", dev.name);
+            }
+            if !names.insert(dev.name.to_ascii_lowercase()) {
+                bail!("device name {} is used twice", dev.name);
+            }
+            if !(dev.w.is_finite() && dev.l.is_finite() && dev.w > 0.0 && dev.l > 0.0) {
+                bail!("device {}: w and l must be positive numbers of um", dev.name);
+            }
+            let pins = self.pins(dev)?;
+            if dev.kind == Kind::NmosIso && pins.names[2].1 == self.ground {
+                bail!("device {}: an isolated-well nMOS with its source on {} needs no isolated well; make it nmos", dev.name, self.ground);
+            }
+        }
+        // Every net reaches at least two terminals, or one terminal and a port.
+        let mut count: BTreeMap<String, usize> = BTreeMap::new();
+        for dev in &self.devices {
+            for (_, n) in self.pins(dev)?.names {
+                *count.entry(n).or_default() += 1;
+            }
+        }
+        for p in &self.ports {
+            *count.entry(p.clone()).or_default() += 1;
+        }
+        for (n, c) in &count {
+            if *c < 2 {
+                if seen.contains(n.as_str()) {
+                    bail!("port {n} reaches no device");
+                }
+                bail!("net {n} reaches only one terminal: a missing net");
+            }
+        }
+        Ok(())
+    }
+
+    /// Nets in a fixed order: ports first, then inner nets by name.
+    pub fn nets(&self) -> Result<Vec<String>> {
+        let mut inner = BTreeSet::new();
+        for dev in &self.devices {
+            for (_, n) in self.pins(dev)?.names {
+                if !self.ports.contains(&n) {
+                    inner.insert(n);
+                }
+            }
+        }
+        Ok(self.ports.iter().cloned().chain(inner).collect())
+    }
+}

@@ -1,0 +1,169 @@
+//! A block drawn from its design file: devices in a row under a routing channel, the
+//! capacitors in a row over it. Each terminal goes in a Metal2 column from its Via1
+//! landing to its net's Metal3 track, one track per net; ports are labelled on their
+//! tracks.
+
+use std::collections::BTreeMap;
+
+use anyhow::{bail, Result};
+
+use super::devices;
+use super::geom::{Cell, Label, Rect};
+use crate::design::{Design, Device, Kind};
+use crate::kit::layers::{self, Layer};
+use crate::kit::route::*;
+use crate::kit::rules;
+
+/// A drawn block: the flat cell and its port shapes (for the LEF).
+#[derive(Debug, Clone)]
+pub struct Block {
+    pub cell: Cell,
+    /// Port name, layer and the pin rectangle.
+    pub pins: Vec<(String, Layer, Rect)>,
+}
+
+impl Block {
+    pub fn bbox(&self) -> Rect { self.cell.bbox().expect("a block has shapes") }
+    pub fn area_um2(&self) -> f64 { self.bbox().area_nm2() as f64 * 1e-6 }
+}
+
+/// um to nm, on the kit's 5 nm grid; off-grid sizes are an error.
+pub fn nm(v: f64, what: &str) -> Result<i64> {
+    let n = (v * 1000.0).round() as i64;
+    if ((v * 1000.0) - n as f64).abs() > 1e-6 || n % rules::GRID != 0 {
+        bail!("{what} = {v} um is off the kit's {} nm grid", rules::GRID);
+    }
+    Ok(n)
+}
+
+/// One device's cell, from its generator.
+pub fn draw_device(d: &Device) -> Result<Cell> {
+    let w = nm(d.w, &format!("{}: w", d.name))?;
+    let l = nm(d.l, &format!("{}: l", d.name))?;
+    match d.kind {
+        Kind::Nmos => devices::nmos(&d.name, w, l),
+        Kind::NmosIso => devices::nmos_iso(&d.name, w, l),
+        Kind::Pmos => devices::pmos(&d.name, w, l),
+        Kind::CapCmim => devices::cap_cmim(&d.name, w, l),
+    }
+}
+
+struct Column {
+    net: String,
+    x: i64,
+    y: i64,
+    /// The cell the column starts in (its own Metal2 there is allowed).
+    owner: usize,
+}
+
+/// Draws the block.
+pub fn build(design: &Design) -> Result<Block> {
+    // Terminal name -> net, per device, with the well ring on the supply.
+    let mut placed: Vec<Cell> = Vec::new();
+    let mut nets_of: Vec<BTreeMap<String, String>> = Vec::new();
+    let mut lower: Vec<usize> = Vec::new();
+    let mut upper: Vec<usize> = Vec::new();
+    for dev in &design.devices {
+        let cell = draw_device(dev)?;
+        let mut map: BTreeMap<String, String> = design.pins(dev)?.names.into_iter().map(|(t, n)| (t.to_string(), n)).collect();
+        map.insert("ring".into(), design.supply.clone());
+        for t in &cell.terminals {
+            if !map.contains_key(&t.name) {
+                bail!("device {}: its cell has a terminal {} that the design does not wire", dev.name, t.name);
+            }
+        }
+        if dev.kind == Kind::CapCmim { upper.push(placed.len()) } else { lower.push(placed.len()) }
+        placed.push(cell);
+        nets_of.push(map);
+    }
+    // Lower row, bottoms at y = 0, left to right in the design's order.
+    let mut x = 0;
+    let mut row_top = 0;
+    for &i in &lower {
+        let bb = placed[i].bbox().ok_or_else(|| anyhow::anyhow!("device {} drew nothing", design.devices[i].name))?;
+        placed[i] = placed[i].shifted(x - bb.x0, -bb.y0);
+        x += bb.width() + rules::CELL_GAP;
+        row_top = row_top.max(bb.height());
+    }
+    let nets = design.nets()?;
+    let n_tracks = nets.len() as i64;
+    let ch0 = row_top + CHANNEL_GAP;
+    let track_y = |k: usize| ch0 + TRACK_W / 2 + k as i64 * TRACK_PITCH;
+    let ch1 = ch0 + (n_tracks - 1) * TRACK_PITCH + TRACK_W;
+    // Upper row: capacitors, bottoms above the channel.
+    let mut x = 0;
+    for &i in &upper {
+        let bb = placed[i].bbox().ok_or_else(|| anyhow::anyhow!("device {} drew nothing", design.devices[i].name))?;
+        placed[i] = placed[i].shifted(x - bb.x0, ch1 + CHANNEL_GAP - bb.y0);
+        x += bb.width() + rules::CELL_GAP;
+    }
+    let mut top = Cell::new(&design.name);
+    let mut columns: Vec<Column> = Vec::new();
+    for (i, cell) in placed.iter().enumerate() {
+        for t in &cell.terminals {
+            let net = nets_of[i][&t.name].clone();
+            columns.push(Column { net, x: t.landing.0, y: t.landing.1, owner: i });
+        }
+        top.shapes.extend(cell.shapes.iter().cloned());
+    }
+    // Columns must not crowd one another where their spans overlap.
+    let span = |c: &Column, ty: i64| (c.y.min(ty), c.y.max(ty));
+    let ty_of = |net: &str| track_y(nets.iter().position(|n| n == net).unwrap());
+    for (a, ca) in columns.iter().enumerate() {
+        let (a0, a1) = span(ca, ty_of(&ca.net));
+        for cb in columns.iter().skip(a + 1) {
+            let (b0, b1) = span(cb, ty_of(&cb.net));
+            if a0 < b1 && b0 < a1 && (ca.x - cb.x).abs() < COLUMN_PITCH && !(ca.net == cb.net && ca.x == cb.x) {
+                bail!("terminals at x = {} nm and {} nm (nets {} and {}) are closer than the column pitch {} nm",
+                    ca.x, cb.x, ca.net, cb.net, COLUMN_PITCH);
+            }
+        }
+    }
+    // Draw columns and check each against the cells' own Metal2.
+    let keep = METAL_SPACE;
+    for c in &columns {
+        let ty = ty_of(&c.net);
+        let half = COLUMN_W / 2;
+        let ext = VIA_PAD / 2;
+        let col = Rect::new(c.x - half, c.y.min(ty) - ext, c.x + half, c.y.max(ty) + ext);
+        for (j, cell) in placed.iter().enumerate() {
+            for m2 in cell.on(layers::METAL2) {
+                let own = j == c.owner && m2.contains(&Rect::centred(c.x, c.y, VIA, VIA));
+                if !own && m2.overlaps(&col.grow(keep)) {
+                    bail!("the Metal2 column of net {} at x = {} nm runs into Metal2 of device {}", c.net, c.x, design.devices[j].name);
+                }
+            }
+        }
+        top.add(layers::VIA1, Rect::centred(c.x, c.y, VIA, VIA));
+        top.add(layers::METAL2, col);
+        top.add(layers::VIA2, Rect::centred(c.x, ty, VIA, VIA));
+        top.add(layers::METAL3, Rect::centred(c.x, ty, VIA_PAD, VIA_PAD));
+    }
+    // Tracks: each from its leftmost to its rightmost column.
+    let mut pins = Vec::new();
+    for (k, net) in nets.iter().enumerate() {
+        let xs: Vec<i64> = columns.iter().filter(|c| &c.net == net).map(|c| c.x).collect();
+        if xs.is_empty() {
+            bail!("net {net} reaches no terminal that the cells draw");
+        }
+        let (x0, mut x1) = (*xs.iter().min().unwrap() - VIA_PAD / 2, *xs.iter().max().unwrap() + VIA_PAD / 2);
+        if x1 - x0 < TRACK_MIN_LEN {
+            x1 = x0 + TRACK_MIN_LEN;
+        }
+        let y = track_y(k);
+        let r = Rect::new(x0, y - TRACK_W / 2, x1, y + TRACK_W / 2);
+        top.add(layers::METAL3, r);
+        if design.ports.contains(net) {
+            top.add(layers::METAL3_PIN, r);
+            for layer in [layers::METAL3_PIN, layers::METAL3_TEXT] {
+                top.labels.push(Label { layer, text: net.clone(), x: (x0 + x1) / 2, y });
+            }
+            pins.push((net.clone(), layers::METAL3, r));
+        }
+    }
+    // Origin at the lower-left corner of the bounding box.
+    let bb = top.bbox().unwrap();
+    let top = top.shifted(-bb.x0, -bb.y0);
+    let pins = pins.into_iter().map(|(n, l, r)| (n, l, r.shift(-bb.x0, -bb.y0))).collect();
+    Ok(Block { cell: top, pins })
+}
