@@ -15,9 +15,6 @@ use super::geom::{Cell, Rect, Terminal};
 use crate::kit::layers::{self, Layer};
 use crate::kit::rules::*;
 
-/// prBoundary (189/4): the cell's outline. Neither the KLayout deck nor Magic's
-/// extraction reads it as a device layer.
-pub const PR_BOUNDARY: Layer = Layer { layer: 189, datatype: 4, name: "prBoundary" };
 
 fn floor_grid(v: i64) -> i64 {
     v.div_euclid(GRID) * GRID
@@ -135,11 +132,13 @@ fn mos_core(cell: &mut Cell, w: i64, l: i64) -> Core {
     let d_pad = pad(xd, y_land);
     cell.add(layers::METAL1, s_pad);
     cell.add(layers::METAL1, d_pad);
-    if xs < s_strip.x0 {
-        cell.add(layers::METAL1, Rect::new(xs, y_land - M1_A / 2 - 20, s_strip.x1, y_land + M1_A / 2 + 20));
+    // A pad off its strip joins it by a bar as tall as the pad, which leaves no notch
+    // (M1.b) between pad and strip however close they stand.
+    if xs != s_strip.cx() {
+        cell.add(layers::METAL1, Rect::new(s_pad.x0, s_pad.y0, s_strip.x1, s_pad.y1));
     }
-    if xd > d_strip.x1 {
-        cell.add(layers::METAL1, Rect::new(d_strip.x0, y_land - M1_A / 2 - 20, xd, y_land + M1_A / 2 + 20));
+    if xd != d_strip.cx() {
+        cell.add(layers::METAL1, Rect::new(d_strip.x0, d_pad.y0, d_pad.x1, d_pad.y1));
     }
     cell.terminals.push(Terminal { name: "d".into(), metal1: d_pad, landing: (xd, y_land) });
     cell.terminals.push(Terminal { name: "s".into(), metal1: s_pad, landing: (xs, y_land) });
@@ -163,7 +162,7 @@ fn finish(cell: Cell) -> Cell {
     let bb = cell.bbox().expect("a generator draws shapes");
     let mut out = cell.shifted(CELL_MARGIN - bb.x0, CELL_MARGIN - bb.y0);
     let bb = out.bbox().unwrap();
-    out.add(PR_BOUNDARY, Rect::new(0, 0, bb.x1 + CELL_MARGIN, bb.y1 + CELL_MARGIN));
+    out.add(layers::PR_BOUNDARY, Rect::new(0, 0, bb.x1 + CELL_MARGIN, bb.y1 + CELL_MARGIN));
     out
 }
 
@@ -369,7 +368,7 @@ mod tests {
             }
         }
         // Margin: every drawn shape CELL_MARGIN inside the prBoundary at the origin.
-        let is_bound = |l: &Layer| (l.layer, l.datatype) == (PR_BOUNDARY.layer, PR_BOUNDARY.datatype);
+        let is_bound = |l: &Layer| (l.layer, l.datatype) == (layers::PR_BOUNDARY.layer, layers::PR_BOUNDARY.datatype);
         let b: Vec<&Rect> = c.shapes.iter().filter(|s| is_bound(&s.layer)).map(|s| &s.rect).collect();
         assert_eq!(b.len(), 1);
         assert_eq!((b[0].x0, b[0].y0), (0, 0));
@@ -482,6 +481,69 @@ mod tests {
             assert!(tm.width() >= TM1_A && tm.height() >= TM1_A);
             for t in &c.terminals {
                 assert!(!t.metal1.overlaps(plate), "landing under the plate");
+            }
+        }
+    }
+
+    /// Space between two rectangles that do not touch (None when they touch or overlap).
+    fn gap(a: &Rect, b: &Rect) -> Option<i64> {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
+        if dx <= 0 && dy <= 0 {
+            return None;
+        }
+        // Euclidean for corners, as the deck measures.
+        let d = if dx > 0 && dy > 0 { (((dx * dx + dy * dy) as f64).sqrt()) as i64 } else { dx.max(dy) };
+        Some(d)
+    }
+
+    /// Same-layer spacing of every pair of drawn rectangles that do not touch.
+    fn check_spacing(c: &Cell) {
+        for (layer, min) in [
+            (layers::ACTIV, ACT_B),
+            (layers::GATPOLY, GAT_B),
+            (layers::CONT, CNT_B),
+            (layers::METAL1, M1_B),
+            (layers::METAL2, MN_B),
+            (layers::METAL3, MN_B),
+            (layers::METAL4, MN_B),
+            (layers::METAL5, MN_B),
+            (layers::PSD, PSD_A),
+        ] {
+            let rs: Vec<&Rect> = c.on(layer).collect();
+            for (k, a) in rs.iter().enumerate() {
+                for b in rs.iter().skip(k + 1) {
+                    if let Some(d) = gap(a, b) {
+                        // A third rectangle that fills the whole gap leaves no notch.
+                        let between = Rect::new(a.x1.min(b.x1).min(a.x0.max(b.x0)), a.y1.min(b.y1).min(a.y0.max(b.y0)),
+                                                a.x0.max(b.x0).max(a.x1.min(b.x1)), a.y0.max(b.y0).max(a.y1.min(b.y1)));
+                        if rs.iter().any(|r| r.contains(&between)) {
+                            continue;
+                        }
+                        assert!(d >= min, "{}: {} rects {:?} and {:?} {} nm apart", c.name, layer.name, a, b, d);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn sweep_keeps_spacing() {
+        for l in [130, 135, 300, 305, 500, 800, 1000, 1005, 1300, 1600, 2000, 5000, 10_000] {
+            for w in [400, 405, 1000, 2000, 10_000] {
+                for c in [nmos(&format!("n_{w}_{l}"), w, l).unwrap(), pmos(&format!("p_{w}_{l}"), w, l).unwrap(), nmos_iso(&format!("i_{w}_{l}"), w, l).unwrap()] {
+                    check_spacing(&c);
+                    let g = gates(&c);
+                    assert_eq!((g.len(), g[0].height(), g[0].width()), (1, w, l), "{} {w} {l}", c.name);
+                    check_terminals(&c, &c.terminals.iter().map(|t| t.name.as_str()).collect::<Vec<_>>());
+                }
+            }
+        }
+        for w in [2400, 2405, 3000, 3700, 10_000, 75_000] {
+            for l in [2400, 5005, 75_000] {
+                let c = cap_cmim("c", w, l).unwrap();
+                check_spacing(&c);
+                check_terminals(&c, &["minus", "plus"]);
             }
         }
     }

@@ -1,0 +1,20 @@
+# Review table
+
+One row per finding of the design review of the architecture (R1 to R12): the test or
+run in this project that covers it, and its state. A row that no test or run covers yet
+says so.
+
+| id | finding (short) | test or run that covers it | state |
+|---|---|---|---|
+| R1 | IC limit against saturation of diodes | lowpass1 is hand-sized to IC <= 0.05 at ff 85 degC with level-shifted diodes (docs/lowpass1.md); bench op prints the smallest VDS margin (VDS - 4 UT) at tt 27, ss -40 and ff 85 degC | open: bench op runs in signoff's spec check on the extracted netlist; the sizer's tests just past each limit come with the sizer |
+| R2 | input and output sharing a shifted source | lowpass1's input and output devices have their sources on VSS (netlist/lowpass1.spice); the 1 MHz check belongs to lowpass2 | lowpass1: by construction; lowpass2: not built |
+| R3 | parasitic poles and well capacitance | not covered: comes with the second-order sizer | not built |
+| R4 | planted faults that miss their row | not covered: lowpass2's faults | not built |
+| R5 | the kit's KLayout LVS deck never run | not covered: comes with the array compiler (pending row ilogsizer:arrays) | not built |
+| R6 | bent rppd extracts long | not covered: lowpass1 has no resistor; comes with the PTAT reference | not built |
+| R7 | mismatch budgets without margin | not covered: mirrors and lowpass2 Monte Carlo | not built |
+| R8 | the fc code leaves the sized region | not covered: lowpass2's tune bench | not built |
+| R9 | CI bound of 60 minutes on 2 cores | docs/ci-budget.md: each group's wall time on 8 cores and under `taskset -c 0-1` | see docs/ci-budget.md |
+| R10 | the first step was too large | the issues as filed: lowpass1 first, then the tables, then the sizer | done by the issue plan |
+| R11 | Magic leaves out the isolated well's junction | signoff/pending row `lowpass1:tool:well_junction` gives the extracted value beside the kit's isolbox value for each of lowpass1's wells | open: the stand-in that adds the junction comes with the sizer |
+| R12 | VDS dependence in weak inversion | lowpass1's loop devices sit behind cascodes at matched VDS; bench op prints the largest VDS difference between the loop's devices | open: the sizer's gain prediction from each device's VDS comes with the sizer |
