@@ -12,7 +12,7 @@
 use anyhow::{bail, Result};
 
 use super::geom::{Cell, Rect, Terminal};
-use crate::kit::layers::{self, Layer};
+use crate::kit::layers;
 use crate::kit::rules::*;
 
 
@@ -368,7 +368,7 @@ mod tests {
             }
         }
         // Margin: every drawn shape CELL_MARGIN inside the prBoundary at the origin.
-        let is_bound = |l: &Layer| (l.layer, l.datatype) == (layers::PR_BOUNDARY.layer, layers::PR_BOUNDARY.datatype);
+        let is_bound = |l: &layers::Layer| (l.layer, l.datatype) == (layers::PR_BOUNDARY.layer, layers::PR_BOUNDARY.datatype);
         let b: Vec<&Rect> = c.shapes.iter().filter(|s| is_bound(&s.layer)).map(|s| &s.rect).collect();
         assert_eq!(b.len(), 1);
         assert_eq!((b[0].x0, b[0].y0), (0, 0));
