@@ -13,7 +13,6 @@ IB3 IF3 0 DC {i02}
 xdut VDD VSS IIN IOUT IF1 IF2 IF3 lowpass1
 .control
 tran 20n 120u 0 20n
-meas tran vg_in_min find v(xdut.g1) at=20u
 meas tran vg_in_low min v(xdut.g1) from=20u to=120u
 let vg_in_min_mv = 1000*vg_in_low
 print vg_in_min_mv

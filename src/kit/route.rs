@@ -22,3 +22,7 @@ pub const CHANNEL_GAP: i64 = 1000;
 pub const TRACK_MIN_LEN: i64 = 2000;
 /// Mn.b: least Metal2 or Metal3 space, kept between a column and any Metal2 of a cell.
 pub const METAL_SPACE: i64 = 210;
+/// Step and number of tries when the upper row is moved right to clear the lower row's
+/// columns (a bound by count: 400 steps of 130 nm, 52 um at most).
+pub const UPPER_STEP: i64 = 130;
+pub const UPPER_TRIES: i64 = 400;

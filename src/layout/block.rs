@@ -48,6 +48,7 @@ pub fn draw_device(d: &Device) -> Result<Cell> {
     }
 }
 
+#[derive(Clone)]
 struct Column {
     net: String,
     x: i64,
@@ -76,11 +77,35 @@ pub fn build(design: &Design) -> Result<Block> {
         placed.push(cell);
         nets_of.push(map);
     }
-    // Lower row, bottoms at y = 0, left to right in the design's order.
+    // Rows: the capacitors and the later devices over the channel (mirrored, so that
+    // their landings look down at it), the first devices under it, split so that the
+    // two rows are about as wide. Within a row, the design's order from left to right.
+    let width = |i: usize| placed[i].bbox().map(|b| b.width() + rules::CELL_GAP).unwrap_or(0);
+    let total: i64 = (0..placed.len()).map(width).sum();
+    let mut lower_w = 0;
+    let mut moved = Vec::new();
+    for &i in &lower {
+        if lower_w >= total / 2 {
+            moved.push(i);
+        } else {
+            lower_w += width(i);
+        }
+    }
+    lower.retain(|i| !moved.contains(i));
+    upper.splice(0..0, moved);
+    for &i in &upper {
+        placed[i] = placed[i].mirrored_y();
+    }
+    for i in 0..placed.len() {
+        if placed[i].bbox().is_none() {
+            bail!("device {} drew nothing", design.devices[i].name);
+        }
+    }
+    // Lower row, bottoms at y = 0.
     let mut x = 0;
     let mut row_top = 0;
     for &i in &lower {
-        let bb = placed[i].bbox().ok_or_else(|| anyhow::anyhow!("device {} drew nothing", design.devices[i].name))?;
+        let bb = placed[i].bbox().unwrap();
         placed[i] = placed[i].shifted(x - bb.x0, -bb.y0);
         x += bb.width() + rules::CELL_GAP;
         row_top = row_top.max(bb.height());
@@ -90,34 +115,91 @@ pub fn build(design: &Design) -> Result<Block> {
     let ch0 = row_top + CHANNEL_GAP;
     let track_y = |k: usize| ch0 + TRACK_W / 2 + k as i64 * TRACK_PITCH;
     let ch1 = ch0 + (n_tracks - 1) * TRACK_PITCH + TRACK_W;
-    // Upper row: capacitors, bottoms above the channel.
-    let mut x = 0;
-    for &i in &upper {
-        let bb = placed[i].bbox().ok_or_else(|| anyhow::anyhow!("device {} drew nothing", design.devices[i].name))?;
-        placed[i] = placed[i].shifted(x - bb.x0, ch1 + CHANNEL_GAP - bb.y0);
-        x += bb.width() + rules::CELL_GAP;
-    }
-    let mut top = Cell::new(&design.name);
-    let mut columns: Vec<Column> = Vec::new();
-    for (i, cell) in placed.iter().enumerate() {
-        for t in &cell.terminals {
-            let net = nets_of[i][&t.name].clone();
-            columns.push(Column { net, x: t.landing.0, y: t.landing.1, owner: i });
-        }
-        top.shapes.extend(cell.shapes.iter().cloned());
-    }
-    // Columns must not crowd one another where their spans overlap.
-    let span = |c: &Column, ty: i64| (c.y.min(ty), c.y.max(ty));
-    let ty_of = |net: &str| track_y(nets.iter().position(|n| n == net).unwrap());
-    for (a, ca) in columns.iter().enumerate() {
-        let (a0, a1) = span(ca, ty_of(&ca.net));
-        for cb in columns.iter().skip(a + 1) {
-            let (b0, b1) = span(cb, ty_of(&cb.net));
-            if a0 < b1 && b0 < a1 && (ca.x - cb.x).abs() < COLUMN_PITCH && !(ca.net == cb.net && ca.x == cb.x) {
-                bail!("terminals at x = {} nm and {} nm (nets {} and {}) are closer than the column pitch {} nm",
-                    ca.x, cb.x, ca.net, cb.net, COLUMN_PITCH);
+    let columns_of = |cells: &[usize], placed: &[Cell]| -> Vec<Column> {
+        let mut out = Vec::new();
+        for &i in cells {
+            for t in &placed[i].terminals {
+                out.push(Column { net: nets_of[i][&t.name].clone(), x: t.landing.0, y: t.landing.1, owner: i });
             }
         }
+        out
+    };
+    let lower_cols = columns_of(&lower, &placed);
+    // Within one row every column reaches into the channel, so any two must keep the pitch.
+    let crowded = |cols: &[Column]| -> Option<String> {
+        for (a, ca) in cols.iter().enumerate() {
+            for cb in cols.iter().skip(a + 1) {
+                if (ca.x - cb.x).abs() < COLUMN_PITCH {
+                    return Some(format!("terminals at x = {} nm and {} nm (nets {} and {}) are closer than the column pitch {} nm",
+                        ca.x, cb.x, ca.net, cb.net, COLUMN_PITCH));
+                }
+            }
+        }
+        None
+    };
+    if let Some(e) = crowded(&lower_cols) {
+        bail!("{e}");
+    }
+    // Upper row, bottoms above the channel, moved right in steps of UPPER_STEP until the
+    // tracks can be ordered: where a lower column (net A) and an upper column (net B)
+    // stand closer than the pitch, A's track must lie under B's, so the two columns
+    // never share a height. The first offset whose constraints have an order wins.
+    let upper_base: Vec<Cell> = {
+        let mut x = 0;
+        upper.iter().map(|&i| {
+            let bb = placed[i].bbox().unwrap();
+            let c = placed[i].shifted(x - bb.x0, ch1 + CHANNEL_GAP - bb.y0);
+            x += bb.width() + rules::CELL_GAP;
+            c
+        }).collect()
+    };
+    let index = |n: &str| nets.iter().position(|m| m == n).unwrap();
+    let mut found: Option<(Vec<usize>, Vec<Column>)> = None;
+    for k in 0..UPPER_TRIES {
+        for (j, &i) in upper.iter().enumerate() {
+            placed[i] = upper_base[j].shifted(k * UPPER_STEP, 0);
+        }
+        let upper_cols = columns_of(&upper, &placed);
+        let mut before: Vec<Vec<usize>> = vec![Vec::new(); nets.len()];
+        let mut ok = true;
+        for a in &lower_cols {
+            for b in &upper_cols {
+                let dx = (a.x - b.x).abs();
+                if dx >= COLUMN_PITCH || (a.net == b.net && dx == 0) {
+                    continue;
+                }
+                if a.net == b.net {
+                    ok = false;
+                    break;
+                }
+                before[index(&b.net)].push(index(&a.net));
+            }
+        }
+        if !ok {
+            continue;
+        }
+        if let Some(order) = track_order(&before) {
+            let mut cols = lower_cols.clone();
+            cols.extend(upper_cols);
+            found = Some((order, cols));
+            break;
+        }
+    }
+    let Some((order, columns)) = found else {
+        if let Some(e) = crowded(&columns_of(&upper, &placed)) {
+            bail!("{e}");
+        }
+        bail!("no offset of the upper row within {} steps lets the tracks be ordered", UPPER_TRIES);
+    };
+    // order[k] is the net on track k.
+    let mut track_of = vec![0usize; nets.len()];
+    for (k, &n) in order.iter().enumerate() {
+        track_of[n] = k;
+    }
+    let ty_of = |net: &str| track_y(track_of[index(net)]);
+    let mut top = Cell::new(&design.name);
+    for cell in &placed {
+        top.shapes.extend(cell.shapes.iter().cloned());
     }
     // Draw columns and check each against the cells' own Metal2.
     let keep = METAL_SPACE;
@@ -141,7 +223,8 @@ pub fn build(design: &Design) -> Result<Block> {
     }
     // Tracks: each from its leftmost to its rightmost column.
     let mut pins = Vec::new();
-    for (k, net) in nets.iter().enumerate() {
+    for (n, net) in nets.iter().enumerate() {
+        let k = track_of[n];
         let xs: Vec<i64> = columns.iter().filter(|c| &c.net == net).map(|c| c.x).collect();
         if xs.is_empty() {
             bail!("net {net} reaches no terminal that the cells draw");
@@ -166,4 +249,35 @@ pub fn build(design: &Design) -> Result<Block> {
     let top = top.shifted(-bb.x0, -bb.y0);
     let pins = pins.into_iter().map(|(n, l, r)| (n, l, r.shift(-bb.x0, -bb.y0))).collect();
     Ok(Block { cell: top, pins })
+}
+
+/// Tracks from the bottom up: `before[n]` lists the nets whose tracks must lie under net
+/// n's. Kahn's order, taking the lowest index first, so the result is fixed; None when
+/// the constraints form a cycle.
+fn track_order(before: &[Vec<usize>]) -> Option<Vec<usize>> {
+    let n = before.len();
+    let mut indeg = vec![0usize; n];
+    let mut after: Vec<Vec<usize>> = vec![Vec::new(); n];
+    for (b, list) in before.iter().enumerate() {
+        let mut l = list.clone();
+        l.sort_unstable();
+        l.dedup();
+        for a in l {
+            after[a].push(b);
+            indeg[b] += 1;
+        }
+    }
+    let mut ready: std::collections::BTreeSet<usize> = (0..n).filter(|&i| indeg[i] == 0).collect();
+    let mut out = Vec::with_capacity(n);
+    while let Some(&i) = ready.iter().next() {
+        ready.remove(&i);
+        out.push(i);
+        for &b in &after[i] {
+            indeg[b] -= 1;
+            if indeg[b] == 0 {
+                ready.insert(b);
+            }
+        }
+    }
+    (out.len() == n).then_some(out)
 }

@@ -103,6 +103,21 @@ impl Cell {
             labels: self.labels.iter().map(|l| Label { layer: l.layer, text: l.text.clone(), x: l.x + dx, y: l.y + dy }).collect(),
         }
     }
+    /// The cell mirrored about the horizontal line y = 0 (y becomes -y): a cell whose
+    /// landings see free Metal2 up to its top then sees it down to its bottom.
+    pub fn mirrored_y(&self) -> Cell {
+        let fy = |r: &Rect| Rect::new(r.x0, -r.y1, r.x1, -r.y0);
+        Cell {
+            name: self.name.clone(),
+            shapes: self.shapes.iter().map(|s| Shape { layer: s.layer, rect: fy(&s.rect) }).collect(),
+            terminals: self.terminals.iter().map(|t| Terminal {
+                name: t.name.clone(),
+                metal1: fy(&t.metal1),
+                landing: (t.landing.0, -t.landing.1),
+            }).collect(),
+            labels: self.labels.iter().map(|l| Label { layer: l.layer, text: l.text.clone(), x: l.x, y: -l.y }).collect(),
+        }
+    }
     /// Shapes on one layer.
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
