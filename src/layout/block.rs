@@ -281,3 +281,19 @@ fn track_order(before: &[Vec<usize>]) -> Option<Vec<usize>> {
     }
     (out.len() == n).then_some(out)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::track_order;
+
+    #[test]
+    fn tracks_follow_their_constraints_and_a_cycle_has_no_order() {
+        // Net 0 must lie over net 2, net 2 over net 1.
+        let before = vec![vec![2], vec![], vec![1]];
+        assert_eq!(track_order(&before), Some(vec![1, 2, 0]));
+        // No constraint: the nets' own order.
+        assert_eq!(track_order(&[vec![], vec![], vec![]]), Some(vec![0, 1, 2]));
+        // 0 over 1 and 1 over 0.
+        assert_eq!(track_order(&[vec![1], vec![0]]), None);
+    }
+}
