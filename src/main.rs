@@ -49,9 +49,16 @@ fn run(cli: Cli) -> Result<()> {
             println!("wrote {}", path.display());
         }
         Cmd::Layout { block: name, out } => {
-            let d = Design::load(&cli.root, &name)?;
-            let b = block::build(&d)?;
             let g = cli.root.join("build").join("gds").join(format!("{name}.gds"));
+            // A failed build leaves no GDS of an earlier one where a later step would read it.
+            let built = Design::load(&cli.root, &name).and_then(|d| block::build(&d).map(|b| (d, b)));
+            let (d, b) = match built {
+                Ok(x) => x,
+                Err(e) => {
+                    let _ = std::fs::remove_file(&g);
+                    return Err(e);
+                }
+            };
             let l = out.unwrap_or_else(|| cli.root.clone()).join("lef").join(format!("{name}.lef"));
             gds::write(&b.cell, &g)?;
             lef::write(&b, &d.supply, &d.ground, &l)?;

@@ -1,0 +1,51 @@
+//! The command line: bad input gives a clear error, a non-zero exit, and leaves no GDS
+//! where a later step would read it.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(tag: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("ilogsizer-cli-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(dir.join("designs")).unwrap();
+    for f in std::fs::read_dir("tests/cases/cli/designs").unwrap() {
+        let f = f.unwrap().path();
+        std::fs::copy(&f, dir.join("designs").join(f.file_name().unwrap())).unwrap();
+    }
+    dir
+}
+
+fn run(root: &Path, args: &[&str]) -> (bool, String) {
+    let out = Command::new(env!("CARGO_BIN_EXE_ilogsizer")).arg("--root").arg(root).args(args).output().unwrap();
+    (out.status.success(), String::from_utf8_lossy(&out.stderr).into_owned())
+}
+
+#[test]
+fn a_good_block_builds_and_a_bad_one_leaves_no_gds() {
+    let root = scratch("good");
+    let (ok, err) = run(&root, &["layout", "small"]);
+    assert!(ok, "{err}");
+    assert!(root.join("build/gds/small.gds").exists() && root.join("lef/small.lef").exists());
+    // The same name with a size off the grid: the earlier GDS is gone.
+    let text = std::fs::read_to_string(root.join("designs/offgrid.toml")).unwrap().replace("name = \"offgrid\"", "name = \"small\"");
+    std::fs::write(root.join("designs/small.toml"), text).unwrap();
+    let (ok, err) = run(&root, &["layout", "small"]);
+    assert!(!ok);
+    assert!(err.contains("off the kit's 5 nm grid"), "{err}");
+    assert!(!root.join("build/gds/small.gds").exists());
+    std::fs::remove_dir_all(&root).ok();
+}
+
+#[test]
+fn an_unknown_block_a_size_no_rule_allows_and_nokit_fail() {
+    let root = scratch("bad");
+    let (ok, err) = run(&root, &["netlist", "nosuch"]);
+    assert!(!ok && err.contains("unknown block 'nosuch'"), "{err}");
+    let (ok, err) = run(&root, &["layout", "narrow"]);
+    assert!(!ok && err.contains("MISO"), "{err}");
+    assert!(!root.join("build/gds/narrow.gds").exists());
+    let (ok, err) = run(&root, &["kit", "nokit"]);
+    assert!(!ok && err.contains("unknown kit 'nokit'"), "{err}");
+    assert!(!root.join("netlist").exists());
+    std::fs::remove_dir_all(&root).ok();
+}
