@@ -1,0 +1,163 @@
+# lowpass1: hand sizing
+
+The first-order log-domain lowpass of "Design and Implementation of Current Mode Filters Using Log
+Domain Techniques", section 4.3.1 (figure 4.2, equations 4.13 to 4.18), on sg13_lv_nmos in weak
+inversion at 1.2 V. This page is the hand calculation that the sizer will replace. All simulated
+figures here are schematic level (ngspice 45, kit models, cap_cmim typical), not extracted.
+
+## Circuit
+
+Thesis node 1 is pin IIN, node 3 is G3 (gate of XM2 and XM3), node 5 is N5 (the cap node).
+
+- XMIN (thesis Q1) and XMOUT (Q4) have their sources on VSS (design review R2).
+- Their gates are driven through matched level shifts: XMSH1 (IIN to G1) and XMSHO (N5 to G4), each the
+  follower of a flipped voltage follower (FVF) with its shunt (XMPD1, XMPDO), its bias from IF3
+  (XMPB1, XMPBO) and a 2 um x 2 um pMOS gate capacitor (XMCC1, XMCCO) for stability.
+  XMIN is thus a level-shifted diode; IIN and N5 sit one shift above the gates.
+- XM2 (Q2) is a level-shifted diode: IF3 (XMF3) feeds T2, XMSH2 drives G3 from T2, XMB2 biases XMSH2.
+- XM3 (Q3) has its source on N5. XMF1 sinks I01 from N5; XMF2 sinks I02 from IIN (thesis IF2).
+- Drain shifts: XMCI (diode, gate IIN) on XMIN, XMCO (gate N5) on XMOUT, XMC2 (diode, gate T2) on XM2,
+  XMC3 (gate T2) on XM3. XMCO is the output cascode.
+- Nine isolated p-wells: XMCI, XMSH1, XM2, XMC2, XMSH2, XM3, XMC3, XMSHO, XMCO.
+
+Pins at nominal: IIN takes 100 nA DC into the pin plus the signal. IF1 and IF2 take 100 nA into the pin
+(nMOS diodes). IF3 gives 100 nA out of the pin (pMOS diode from VDD). IOUT sinks the output current,
+100 nA at nominal; its allowed voltage is 0.5 V to 1.1 V.
+
+## Equations
+
+Weak inversion, saturated, bulk on source: ID = IS (W/L) exp(VGS / (n UT)).
+
+Translinear loop, with the two matched shifts Vsh = VGS(XMSH1) = VGS(XMSHO):
+
+    VGS(XMIN) + Vsh + VGS(XM2) = VGS(XM3) + Vsh + VGS(XMOUT)
+    Iout = Iin * I02 / I01 * (A3 A4) / (A1 A2),   A3 = A2 and A4 = A1, so Iout = Iin * I02 / I01
+
+Cap node (thesis equation 4.15): C dV5/dt = I(XM3) - I01. So
+
+    w0 = I01 / (C n UT),   fc = I01 / (2 pi C n UT),   a1 = I02 / I01 (DC gain)
+
+Inversion coefficient: IC = ID / (Ispec W/L), Ispec about 0.9 to 1.2 uA per square.
+Check by gm/ID: gm/ID = (gm/ID)plateau * 2 / (1 + sqrt(1 + 4 IC)).
+
+Saturation: VDS >= 4 UT + 30 mV, UT = k T / q:
+
+| corner | UT | 4 UT + 30 mV |
+|---|---|---|
+| tt 27 C | 25.85 mV | 133.4 mV |
+| ss -40 C | 20.09 mV | 110.4 mV |
+| ff 85 C | 30.86 mV | 153.4 mV |
+
+Loop VDS. Each loop device sits at its own VGS plus one shift, less its cascode's VGS:
+
+    VDS(XMIN) = VGS(XMIN) + VGS(XMSH1) - VGS(XMCI)
+    VDS(XMOUT) = VGS(XMOUT) + VGS(XMSHO) - VGS(XMCO)
+    VDS(XM2) = VGS(XM2) + VGS(XMSH2) - VGS(XMC2)
+    VDS(XM3) = VGS(XM3) + VGS(XMSH2) - VGS(XMC3)
+
+Each cascode matches its loop device in size and current, so the pairs (XMIN, XMOUT) and (XM2, XM3)
+sit at equal VDS at any a1, and each VDS is about one shift.
+
+Headroom. The tallest node is T2:
+
+    V(T2) = VGS(XMIN) + VGS(XMSH1) + VGS(XM2) + VGS(XMSH2) <= VDD - (4 UT + 30 mV) of XMF3
+
+Input clipping (second review, case 1). With the source on VSS, the lowest input current that the
+input device can follow is the current at VGS = 0:
+
+    Imin = Iin * exp(-VGS(XMIN) / (n UT))
+
+## Numbers
+
+Unit current I01 = I02 = Iin = 100 nA.
+
+Capacitor. For fc = 100 kHz at tt 27 C with n UT = 31.6 mV (gm/ID of XM3 at its operating point):
+C = 100 nA / (2 pi 100 kHz 31.6 mV) = 5.0 pF. Drawn: cap_cmim 60 um x 60 um, 3600 um^2 x 1.5 fF/um^2
+plus 240 um x 0.04 fF/um = 5.41 pF. Predicted fc with I01 = 100 nA and n UT from XM3's gm/ID:
+
+| corner | n UT (XM3) | fc predicted |
+|---|---|---|
+| tt 27 C | 31.64 mV | 93.0 kHz |
+| ss -40 C | 24.63 mV | 119.4 kHz |
+| ff 85 C | 37.92 mV | 77.6 kHz |
+
+fc moves with n UT because the pin currents are fixed; the PTAT bias of lowpass2 removes that.
+
+Inversion. XMIN and XMOUT: W/L = 9/3 = 3, IC = 100 nA / (0.9 to 1.2 uA x 3) = 0.028 to 0.037.
+XMOUT carries 109.3 nA at ff 85 C: IC = 0.030 to 0.040. XM2 and XM3: W/L = 20/3, IC = 0.013 to 0.017.
+gm/ID check on XMOUT (run opfinal): 30.78 /V at tt 27 C, 39.58 /V at ss -40 C, 25.62 /V at ff 85 C,
+against plateaus (1 nA, same L) of 31.66, 40.87 and 26.19 /V: IC = 0.029, 0.034 and 0.023.
+L = 3 um keeps VGS(XMIN) at 100 nA at +20 mV at ff 85 C; at L = 5 um it is -9 mV at W/L = 3, below VSS.
+
+Shifts. XMSH1 and XMSHO (1 um / 10 um, 100 nA) give Vsh = 178 mV at ff 85 C, 256 mV at tt 27 C,
+330 mV at ss -40 C. At ff 85 C: VDS(XMIN) = 20 + 178 - 38 = 161 mV, above 153.4 mV.
+
+Headroom at ss -40 C (run opfinal): V(T2) = 211 + 330 + 171 + 367 = 1079 mV, XMF3 keeps VSD = 121 mV
+against 110.4 mV. This sets the design: the shifts are CTAT, so the ff 85 C floor on each shift
+returns as the ss -40 C ceiling on T2.
+
+Input clipping at ff 85 C: VGS(XMIN) = 20 mV, n UT = 37.9 mV, so Imin = 100 nA x exp(-20/37.9) = 59 nA.
+A sine of IB/2 goes down to 50 nA: the input device clips at ff 85 C.
+
+Output range. XMCO needs IOUT >= V(YO) + 4 UT + 30 mV: 185 + 153 = 338 mV at ff 85 C,
+258 + 133 = 391 mV at tt 27 C, 328 + 110 = 439 mV at ss -40 C. Stated range: 0.5 V to 1.1 V.
+
+## Simulated figures (schematic level)
+
+Benches: benches/lowpass1/ac.sp, op.sp, tran.sp, run in wrapper decks with the kit's models and the
+reference subcircuit, runs ac_tt, ac_ss, ac_ff, op_tt, op_ss, op_ff, tran_tt, tran_ss, tran_ff (ngspice 45,
+one thread, cap_typ). The same three decks were also run through `signoff sim ... --schematic` on a scratch
+copy of the project with the reference as schematic; every figure agreed with the wrapper runs.
+
+Settings of the ac bench: nominal I01 = I02 = 100 nA; fc_low: I01 = 25 nA, I02 = 100 nA; x2: I01 = 50 nA,
+I02 = 100 nA. Iin = 100 nA DC, IOUT at 0.6 V unless stated.
+
+| figure | tt 27 C | ss -40 C | ff 85 C | run |
+|---|---|---|---|---|
+| fc_khz | 94.83 | 123.59 | 83.91 | ac_* |
+| fc measured / predicted | 1.020 | 1.035 | 1.082 | ac_*, opfinal |
+| gain_db (expected 0) | -0.07 | -0.57 | +0.38 | ac_* |
+| fc_low_khz | 24.28 | 31.75 | 20.27 | ac_* |
+| gain_low_db (expected 12.04) | 9.82 | 9.37 | 11.07 | ac_* |
+| fc_x2_khz | 47.80 | 62.43 | 40.93 | ac_* |
+| gain_x2_db (expected 6.02) | 5.11 | 4.62 | 6.25 | ac_* |
+| gain_iout_lo_db (IOUT 0.5 V) | -0.086 | -0.588 | +0.361 | ac_* |
+| gain_iout_hi_db (IOUT 1.1 V) | -0.006 | -0.510 | +0.438 | ac_* |
+| gain_iout_span_db | 0.080 | 0.078 | 0.077 | ac_* |
+| attenuation at 1 MHz | 20.3 dB | 18.2 dB | 25.8 dB | ac_* (extra measure) |
+| vds_margin_mv | 87.7 | 40.2 | 37.4 | op_* |
+| loop_dvds_mv | 40.8 | 38.9 | 57.6 | op_* |
+| VDS XMIN / XM2 / XM3 / XMOUT (mV) | 252 / 281 / 293 / 258 | 327 / 363 / 366 / 328 | 161 / 163 / 218 / 185 | op_* |
+| Iout DC (nA) | 100.0 | 91.4 | 109.3 | op_* |
+| thd_db (10 kHz, IB/2) | -64.5 | -54.8 | -24.9 | tran_* |
+| lowest V(G1) (mV) | 90.6 | 193.0 | 3.7 | tran_* |
+
+The gain has no peak above its DC value from 100 Hz to 100 MHz at the three corners (ac_*, extra measure).
+The worst VDS margin is XMIN at ff 85 C and XMF3 at ss -40 C.
+
+Where the gain errors come from (run opfinal, device currents):
+- ss -40 C, -0.57 dB: XMF1 and XMF2 sit at VDS 540 mV against 402 mV on their diodes and carry 2.5 % more;
+  XMF3 sits at VSD 121 mV against 468 mV and carries 2.2 % less. XMF2 minus XMF3 is an input offset.
+- ff 85 C, +0.38 dB: XMC2 is a diode at 14 mV, so XM2 sits at 163 mV against 218 mV on XM3.
+- fc_low and x2: XMOUT carries 312 to 340 nA (fc_low) and 172 to 190 nA (x2) at the three corners
+  (runs opfinal_low, opfinal_x2), IC 0.06 to 0.13 with Ispec 0.9 uA; the small-signal gain reads low by
+  the factor 1/(1 + q) of the architecture's section 1, and the DC mirror errors above add to it.
+
+Stability. Without XMCC1 and XMCCO the input loop (IIN, G1, XMIN, XMCI) oscillated near 360 kHz at tt 27 C
+(thd_db -17.6). A 1 um x 1 um gate capacitor still oscillated at ss -40 C (thd_db -8.5); 4 um x 4 um
+slowed the FVFs at ff 85 C enough to move fc_x2 to 52.7 kHz. 2 um x 2 um is the middle. A 10 % input
+step (run step) settles cleanly at tt 27 C and ss -40 C; at ff 85 C G1 overshoots by about 23 % of its step.
+
+## Misses and what was not run
+
+- Input clipping at ff 85 C: thd_db = -24.9 dB, G1 falls to 3.7 mV. The second review's case 1 holds
+  for this design; it stays open.
+- x2 with I02 doubled (I01 = 100 nA, I02 = 200 nA) fails at ss -40 C: T2 rises and XMF3 falls to VSD 53 mV,
+  gain -4.0 dB (run opfinal_i02x2; tt +5.15 dB, ff +7.01 dB). The ac bench halves I01 instead.
+- Nominal DC gain is -0.57 dB at ss -40 C (mirror VDS, above).
+- Loop VDS spread is 57.6 mV at ff 85 C (XMC2 diode).
+- IOUT's IC exceeds 0.05 at the fc_low and x2 settings.
+- Not run: Monte Carlo, RC corners (cap_typ only), extraction, the isolated wells' junction capacitance
+  (design review R11; XM3's well sits on N5, XM2's on IIN), a loop-gain (stb) analysis, supply sweeps,
+  noise, PSRR, temperatures other than the corner's own. The four locked ratio rows need the sizer's
+  prediction and were not computed.
