@@ -161,3 +161,65 @@ step (run step) settles cleanly at tt 27 C and ss -40 C; at ff 85 C G1 overshoot
   (design review R11; XM3's well sits on N5, XM2's on IIN), a loop-gain (stb) analysis, supply sweeps,
   noise, PSRR, temperatures other than the corner's own. The four locked ratio rows need the sizer's
   prediction and were not computed.
+
+## The drawn block
+
+designs/lowpass1.toml holds the circuit above with one change: the seven 0.3 um wide devices
+are drawn 0.4 um wide, the least width of the tool's nMOS generator (one source/drain contact
+clear of the gate pad). They are XMPD1 and XMPDO (0.4/6), and XMB2, XMF1, XMF1D, XMF2, XMF2D
+(0.4/10). The pin mirrors stay 1:1. The schematic-level table above was run at 0.3 um; the
+table below is the drawn block.
+
+`make` draws it: 24 MOSFETs and one cap_cmim, 181.0 um x 105.2 um, 19,038 um^2 (signoff's
+lvs figure lowpass1.area_um2). signoff run signoff/lowpass1.toml of 2026-12-22 (signoff 1.6c):
+drc, lvs, pex, lef, lock and rebuilt pass; spec is OPEN on the rows of signoff/pending.
+
+## Figures after extraction
+
+Same benches, on Magic's extracted netlist (capacitance only, cap_cmim typical), from that
+signoff run (build/signoff/lowpass1/spec/*/CORNER/run.log):
+
+| figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| fc_khz | 95.14 | 124.46 | 87.92 |
+| gain_db (expected 0) | -0.135 | -0.674 | +0.385 |
+| fc_low_khz | 24.47 | 32.14 | 20.56 |
+| gain_low_db (expected 12.04) | 9.58 | 9.22 | 10.78 |
+| fc_x2_khz | 48.03 | 63.00 | 42.03 |
+| gain_x2_db (expected 6.02) | 5.00 | 4.49 | 6.13 |
+| gain_iout_span_db | 0.080 | 0.078 | 0.077 |
+| vds_margin_mv | 72.0 | 39.2 | 38.6 |
+| loop_dvds_mv | 41.0 | 39.4 | 57.1 |
+| thd_db (10 kHz, IB/2) | -60.7 | -54.3 | -26.2 |
+| lowest V(G1) (mV) | 90.3 | 192.4 | 2.7 |
+
+## Isolated wells and what the extraction leaves out
+
+Magic extracts each nMOS in an isolated p-well with its bulk on its source net, as drawn, but
+gives the p-well's junction to the NWell ring and the nBuLay no capacitance (design review
+R11). The kit's isolbox model (its junction part dincaparea: cj = 0.967 fF/um^2,
+cjsw = 0.436 fF/um) gives at zero bias
+
+    Cj = cj * A + cjsw * P
+
+with A and P the p-well's area and perimeter, the hole of the NWell ring. Hole sizes were read
+from build/gds/lowpass1.gds with a one-off KLayout query (not kept in the project); C to VDD is
+the sum of the extracted netlist's capacitors between the well's net and VDD, all of it wiring.
+
+| well of | net | A (um^2) | P (um) | Cj, isolbox, 0 V (fF) | extracted C to VDD (fF) |
+|---|---|---|---|---|---|
+| XMSH2 | G3 | 19.7 | 28.1 | 31.3 | 1.74 |
+| XMSH1 | G1 | 22.2 | 28.5 | 33.9 | 1.01 |
+| XMSHO | G4 | 22.2 | 28.5 | 33.9 | 1.49 |
+| XMCI | YI | 53.4 | 30.5 | 64.9 | 1.30 |
+| XMCO | YO | 53.4 | 30.5 | 64.9 | 2.09 |
+| XM2 | IIN | 113.5 | 52.5 | 132.7 | 11.73 |
+| XM3 | N5 | 113.5 | 52.5 | 132.7 | 3.25 |
+| XMC2 | Y2 | 113.5 | 52.5 | 132.7 | 2.70 |
+| XMC3 | Y3 | 113.5 | 52.5 | 132.7 | 3.24 |
+
+At the 1 V or so of reverse bias that the wells see, the junction falls to about three
+quarters of its zero-bias value (grading coefficients 0.34 and 0.32, built-in 0.73 V and
+0.70 V). On the cap node N5 the 133 fF at 0 V is 2.5 % of C1's 5.41 pF: fc reads about
+2 % high without it. The stand-in that puts the junction back into the post-layout figures
+comes with the sizer; until then the pending row lowpass1:pex:well_junction stands.
