@@ -9,6 +9,7 @@ BLOCKS   := lowpass1
 CARGO    ?= cargo
 BIN      := target/release/ilogsizer
 SIGNOFF  ?= signoff
+SHELL    := /bin/bash
 
 NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice)
 LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
@@ -33,7 +34,9 @@ views: all
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
 
 test:
-	$(CARGO) test --release --locked
+	@mkdir -p build
+	set -o pipefail; $(CARGO) test --release --locked 2>&1 | tee build/test.log
+	@awk '/^test result:/ { p += $$4; f += $$6 } END { printf "tests: %d passed, %d failed\n", p, f }' build/test.log | tee build/test-summary.txt
 
 signoff: all
 	@set -e; for b in $(BLOCKS); do \

@@ -6,7 +6,7 @@ says so.
 
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
-| R1 | IC limit against saturation of diodes | lowpass1 is hand-sized to IC <= 0.05 at ff 85 degC with level-shifted diodes (docs/lowpass1.md); bench op prints the smallest VDS margin (VDS - 4 UT) at tt 27, ss -40 and ff 85 degC | open: bench op runs in signoff's spec check on the extracted netlist; the sizer's tests just past each limit come with the sizer |
+| R1 | IC limit against saturation of diodes | lowpass1 is hand-sized to IC <= 0.05 at ff 85 degC with level-shifted diodes (docs/lowpass1.md); bench op prints the smallest VDS margin (VDS - 4 UT), gated by the own row vds_margin (at least 30 mV) at tt 27, ss -40 and ff 85 degC on the extracted netlist | lowpass1: vds_margin met, 38.6 mV worst at ff 85 degC (signoff run of 2026-12-22); gain_track_x2 at ff 85 degC waits for the sizer; the sizer's tests just past each limit come with the sizer |
 | R2 | input and output sharing a shifted source | lowpass1's input and output devices have their sources on VSS (netlist/lowpass1.spice); the 1 MHz check belongs to lowpass2 | lowpass1: by construction; lowpass2: not built |
 | R3 | parasitic poles and well capacitance | not covered: comes with the second-order sizer | not built |
 | R4 | planted faults that miss their row | not covered: lowpass2's faults | not built |
@@ -16,5 +16,5 @@ says so.
 | R8 | the fc code leaves the sized region | not covered: lowpass2's tune bench | not built |
 | R9 | CI bound of 60 minutes on 2 cores | docs/ci-budget.md: each group's wall time on 8 cores and under `taskset -c 0-1` | see docs/ci-budget.md |
 | R10 | the first step was too large | the issues as filed: lowpass1 first, then the tables, then the sizer | done by the issue plan |
-| R11 | Magic leaves out the isolated well's junction | signoff/pending row `lowpass1:tool:well_junction` gives the extracted value beside the kit's isolbox value for each of lowpass1's wells | open: the stand-in that adds the junction comes with the sizer |
-| R12 | VDS dependence in weak inversion | lowpass1's loop devices sit behind cascodes at matched VDS; bench op prints the largest VDS difference between the loop's devices | open: the sizer's gain prediction from each device's VDS comes with the sizer |
+| R11 | Magic leaves out the isolated well's junction | signoff/pending row `lowpass1:pex:well_junction` gives the extracted value beside the kit's isolbox value for lowpass1's wells; the table per well is in docs/lowpass1.md | open: the stand-in that adds the junction comes with the sizer |
+| R12 | VDS dependence in weak inversion | lowpass1's loop devices sit behind cascodes at matched VDS; bench op prints the largest VDS difference between the loop's devices (loop_dvds_mv, printed, not gated) | open: 41 mV at tt 27 degC, 57 mV at ff 85 degC after extraction (signoff run of 2026-12-22); the DC gain reads -0.67 to +0.38 dB over the corners; the sizer's gain prediction from each device's VDS comes with the sizer |
