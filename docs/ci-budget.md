@@ -1,0 +1,17 @@
+# CI budget
+
+The whole of .ci/run must end within 60 minutes on a 2-core machine (design review R9).
+Each group below was timed on a fresh clone of main with an empty HOME and an empty
+CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and once under
+`taskset -c 0-1`. Run of 2026-12-22, commit "CI: the test count closes the run".
+
+| group | what | 8 cores | taskset -c 0-1 |
+|---|---|---|---|
+| build | `cargo build --release --locked` (fetch and compile) | 13.9 s | 44.4 s |
+| views | `make all`: netlist, GDS and LEF of lowpass1 | 0.1 s | 0.1 s |
+| tests | `make test`: cargo test, 19 tests | 1.3 s | 2.5 s |
+| signoff lowpass1 | `signoff run signoff/lowpass1.toml`: drc, lvs, pex, lef, spec (ac, op, tran at 3 corners), rebuilt | 5.7 s | 11.6 s |
+| **whole** | | about 21 s | about 59 s |
+
+The whole of `.ci/run` on a fresh clone took 20.5 s on 8 cores in the same session.
+Each issue that adds a group adds its row here, timed the same way.
