@@ -126,17 +126,6 @@ pub fn build(design: &Design) -> Result<Block> {
     };
     let lower_cols = columns_of(&lower, &placed);
     // Within one row every column reaches into the channel, so any two must keep the pitch.
-    let crowded = |cols: &[Column]| -> Option<String> {
-        for (a, ca) in cols.iter().enumerate() {
-            for cb in cols.iter().skip(a + 1) {
-                if (ca.x - cb.x).abs() < COLUMN_PITCH {
-                    return Some(format!("terminals at x = {} nm and {} nm (nets {} and {}) are closer than the column pitch {} nm",
-                        ca.x, cb.x, ca.net, cb.net, COLUMN_PITCH));
-                }
-            }
-        }
-        None
-    };
     if let Some(e) = crowded(&lower_cols) {
         bail!("{e}");
     }
@@ -251,6 +240,19 @@ pub fn build(design: &Design) -> Result<Block> {
     Ok(Block { cell: top, pins })
 }
 
+/// Two columns of one row closer than the column pitch, named; None when all keep it.
+fn crowded(cols: &[Column]) -> Option<String> {
+    for (a, ca) in cols.iter().enumerate() {
+        for cb in cols.iter().skip(a + 1) {
+            if (ca.x - cb.x).abs() < COLUMN_PITCH {
+                return Some(format!("terminals at x = {} nm and {} nm (nets {} and {}) are closer than the column pitch {} nm",
+                    ca.x, cb.x, ca.net, cb.net, COLUMN_PITCH));
+            }
+        }
+    }
+    None
+}
+
 /// Tracks from the bottom up: `before[n]` lists the nets whose tracks must lie under net
 /// n's. Kahn's order, taking the lowest index first, so the result is fixed; None when
 /// the constraints form a cycle.
@@ -284,7 +286,18 @@ fn track_order(before: &[Vec<usize>]) -> Option<Vec<usize>> {
 
 #[cfg(test)]
 mod tests {
-    use super::track_order;
+    use super::{crowded, track_order, Column};
+    use crate::kit::route::COLUMN_PITCH;
+
+    fn col(net: &str, x: i64) -> Column { Column { net: net.into(), x, y: 0, owner: 0 } }
+
+    #[test]
+    fn columns_one_nm_inside_the_pitch_are_crowded_in_either_order() {
+        assert!(crowded(&[col("A", 0), col("B", COLUMN_PITCH)]).is_none());
+        assert!(crowded(&[col("A", 0), col("B", COLUMN_PITCH - 1)]).is_some());
+        assert!(crowded(&[col("B", COLUMN_PITCH - 1), col("A", 0)]).is_some());
+        assert!(crowded(&[col("A", 5000), col("B", 0), col("C", 5000 + COLUMN_PITCH - 1)]).is_some());
+    }
 
     #[test]
     fn tracks_follow_their_constraints_and_a_cycle_has_no_order() {
