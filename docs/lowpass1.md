@@ -170,8 +170,9 @@ clear of the gate pad). They are XMPD1 and XMPDO (0.4/6), and XMB2, XMF1, XMF1D,
 (0.4/10). The pin mirrors stay 1:1. The schematic-level table above was run at 0.3 um; the
 table below is the drawn block.
 
-`make` draws it: 24 MOSFETs and one cap_cmim, 181.0 um x 105.2 um, 19,038 um^2 (signoff's
-lvs figure lowpass1.area_um2). signoff run signoff/lowpass1.toml of 2026-12-22 (signoff 1.6c):
+`make` draws it: 24 MOSFETs and one cap_cmim. `ilogsizer layout lowpass1` prints its
+bounding box, 181.020 um x 105.170 um = 19,037.9 um^2; signoff's lvs figure
+lowpass1.area_um2 reads 19,038 um^2 from the GDS (one point, two counts, equal to rounding). signoff run signoff/lowpass1.toml of 2026-12-22 (signoff 1.6c):
 drc, lvs, pex, lef, lock and rebuilt pass; spec is OPEN on the rows of signoff/pending.
 
 ## Figures after extraction
