@@ -3,7 +3,7 @@
 
 use std::path::Path;
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 
 use super::geom::{Cell, Label, Rect, Shape};
@@ -58,13 +58,7 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary> {
 /// half-written GDS where a later step would read it.
 pub fn write(cell: &Cell, path: &Path) -> Result<()> {
     let lib = library(cell)?;
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-    }
-    let tmp = path.with_extension("gds.part");
-    lib.save(&tmp).map_err(|e| anyhow!("writing {}: {e:?}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("moving {} into place", tmp.display()))?;
-    Ok(())
+    crate::write_atomic(path, |tmp| lib.save(tmp).map_err(|e| anyhow!("writing {}: {e:?}", tmp.display())))
 }
 
 /// Every rectangle and label of the named structure of a GDS file, for tests and

@@ -79,11 +79,5 @@ pub fn library(b: &Block, supply: &str, ground: &str) -> Result<LefLibrary> {
 pub fn write(b: &Block, supply: &str, ground: &str, path: &Path) -> Result<()> {
     let lib = library(b, supply, ground)?;
     let text = lib.to_string().map_err(|e| anyhow!("LEF of {}: {e:?}", b.cell.name))?;
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-    }
-    let tmp = path.with_extension("lef.part");
-    std::fs::write(&tmp, text).with_context(|| format!("writing {}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("moving {} into place", tmp.display()))?;
-    Ok(())
+    crate::write_atomic(path, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))
 }

@@ -46,11 +46,5 @@ pub fn subckt(d: &Design, command: &str) -> Result<String> {
 /// Writes the subcircuit to `path` through a temporary file.
 pub fn write(d: &Design, path: &Path, command: &str) -> Result<()> {
     let text = subckt(d, command)?;
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-    }
-    let tmp = path.with_extension("spice.part");
-    std::fs::write(&tmp, text).with_context(|| format!("writing {}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("moving {} into place", tmp.display()))?;
-    Ok(())
+    crate::write_atomic(path, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))
 }
