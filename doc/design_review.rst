@@ -16,7 +16,10 @@ Run: lowpass1's tran bench (a 10 kHz sine of half the DC input bias on IIN, THD 
 extracted netlist, signoff run of 2026-12-22. THD is -60.7 dB at tt 27 degC, -54.3 dB at
 ss -40 degC and -26.2 dB at ff 85 degC, where the input device's gate falls to 2.7 mV. The case
 holds for lowpass1. The project's own row thd_half_bias (at most -40 dB at every corner) gates
-it; it is open on signoff/pending until the input and output sources move off VSS.
+it; it is open on signoff/pending until the input and output sources move off VSS. The hand
+analysis (docs/lowpass1.md, Numbers) shows why no width or bias mends it with the source on
+VSS: the smallest current the device can follow, over the DC bias, is I0 / (Ispec IC), fixed by
+the process at a corner; at ff 85 degC it is 0.33 to 0.54 even at the IC limit of 0.05.
 
 2. Nothing holds the response to a Butterworth
 ----------------------------------------------

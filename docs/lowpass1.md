@@ -99,6 +99,20 @@ returns as the ss -40 C ceiling on T2.
 Input clipping at ff 85 C: VGS(XMIN) = 20 mV, n UT = 37.9 mV, so Imin = 100 nA x exp(-20/37.9) = 59 nA.
 A sine of IB/2 goes down to 50 nA: the input device clips at ff 85 C.
 
+No width or bias mends this while the source is on VSS. With I0 the current per square at
+VGS = 0, Imin = I0 W/L, and IC = IB / (Ispec W/L) at the DC input bias IB, so
+
+    Imin / IB = I0 / (Ispec IC)
+
+which the process fixes at a corner, whatever W/L and IB are. At ff 85 C, I0 is about 20 nA
+per square (59 nA over W/L = 3 here; 24 nA in the architecture's probe, section 1) and Ispec
+is 0.9 to 1.2 uA per square, so I0 / Ispec = 0.017 to 0.027. At the IC limit of 0.05,
+Imin / IB = 0.33 to 0.54: a sine of IB/2 needs 0.5, so even a device at the limit clips at
+the weak end of Ispec, and this design (IC 0.03) clips at any. The gate must go below the
+source: the input and output sources must sit on their own held nodes above VSS (the second
+review's fix), and the ss -40 C headroom above (T2 at 1079 mV) has no room for that lift in
+this topology.
+
 Output range. XMCO needs IOUT >= V(YO) + 4 UT + 30 mV: 185 + 153 = 338 mV at ff 85 C,
 258 + 133 = 391 mV at tt 27 C, 328 + 110 = 439 mV at ss -40 C. Stated range: 0.5 V to 1.1 V.
 
