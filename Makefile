@@ -1,8 +1,8 @@
 # ilogsizer: the main job builds every netlist and layout from source; `make check`
 # passes the tests and signs off each design.
 #
-#   make          netlists, GDS and LEF of every block, into build/
-#   make views    copies the built netlists and LEF over the committed views
+#   make          gm/ID tables, and netlists, GDS and LEF of every block, into build/
+#   make views    copies the built tables, netlists and LEF over the committed views
 #   make check    cargo test, then `signoff run` whole on each block, then the pending list
 
 BLOCKS   := lowpass1
@@ -12,13 +12,18 @@ SIGNOFF  ?= signoff
 SHELL    := /bin/bash
 
 NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice)
+TABLES   := build/views/tables/isolbox.csv
 LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all views test check signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) $(GDS) $(LEFS)
+all: $(TABLES) $(NETLISTS) $(GDS) $(LEFS)
+
+# gm/ID tables and the isolated well's junction, from ngspice sweeps of the kit's models.
+$(TABLES): designs/gmid.toml $(BIN)
+	$(BIN) gmid --out build/views
 
 $(BIN): FORCE
 	$(CARGO) build --release --locked
@@ -32,6 +37,7 @@ build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN)
 views: all
 	mkdir -p netlist lef
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
+	mkdir -p tables && cp build/views/tables/*.csv tables/
 
 test:
 	@mkdir -p build

@@ -1,0 +1,303 @@
+//! The sweeps behind the gm/ID tables: one ngspice deck per device, corner and temperature,
+//! with the kit's own set-up (its .spiceinit and cornerMOSlv.lib), bulk tied to source, run
+//! single-threaded in its own folder, several at once.
+
+use std::collections::VecDeque;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::{Arc, Mutex};
+use std::time::Instant;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+
+use super::table::{derive, file_name, Raw, Table};
+use crate::kit;
+
+/// The operating-point values read from PSP, in the order of the table's columns.
+pub const OP_VARS: [&str; 6] = ["ids", "gm", "gds", "cgg", "cgs", "cgd"];
+
+/// The devices the tables cover.
+pub const DEVICES: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+
+/// The sweep's input (designs/gmid.toml).
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Input {
+    pub kit: String,
+    pub devices: Vec<String>,
+    pub corners: Vec<String>,
+    pub temps: Vec<i32>,
+    pub width_um: f64,
+    pub lengths_um: Vec<f64>,
+    pub vgs_start: f64,
+    pub vgs_stop: f64,
+    pub vgs_step: f64,
+    pub vds: Vec<f64>,
+    pub plateau_vds: f64,
+    pub ic_floor: f64,
+    pub workers: usize,
+}
+
+impl Input {
+    pub fn load(path: &Path) -> Result<Input> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        Input::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Input> {
+        let i: Input = toml::from_str(text).map_err(|e| anyhow!("garbled gm/ID input: {e}"))?;
+        kit::check_kit(&i.kit)?;
+        for d in &i.devices {
+            if !DEVICES.contains(&d.as_str()) {
+                bail!("device {d} is not one of {}", DEVICES.join(", "));
+            }
+        }
+        for c in &i.corners {
+            if !["tt", "ss", "ff"].contains(&c.as_str()) {
+                bail!("corner {c} is not one of tt, ss, ff");
+            }
+        }
+        if i.devices.is_empty() || i.corners.is_empty() || i.temps.is_empty() || i.lengths_um.is_empty() || i.vds.is_empty() {
+            bail!("devices, corners, temps, lengths_um and vds must each name at least one value");
+        }
+        let positive = |v: f64| v.is_finite() && v > 0.0;
+        if !positive(i.width_um) || !i.lengths_um.iter().all(|&l| positive(l)) || !i.vds.iter().all(|&v| positive(v)) {
+            bail!("width, lengths and drain voltages must be positive");
+        }
+        if !i.vds.windows(2).all(|w| w[0] < w[1]) || !i.lengths_um.windows(2).all(|w| w[0] < w[1]) {
+            bail!("lengths_um and vds must rise");
+        }
+        if !i.vds.iter().any(|&v| (v - i.plateau_vds).abs() < 1e-12) {
+            bail!("plateau_vds {} is not one of the swept drain voltages", i.plateau_vds);
+        }
+        if !(positive(i.vgs_step) && i.vgs_stop > i.vgs_start) {
+            bail!("the VGS sweep must rise in positive steps");
+        }
+        let steps = (i.vgs_stop - i.vgs_start) / i.vgs_step;
+        if (steps - steps.round()).abs() > 1e-6 {
+            bail!("vgs_step {} does not divide the range {} to {} V", i.vgs_step, i.vgs_start, i.vgs_stop);
+        }
+        if i.workers == 0 {
+            bail!("workers must be at least 1");
+        }
+        if !positive(i.ic_floor) {
+            bail!("ic_floor must be positive");
+        }
+        Ok(i)
+    }
+
+    /// Points in one table: lengths x drain voltages x gate voltages.
+    pub fn points_per_table(&self) -> usize {
+        let vgs = ((self.vgs_stop - self.vgs_start) / self.vgs_step).round() as usize + 1;
+        self.lengths_um.len() * self.vds.len() * vgs
+    }
+}
+
+/// One sweep: a device at a corner and temperature.
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub device: String,
+    pub corner: String,
+    pub temp_c: i32,
+}
+
+impl Job {
+    pub fn tag(&self) -> String { file_name(&self.device, &self.corner, self.temp_c).trim_end_matches(".csv").to_string() }
+}
+
+fn fmt_num(v: f64) -> String {
+    let s = format!("{v:.6}");
+    let s = s.trim_end_matches('0').trim_end_matches('.');
+    if s.is_empty() || s == "-" { "0".into() } else { s.to_string() }
+}
+
+/// The ngspice deck of one sweep. A pMOS is swept with negative gate and drain voltages
+/// (source and bulk at 0 V); the table stores magnitudes.
+pub fn deck(i: &Input, job: &Job) -> String {
+    let p = job.device == "sg13_lv_pmos";
+    let s = if p { -1.0 } else { 1.0 };
+    let prefix = "n";
+    let mut d = String::new();
+    d.push_str(&format!("* gm/ID sweep of {} at mos_{}, {} degC, bulk tied to source (written by ilogsizer gmid)\n", job.device, job.corner, job.temp_c));
+    d.push_str(&format!(".lib cornerMOSlv.lib mos_{}\n", job.corner));
+    d.push_str(&format!(".temp {}\n", job.temp_c));
+    d.push_str("vg g 0 0\nvd d 0 0\n");
+    for (k, l) in i.lengths_um.iter().enumerate() {
+        d.push_str(&format!("xm{k} d g 0 0 {} w={}u l={}u ng=1 m=1\n", job.device, fmt_num(i.width_um), fmt_num(*l)));
+    }
+    d.push_str(".control\nset num_threads=1\nset wr_singlescale\noption numdgt=8\n");
+    let mut vecs = Vec::new();
+    for k in 0..i.lengths_um.len() {
+        for v in OP_VARS {
+            vecs.push(format!("@{prefix}.xm{k}.n{}[{v}]", job.device));
+        }
+    }
+    d.push_str(&format!("save {}\n", vecs.join(" ")));
+    for (j, vds) in i.vds.iter().enumerate() {
+        d.push_str(&format!("alter vd dc = {}\n", fmt_num(s * vds)));
+        d.push_str(&format!("dc vg {} {} {}\n", fmt_num(s * i.vgs_start), fmt_num(s * i.vgs_stop), fmt_num(s * i.vgs_step)));
+        d.push_str(&format!("wrdata vds{j}.txt {}\n", vecs.join(" ")));
+    }
+    d.push_str(".endc\n.end\n");
+    d
+}
+
+/// Reads the sweep's wrdata files back into raw points: VGS with its sign for an nMOS and
+/// as VSG for a pMOS (so -0.2 V means 0.2 V below the source either way); currents,
+/// conductances and capacitances as magnitudes.
+pub fn parse(i: &Input, job: &Job, dir: &Path) -> Result<Vec<Raw>> {
+    let s = if job.device == "sg13_lv_pmos" { -1.0 } else { 1.0 };
+    let nl = i.lengths_um.len();
+    let ncol = 1 + nl * OP_VARS.len();
+    let nvgs = ((i.vgs_stop - i.vgs_start) / i.vgs_step).round() as usize + 1;
+    let mut out = Vec::with_capacity(i.points_per_table());
+    for (j, &vds) in i.vds.iter().enumerate() {
+        let path = dir.join(format!("vds{j}.txt"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
+        let mut rows = 0;
+        for (ln, line) in text.lines().enumerate() {
+            if line.trim().is_empty() {
+                continue;
+            }
+            let v: Vec<f64> = line.split_whitespace().map(|f| f.parse::<f64>()).collect::<std::result::Result<_, _>>()
+                .map_err(|_| anyhow!("{}:{}: not a line of numbers", path.display(), ln + 1))?;
+            if v.len() != ncol {
+                bail!("{}:{}: {} columns where {ncol} are expected", path.display(), ln + 1, v.len());
+            }
+            rows += 1;
+            for (k, &l) in i.lengths_um.iter().enumerate() {
+                let o = 1 + k * OP_VARS.len();
+                let a = |x: f64| x.abs();
+                out.push(Raw {
+                    l_um: l, w_um: i.width_um, vds_v: vds, vgs_v: s * v[0],
+                    id_a: a(v[o]), gm_s: a(v[o + 1]), gds_s: a(v[o + 2]), cgg_f: a(v[o + 3]), cgs_f: a(v[o + 4]), cgd_f: a(v[o + 5]),
+                });
+            }
+        }
+        if rows != nvgs {
+            bail!("{}: {rows} points where the sweep has {nvgs}", path.display());
+        }
+    }
+    Ok(out)
+}
+
+/// Where the kit's ngspice set-up lies.
+fn kit_ngspice(pdk_root: &Path) -> PathBuf { pdk_root.join("ihp-sg13g2").join("libs.tech").join("ngspice") }
+
+/// The ngspice version line ("ngspice-45").
+pub fn ngspice_version() -> Result<String> {
+    let out = Command::new("ngspice").arg("-v").output().map_err(|e| anyhow!("cannot run ngspice: {e}"))?;
+    let text = String::from_utf8_lossy(&out.stdout);
+    text.split_whitespace()
+        .find(|w| w.starts_with("ngspice-"))
+        .map(str::to_string)
+        .ok_or_else(|| anyhow!("ngspice -v printed no version"))
+}
+
+/// The kit's version as its change log names it (the first release heading).
+pub fn kit_version(pdk_root: &Path) -> Result<String> {
+    let path = pdk_root.join("ihp-sg13g2").join("CHANGELOG.md");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    text.lines()
+        .find_map(|l| l.strip_prefix("## "))
+        .map(|h| format!("ihp-sg13g2 {}", h.trim()))
+        .ok_or_else(|| anyhow!("{}: no release heading", path.display()))
+}
+
+/// Runs one sweep in `dir` and returns its table.
+pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[String]) -> Result<Table> {
+    if dir.exists() {
+        std::fs::remove_dir_all(dir).with_context(|| format!("emptying {}", dir.display()))?;
+    }
+    std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    let init = kit_ngspice(pdk_root).join(".spiceinit");
+    std::fs::copy(&init, dir.join(".spiceinit")).with_context(|| format!("copying the kit's {}", init.display()))?;
+    std::fs::write(dir.join("deck.sp"), deck(i, job))?;
+    let out = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(dir)
+        .env("PDK_ROOT", pdk_root)
+        .env("PDK", "ihp-sg13g2")
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| anyhow!("cannot run ngspice: {e}"))?;
+    std::fs::write(dir.join("ngspice.log"), [&out.stdout[..], &out.stderr[..]].concat())?;
+    if !out.status.success() {
+        bail!("{}: ngspice failed ({}); see {}", job.tag(), out.status, dir.join("ngspice.log").display());
+    }
+    let log = String::from_utf8_lossy(&out.stdout).to_lowercase() + &String::from_utf8_lossy(&out.stderr).to_lowercase();
+    for bad in ["error", "could not find", "unknown", "singular"] {
+        if let Some(line) = log.lines().find(|l| l.contains(bad)) {
+            bail!("{}: ngspice said '{}'; see {}", job.tag(), line.trim(), dir.join("ngspice.log").display());
+        }
+    }
+    let raw = parse(i, job, dir)?;
+    let rows = derive(&raw, job.temp_c as f64, i.plateau_vds, i.ic_floor).with_context(|| job.tag())?;
+    let mut h = header.to_vec();
+    h.push(format!("device {}, corner mos_{}, {} degC, W = {} um, bulk tied to source", job.device, job.corner, job.temp_c, fmt_num(i.width_um)));
+    Ok(Table { device: job.device.clone(), corner: job.corner.clone(), temp_c: job.temp_c as f64, header: h, rows })
+}
+
+/// Every sweep of the input, `workers` at a time, each in its own folder under `runs`;
+/// a progress line per finished sweep; the tables written to `out`. Any failed sweep
+/// fails the whole and writes no table of its own.
+pub fn run_all(i: &Input, pdk_root: &Path, runs: &Path, out: &Path, command: &str) -> Result<Vec<PathBuf>> {
+    let header = vec![
+        format!("generated by `{command}` from designs/gmid.toml; do not edit by hand"),
+        format!("simulator {}, kit {}", ngspice_version()?, kit_version(pdk_root)?),
+        format!(
+            "sweep: L = {:?} um, VDS = {:?} V, VGS {} to {} V in {} V steps; n at VDS = {} V",
+            i.lengths_um, i.vds, fmt_num(i.vgs_start), fmt_num(i.vgs_stop), fmt_num(i.vgs_step), fmt_num(i.plateau_vds)
+        ),
+        "columns: magnitudes (pMOS: VSG, VSD, |ID|); n = 1/(UT max gm/ID); ispec_a per square where gm/ID = 0.618 of its plateau; ic = id_a/(ispec_a W/L)".to_string(),
+    ];
+    let mut jobs = VecDeque::new();
+    for d in &i.devices {
+        for c in &i.corners {
+            for &t in &i.temps {
+                jobs.push_back(Job { device: d.clone(), corner: c.clone(), temp_c: t });
+            }
+        }
+    }
+    let total = jobs.len();
+    let queue = Arc::new(Mutex::new(jobs));
+    let done = Arc::new(Mutex::new(Vec::<(String, Result<PathBuf>)>::new()));
+    let start = Instant::now();
+    std::thread::scope(|scope| {
+        for _ in 0..i.workers.min(total) {
+            let (queue, done, header) = (Arc::clone(&queue), Arc::clone(&done), header.clone());
+            scope.spawn(move || loop {
+                let job = match queue.lock().unwrap().pop_front() {
+                    Some(j) => j,
+                    None => break,
+                };
+                let t0 = Instant::now();
+                let res = run_one(i, &job, &runs.join(job.tag()), pdk_root, &header).and_then(|t| {
+                    let path = out.join(file_name(&job.device, &job.corner, job.temp_c));
+                    let text = t.to_csv();
+                    crate::write_atomic(&path, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))?;
+                    Ok(path)
+                });
+                let mut d = done.lock().unwrap();
+                let state = if res.is_ok() { "done" } else { "FAILED" };
+                eprintln!("gmid: {} {} ({} of {total}, {:.1} s)", job.tag(), state, d.len() + 1, t0.elapsed().as_secs_f64());
+                d.push((job.tag(), res));
+            });
+        }
+    });
+    let mut paths = Vec::new();
+    let mut errors = Vec::new();
+    for (tag, r) in Arc::try_unwrap(done).unwrap().into_inner().unwrap() {
+        match r {
+            Ok(p) => paths.push(p),
+            Err(e) => errors.push(format!("{tag}: {e:#}")),
+        }
+    }
+    if !errors.is_empty() {
+        bail!("{} of {total} sweeps failed:\n{}", errors.len(), errors.join("\n"));
+    }
+    paths.sort();
+    eprintln!("gmid: {total} tables, {} points each, {:.1} s on {} workers", i.points_per_table(), start.elapsed().as_secs_f64(), i.workers.min(total));
+    Ok(paths)
+}

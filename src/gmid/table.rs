@@ -1,0 +1,254 @@
+//! gm/ID tables: one CSV file per device, corner and temperature, and their reader.
+//!
+//! Per point the PSP operating-point values (ID, gm, gds, Cgg, Cgs, Cgd) and the derived
+//! gm/ID and ID/W; per length the slope factor n, from the weak-inversion plateau of
+//! gm/ID, and the specific current per square Ispec, where gm/ID has fallen to
+//! 2/(1 + sqrt 5) of its plateau (IC = 1 in gm/ID = 1/(n UT) * 2/(1 + sqrt(1 + 4 IC)));
+//! so the inversion coefficient of every point, IC = ID / (Ispec W/L).
+
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+/// Boltzmann's constant over the elementary charge, V/K.
+pub const K_OVER_Q: f64 = 8.617333262e-5;
+
+/// Thermal voltage at a temperature in degC.
+pub fn ut(temp_c: f64) -> f64 { K_OVER_Q * (temp_c + 273.15) }
+
+/// The columns of a table, in order.
+pub const COLUMNS: [&str; 15] = [
+    "l_um", "w_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "cgg_f", "cgs_f", "cgd_f", "gm_id", "id_w", "n", "ispec_a", "ic",
+];
+
+/// One operating point. Magnitudes: a pMOS point holds |VGS|, |VDS|, |ID|.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Row {
+    pub l_um: f64,
+    pub w_um: f64,
+    pub vds_v: f64,
+    pub vgs_v: f64,
+    pub id_a: f64,
+    pub gm_s: f64,
+    pub gds_s: f64,
+    pub cgg_f: f64,
+    pub cgs_f: f64,
+    pub cgd_f: f64,
+    pub gm_id: f64,
+    pub id_w: f64,
+    pub n: f64,
+    pub ispec_a: f64,
+    pub ic: f64,
+}
+
+impl Row {
+    fn values(&self) -> [f64; 15] {
+        [
+            self.l_um, self.w_um, self.vds_v, self.vgs_v, self.id_a, self.gm_s, self.gds_s, self.cgg_f, self.cgs_f, self.cgd_f,
+            self.gm_id, self.id_w, self.n, self.ispec_a, self.ic,
+        ]
+    }
+    fn from_values(v: &[f64]) -> Row {
+        Row {
+            l_um: v[0], w_um: v[1], vds_v: v[2], vgs_v: v[3], id_a: v[4], gm_s: v[5], gds_s: v[6], cgg_f: v[7], cgs_f: v[8],
+            cgd_f: v[9], gm_id: v[10], id_w: v[11], n: v[12], ispec_a: v[13], ic: v[14],
+        }
+    }
+}
+
+/// A point as the sweep gives it, before the per-length figures are known.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Raw {
+    pub l_um: f64,
+    pub w_um: f64,
+    pub vds_v: f64,
+    pub vgs_v: f64,
+    pub id_a: f64,
+    pub gm_s: f64,
+    pub gds_s: f64,
+    pub cgg_f: f64,
+    pub cgs_f: f64,
+    pub cgd_f: f64,
+}
+
+/// One table: a device at a corner and temperature.
+#[derive(Debug, Clone)]
+pub struct Table {
+    pub device: String,
+    pub corner: String,
+    pub temp_c: f64,
+    /// Header lines, without their leading '#'.
+    pub header: Vec<String>,
+    pub rows: Vec<Row>,
+}
+
+/// The file name of a table: tables/DEVICE_CORNER_TEMP.csv, -40 written m40.
+pub fn file_name(device: &str, corner: &str, temp_c: i32) -> String {
+    let t = if temp_c < 0 { format!("m{}", -temp_c) } else { temp_c.to_string() };
+    format!("{device}_{corner}_{t}.csv")
+}
+
+/// The per-length figures from the raw sweep: n from the largest gm/ID at `plateau_vds`,
+/// Ispec where gm/ID falls to 2/(1 + sqrt 5) of it. Fails when a length has no point at
+/// that VDS, when gm/ID never falls that far, or when the sweep stops above `ic_floor`.
+pub fn derive(raw: &[Raw], temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Result<Vec<Row>> {
+    let mut lengths: Vec<f64> = raw.iter().map(|r| r.l_um).collect();
+    lengths.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    lengths.dedup();
+    let u = ut(temp_c);
+    let mut out = Vec::with_capacity(raw.len());
+    for &l in &lengths {
+        let mut curve: Vec<&Raw> = raw.iter().filter(|r| r.l_um == l && (r.vds_v - plateau_vds).abs() < 1e-9).collect();
+        if curve.is_empty() {
+            bail!("L = {l} um has no point at the plateau VDS {plateau_vds} V");
+        }
+        curve.sort_by(|a, b| a.vgs_v.partial_cmp(&b.vgs_v).unwrap());
+        let gmid: Vec<f64> = curve.iter().map(|r| r.gm_s / r.id_a).collect();
+        let (ipk, peak, valid_from) = plateau(&gmid, u).ok_or_else(|| anyhow!("L = {l} um: gm/ID has no plateau"))?;
+        let n = 1.0 / (u * peak);
+        let target = peak * 2.0 / (1.0 + 5f64.sqrt());
+        // First fall through the target above the plateau, interpolated in VGS.
+        let mut ispec = None;
+        for i in ipk..gmid.len() - 1 {
+            if gmid[i] >= target && gmid[i + 1] < target {
+                let t = (gmid[i] - target) / (gmid[i] - gmid[i + 1]);
+                let id = (curve[i].id_a.ln() + t * (curve[i + 1].id_a.ln() - curve[i].id_a.ln())).exp();
+                ispec = Some(id / (curve[i].w_um / l));
+                break;
+            }
+        }
+        let ispec = ispec.ok_or_else(|| anyhow!("L = {l} um: gm/ID never falls to IC = 1 within the sweep"))?;
+        // The lowest IC of the weak-inversion side that still stands on the plateau.
+        let lowest = curve[valid_from].id_a / (ispec * curve[valid_from].w_um / l);
+        for r in raw.iter().filter(|r| r.l_um == l) {
+            let ic = r.id_a / (ispec * r.w_um / r.l_um);
+            out.push(Row {
+                l_um: r.l_um, w_um: r.w_um, vds_v: r.vds_v, vgs_v: r.vgs_v, id_a: r.id_a, gm_s: r.gm_s, gds_s: r.gds_s,
+                cgg_f: r.cgg_f, cgs_f: r.cgs_f, cgd_f: r.cgd_f, gm_id: r.gm_s / r.id_a, id_w: r.id_a / r.w_um, n, ispec_a: ispec, ic,
+            });
+        }
+        if lowest > ic_floor {
+            bail!("L = {l} um: the sweep's lowest IC on the gm/ID plateau is {lowest:.4}, above the floor {ic_floor}");
+        }
+    }
+    Ok(out)
+}
+
+/// The plateau of gm/ID along a curve sorted by VGS: walking down from the highest VGS,
+/// gm/ID rises to its plateau; the walk stops where gm is not positive, where gm/ID passes
+/// 1/UT (n < 1: leakage, not channel current) or where it falls 3 % under the highest value
+/// seen. Returns the index of the highest value, that value, and the lowest index walked
+/// (the low end of the curve that the tables vouch for).
+pub fn plateau(gmid: &[f64], ut: f64) -> Option<(usize, f64, usize)> {
+    let mut best: Option<(usize, f64)> = None;
+    let mut low = gmid.len();
+    for i in (0..gmid.len()).rev() {
+        let g = gmid[i];
+        if !(g.is_finite() && g > 0.0 && g <= 1.0 / ut) {
+            break;
+        }
+        if let Some((_, b)) = best {
+            if g < 0.97 * b {
+                break;
+            }
+        }
+        if best.map_or(true, |(_, b)| g > b) {
+            best = Some((i, g));
+        }
+        low = i;
+    }
+    best.map(|(i, g)| (i, g, low))
+}
+
+/// A number in a table: five significant digits, so that tables built on two runs of one
+/// ngspice compare equal as text.
+fn fmt(v: f64) -> String { format!("{v:.4e}") }
+
+impl Table {
+    pub fn to_csv(&self) -> String {
+        let mut s = String::new();
+        for h in &self.header {
+            s.push_str(&format!("# {h}\n"));
+        }
+        s.push_str(&COLUMNS.join(","));
+        s.push('\n');
+        for r in &self.rows {
+            let v: Vec<String> = r.values().iter().map(|x| fmt(*x)).collect();
+            s.push_str(&v.join(","));
+            s.push('\n');
+        }
+        s
+    }
+
+    /// Reads a table. A missing file, a missing or unknown column, a line with the wrong
+    /// count of fields or a field that is not a finite number is an error.
+    pub fn read(path: &Path) -> Result<Table> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading gm/ID table {}", path.display()))?;
+        let stem = path.file_stem().and_then(|s| s.to_str()).ok_or_else(|| anyhow!("{}: no file name", path.display()))?;
+        let parts: Vec<&str> = stem.rsplitn(3, '_').collect();
+        if parts.len() != 3 {
+            bail!("{}: the name is not DEVICE_CORNER_TEMP.csv", path.display());
+        }
+        let temp_c: f64 = match parts[0].strip_prefix('m') {
+            Some(t) => -t.parse::<f64>().map_err(|_| anyhow!("{}: bad temperature in the name", path.display()))?,
+            None => parts[0].parse().map_err(|_| anyhow!("{}: bad temperature in the name", path.display()))?,
+        };
+        let mut header = Vec::new();
+        let mut rows = Vec::new();
+        let mut seen_columns = false;
+        for (i, line) in text.lines().enumerate() {
+            let at = || format!("{}:{}", path.display(), i + 1);
+            if let Some(h) = line.strip_prefix('#') {
+                header.push(h.trim_start().to_string());
+                continue;
+            }
+            if !seen_columns {
+                let cols: Vec<&str> = line.split(',').map(str::trim).collect();
+                if cols != COLUMNS {
+                    let missing: Vec<&str> = COLUMNS.iter().copied().filter(|c| !cols.contains(c)).collect();
+                    bail!("{}: the columns are not {}{}", at(), COLUMNS.join(","),
+                        if missing.is_empty() { String::new() } else { format!(" (missing: {})", missing.join(", ")) });
+                }
+                seen_columns = true;
+                continue;
+            }
+            let fields: Vec<&str> = line.split(',').collect();
+            if fields.len() != COLUMNS.len() {
+                bail!("{}: {} fields where {} are expected", at(), fields.len(), COLUMNS.len());
+            }
+            let mut v = [0f64; 15];
+            for (k, f) in fields.iter().enumerate() {
+                v[k] = f.trim().parse::<f64>().ok().filter(|x| x.is_finite())
+                    .ok_or_else(|| anyhow!("{}: column {} holds '{}', not a number", at(), COLUMNS[k], f.trim()))?;
+            }
+            rows.push(Row::from_values(&v));
+        }
+        if !seen_columns {
+            bail!("{}: no column line", path.display());
+        }
+        if rows.is_empty() {
+            bail!("{}: no data", path.display());
+        }
+        Ok(Table { device: parts[2].to_string(), corner: parts[1].to_string(), temp_c, header, rows })
+    }
+
+    /// The lengths of the table, ascending.
+    pub fn lengths(&self) -> Vec<f64> { sorted_unique(self.rows.iter().map(|r| r.l_um)) }
+
+    /// The drain voltages of the table, ascending.
+    pub fn vds_values(&self) -> Vec<f64> { sorted_unique(self.rows.iter().map(|r| r.vds_v)) }
+
+    /// The points at one length and drain voltage, by VGS.
+    pub fn curve(&self, l_um: f64, vds_v: f64) -> Vec<&Row> {
+        let mut c: Vec<&Row> = self.rows.iter().filter(|r| r.l_um == l_um && r.vds_v == vds_v).collect();
+        c.sort_by(|a, b| a.vgs_v.partial_cmp(&b.vgs_v).unwrap());
+        c
+    }
+}
+
+fn sorted_unique(it: impl Iterator<Item = f64>) -> Vec<f64> {
+    let mut v: Vec<f64> = it.collect();
+    v.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    v.dedup();
+    v
+}

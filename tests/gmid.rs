@@ -1,0 +1,170 @@
+//! The gm/ID tables' reader, interpolator, per-length figures, sweep input and junction
+//! reader: a missing file, a garbled line, a missing column and a lookup just past each
+//! end of the range fail; a lookup on a stored point returns the stored values; n and
+//! Ispec come back from points made with known values.
+
+use std::path::Path;
+
+use ilogsizer::gmid::isolbox;
+use ilogsizer::gmid::sweep::{deck, Input, Job};
+use ilogsizer::gmid::table::{derive, plateau, ut, Raw, Table};
+
+fn good() -> Table { Table::read(Path::new("tests/cases/gmid/good/sg13_lv_nmos_tt_27.csv")).unwrap() }
+
+fn err<T: std::fmt::Debug>(r: anyhow::Result<T>) -> String { format!("{:#}", r.expect_err("must fail")) }
+
+#[test]
+fn a_table_reads_with_its_name() {
+    let t = good();
+    assert_eq!((t.device.as_str(), t.corner.as_str(), t.temp_c), ("sg13_lv_nmos", "tt", 27.0));
+    assert_eq!(t.lengths(), vec![1.0, 5.0]);
+    assert_eq!(t.vds_values(), vec![0.2, 0.6]);
+    assert_eq!(t.rows.len(), 16);
+}
+
+#[test]
+fn missing_garbled_and_short_tables_fail() {
+    assert!(err(Table::read(Path::new("tests/cases/gmid/good/sg13_lv_nmos_tt_m40.csv"))).contains("reading gm/ID table"));
+    let e = err(Table::read(Path::new("tests/cases/gmid/bad/sg13_lv_nmos_tt_85.csv")));
+    assert!(e.contains("holds 'abc', not a number"), "{e}");
+    let e = err(Table::read(Path::new("tests/cases/gmid/bad/sg13_lv_nmos_ss_27.csv")));
+    assert!(e.contains("missing: cgd_f"), "{e}");
+    let e = err(Table::read(Path::new("tests/cases/gmid/bad/sg13_lv_nmos_ff_27.csv")));
+    assert!(e.contains("10 fields where 15 are expected"), "{e}");
+}
+
+#[test]
+fn a_lookup_on_a_stored_point_returns_the_stored_values() {
+    let t = good();
+    for r in &t.rows {
+        let p = t.at_density(r.l_um, r.vds_v, r.id_w).unwrap();
+        assert_eq!(p.vgs_v, r.vgs_v);
+        assert_eq!(p.gm_id, r.gm_id);
+        assert_eq!(p.ic, r.ic);
+        assert_eq!(p.cgg_w, r.cgg_f / r.w_um);
+    }
+    assert_eq!(t.n(5.0).unwrap(), 1.2);
+    assert_eq!(t.ispec(1.0).unwrap(), 1e-6);
+}
+
+#[test]
+fn a_lookup_between_points_lies_between_them() {
+    let t = good();
+    let c = t.curve(5.0, 0.6);
+    let mid = (c[1].id_w * c[2].id_w).sqrt();
+    let p = t.at_density(5.0, 0.6, mid).unwrap();
+    assert!(p.vgs_v > c[1].vgs_v && p.vgs_v < c[2].vgs_v);
+    // Half way in ln(ID/W): half way in VGS for an exponential.
+    assert!((p.vgs_v - 0.5 * (c[1].vgs_v + c[2].vgs_v)).abs() < 0.01, "{}", p.vgs_v);
+    let q = t.at_density(2.0, 0.4, 1e-8).unwrap();
+    assert!(q.gm_id > 0.0);
+}
+
+#[test]
+fn a_lookup_just_past_each_end_fails() {
+    let t = good();
+    let c = t.curve(1.0, 0.2);
+    let (lo, hi) = (c[0].id_w, c[c.len() - 1].id_w);
+    assert!(t.at_density(1.0, 0.2, lo).is_ok() && t.at_density(1.0, 0.2, hi).is_ok());
+    assert!(err(t.at_density(1.0, 0.2, lo * 0.999)).contains("outside the curve"));
+    assert!(err(t.at_density(1.0, 0.2, hi * 1.001)).contains("outside the curve"));
+    assert!(err(t.at_density(0.999, 0.2, 1e-8)).contains("L (um) = 0.999 is outside"));
+    assert!(err(t.at_density(5.001, 0.2, 1e-8)).contains("L (um) = 5.001 is outside"));
+    assert!(err(t.at_density(1.0, 0.199, 1e-8)).contains("VDS (V) = 0.199 is outside"));
+    assert!(err(t.at_density(1.0, 0.601, 1e-8)).contains("VDS (V) = 0.601 is outside"));
+    assert!(t.n(0.5).is_err() && t.ispec(20.0).is_err());
+}
+
+/// Points of an EKV device with known n and Ispec, and a leakage tail at the bottom.
+fn ekv(n: f64, isq: f64, temp: f64) -> Vec<Raw> {
+    let u = ut(temp);
+    let mut out = Vec::new();
+    for k in 0..=70 {
+        let vgs = -0.2 + 0.02 * k as f64;
+        let x = (vgs - 0.3) / (2.0 * n * u);
+        let f = |x: f64| (x.exp().ln_1p()).powi(2);
+        let ic = f(x);
+        let (w, l) = (5.0, 5.0);
+        let mut id = isq * w / l * ic;
+        let mut gm = id / (n * u) * 2.0 / (1.0 + (1.0 + 4.0 * ic).sqrt());
+        if k < 3 {
+            // Leakage: the current no longer falls with VGS and gm turns negative.
+            id = 1e-13 * (3 - k) as f64;
+            gm = -1e-12;
+        }
+        out.push(Raw { l_um: l, w_um: w, vds_v: 0.6, vgs_v: vgs, id_a: id, gm_s: gm, gds_s: id * 0.01, cgg_f: 1e-14, cgs_f: 7e-15, cgd_f: 1e-15 });
+    }
+    out
+}
+
+#[test]
+fn n_and_ispec_come_back_from_known_points() {
+    for (n, isq) in [(1.2, 8e-7), (1.35, 2e-7)] {
+        let rows = derive(&ekv(n, isq, 27.0), 27.0, 0.6, 0.005).unwrap();
+        assert!((rows[0].n - n).abs() / n < 0.01, "n {} against {n}", rows[0].n);
+        assert!((rows[0].ispec_a - isq).abs() / isq < 0.02, "Ispec {} against {isq}", rows[0].ispec_a);
+    }
+}
+
+#[test]
+fn a_sweep_that_stops_above_the_ic_floor_fails() {
+    let raw: Vec<Raw> = ekv(1.2, 8e-7, 27.0).into_iter().filter(|r| r.vgs_v > 0.2).collect();
+    let e = err(derive(&raw, 27.0, 0.6, 0.005));
+    assert!(e.contains("above the floor 0.005"), "{e}");
+    let e = err(derive(&ekv(1.2, 8e-7, 27.0), 27.0, 0.3, 0.005));
+    assert!(e.contains("no point at the plateau VDS"), "{e}");
+}
+
+#[test]
+fn the_plateau_ignores_a_leakage_tail_in_either_order_of_peaks() {
+    let u = ut(27.0);
+    // Walking down from the top: 5, 20, 31 (the plateau), 30.5, then leakage.
+    let g = [-50.0, 300.0, 30.5, 31.0, 20.0, 5.0];
+    assert_eq!(plateau(&g, u), Some((3, 31.0, 2)));
+    let g = [-50.0, 300.0, 31.0, 30.5, 20.0, 5.0];
+    assert_eq!(plateau(&g, u), Some((2, 31.0, 2)));
+    assert_eq!(plateau(&[-1.0, -2.0], u), None);
+}
+
+fn input() -> String { std::fs::read_to_string("designs/gmid.toml").unwrap() }
+
+#[test]
+fn the_sweep_input_is_checked() {
+    let i = Input::parse(&input()).unwrap();
+    assert_eq!(i.points_per_table(), 6 * 5 * 71);
+    assert!(err(Input::parse(&input().replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\""))).contains("unknown kit 'nokit'"));
+    assert!(err(Input::parse(&input().replace("vgs_step = 0.02", "vgs_step = 0.03"))).contains("does not divide"));
+    assert!(err(Input::parse(&input().replace("plateau_vds = 0.6", "plateau_vds = 0.5"))).contains("not one of the swept"));
+    assert!(err(Input::parse(&input().replace("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"sf\"]"))).contains("corner sf"));
+    assert!(err(Input::parse(&input().replace("workers = 4", "workers = 0"))).contains("at least 1"));
+    assert!(err(Input::parse("kit = ")).contains("garbled gm/ID input"));
+}
+
+#[test]
+fn the_deck_sweeps_a_pmos_below_its_source() {
+    let i = Input::parse(&input()).unwrap();
+    let n = deck(&i, &Job { device: "sg13_lv_nmos".into(), corner: "ff".into(), temp_c: -40 });
+    assert!(n.contains(".lib cornerMOSlv.lib mos_ff\n") && n.contains(".temp -40\n"));
+    assert!(n.contains("dc vg -0.2 1.2 0.02\n") && n.contains("alter vd dc = 0.6\n"));
+    assert!(n.contains("xm3 d g 0 0 sg13_lv_nmos w=5u l=5u ng=1 m=1\n"));
+    let p = deck(&i, &Job { device: "sg13_lv_pmos".into(), corner: "tt".into(), temp_c: 27 });
+    assert!(p.contains("dc vg 0.2 -1.2 -0.02\n") && p.contains("alter vd dc = -0.6\n"), "{p}");
+    assert!(p.contains("@n.xm0.nsg13_lv_pmos[cgg]"));
+}
+
+#[test]
+fn the_junction_is_read_from_each_corners_model() {
+    let models = Path::new("tests/cases/gmid/models");
+    let js = isolbox::read(models, &["tt".into(), "ss".into()]).unwrap();
+    assert_eq!(js.len(), 2);
+    assert_eq!((js[0].cj_f_um2, js[0].cjsw_f_um, js[0].mj, js[0].php_v), (1.0e-15, 0.5e-15, 0.5, 0.6));
+    // Hand calculation: 100 um^2 and 40 um at 0 V: 100 fF + 20 fF; at 0.8 V the area part
+    // falls by sqrt(2) and the side part by (1 + 0.8/0.6)^0.25.
+    assert!((js[0].capacitance(100.0, 40.0, 0.0) - 120e-15).abs() < 1e-20);
+    let c = js[0].capacitance(100.0, 40.0, 0.8);
+    let hand = 100e-15 / 2f64.sqrt() + 20e-15 / (1.0f64 + 0.8 / 0.6).powf(0.25);
+    assert!((c - hand).abs() < 1e-20);
+    assert!(err(isolbox::read(models, &["ff".into()])).contains("no model dincaparea_mod"));
+    assert!(err(isolbox::read(models, &["fs".into()])).contains("no section dio_fs"));
+    assert!(err(isolbox::read(Path::new("tests/cases/gmid/nowhere"), &["tt".into()])).contains("cornerDIO.lib"));
+}
