@@ -1,0 +1,54 @@
+//! The second simulation of the gm/ID tables: a separate two-point DC deck
+//! (tests/cases/gmid/two_point.sp, sg13_lv_nmos W/L = 5u/5u, VDS = 0.6 V, tt 27 degC, drain
+//! currents 2.5 nA and 25 nA, about IC 0.003 and 0.03) run in ngspice, against the committed
+//! table. VGS at each current and the two-point n must agree within 2 %: tight enough to
+//! catch a factor of 2 in a current or UT in place of n UT. Needs ngspice and PDK_ROOT; a
+//! missing tool or kit fails the test.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use ilogsizer::gmid::table::{ut, Table};
+
+fn value(log: &str, name: &str) -> f64 {
+    log.lines()
+        .filter_map(|l| l.split_once('='))
+        .find(|(k, _)| k.trim() == name)
+        .and_then(|(_, v)| v.split_whitespace().next()?.parse().ok())
+        .unwrap_or_else(|| panic!("the deck printed no '{name} = number':\n{log}"))
+}
+
+#[test]
+fn the_two_point_deck_agrees_with_the_table() {
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the check needs the kit"));
+    let dir = std::env::temp_dir().join(format!("ilogsizer-two-point-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::copy(pdk.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
+    std::fs::copy("tests/cases/gmid/two_point.sp", dir.join("two_point.sp")).unwrap();
+    let out = Command::new("ngspice")
+        .args(["-b", "two_point.sp"])
+        .current_dir(&dir)
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .expect("ngspice must run");
+    assert!(out.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&out.stderr));
+    let log = String::from_utf8_lossy(&out.stdout).into_owned();
+    let (vgs1, vgs2, n) = (value(&log, "vgs1"), value(&log, "vgs2"), value(&log, "n"));
+
+    let t = Table::read(Path::new("tables/sg13_lv_nmos_tt_27.csv")).unwrap();
+    let w = 5.0;
+    let p1 = t.at_density(5.0, 0.6, 2.5e-9 / w).unwrap();
+    let p2 = t.at_density(5.0, 0.6, 25e-9 / w).unwrap();
+    let n_table = (p2.vgs_v - p1.vgs_v) / (ut(27.0) * 10f64.ln());
+    eprintln!("deck: VGS {vgs1:.5} V, {vgs2:.5} V, n {n:.4}; table: VGS {:.5} V, {:.5} V, n {n_table:.4}, plateau n {:.4}",
+        p1.vgs_v, p2.vgs_v, t.n(5.0).unwrap());
+    let close = |a: f64, b: f64| (a - b).abs() <= 0.02 * b.abs();
+    assert!(close(p1.vgs_v, vgs1), "VGS at 2.5 nA: table {} V, deck {vgs1} V", p1.vgs_v);
+    assert!(close(p2.vgs_v, vgs2), "VGS at 25 nA: table {} V, deck {vgs2} V", p2.vgs_v);
+    assert!(close(n_table, n), "two-point n: table {n_table}, deck {n}");
+    // The table's plateau n lies under the two-point n, which sees a little of moderate
+    // inversion, and within 5 % of it.
+    let n_plateau = t.n(5.0).unwrap();
+    assert!(n_plateau <= n && n <= 1.05 * n_plateau, "plateau n {n_plateau}, two-point n {n}");
+    std::fs::remove_dir_all(&dir).ok();
+}
