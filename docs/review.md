@@ -8,7 +8,7 @@ says so.
 |---|---|---|---|
 | R1 | IC limit against saturation of diodes | lowpass1 is hand-sized to IC <= 0.05 at ff 85 degC with level-shifted diodes (docs/lowpass1.md); bench op prints the smallest VDS margin (VDS - 4 UT), gated by the own row vds_margin (at least 30 mV) at tt 27, ss -40 and ff 85 degC on the extracted netlist | lowpass1: vds_margin met, 38.6 mV worst at ff 85 degC (signoff run of 2026-12-22); gain_track_x2 at ff 85 degC waits for the sizer; the sizer's tests just past each limit come with the sizer |
 | R2 | input and output sharing a shifted source | lowpass1's input and output devices have their sources on VSS (netlist/lowpass1.spice); the 1 MHz check belongs to lowpass2 | lowpass1: by construction; lowpass2: not built |
-| R3 | parasitic poles and well capacitance | not covered: comes with the second-order sizer | not built |
+| R3 | parasitic poles and well capacitance | the gm/ID tables carry Cgg, Cgs and Cgd per point, and tables/isolbox.csv the isolated well's junction read from the kit's models (docs/gmid.md); the poles themselves come with the second-order sizer | open: inputs built, H(s) not built |
 | R4 | planted faults that miss their row | not covered: lowpass2's faults | not built |
 | R5 | the kit's KLayout LVS deck never run | not covered: comes with the array compiler (pending row ilogsizer:arrays) | not built |
 | R6 | bent rppd extracts long | not covered: lowpass1 has no resistor; comes with the PTAT reference | not built |
