@@ -168,3 +168,20 @@ fn the_junction_is_read_from_each_corners_model() {
     assert!(err(isolbox::read(models, &["fs".into()])).contains("no section dio_fs"));
     assert!(err(isolbox::read(Path::new("tests/cases/gmid/nowhere"), &["tt".into()])).contains("cornerDIO.lib"));
 }
+
+#[test]
+fn a_leakage_row_under_the_plateau_is_out_of_range() {
+    let mut t = good();
+    // Under the lowest point of one curve, a row whose gm/ID passes 1/UT: leakage.
+    let c0 = *t.curve(5.0, 0.6)[0];
+    let mut leak = c0;
+    leak.vgs_v -= 0.1;
+    leak.id_w = c0.id_w / 100.0;
+    leak.id_a = leak.id_w * leak.w_um;
+    leak.gm_id = 2.0 / ut(27.0);
+    leak.gm_s = leak.gm_id * leak.id_a;
+    t.rows.push(leak);
+    let e = err(t.at_density(5.0, 0.6, c0.id_w / 10.0));
+    assert!(e.contains("outside the curve"), "{e}");
+    assert!(t.at_density(5.0, 0.6, c0.id_w).is_ok());
+}

@@ -63,15 +63,16 @@ fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(f64, f64, f64
 
 impl Table {
     /// The part of a curve that lookups may use: from the highest VGS down, while the
-    /// current keeps falling and gm stays positive. Below that, leakage, not the channel,
-    /// sets the current, and the curve no longer maps a current to one VGS.
+    /// current keeps falling, gm stays positive and gm/ID stays under 1/UT (n >= 1). Below
+    /// that, leakage, not the channel, sets the current.
     pub fn valid_curve(&self, l_um: f64, vds_v: f64) -> Vec<&Row> {
         let c = self.curve(l_um, vds_v);
+        let limit = 1.0 / super::table::ut(self.temp_c);
         let mut k = c.len();
         while k > 0 {
             let r = c[k - 1];
             let falls = k == c.len() || r.id_w < c[k].id_w;
-            if !(falls && r.gm_s > 0.0 && r.id_w > 0.0) {
+            if !(falls && r.gm_s > 0.0 && r.id_w > 0.0 && r.gm_id <= limit) {
                 break;
             }
             k -= 1;

@@ -170,7 +170,7 @@ pub fn parse(i: &Input, job: &Job, dir: &Path) -> Result<Vec<Raw>> {
                 let o = 1 + k * OP_VARS.len();
                 let a = |x: f64| x.abs();
                 out.push(Raw {
-                    l_um: l, w_um: i.width_um, vds_v: vds, vgs_v: s * v[0],
+                    l_um: l, w_um: i.width_um, vds_v: vds, vgs_v: (s * v[0] * 1e6).round() / 1e6 + 0.0,
                     id_a: a(v[o]), gm_s: a(v[o + 1]), gds_s: a(v[o + 2]), cgg_f: a(v[o + 3]), cgs_f: a(v[o + 4]), cgd_f: a(v[o + 5]),
                 });
             }

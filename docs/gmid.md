@@ -1,0 +1,180 @@
+# gm/ID tables
+
+The sizer reads gm/ID, ID/W, n, Cgg/W and VGS of sg13_lv_nmos and sg13_lv_pmos from tables that
+`ilogsizer gmid` writes from ngspice sweeps of the kit's own models. Bulk is tied to source in every
+sweep, as in the filter. These are the tables of a log-domain design, not of a device with its bulk on a rail.
+
+## What the tables hold
+
+One file per device, corner and temperature: tables/DEVICE_CORNER_TEMP.csv. DEVICE is sg13_lv_nmos
+or sg13_lv_pmos, CORNER is tt, ss or ff (the kit's mos_tt, mos_ss, mos_ff), and TEMP is m40, 27 or 85 (m40 is
+-40 degC). That gives 18 files. The lines starting with '#' are the header: the generating command, the
+ngspice and kit versions, and the sweep's settings. Then come one CSV header row and the data rows:
+
+    l_um,w_um,vds_v,vgs_v,id_a,gm_s,gds_s,cgg_f,cgs_f,cgd_f,gm_id,id_w,n,ispec_a,ic
+
+- All values are magnitudes: a pMOS row holds VSG, VSD and |ID|.
+- W = 5 um at every L; L in {0.5, 1, 2, 5, 10, 20} um; VDS in {0.1, 0.2, 0.3, 0.6, 1.0} V; VGS
+  from -0.2 V to 1.2 V in 20 mV steps (71 points). That makes 2130 points per file and 38340 in all.
+- id_a, gm_s, gds_s, cgg_f, cgs_f and cgd_f are the PSP operating-point values (ids, gm, gds, cgg, cgs, cgd).
+- gm_id = gm/ID in 1/V. id_w = ID/W in A/um.
+- n, ispec_a and ic are derived per L (below).
+
+VDS is a dimension of the table, not a fixed condition. In weak inversion this kit's current at L = 5 um
+rises 1.5x from VDS = 0.2 V to 1.1 V (Design review of the architecture, R12).
+
+tables/isolbox.csv holds the isolated p-well's junction capacitance per area and per perimeter at the three
+corners. It is read from the kit's diode models, not simulated.
+
+## How they are made
+
+    PDK_ROOT=... target/release/ilogsizer gmid [--input designs/gmid.toml] [--out DIR] [--workers N]
+
+designs/gmid.toml lists the devices, corners, temperatures, W, the L list, the VGS range and step, and the VDS
+list. It also sets the VDS of the plateau (0.6 V), the lowest IC that every sweep must reach (0.005) and the
+number of ngspice runs at once. The tool runs one ngspice process per (device, corner, temperature). Each run
+is single-threaded, in its own folder under build/gmid/, with the kit's .spiceinit and
+`.lib cornerMOSlv.lib mos_CORNER`. The runs go in parallel with a bounded worker count. The number of points
+is set by the input, never by time. CI regenerates the tables and fails if they differ from the committed ones.
+
+## Equations
+
+Thermal voltage: UT = k T / q (25.865 mV at 27 degC, 20.091 mV at -40 degC, 30.863 mV at 85 degC).
+
+EKV, saturated, bulk on source, with the inversion coefficient IC = ID / (Ispec W/L):
+
+    gm/ID = (1 / (n UT)) * 2 / (1 + sqrt(1 + 4 IC))
+
+In weak inversion (IC << 1), gm/ID reaches its plateau 1/(n UT):
+
+    n = 1 / (UT * max gm/ID),  taken per L at VDS = 0.6 V
+
+At IC = 1, gm/ID has fallen to 2/(1 + sqrt 5) = 0.618 of the plateau. The specific current per square is
+read there, interpolated in VGS between the two grid points that straddle it:
+
+    Ispec = ID / (W/L)  where gm/ID = 0.618 / (n UT)
+    ic    = id_a / (ispec_a * W/L)
+
+The textbook form of the specific current, for the hand calculation:
+
+    Ispec = 2 n mu Cox UT^2,   Cox = eps_ox / tox
+
+The plateau is read only on the channel-current side of the curve. Walking down from the highest VGS,
+the search stops where gm/ID passes 1/UT or falls 3 % below its highest value. Below that point, at a few
+fA to pA, the current is leakage: gm/ID there falls, or rises past 1/UT where |ID| passes through zero.
+Those rows stay in the tables; the plots leave them out, and the reader refuses a lookup there: a curve
+is used only from its highest VGS down while the current keeps falling, gm stays positive and gm/ID stays
+under 1/UT (tests/gmid.rs, a_leakage_row_under_the_plateau_is_out_of_range).
+
+n and Ispec at L = 5 um, VDS = 0.6 V (tables as committed, ngspice-45, kit ihp-sg13g2 of 2024-10-14):
+
+| device | corner | n | Ispec per square |
+|---|---|---|---|
+| sg13_lv_nmos | tt 27 degC | 1.2152 | 0.804 uA |
+| sg13_lv_nmos | ss -40 degC | 1.2167 | 0.719 uA |
+| sg13_lv_nmos | ff 85 degC | 1.2224 | 0.845 uA |
+| sg13_lv_pmos | tt 27 degC | 1.2095 | 0.204 uA |
+| sg13_lv_pmos | ss -40 degC | 1.1902 | 0.150 uA |
+| sg13_lv_pmos | ff 85 degC | 1.2331 | 0.263 uA |
+
+## Second simulation: n and VGS from two points
+
+The deck tests/cases/gmid/two_point.sp is independent of the table's sweep. It sets sg13_lv_nmos at
+W/L = 5u/5u, bulk = source = 0, VDS = 0.6 V, mos_tt, 27 degC. It sweeps VGS from 0 to 0.3 V in 0.1 mV
+steps and finds VGS at two drain currents a decade apart: I1 = 2.5 nA and I2 = 25 nA. VDS is held at
+0.6 V; a diode-connected device would put VDS = VGS. With the table's Ispec = 0.804 uA per square,
+these currents are IC 0.0031 and 0.031 (geometric mean 0.0098). In weak inversion ID = I0 exp(VGS / (n UT)), so
+
+    n = (VGS2 - VGS1) / (UT ln 10)
+
+Run: the kit's .spiceinit copied beside the deck, PDK=ihp-sg13g2, `ngspice -b two_point.sp`, one thread,
+in a scratch folder; 0.25 s wall. It prints:
+
+| figure | deck | table (tt 27 degC, L = 5 um, VDS = 0.6 V) | difference |
+|---|---|---|---|
+| VGS1 at 2.5 nA | 26.453 mV | 26.458 mV (log-ID interpolation between VGS = 20 and 40 mV) | -0.005 mV |
+| VGS2 at 25 nA | 99.245 mV | 99.251 mV (between 80 and 100 mV) | -0.006 mV |
+| n | 1.2222 | 1.2152 (plateau) | +0.58 % |
+
+The two agree within 2 %. The test tests/gmid_second.rs runs the same deck in ngspice in every `cargo test`
+and holds VGS at both currents and the two-point n (the table's, from its own lookups: 1.2222) to the deck's
+within 2 %; it fails if ngspice or the kit is missing. The 2 % bound is tight enough to catch a factor of 2, or UT in place of n UT
+(n = 1 would be 18 % off). The two-point n sits above the plateau n because the decade reaches IC 0.031,
+where gm/ID is already 2 % below its plateau. Over the same two ICs, EKV gives a two-point n 1.2 % above
+the plateau. Taken from the table's own grid, the two-point n is 1.2223, the deck's figure to four digits.
+
+## Hand calculation of IC at one point
+
+The point: sg13_lv_nmos, W/L = 5u/5u, VDS = 0.6 V, ID = 100 nA, mos_tt, 27 degC.
+
+The kit's model card, sg13g2_lv_nmos_psp (PSP 103.6, TR = 27 degC):
+
+- toxo = 2.2404 nm (times the corner factor sg13g2_lv_nmos_toxo, 1 at mos_tt), epsroxo = 3.9.
+- uo = 0.045582 m^2/(V s) = 455.8 cm^2/(V s). This is the low-field mobility at TR.
+
+Then:
+
+    Cox   = 3.9 * 8.854e-12 F/m / 2.2404e-9 m = 15.41 fF/um^2
+    UT    = 25.865 mV
+    n     = 1.2152 (table, L = 5 um, VDS = 0.6 V)
+    Ispec = 2 * 1.2152 * 0.045582 m^2/(V s) * 15.41e-3 F/m^2 * (25.865 mV)^2 = 1.142 uA per square
+    IC    = 100 nA / (1.142 uA * 1) = 0.088
+
+The table gives Ispec = 0.804 uA per square there, so IC = 100 nA / 0.804 uA = 0.124. The nearest table row
+is VGS = 0.14 V, 86.2 nA, ic 0.107. The hand IC is 30 % below the table's: the hand Ispec is 1.42 times the
+table's.
+
+Why they differ: the hand calculation uses the low-field mobility uo, and the current in the device flows at
+an effective mobility that PSP reduces. PSP's mobility factor is roughly Gmob = 1 + (MUE Eeff)^THEMU + CS
+(Qb/(Qb + Qi))^(THECS/2); the last term is Coulomb scattering. In weak and moderate inversion Qi << Qb, so
+the Coulomb term tends to CS. The instance's local parameters at this point are printed by ngspice `show`
+after `.op` in a one-point deck (VGS = 0.22 V, a scratch run outside the repository): lp_betn = 0.04628
+m^2/(V s), which is uo with the length scaling at W/L = 1; lp_cs = 0.3496; lp_mue = 0.783; lp_themu = 1.80;
+lp_neff = 2.1e23 m^-3. The effective field from the depletion charge is roughly 0.15 to 0.21 MV/cm (a rough
+estimate, surface potential near 0.7 V), so the MUE term is 0.02 to 0.04. Then Gmob = 1.37 to 1.39, and the
+effective mobility is 0.04628 / 1.38 = 333 to 338 cm^2/(V s). With that mobility, Ispec = 0.835 to 0.846 uA
+per square and IC = 0.118 to 0.120: 4 to 5 % from the table. Part of the rest is the extraction: Ispec is
+read where gm/ID = 0.618 of the plateau, at IC = 1. There Cox is lower than eps_ox/tox (quantum-mechanical
+and poly-depletion corrections) and the inversion charge adds to the field, so the MUE term is larger than
+at the plateau. So the hand calculation with uo alone overestimates Ispec and underestimates IC.
+
+Against the architecture: "ilogsizer: architecture", section 1, gives Ispec about 0.9 to 1.2 uA per square
+with toxo = 2.24 nm. That range is the low-field figure (1.14 uA above). The tables give 0.80 uA at tt 27
+degC and 0.72 to 0.85 uA over the nine corner and temperature pairs (nMOS, L = 5 um). The same section calls
+n = 1.235 (gm/ID = 31.3 /V at 20 nA per square) the weak-inversion plateau. The table gives 31.30 /V at 20
+nA per square, the same reading, but the plateau is 31.82 /V (n = 1.2152): 20 nA per square is IC 0.025,
+1.6 % down the curve. The same section says Ispec falls about 7 % at 85 degC. The tables give a rise of 0.2 %
+from 27 to 85 degC at mos_tt (0.804 to 0.806 uA, nMOS, L = 5 um), so the worst-corner IC at 85 degC comes
+from the rise of the bias current, not from a fall of Ispec.
+
+## Plots
+
+The PNGs are generated by docs/gmid_plots.py from tables/*.csv; rerun it after the tables change. All
+curves are at VDS = 0.6 V, W = 5 um, bulk = source, channel-current side only (see Equations).
+
+gm/ID against ID/W, one curve per L, mos_tt 27 degC:
+
+![sg13_lv_nmos gm/ID against ID/W per L, tt 27 degC](gmid/gmid_nmos_tt27.png)
+
+![sg13_lv_pmos gm/ID against ID/W per L, tt 27 degC](gmid/gmid_pmos_tt27.png)
+
+gm/ID against ID/W at L = 5 um, the three corners at -40, 27 and 85 degC. The plateau is set by temperature
+(1/(n UT)); at one temperature the three corners nearly overlap on this scale:
+
+![sg13_lv_nmos gm/ID at L = 5 um, corners](gmid/gmid_nmos_corners_l5.png)
+
+![sg13_lv_pmos gm/ID at L = 5 um, corners](gmid/gmid_pmos_corners_l5.png)
+
+Slope factor. Left: the local 1/(UT gm/ID) against ID/W at L = 5 um, from IC 0.001 to 10, per corner. It equals
+n on the plateau and rises as the device leaves weak inversion. Right: the table's n against L, per corner.
+n is highest at L = 0.5 um and flattens above L = 2 um:
+
+![sg13_lv_nmos slope factor](gmid/n_nmos.png)
+
+![sg13_lv_pmos slope factor](gmid/n_pmos.png)
+
+## Wall time
+
+`ilogsizer gmid` on this machine (8 cores), 18 sweeps of 2,130 points, 38,340 points in all, run of
+2026-12-22 after the tables landed: 3.65 s with 1 worker, 1.08 s with 4 (the input's count), 0.60 s with 8;
+1.87 s with 4 workers under `taskset -c 0-1`. Each sweep takes 0.2 s in ngspice.
