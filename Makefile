@@ -19,7 +19,7 @@ GDS      := $(BLOCKS:%=build/gds/%.gds)
 .PHONY: all views test check signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(TABLES) $(NETLISTS) $(GDS) $(LEFS)
+all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS)
 
 # gm/ID tables and the isolated well's junction, from ngspice sweeps of the kit's models.
 $(TABLES): designs/gmid.toml $(BIN)
@@ -28,16 +28,25 @@ $(TABLES): designs/gmid.toml $(BIN)
 $(BIN): FORCE
 	$(CARGO) build --release --locked
 
-build/views/netlist/%.spice: designs/%.toml $(BIN)
+# Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
+# committed gm/ID tables.
+SIZED    := lowpass1
+SIZINGS  := $(SIZED:%=build/%/sizing.json)
+
+build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml $(BIN)
+	$(BIN) size $* --out build/views
+
+build/views/netlist/%.spice: designs/%.toml $(BIN) $(SIZINGS)
 	$(BIN) netlist $* --out build/views
 
-build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN)
+build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(SIZINGS)
 	$(BIN) layout $* --out build/views
 
 views: all
 	mkdir -p netlist lef
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
 	mkdir -p tables && cp build/views/tables/*.csv tables/
+	for b in $(SIZED); do cp build/views/docs/$$b-sizing.md docs/; done
 
 test:
 	@mkdir -p build

@@ -5,6 +5,7 @@ pub mod gmid;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod sizer;
 
 use std::path::Path;
 

@@ -49,6 +49,18 @@ enum Cmd {
         #[arg(long)]
         workers: Option<usize>,
     },
+    /// Sizes BLOCK from its specification: writes build/BLOCK/sizing.json,
+    /// build/BLOCK/predict.csv and OUT/docs/BLOCK-sizing.md.
+    Size {
+        block: String,
+        /// Folder that receives docs/ (default: the root, i.e. the committed report).
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// The post step of BLOCK's ac bench: reads the run's log in $SIGNOFF_DIR and the
+    /// sizer's prediction at $SIGNOFF_PROCESS and $SIGNOFF_TEMP, and prints fc_ratio,
+    /// gain_err_db, fc_ratio_low and gain_err_x2_db.
+    Track { block: String },
     /// Checks the kit name given (only ihp-sg13g2 is known).
     Kit { name: String },
 }
@@ -107,6 +119,34 @@ fn run(cli: Cli) -> Result<()> {
             let text = ilogsizer::gmid::isolbox::to_csv(&js, &header);
             ilogsizer::write_atomic(&iso, |tmp| Ok(std::fs::write(tmp, &text)?))?;
             println!("wrote {} tables and {}", paths.len(), iso.display());
+        }
+        Cmd::Size { block, out } => {
+            let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow::anyhow!("PDK_ROOT is not set"))?);
+            let models = pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models");
+            let (sizing, _) = ilogsizer::sizer::first_order::size(&cli.root, &block, &models)?;
+            let p = sizing.write(&cli.root)?;
+            let d0 = ilogsizer::design::Design::load(&cli.root, &block)?;
+            let spec = ilogsizer::sizer::first_order::Spec::from_design(&d0)?;
+            let pred = cli.root.join("build").join(&block).join("predict.csv");
+            let text = ilogsizer::sizer::first_order::predict_csv(&sizing);
+            ilogsizer::write_atomic(&pred, |tmp| Ok(std::fs::write(tmp, &text)?))?;
+            let rep = out.unwrap_or_else(|| cli.root.clone()).join("docs").join(format!("{block}-sizing.md"));
+            let text = ilogsizer::sizer::first_order::report(&sizing, &spec);
+            ilogsizer::write_atomic(&rep, |tmp| Ok(std::fs::write(tmp, &text)?))?;
+            println!("wrote {}, {} and {}: {:?}, {:.0} um^2", p.display(), pred.display(), rep.display(), sizing.vars, sizing.area_um2);
+        }
+        Cmd::Track { block } => {
+            let env = |k: &str| std::env::var(k).map_err(|_| anyhow::anyhow!("{k} is not set: run as a signoff bench's post step"));
+            let dir = PathBuf::from(env("SIGNOFF_DIR")?);
+            let process = env("SIGNOFF_PROCESS")?;
+            let temp: f64 = env("SIGNOFF_TEMP")?.parse().map_err(|_| anyhow::anyhow!("SIGNOFF_TEMP is not a number"))?;
+            let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| anyhow::anyhow!("reading {}: {e}", dir.join("run.log").display()))?;
+            let (_, text) = ilogsizer::design::Design::text(&cli.root, &block)?;
+            let pred = cli.root.join("build").join(&block).join("predict.csv");
+            let p = ilogsizer::sizer::track::prediction(&pred, &text, &process, temp.round() as i32)?;
+            for (k, v) in ilogsizer::sizer::track::figures(&log, &p)? {
+                println!("{k} = {v:.6e}");
+            }
         }
         Cmd::Kit { name } => {
             ilogsizer::kit::check_kit(&name)?;

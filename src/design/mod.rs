@@ -68,6 +68,9 @@ pub struct Design {
     pub about: Vec<String>,
     #[serde(rename = "device")]
     pub devices: Vec<Device>,
+    /// The sizer's specification and search space (read by `ilogsizer size`).
+    #[serde(default)]
+    pub sizing: Option<toml::Value>,
 }
 
 /// A device's terminals and nets after validation, bulk included.
@@ -78,7 +81,8 @@ pub struct Pins {
 
 impl Design {
     /// designs/NAME.toml under `root`, read and validated. An unknown block is an error.
-    pub fn load(root: &Path, block: &str) -> Result<Design> {
+    /// designs/BLOCK.toml under `root`, its text. An unknown block is an error.
+    pub fn text(root: &Path, block: &str) -> Result<(PathBuf, String)> {
         if block.is_empty() || !block.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             bail!("'{block}' is not a block name (letters, digits and _ only)");
         }
@@ -87,15 +91,60 @@ impl Design {
             bail!("unknown block '{block}': no design file {}", path.display());
         }
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-        let d = Design::parse(&text).with_context(|| format!("in {}", path.display()))?;
+        Ok((path, text))
+    }
+
+    /// designs/BLOCK.toml under `root`, read and validated. Sizes given as the names of
+    /// sizer variables take their values from build/BLOCK/sizing.json, which must have
+    /// been written from this very design file.
+    pub fn load(root: &Path, block: &str) -> Result<Design> {
+        let (path, text) = Design::text(root, block)?;
+        let vars = if Design::variables(&text)?.is_empty() {
+            BTreeMap::new()
+        } else {
+            crate::sizer::sizing::Sizing::load_for(root, block, &text)?.vars
+        };
+        let d = Design::parse_with(&text, &vars).with_context(|| format!("in {}", path.display()))?;
         if d.name != block {
             bail!("{} names the block '{}', not '{block}'", path.display(), d.name);
         }
         Ok(d)
     }
 
-    pub fn parse(text: &str) -> Result<Design> {
-        let d: Design = toml::from_str(text).map_err(|e| anyhow!("garbled design file: {e}"))?;
+    pub fn parse(text: &str) -> Result<Design> { Design::parse_with(text, &BTreeMap::new()) }
+
+    /// The names of the sizer variables that the design's devices use for w or l.
+    pub fn variables(text: &str) -> Result<BTreeSet<String>> {
+        let v: toml::Value = toml::from_str(text).map_err(|e| anyhow!("garbled design file: {e}"))?;
+        let mut out = BTreeSet::new();
+        if let Some(devs) = v.get("device").and_then(|d| d.as_array()) {
+            for d in devs {
+                for k in ["w", "l"] {
+                    if let Some(name) = d.get(k).and_then(|x| x.as_str()) {
+                        out.insert(name.to_string());
+                    }
+                }
+            }
+        }
+        Ok(out)
+    }
+
+    /// Parses a design, putting the values of `vars` in place of sizes given by name.
+    pub fn parse_with(text: &str, vars: &BTreeMap<String, f64>) -> Result<Design> {
+        let mut v: toml::Value = toml::from_str(text).map_err(|e| anyhow!("garbled design file: {e}"))?;
+        if let Some(devs) = v.get_mut("device").and_then(|d| d.as_array_mut()) {
+            for d in devs {
+                let dev = d.get("name").and_then(|n| n.as_str()).unwrap_or("?").to_string();
+                for k in ["w", "l"] {
+                    let Some(name) = d.get(k).and_then(|x| x.as_str()).map(str::to_string) else { continue };
+                    let val = vars.get(&name).ok_or_else(|| {
+                        anyhow!("device {dev}: {k} is the sizer variable '{name}', which has no value (run `ilogsizer size`)")
+                    })?;
+                    d.as_table_mut().unwrap().insert(k.to_string(), toml::Value::Float(*val));
+                }
+            }
+        }
+        let d: Design = v.try_into().map_err(|e| anyhow!("garbled design file: {e}"))?;
         d.validate()?;
         Ok(d)
     }

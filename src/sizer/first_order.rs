@@ -1,0 +1,488 @@
+//! The first-order sizer: lowpass1, the thesis's figure 4.2 in nMOS with matched level
+//! shifts and cascodes (docs/sizer.md gives the equations; docs/lowpass1.md the circuit).
+//!
+//! Variables: the input/output group's W and L (MIN, MOUT and their cascodes MCI, MCO)
+//! and the side of the square state capacitor C1. The other devices keep the sizes the
+//! design file gives. For each length of the specification's list, the width is the least
+//! that keeps IC <= ic_max at every corner, and C1 the least that puts the pole at fc at
+//! the first corner; the point is drawn by the tiler and kept if every bound holds at
+//! every corner. The smallest drawn area wins.
+
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
+
+use super::fingerprint;
+use super::kitcap::Cmim;
+use super::sizing::{Margin, Prediction, Sizing};
+use crate::design::Design;
+use crate::gmid::isolbox::Junction;
+use crate::gmid::table::{file_name, ut, Table};
+use crate::layout::block;
+
+/// The specification: the design file's [sizing] table.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    /// Target pole at the first corner, Hz.
+    pub fc_hz: f64,
+    /// The unit current: I01 = I02 = the DC input bias, A.
+    pub i_unit: f64,
+    /// Largest inversion coefficient of a translinear or output device.
+    pub ic_max: f64,
+    /// VDS - 4 UT that every saturated device keeps, V.
+    pub vds_margin: f64,
+    /// Lowest IOUT voltage of the stated range, V.
+    pub iout_min: f64,
+    pub vdd: f64,
+    /// Area budget, um^2.
+    pub area_max_um2: f64,
+    /// Least ratio of a parasitic pole in the loop to fc.
+    pub pole_ratio_min: f64,
+    /// Candidate lengths, um.
+    pub l_in: Vec<f64>,
+    /// Widths are rounded up to this, um.
+    pub w_step: f64,
+    /// (process, temperature) pairs; the first sets fc.
+    pub corners: Vec<(String, i32)>,
+}
+
+impl Spec {
+    pub fn from_design(d: &Design) -> Result<Spec> {
+        let v = d.sizing.clone().ok_or_else(|| anyhow!("block {} has no [sizing] table", d.name))?;
+        let s: Spec = v.try_into().map_err(|e| anyhow!("garbled [sizing] table: {e}"))?;
+        let pos = |x: f64| x.is_finite() && x > 0.0;
+        if !(pos(s.fc_hz) && pos(s.i_unit) && pos(s.ic_max) && pos(s.vdd) && pos(s.area_max_um2) && pos(s.pole_ratio_min) && pos(s.w_step)) {
+            bail!("[sizing]: fc_hz, i_unit, ic_max, vdd, area_max_um2, pole_ratio_min and w_step must be positive");
+        }
+        if s.ic_max >= 1.0 {
+            bail!("[sizing]: ic_max = {} is not weak inversion; the log-domain equations need it well under 1", s.ic_max);
+        }
+        if s.iout_min >= s.vdd {
+            bail!("[sizing]: iout_min = {} V is not under vdd = {} V", s.iout_min, s.vdd);
+        }
+        if s.l_in.is_empty() || s.corners.is_empty() {
+            bail!("[sizing]: l_in and corners must each name at least one value");
+        }
+        if !s.l_in.iter().all(|&l| pos(l)) {
+            bail!("[sizing]: lengths must be positive");
+        }
+        Ok(s)
+    }
+}
+
+/// The devices the equations name, with their sizes in um and currents in A.
+#[derive(Debug, Clone, Copy)]
+pub struct Dev {
+    pub w: f64,
+    pub l: f64,
+}
+
+/// What the sizer reads from the kit and the tables.
+pub struct Kit {
+    /// Table of sg13_lv_nmos and sg13_lv_pmos per (process, temperature).
+    pub nmos: BTreeMap<(String, i32), Table>,
+    pub pmos: BTreeMap<(String, i32), Table>,
+    /// Table files read, with fingerprints.
+    pub files: Vec<(String, String)>,
+    pub junction: BTreeMap<String, Junction>,
+    pub cmim: Cmim,
+}
+
+impl Kit {
+    /// The tables under root/tables for the specification's corners, tables/isolbox.csv,
+    /// and cap_cmim at cap_typ from the kit's model files.
+    pub fn load(root: &Path, spec: &Spec, models: &Path) -> Result<Kit> {
+        let mut nmos = BTreeMap::new();
+        let mut pmos = BTreeMap::new();
+        let mut files = Vec::new();
+        for (p, t) in &spec.corners {
+            for (dev, map) in [("sg13_lv_nmos", &mut nmos), ("sg13_lv_pmos", &mut pmos)] {
+                let rel = format!("tables/{}", file_name(dev, p, *t));
+                let path = root.join(&rel);
+                let table = Table::read(&path)?;
+                files.push((rel, fingerprint(&std::fs::read(&path)?)));
+                map.insert((p.clone(), *t), table);
+            }
+        }
+        let iso = root.join("tables/isolbox.csv");
+        let text = std::fs::read_to_string(&iso).with_context(|| format!("reading {}", iso.display()))?;
+        files.push(("tables/isolbox.csv".into(), fingerprint(text.as_bytes())));
+        let mut junction = BTreeMap::new();
+        for line in text.lines().filter(|l| !l.starts_with('#')).skip(1) {
+            let f: Vec<&str> = line.split(',').collect();
+            let num = |k: usize| -> Result<f64> {
+                f.get(k).and_then(|x| x.trim().parse::<f64>().ok()).ok_or_else(|| anyhow!("{}: garbled line '{line}'", iso.display()))
+            };
+            junction.insert(
+                f[0].to_string(),
+                Junction { corner: f[0].to_string(), cj_f_um2: num(1)?, cjsw_f_um: num(2)?, mj: num(3)?, mjsw: num(4)?, vj_v: num(5)?, php_v: num(6)? },
+            );
+        }
+        let cmim = super::kitcap::read(models, "cap_typ")?;
+        Ok(Kit { nmos, pmos, files, junction, cmim })
+    }
+}
+
+/// Everything predicted at one corner for one candidate.
+#[derive(Debug, Clone)]
+pub struct CornerFigures {
+    pub process: String,
+    pub temp_c: i32,
+    /// Inversion coefficient of MIN, M2, M3, MOUT at the nominal bias.
+    pub ic: [f64; 4],
+    /// VDS of MIN, M2, M3, MOUT, V.
+    pub vds_loop: [f64; 4],
+    /// Smallest VDS - (4 UT + margin) over the saturated devices, V, and which.
+    pub vds_margin: (f64, String),
+    /// Predicted gain error from the loop's VDS differences, dB (design review R12).
+    pub gain_err_vds_db: f64,
+    /// Capacitance on the state node, F, and its parts.
+    pub c_node: f64,
+    pub c_junction: f64,
+    /// n UT of M3 at its operating point, V.
+    pub nut: f64,
+    pub fc_hz: f64,
+    pub fc_low_hz: f64,
+    /// The parasitic pole at IIN, Hz.
+    pub pole_iin_hz: f64,
+}
+
+/// The sizes of the named devices in a resolved design.
+fn dev(d: &Design, name: &str) -> Result<Dev> {
+    let x = d.devices.iter().find(|x| x.name == name).ok_or_else(|| anyhow!("lowpass1's sizer needs a device {name}"))?;
+    Ok(Dev { w: x.w, l: x.l })
+}
+
+/// The drain voltage used for a table lookup: the predicted one, held inside the table.
+fn clamp_vds(t: &Table, v: f64) -> f64 {
+    let vs = t.vds_values();
+    v.clamp(vs[0], vs[vs.len() - 1])
+}
+
+/// The figures of a resolved design at one corner.
+pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -> Result<CornerFigures> {
+    let key = (process.to_string(), temp_c);
+    let tn = kit.nmos.get(&key).ok_or_else(|| anyhow!("no nMOS table at {process} {temp_c} degC"))?;
+    let tp = kit.pmos.get(&key).ok_or_else(|| anyhow!("no pMOS table at {process} {temp_c} degC"))?;
+    let i = spec.i_unit;
+    let u = ut(temp_c as f64);
+    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3"];
+    let mut sz = BTreeMap::new();
+    for n in names {
+        sz.insert(n, dev(d, n)?);
+    }
+    // VGS of an nMOS carrying `id` at drain voltage `vds` (bulk on source: the tables).
+    let vgs = |n: &str, id: f64, vds: f64| -> Result<f64> {
+        let x = sz[n];
+        Ok(tn.at_density(x.l, clamp_vds(tn, vds), id / x.w).with_context(|| format!("{n} at {process} {temp_c} degC"))?.vgs_v)
+    };
+    // Two passes: drain voltages guessed at 0.3 V, then taken from the first pass.
+    let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
+    let mut nodes = BTreeMap::new();
+    for _ in 0..2 {
+        let g1 = vgs("MIN", i, vd["MIN"])?;
+        let iin = g1 + vgs("MSH1", i, vd["MSH1"])?;
+        let yi = iin - vgs("MCI", i, vd["MCI"])?;
+        let g3 = iin + vgs("M2", i, vd["M2"])?;
+        let t2 = g3 + vgs("MSH2", i, vd["MSH2"])?;
+        let y2 = t2 - vgs("MC2", i, vd["MC2"])?;
+        let n5 = g3 - vgs("M3", i, vd["M3"])?;
+        let y3 = t2 - vgs("MC3", i, vd["MC3"])?;
+        let g4 = n5 - vgs("MSHO", i, vd["MSHO"])?;
+        let yo = n5 - vgs("MCO", i, vd["MCO"])?;
+        vd.insert("MIN", yi);
+        vd.insert("MCI", iin - yi);
+        vd.insert("M2", y2 - iin);
+        vd.insert("MC2", t2 - y2);
+        vd.insert("M3", y3 - n5);
+        vd.insert("MC3", spec.vdd - y3);
+        vd.insert("MOUT", yo);
+        vd.insert("MCO", spec.iout_min - yo);
+        vd.insert("MSH2", spec.vdd - g3);
+        nodes = BTreeMap::from([("G1", g1), ("IIN", iin), ("G3", g3), ("T2", t2), ("N5", n5), ("G4", g4), ("YO", yo)]);
+        let _ = g4;
+    }
+    let ic = |n: &str, id: f64| -> Result<f64> { let x = sz[n]; Ok(id / (tn.ispec(x.l)? * x.w / x.l)) };
+    let ics = [ic("MIN", i)?, ic("M2", i)?, ic("M3", i)?, ic("MOUT", i)?];
+    // Saturation: VDS >= 4 UT + margin for the loop devices, the cascodes that are not
+    // diodes, and the pMOS source XMF3 under T2.
+    let need = 4.0 * u + spec.vds_margin;
+    let mut worst = (f64::MAX, String::new());
+    for n in ["MIN", "M2", "M3", "MOUT", "MC3", "MCO"] {
+        let m = vd[n] - need;
+        if m < worst.0 {
+            worst = (m, n.to_string());
+        }
+    }
+    let m = (spec.vdd - nodes["T2"]) - need;
+    if m < worst.0 {
+        worst = (m, "MF3".to_string());
+    }
+    // Gain error from the loop's drain voltages: ID = Is exp(VGS/(n UT)) f(VDS), so
+    // IOUT = IIN I02/I01 * f(M3) f(MOUT) / (f(MIN) f(M2)). f from the table at the
+    // device's VGS, relative to VDS = 0.3 V.
+    let f = |n: &str| -> Result<f64> {
+        let x = sz[n];
+        let at = |v: f64| tn.at_density(x.l, clamp_vds(tn, v), i / x.w).map(|p| p.vgs_v);
+        // Same current at two drain voltages: the VGS difference, as a current factor.
+        let dv = at(0.3)? - at(vd[n])?;
+        let gm_id = tn.at_density(x.l, clamp_vds(tn, vd[n]), i / x.w)?.gm_id;
+        Ok((gm_id * dv).exp())
+    };
+    let gain_err_vds_db = 20.0 * ((f("M3")? * f("MOUT")?) / (f("MIN")? * f("M2")?)).log10();
+    // The state node: C1, M3's well junction at VR = VDD - V(N5), and the gates on N5.
+    let c1 = d.devices.iter().find(|x| x.name == "C1").ok_or_else(|| anyhow!("lowpass1's sizer needs the capacitor C1"))?;
+    let c_mim = kit.cmim.capacitance(c1.w, c1.l);
+    let j = kit.junction.get(process).ok_or_else(|| anyhow!("tables/isolbox.csv has no corner {process}"))?;
+    let (a, p) = well_hole(sz["M3"]);
+    let c_junction = j.capacitance(a, p, spec.vdd - nodes["N5"]);
+    let cgg = |n: &str| -> Result<f64> { let x = sz[n]; Ok(tn.at_density(x.l, clamp_vds(tn, vd[n]), i / x.w)?.cgg_w * x.w) };
+    let c_node = c_mim + c_junction + cgg("MSHO")? + cgg("MCO")?;
+    let gm_id_m3 = |id: f64| -> Result<f64> { let x = sz["M3"]; Ok(tn.at_density(x.l, clamp_vds(tn, vd["M3"]), id / x.w)?.gm_id) };
+    let nut = 1.0 / gm_id_m3(i)?;
+    let fc_hz = i / (2.0 * PI * c_node * nut);
+    let fc_low_hz = (i / 4.0) / (2.0 * PI * c_node / gm_id_m3(i / 4.0)?);
+    // The pole at IIN: 1/gm of the input side over M2's well junction and MSH1's gate.
+    let jin = j.capacitance(well_hole(sz["M2"]).0, well_hole(sz["M2"]).1, spec.vdd - nodes["IIN"]);
+    let gm_in = i * tn.at_density(sz["MIN"].l, clamp_vds(tn, vd["MIN"]), i / sz["MIN"].w)?.gm_id;
+    let pole_iin_hz = gm_in / (2.0 * PI * (jin + cgg("MSH1")? + cgg("MCI")?));
+    let _ = tp;
+    Ok(CornerFigures {
+        process: process.into(),
+        temp_c,
+        ic: ics,
+        vds_loop: [vd["MIN"], vd["M2"], vd["M3"], vd["MOUT"]],
+        vds_margin: worst,
+        gain_err_vds_db,
+        c_node,
+        c_junction,
+        nut,
+        fc_hz,
+        fc_low_hz,
+        pole_iin_hz,
+    })
+}
+
+/// Area and perimeter (um^2, um) of the isolated p-well that the tiler draws around an
+/// nMOS of this size: the same generator, asked for its hole.
+pub fn well_hole(x: Dev) -> (f64, f64) {
+    let (w, l) = ((x.w * 1000.0).round() as i64, (x.l * 1000.0).round() as i64);
+    match crate::layout::devices::nmos_iso("probe", w, l).ok().and_then(|c| iso_hole(&c)) {
+        Some(h) => (h.area_nm2() as f64 * 1e-6, 2.0 * (h.width() + h.height()) as f64 * 1e-3),
+        None => (f64::NAN, f64::NAN),
+    }
+}
+
+/// The hole of an isolated-well cell: the NWell ring's inside.
+fn iso_hole(c: &crate::layout::geom::Cell) -> Option<crate::layout::geom::Rect> {
+    let nw: Vec<_> = c.on(crate::kit::layers::NWELL).copied().collect();
+    if nw.len() != 4 {
+        return None;
+    }
+    let bb = nw.iter().skip(1).fold(nw[0], |a, r| a.union(r));
+    // The left and right sides span the hole's height; the bottom and top its width.
+    let side = |r: &&crate::layout::geom::Rect| r.y0 > bb.y0 && r.y1 < bb.y1;
+    let left = nw.iter().filter(side).find(|r| r.x0 == bb.x0).copied()?;
+    let right = nw.iter().filter(side).find(|r| r.x1 == bb.x1).copied()?;
+    Some(crate::layout::geom::Rect::new(left.x1, left.y0, right.x0, left.y1))
+}
+
+/// The variables the first-order sizer sets.
+pub const VARS: [&str; 3] = ["w_in", "l_in", "c_side"];
+
+/// The candidate of least area; of equal areas, the first. None for no candidate.
+pub fn pick_min<T>(cands: Vec<(f64, T)>) -> Option<(f64, T)> {
+    let mut best: Option<(f64, T)> = None;
+    for (a, t) in cands {
+        if best.as_ref().map_or(true, |(b, _)| a < *b) {
+            best = Some((a, t));
+        }
+    }
+    best
+}
+
+/// Width (um) that keeps IC <= ic_max for `id` at length `l` at every corner, rounded up
+/// to the specification's step.
+fn width_for(spec: &Spec, kit: &Kit, id: f64, l: f64) -> Result<f64> {
+    let mut w: f64 = 0.0;
+    for t in kit.nmos.values() {
+        w = w.max(id * l / (spec.ic_max * t.ispec(l)?));
+    }
+    Ok(((w / spec.w_step) - 1e-9).ceil() * spec.w_step)
+}
+
+/// A candidate checked: its variables, area, figures per corner and every margin.
+#[derive(Debug, Clone)]
+pub struct Checked {
+    pub vars: BTreeMap<String, f64>,
+    pub area_um2: f64,
+    pub corners: Vec<CornerFigures>,
+    pub margins: Vec<Margin>,
+}
+
+impl Checked {
+    pub fn failed(&self) -> Vec<&Margin> { self.margins.iter().filter(|m| m.margin < 0.0).collect() }
+}
+
+fn margin(bound: &str, corner: &str, value: f64, limit: f64, upper: bool, unit: &str) -> Margin {
+    Margin {
+        bound: bound.into(),
+        corner: corner.into(),
+        value,
+        limit,
+        margin: if upper { limit - value } else { value - limit },
+        unit: unit.into(),
+    }
+}
+
+/// Builds and checks one candidate.
+pub fn check(text: &str, spec: &Spec, kit: &Kit, vars: &BTreeMap<String, f64>) -> Result<Checked> {
+    let d = Design::parse_with(text, vars)?;
+    let area = block::build(&d)?.area_um2();
+    let mut corners = Vec::new();
+    let mut margins = vec![margin("area", "all", area, spec.area_max_um2, true, "um2")];
+    for (p, t) in &spec.corners {
+        let f = figures(&d, spec, kit, p, *t)?;
+        let c = format!("{p} {t} degC");
+        for (k, n) in ["MIN", "M2", "M3", "MOUT"].iter().enumerate() {
+            margins.push(margin(&format!("ic {n}"), &c, f.ic[k], spec.ic_max, true, ""));
+        }
+        margins.push(margin(&format!("vds margin ({})", f.vds_margin.1), &c, f.vds_margin.0 * 1e3, 0.0, false, "mV"));
+        margins.push(margin("pole at IIN / fc", &c, f.pole_iin_hz / f.fc_hz, spec.pole_ratio_min, false, ""));
+        corners.push(f);
+    }
+    Ok(Checked { vars: vars.clone(), area_um2: area, corners, margins })
+}
+
+/// Sizes the block: the least-area candidate that meets every bound.
+pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)> {
+    let (path, text) = Design::text(root, block)?;
+    let used = Design::variables(&text)?;
+    let want: std::collections::BTreeSet<String> = VARS.iter().map(|s| s.to_string()).collect();
+    if used != want {
+        bail!("{}: the first-order sizer sets {:?}; the design uses {:?}", path.display(), want, used);
+    }
+    let placeholder: BTreeMap<String, f64> = VARS.iter().map(|v| (v.to_string(), 1.0)).collect();
+    let d0 = Design::parse_with(&text, &placeholder).with_context(|| format!("in {}", path.display()))?;
+    let spec = Spec::from_design(&d0)?;
+    let kit = Kit::load(root, &spec, models)?;
+    let (p0, t0) = spec.corners[0].clone();
+    let mut checked = Vec::new();
+    for &l_in in &spec.l_in {
+        let mut vars = BTreeMap::from([
+            ("l_in".to_string(), l_in),
+            ("w_in".to_string(), width_for(&spec, &kit, spec.i_unit, l_in)?),
+        ]);
+        // C1 from the pole at the first corner: three rounds, as the node's parasitics
+        // are known only once a size is chosen.
+        let mut side = 10.0;
+        for _ in 0..3 {
+            vars.insert("c_side".into(), side);
+            let d = Design::parse_with(&text, &vars)?;
+            let f = figures(&d, &spec, &kit, &p0, t0)?;
+            let c_need = spec.i_unit / (2.0 * PI * spec.fc_hz * f.nut);
+            let c_mim = c_need - (f.c_node - kit.cmim.capacitance(side, side));
+            side = kit.cmim.side_for(c_mim);
+        }
+        vars.insert("c_side".into(), side);
+        checked.push(check(&text, &spec, &kit, &vars)?);
+    }
+    let feasible: Vec<(f64, Checked)> = checked.iter().filter(|c| c.failed().is_empty()).map(|c| (c.area_um2, c.clone())).collect();
+    let Some((_, best)) = pick_min(feasible) else {
+        // Name the bounds that failed in the candidate that failed the fewest.
+        let c = checked.iter().min_by_key(|c| c.failed().len()).unwrap();
+        let f: Vec<String> = c.failed().iter().map(|m| format!("{} at {}: {:.4} against {}", m.bound, m.corner, m.value, m.limit)).collect();
+        bail!("no candidate meets every bound; the nearest misses {}", f.join("; "));
+    };
+    let mut predictions = Vec::new();
+    let mut figs = Vec::new();
+    for f in &best.corners {
+        predictions.push(Prediction {
+            process: f.process.clone(),
+            temp_c: f.temp_c,
+            fc_khz: f.fc_hz / 1e3,
+            fc_low_khz: f.fc_low_hz / 1e3,
+            gain_db: 0.0,
+            gain_x2_db: 20.0 * 2f64.log10(),
+        });
+        let c = format!("{} {}", f.process, f.temp_c);
+        for (k, v) in [
+            ("n UT of M3 (mV)", f.nut * 1e3),
+            ("state node C (pF)", f.c_node * 1e12),
+            ("M3 well junction (fF)", f.c_junction * 1e15),
+            ("loop VDS spread (mV)", (f.vds_loop.iter().cloned().fold(f64::MIN, f64::max) - f.vds_loop.iter().cloned().fold(f64::MAX, f64::min)) * 1e3),
+            ("gain error from loop VDS (dB)", f.gain_err_vds_db),
+            ("pole at IIN (MHz)", f.pole_iin_hz / 1e6),
+        ] {
+            figs.push((c.clone(), k.to_string(), v));
+        }
+    }
+    let sizing = Sizing {
+        block: block.into(),
+        design: fingerprint(text.as_bytes()),
+        tables: kit.files.clone(),
+        vars: best.vars.clone(),
+        area_um2: best.area_um2,
+        margins: best.margins.clone(),
+        predictions,
+        figures: figs,
+    };
+    Ok((sizing, best))
+}
+
+/// The sizing report (docs/BLOCK-sizing.md): the chosen point, each margin, the predicted
+/// figures at each corner. Generated; it says so.
+pub fn report(s: &Sizing, spec: &Spec) -> String {
+    let mut r = String::new();
+    r.push_str(&format!("# {}: the sizer's design point\n\n", s.block));
+    r.push_str(&format!("Generated by `ilogsizer size {}` from designs/{}.toml and the gm/ID tables; do not edit by hand.\n", s.block, s.block));
+    r.push_str("The equations are in docs/sizer.md. Figures here are the sizer's predictions from the tables, not simulations.\n\n");
+    r.push_str(&format!("Specification: fc = {:.1} kHz at {} {} degC, unit current {:.0} nA, IC <= {}, VDS >= 4 UT + {:.0} mV, \
+        parasitic pole at IIN >= {} fc, area <= {:.0} um^2.\n\n",
+        spec.fc_hz / 1e3, spec.corners[0].0, spec.corners[0].1, spec.i_unit * 1e9, spec.ic_max, spec.vds_margin * 1e3, spec.pole_ratio_min, spec.area_max_um2));
+    r.push_str("## The point\n\n| variable | value |\n|---|---|\n");
+    for (k, v) in &s.vars {
+        r.push_str(&format!("| {k} | {v} um |\n"));
+    }
+    r.push_str(&format!("\nArea of the drawn block (the tiler's bounding box): {:.0} um^2.\n\n", s.area_um2));
+    r.push_str("## Margins\n\n| bound | corner | value | limit | margin | unit |\n|---|---|---|---|---|---|\n");
+    for m in &s.margins {
+        r.push_str(&format!("| {} | {} | {:.4} | {} | {:.4} | {} |\n", m.bound, m.corner, m.value, m.limit, m.margin, m.unit));
+    }
+    r.push_str("\n## Predictions\n\n| corner | fc (kHz) | fc at I01/4 (kHz) | gain (dB) | gain at I02 = 2 I01 (dB) |\n|---|---|---|---|---|\n");
+    for p in &s.predictions {
+        r.push_str(&format!("| {} {} degC | {:.2} | {:.2} | {:.2} | {:.2} |\n", p.process, p.temp_c, p.fc_khz, p.fc_low_khz, p.gain_db, p.gain_x2_db));
+    }
+    r.push_str("\n| corner | figure | value |\n|---|---|---|\n");
+    for (c, k, v) in &s.figures {
+        r.push_str(&format!("| {c} degC | {k} | {v:.4} |\n"));
+    }
+    r
+}
+
+/// build/BLOCK/predict.csv: one line per corner, for the benches.
+pub fn predict_csv(s: &Sizing) -> String {
+    let mut t = format!("# generated by `ilogsizer size {}`; design {}\nprocess,temp_c,fc_khz,fc_low_khz,gain_db,gain_x2_db\n", s.block, s.design);
+    for p in &s.predictions {
+        t.push_str(&format!("{},{},{:.6},{:.6},{:.6},{:.6}\n", p.process, p.temp_c, p.fc_khz, p.fc_low_khz, p.gain_db, p.gain_x2_db));
+    }
+    t
+}
+
+#[cfg(test)]
+mod tests {
+    /// The hole of the tiler's isolated well, against the GDS of lowpass1 read with
+    /// KLayout (docs/lowpass1.md): 5.46 um x 20.78 um for W/L = 20/3, 5.46 um x 9.78 um for
+    /// W/L = 9/3.
+    #[test]
+    fn the_well_hole_is_the_drawn_one() {
+        let (a, p) = super::well_hole(super::Dev { w: 20.0, l: 3.0 });
+        assert!((a - 5.46 * 20.78).abs() < 0.05 && (p - 2.0 * (5.46 + 20.78)).abs() < 0.01, "{a} {p}");
+        let (a, p) = super::well_hole(super::Dev { w: 9.0, l: 3.0 });
+        assert!((a - 5.46 * 9.78).abs() < 0.05 && (p - 2.0 * (5.46 + 9.78)).abs() < 0.01, "{a} {p}");
+    }
+}

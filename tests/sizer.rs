@@ -1,0 +1,123 @@
+//! The first-order sizer: each bound fails just past its limit and holds just inside it;
+//! of two points that differ only in area the smaller wins, in either order; a garbled or
+//! contradictory specification and one that no point meets fail with the bound named; the
+//! bench's tracking step reads its figures and refuses a missing or stale prediction.
+//! Needs the committed tables and PDK_ROOT (cap_cmim's model).
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use ilogsizer::design::Design;
+use ilogsizer::sizer::first_order::{check, pick_min, size, Kit, Spec};
+use ilogsizer::sizer::track;
+
+fn models() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set")).join("ihp-sg13g2/libs.tech/ngspice/models")
+}
+
+fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
+
+fn point() -> BTreeMap<String, f64> {
+    BTreeMap::from([("w_in".into(), 9.0), ("l_in".into(), 3.0), ("c_side".into(), 60.0)])
+}
+
+fn spec_of(t: &str) -> anyhow::Result<Spec> { Spec::from_design(&Design::parse_with(t, &point())?) }
+
+fn err<T>(r: anyhow::Result<T>) -> String {
+    match r {
+        Ok(_) => panic!("must fail"),
+        Err(e) => format!("{e:#}"),
+    }
+}
+
+#[test]
+fn the_smaller_of_two_areas_wins_in_either_order() {
+    assert_eq!(pick_min(vec![(2.0, "a"), (1.0, "b")]).unwrap().1, "b");
+    assert_eq!(pick_min(vec![(1.0, "b"), (2.0, "a")]).unwrap().1, "b");
+    assert_eq!(pick_min(vec![(1.0, "first"), (1.0, "second")]).unwrap().1, "first");
+    assert!(pick_min::<()>(vec![]).is_none());
+}
+
+#[test]
+fn a_garbled_or_contradictory_specification_fails() {
+    assert!(err(spec_of(&text().replace("iout_min = 0.5", "iout_min = 1.3"))).contains("not under vdd"));
+    assert!(err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
+    assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
+    assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
+    assert!(err(spec_of(&text().replace("l_in = [3.0]", "l_in = []"))).contains("at least one value"));
+}
+
+#[test]
+fn each_bound_fails_just_past_its_limit() {
+    let t = text();
+    let spec = spec_of(&t).unwrap();
+    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
+    let base = check(&t, &spec, &kit, &point()).unwrap();
+    let value = |bound: &str, corner: &str| base.margins.iter().find(|m| m.bound.starts_with(bound) && m.corner.starts_with(corner)).unwrap().value;
+    // Area: the budget 1 um^2 under and over the drawn area.
+    let area = value("area", "all");
+    for (budget, ok) in [(area - 1.0, false), (area + 1.0, true)] {
+        let mut s = spec.clone();
+        s.area_max_um2 = budget;
+        assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "area budget {budget}");
+    }
+    // IC: the limit 0.1 % under and over the largest IC at any corner.
+    let ic = base.margins.iter().filter(|m| m.bound.starts_with("ic ")).map(|m| m.value).fold(0.0, f64::max);
+    for (limit, ok) in [(ic * 0.999, false), (ic * 1.001, true)] {
+        let mut s = spec.clone();
+        s.ic_max = limit;
+        assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "ic_max {limit}");
+    }
+    // VDS: the required margin 0.1 mV over and under the least predicted one.
+    let least = base.margins.iter().filter(|m| m.bound.starts_with("vds")).map(|m| m.value).fold(f64::MAX, f64::min) * 1e-3;
+    for (extra, ok) in [(least + 1e-4, false), (least - 1e-4, true)] {
+        let mut s = spec.clone();
+        s.vds_margin += extra;
+        assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "vds margin +{extra}");
+    }
+    // The parasitic pole: the ratio 0.1 % over and under the least one.
+    let r = base.margins.iter().filter(|m| m.bound.starts_with("pole")).map(|m| m.value).fold(f64::MAX, f64::min);
+    for (limit, ok) in [(r * 1.001, false), (r * 0.999, true)] {
+        let mut s = spec.clone();
+        s.pole_ratio_min = limit;
+        assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "pole ratio {limit}");
+    }
+}
+
+#[test]
+fn a_specification_no_point_meets_names_the_bound() {
+    let root = std::env::temp_dir().join(format!("ilogsizer-sizer-{}", std::process::id()));
+    std::fs::create_dir_all(root.join("designs")).unwrap();
+    let _ = std::os::unix::fs::symlink(std::fs::canonicalize("tables").unwrap(), root.join("tables"));
+    std::fs::write(root.join("designs/lowpass1.toml"), text().replace("area_max_um2 = 30000.0", "area_max_um2 = 1000.0")).unwrap();
+    let e = err(size(&root, "lowpass1", &models()));
+    assert!(e.contains("no candidate meets every bound") && e.contains("area at all"), "{e}");
+    std::fs::remove_dir_all(&root).ok();
+}
+
+#[test]
+fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
+    let log = "fc_khz = 1.0e2\ngain_db             =  -1.0e-01\nfc_low_khz = 25\ngain_x2_db = 6.0\nfc_khz = 1.1e2\n";
+    assert_eq!(track::printed(log, "fc_khz").unwrap(), 110.0);
+    assert!(err(track::printed(log, "gain_low_db")).contains("printed no 'gain_low_db"));
+    assert!(err(track::printed("fc_khz = nan\n", "fc_khz")).contains("not a number"));
+    let dir = std::env::temp_dir().join(format!("ilogsizer-track-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    let design = "name = \"x\"\n";
+    let fp = ilogsizer::sizer::fingerprint(design.as_bytes());
+    let good = format!("# generated; design {fp}\nprocess,temp_c,fc_khz,fc_low_khz,gain_db,gain_x2_db\ntt,27,100,25,0,6.0206\nss,-40,120,30,0,6.0206\n");
+    let p = dir.join("predict.csv");
+    std::fs::write(&p, &good).unwrap();
+    let pr = track::prediction(&p, design, "ss", -40).unwrap();
+    let f: BTreeMap<String, f64> = track::figures(log, &pr).unwrap().into_iter().collect();
+    assert!((f["fc_ratio"] - 110.0 / 120.0).abs() < 1e-12);
+    assert!((f["gain_err_db"] + 0.1).abs() < 1e-12);
+    assert!((f["fc_ratio_low"] - 25.0 / 30.0).abs() < 1e-12);
+    assert!((f["gain_err_x2_db"] - (6.0 - 6.0206)).abs() < 1e-12);
+    assert!(err(track::prediction(&p, design, "ff", 85)).contains("no prediction at ff 85"));
+    assert!(err(track::prediction(&p, "name = \"y\"\n", "tt", 27)).contains("is stale"));
+    std::fs::write(&p, good.replace("tt,27,100", "tt,27,fast")).unwrap();
+    assert!(err(track::prediction(&p, design, "tt", 27)).contains("garbled line"));
+    assert!(err(track::prediction(&dir.join("none.csv"), design, "tt", 27)).contains("is missing"));
+    std::fs::remove_dir_all(&dir).ok();
+}
