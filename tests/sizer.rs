@@ -121,3 +121,21 @@ fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
     assert!(err(track::prediction(&dir.join("none.csv"), design, "tt", 27)).contains("is missing"));
     std::fs::remove_dir_all(&dir).ok();
 }
+
+#[test]
+fn the_sized_point_agrees_with_the_hand_calculation() {
+    // docs/sizer.md, "Hand calculation at one point": C = 4.9681 pF, n UT = 32.05 mV,
+    // fc = 99.95 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, C1 56.28 um.
+    let t = text();
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.28)]);
+    let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
+    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
+    let c = check(&t, &spec, &kit, &vars).unwrap();
+    let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
+    let near = |a: f64, b: f64| (a - b).abs() <= 0.01 * b;
+    assert!(near(f.c_node, 4.9681e-12), "C {}", f.c_node);
+    assert!(near(f.nut, 32.05e-3), "n UT {}", f.nut);
+    assert!(near(f.fc_hz, 99.95e3), "fc {}", f.fc_hz);
+    assert!(near(kit.cmim.capacitance(56.28, 56.28), 4.7602e-12));
+    assert!(near(f.c_junction, 101.5e-15), "junction {}", f.c_junction);
+}

@@ -178,6 +178,12 @@ step (run step) settles cleanly at tt 27 C and ss -40 C; at ff 85 C G1 overshoot
 
 ## The drawn block
 
+Since the equation sizer (docs/sizer.md), `ilogsizer size lowpass1` sets the input/output
+group and C1: MIN, MOUT, MCI and MCO at 8.5 um / 3 um, C1 56.28 um square (report:
+docs/lowpass1-sizing.md). This section and the next two describe the hand-sized drawing
+(9 um / 3 um, C1 60 um), from the signoff run before the sizer; the sized point's figures
+are in docs/sizer.md and on signoff/pending.
+
 designs/lowpass1.toml holds the circuit above with one change: the seven 0.3 um wide devices
 are drawn 0.4 um wide, the least width of the tool's nMOS generator (one source/drain contact
 clear of the gate pad). They are XMPD1 and XMPDO (0.4/6), and XMB2, XMF1, XMF1D, XMF2, XMF2D

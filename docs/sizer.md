@@ -1,0 +1,107 @@
+# The equation sizer (first order)
+
+`ilogsizer size lowpass1` turns lowpass1's specification (the [sizing] table of its design
+file) into a design point, checks every bound at every corner, and writes
+build/lowpass1/sizing.json (the point, read by the netlister and the tiler),
+build/lowpass1/predict.csv (the per-corner prediction that the ac bench's post step reads)
+and docs/lowpass1-sizing.md (the report; generated). The circuit is the hand design of
+docs/lowpass1.md; the sizer sets the input/output group (MIN, MOUT and their cascodes MCI,
+MCO: w_in, l_in) and the state capacitor C1 (c_side). Every other device keeps the size
+the design file gives.
+
+## Equations
+
+Thesis "Design and Implementation of Current Mode Filters Using Log Domain Techniques",
+section 4.3.1, with VT replaced by n UT (architecture, section 1), UT = k T / q:
+
+    w0 = I01 / (C n UT)        a1 = I02 / I01
+
+n UT is that of M3 (the pole device, source on the state node N5) at its operating point:
+n UT = ID / gm = 1 / (gm/ID), from the gm/ID table at this corner and temperature, at
+ID = I01, M3's W and L, and its predicted VDS. C is the state node's capacitance:
+
+    C = C1 + Cj(M3's well) + Cgg(MSHO) + Cgg(MCO)
+    C1 = carea w l + cjsw 2 (w + l)                 (cap_cmim; carea from cornerCAP.lib, cjsw from cmim_core)
+    Cj = cj A / (1 + VR/vj)^mj + cjsw P / (1 + VR/php)^mjsw,  VR = VDD - V(N5)   (tables/isolbox.csv)
+
+with A and P the hole of the isolated well as the tiler draws it (the same generator, asked
+for its NWell ring). The predictions of the four locked rows are fc = w0 / 2 pi at I01,
+fc_low at I01/4 (n UT of M3 at I01/4), 20 log10(I02/I01) = 0 dB and 6.02 dB.
+
+Device limits, at every corner of the specification (tt 27, ss -40, ff 85 degC):
+
+    IC = ID / (Ispec W/L) <= ic_max        for MIN, M2, M3, MOUT  (Ispec per L from the table)
+    VDS >= 4 UT + vds_margin               for MIN, M2, M3, MOUT, MC3, MCO and the pMOS source MF3
+
+Node voltages, each VGS from the table at the device's current and drain voltage (two
+passes: VDS guessed at 0.3 V, then taken from the first pass):
+
+    G1 = VGS(MIN)              IIN = G1 + VGS(MSH1)      YI = IIN - VGS(MCI)
+    G3 = IIN + VGS(M2)         T2 = G3 + VGS(MSH2)       Y2 = T2 - VGS(MC2)
+    N5 = G3 - VGS(M3)          Y3 = T2 - VGS(MC3)        YO = N5 - VGS(MCO)
+    VDS(MIN) = YI, VDS(M2) = Y2 - IIN, VDS(M3) = Y3 - N5, VDS(MOUT) = YO,
+    VDS(MC3) = VDD - Y3, VDS(MCO) = IOUT_min - YO, VSD(MF3) = VDD - T2
+
+Gain error from the loop's drain voltages (design review R12): with ID = Is exp(VGS/(n UT))
+f(VDS), the loop gives IOUT = IIN I02/I01 f(M3) f(MOUT) / (f(MIN) f(M2)); each f is read from
+the table as exp(gm/ID (VGS at 0.3 V - VGS at the device's VDS)) at the same current. The
+report prints it per corner; it is not a bound.
+
+Parasitic pole at IIN: gm of MIN over M2's well junction and the gates of MSH1 and MCI,
+at least pole_ratio_min = 15 times fc (design review R3).
+
+Area: the tiler draws the candidate; its bounding box is the area (no separate guess).
+
+Search: for each L in l_in, the least W (rounded up to w_step) with IC <= ic_max at every
+corner; C1 the least square whose C puts fc at fc_hz at the first corner (three rounds,
+since the node's parasitics follow the sizes); the candidate is drawn and kept if every
+bound holds. The least area wins; a specification no point meets is an error that names
+the bounds the nearest candidate misses.
+
+## Hand calculation at one point
+
+The sized point, tt 27 degC: M3 is 20 um / 3 um at 100 nA, C1 is 56.28 um square.
+
+- n UT of M3: gm/ID read from tables/sg13_lv_nmos_tt_27.csv at ID/W = 5 nA/um, between
+  L = 2 and 5 um (linear in ln L) and along the curve (linear in ln ID/W), by a separate
+  Python reading of the CSV: 31.17 /V at VDS = 0.2 V, 31.22 /V at 0.3 V, so n UT = 32.03 to
+  32.08 mV. The sizer: 32.04 mV (its VDS for M3 is 0.28 V).
+- C1 = 1.5 fF/um^2 x 56.28^2 um^2 + 0.04 fF/um x 4 x 56.28 um = 4.7602 pF.
+- M3's well: hole 5.46 um x 20.78 um, A = 113.5 um^2, P = 52.5 um; at VR = 0.87 V,
+  Cj = 0.9672 x 113.5 / (1 + 0.87/0.7312)^0.3436 + 0.436 x 52.5 / (1 + 0.87/0.7036)^0.3234
+  = 101.5 fF. The sizer: 102.2 fF.
+- Cgg of MSHO (1 um / 10 um, 100 nA) 52.6 fF and of MCO (8.5 um / 3 um) 53.9 fF, from the
+  table's cgg at VDS = 0.2 V.
+- C = 4.9681 pF (the sizer: 4.9677 pF); fc = 100 nA / (2 pi x 4.9681 pF x 32.05 mV)
+  = 99.95 kHz (the sizer: 100.00 kHz). a1 = 1 at I02 = I01.
+
+tests/sizer.rs holds the sizer's fc, C and n UT at this point to these hand figures within 1 %.
+
+## Against the AC bench (second simulation)
+
+signoff run of 2026-12-22 on the extracted netlist of the sized point (C1 56.28 um, w_in
+8.5 um, l_in 3 um): the ac bench measures 108.57 kHz at tt 27 degC against the predicted
+100.00 kHz: 8.6 % high, outside the 3 % that the sizer issue asks. At ss -40 degC 141.94 kHz
+against 128.2 kHz (+10.7 %), at ff 85 degC 99.24 kHz against 83.45 kHz (+18.9 %). This is a
+miss, listed on signoff/pending under fc_track. Known parts of it: the prediction takes
+I01 = 100 nA, but the 1:1 pin mirror XMF1 sits at a VDS far from its diode's (docs/lowpass1.md,
+where the same mirrors run 2.5 % high at ss -40 degC); Magic leaves out M3's well junction
+(2 % of C, pending row lowpass1:pex:well_junction). Not run: a bench that reads the sink's
+current at each corner, which would split the rest.
+
+## Attempts of the search, and what it does not model
+
+- Run of 2026-12-22, translinear pair sized too (W from ic_max: M2 and M3 8.5 um / 3 um,
+  IC 0.050 at ss -40 degC), input group 11.5 um / 4 um: the sizer predicted 3.2 mV of headroom
+  on MF3 at ss -40 degC, signoff's op bench measured VSD - 4 UT = 9.8 mV (-20.2 mV against
+  the 30 mV bound); fc_track read 1.43 at ff 85 degC. The translinear pair went back to the
+  hand design's 20 um / 3 um.
+- Same day, l_in from 2, 3, 4, 5 um: the least area was L = 2 um, W = 6 um. The op bench
+  read 17.7 mV at ss -40 degC (bound 30 mV; the sizer had predicted +6.9 mV of margin), and
+  gain_iout_span 0.105 dB (bound 0.1 dB). The design file now offers l_in = 3 um only.
+- The sizer's headroom at ss -40 degC reads about 20 mV high against ngspice in both runs.
+  The cause is not found; until it is, the search is not trusted beyond the hand design's
+  lengths.
+- Not built: the mismatch prediction (sigma of the DC gain from the kit's mismatch files),
+  the input loop's stability (the flipped voltage followers), the pin mirrors' VDS error,
+  and the output resistance behind gain_iout_span.
