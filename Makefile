@@ -1,7 +1,8 @@
 # ilogsizer: the main job builds every netlist and layout from source; `make check`
 # passes the tests and signs off each design.
 #
-#   make          gm/ID tables, and netlists, GDS and LEF of every block, into build/
+#   make          gm/ID tables, sizing, netlists, GDS and LEF of every block, and the
+#                 extracted netlists with the wells' junctions, into build/
 #   make views    copies the built tables, netlists and LEF over the committed views
 #   make check    cargo test, then `signoff run` whole on each block, then the pending list
 
@@ -19,7 +20,22 @@ GDS      := $(BLOCKS:%=build/gds/%.gds)
 .PHONY: all views test check signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
-all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS)
+# Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
+# committed gm/ID tables.
+SIZED    := lowpass1
+SIZINGS  := $(SIZED:%=build/%/sizing.json)
+WELLS    := $(SIZED:%=build/extracted/%_wells.spice)
+
+all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS)
+
+# Magic's extraction (through signoff) with the isolated wells' junctions put back: the
+# netlist that signoff's spec check simulates for these blocks (design review R11).
+# Magic's own run needs the configuration without the `extracted` line that names the result.
+build/extracted/%_wells.spice: build/gds/%.gds build/views/netlist/%.spice $(SIZINGS) signoff/%.toml
+	mkdir -p build/extracted
+	sed '/^extracted = /d' signoff/$*.toml > build/extracted/$*.magic.toml
+	$(SIGNOFF) extract build/extracted/$*.magic.toml $*
+	$(BIN) wells $* --extracted build/extracted/$*.spice --out $@
 
 # gm/ID tables and the isolated well's junction, from ngspice sweeps of the kit's models.
 $(TABLES): designs/gmid.toml $(BIN)
@@ -28,10 +44,6 @@ $(TABLES): designs/gmid.toml $(BIN)
 $(BIN): FORCE
 	$(CARGO) build --release --locked
 
-# Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
-# committed gm/ID tables.
-SIZED    := lowpass1
-SIZINGS  := $(SIZED:%=build/%/sizing.json)
 
 build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml $(BIN)
 	$(BIN) size $* --out build/views

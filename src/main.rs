@@ -61,6 +61,20 @@ enum Cmd {
     /// sizer's prediction at $SIGNOFF_PROCESS and $SIGNOFF_TEMP, and prints fc_ratio,
     /// gain_err_db, fc_ratio_low and gain_err_x2_db.
     Track { block: String },
+    /// The stand-in for the isolated wells' junctions that Magic leaves out: writes OUT,
+    /// the extracted netlist EXTRACTED with one capacitor per well (the kit's isolbox
+    /// junction at the sizer's predicted bias at PROCESS and TEMP).
+    Wells {
+        block: String,
+        #[arg(long)]
+        extracted: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
+        #[arg(long, default_value = "tt")]
+        process: String,
+        #[arg(long, default_value_t = 27, allow_hyphen_values = true)]
+        temp: i32,
+    },
     /// Checks the kit name given (only ihp-sg13g2 is known).
     Kit { name: String },
 }
@@ -147,6 +161,29 @@ fn run(cli: Cli) -> Result<()> {
             for (k, v) in ilogsizer::sizer::track::figures(&log, &p)? {
                 println!("{k} = {v:.6e}");
             }
+        }
+        Cmd::Wells { block, extracted, out, process, temp } => {
+            let d = ilogsizer::design::Design::load(&cli.root, &block)?;
+            let (_, text) = ilogsizer::design::Design::text(&cli.root, &block)?;
+            let sizing = ilogsizer::sizer::sizing::Sizing::load_for(&cli.root, &block, &text)?;
+            let js = ilogsizer::gmid::isolbox::read_csv(&cli.root.join("tables/isolbox.csv"))?;
+            let j = js.iter().find(|j| j.corner == process).ok_or_else(|| anyhow::anyhow!("tables/isolbox.csv has no corner {process}"))?;
+            let ws = ilogsizer::layout::wells::wells(&d)?;
+            let net = std::fs::read_to_string(&extracted).map_err(|e| anyhow::anyhow!("reading {}: {e}", extracted.display()))?;
+            let vdd = match d.sizing.as_ref().and_then(|s| s.get("vdd")).and_then(|v| v.as_float()) {
+                Some(v) => v,
+                None => anyhow::bail!("designs/{block}.toml gives no vdd in [sizing]"),
+            };
+            let bias = |n: &str| {
+                sizing.nodes.iter().find(|(p, t, k, _)| p == &process && *t == temp && k.eq_ignore_ascii_case(n)).map(|x| x.3)
+                    .or_else(|| (n == d.ground).then_some(0.0))
+            };
+            let note = format!(
+                "junctions of the isolated p-wells, added by `ilogsizer wells {block}`: kit isolbox model at {process}, bias of the sizer's {process} {temp} degC point"
+            );
+            let text = ilogsizer::layout::wells::add_junctions(&net, &ws, j, &d.supply, vdd, bias, &note)?;
+            ilogsizer::write_atomic(&out, |tmp| Ok(std::fs::write(tmp, &text)?))?;
+            println!("wrote {} with {} well junctions", out.display(), ws.len());
         }
         Cmd::Kit { name } => {
             ilogsizer::kit::check_kit(&name)?;

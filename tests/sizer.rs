@@ -139,3 +139,14 @@ fn the_sized_point_agrees_with_the_hand_calculation() {
     assert!(near(kit.cmim.capacitance(56.28, 56.28), 4.7602e-12));
     assert!(near(f.c_junction, 101.5e-15), "junction {}", f.c_junction);
 }
+
+#[test]
+#[ignore]
+fn print_nodes() {
+    let t = text();
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.28)]);
+    let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
+    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
+    let c = check(&t, &spec, &kit, &vars).unwrap();
+    for f in &c.corners { eprintln!("{} {}: {:?}", f.process, f.temp_c, f.nodes); }
+}

@@ -126,3 +126,29 @@ pub fn to_csv(js: &[Junction], header: &[String]) -> String {
     }
     s
 }
+
+/// The junction table written by `ilogsizer gmid` (tables/isolbox.csv). A missing file, a
+/// wrong column line or a garbled line is an error.
+pub fn read_csv(path: &Path) -> Result<Vec<Junction>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let mut lines = text.lines().filter(|l| !l.starts_with('#'));
+    if lines.next() != Some("corner,cj_f_um2,cjsw_f_um,mj,mjsw,vj_v,php_v") {
+        bail!("{}: the columns are not corner,cj_f_um2,cjsw_f_um,mj,mjsw,vj_v,php_v", path.display());
+    }
+    let mut out = Vec::new();
+    for line in lines {
+        let f: Vec<&str> = line.split(',').collect();
+        let num = |k: usize| -> Result<f64> {
+            f.get(k).and_then(|x| x.trim().parse::<f64>().ok()).filter(|x| x.is_finite())
+                .ok_or_else(|| anyhow!("{}: garbled line '{line}'", path.display()))
+        };
+        if f.len() != 7 {
+            bail!("{}: garbled line '{line}'", path.display());
+        }
+        out.push(Junction { corner: f[0].to_string(), cj_f_um2: num(1)?, cjsw_f_um: num(2)?, mj: num(3)?, mjsw: num(4)?, vj_v: num(5)?, php_v: num(6)? });
+    }
+    if out.is_empty() {
+        bail!("{}: no corner", path.display());
+    }
+    Ok(out)
+}

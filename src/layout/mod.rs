@@ -5,3 +5,4 @@ pub mod devices;
 pub mod gds;
 pub mod geom;
 pub mod lef;
+pub mod wells;

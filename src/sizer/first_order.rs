@@ -109,19 +109,8 @@ impl Kit {
             }
         }
         let iso = root.join("tables/isolbox.csv");
-        let text = std::fs::read_to_string(&iso).with_context(|| format!("reading {}", iso.display()))?;
-        files.push(("tables/isolbox.csv".into(), fingerprint(text.as_bytes())));
-        let mut junction = BTreeMap::new();
-        for line in text.lines().filter(|l| !l.starts_with('#')).skip(1) {
-            let f: Vec<&str> = line.split(',').collect();
-            let num = |k: usize| -> Result<f64> {
-                f.get(k).and_then(|x| x.trim().parse::<f64>().ok()).ok_or_else(|| anyhow!("{}: garbled line '{line}'", iso.display()))
-            };
-            junction.insert(
-                f[0].to_string(),
-                Junction { corner: f[0].to_string(), cj_f_um2: num(1)?, cjsw_f_um: num(2)?, mj: num(3)?, mjsw: num(4)?, vj_v: num(5)?, php_v: num(6)? },
-            );
-        }
+        files.push(("tables/isolbox.csv".into(), fingerprint(&std::fs::read(&iso).with_context(|| format!("reading {}", iso.display()))?)));
+        let junction = crate::gmid::isolbox::read_csv(&iso)?.into_iter().map(|j| (j.corner.clone(), j)).collect();
         let cmim = super::kitcap::read(models, "cap_typ")?;
         Ok(Kit { nmos, pmos, files, junction, cmim })
     }
@@ -149,6 +138,8 @@ pub struct CornerFigures {
     pub fc_low_hz: f64,
     /// The parasitic pole at IIN, Hz.
     pub pole_iin_hz: f64,
+    /// Predicted node voltages, V.
+    pub nodes: BTreeMap<&'static str, f64>,
 }
 
 /// The sizes of the named devices in a resolved design.
@@ -203,8 +194,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         vd.insert("MOUT", yo);
         vd.insert("MCO", spec.iout_min - yo);
         vd.insert("MSH2", spec.vdd - g3);
-        nodes = BTreeMap::from([("G1", g1), ("IIN", iin), ("G3", g3), ("T2", t2), ("N5", n5), ("G4", g4), ("YO", yo)]);
-        let _ = g4;
+        nodes = BTreeMap::from([("G1", g1), ("IIN", iin), ("YI", yi), ("G3", g3), ("T2", t2), ("Y2", y2), ("N5", n5), ("Y3", y3), ("G4", g4), ("YO", yo)]);
     }
     let ic = |n: &str, id: f64| -> Result<f64> { let x = sz[n]; Ok(id / (tn.ispec(x.l)? * x.w / x.l)) };
     let ics = [ic("MIN", i)?, ic("M2", i)?, ic("M3", i)?, ic("MOUT", i)?];
@@ -264,6 +254,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         fc_hz,
         fc_low_hz,
         pole_iin_hz,
+        nodes,
     })
 }
 
@@ -271,24 +262,10 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
 /// nMOS of this size: the same generator, asked for its hole.
 pub fn well_hole(x: Dev) -> (f64, f64) {
     let (w, l) = ((x.w * 1000.0).round() as i64, (x.l * 1000.0).round() as i64);
-    match crate::layout::devices::nmos_iso("probe", w, l).ok().and_then(|c| iso_hole(&c)) {
+    match crate::layout::devices::nmos_iso("probe", w, l).ok().and_then(|c| crate::layout::wells::iso_hole(&c)) {
         Some(h) => (h.area_nm2() as f64 * 1e-6, 2.0 * (h.width() + h.height()) as f64 * 1e-3),
         None => (f64::NAN, f64::NAN),
     }
-}
-
-/// The hole of an isolated-well cell: the NWell ring's inside.
-fn iso_hole(c: &crate::layout::geom::Cell) -> Option<crate::layout::geom::Rect> {
-    let nw: Vec<_> = c.on(crate::kit::layers::NWELL).copied().collect();
-    if nw.len() != 4 {
-        return None;
-    }
-    let bb = nw.iter().skip(1).fold(nw[0], |a, r| a.union(r));
-    // The left and right sides span the hole's height; the bottom and top its width.
-    let side = |r: &&crate::layout::geom::Rect| r.y0 > bb.y0 && r.y1 < bb.y1;
-    let left = nw.iter().filter(side).find(|r| r.x0 == bb.x0).copied()?;
-    let right = nw.iter().filter(side).find(|r| r.x1 == bb.x1).copied()?;
-    Some(crate::layout::geom::Rect::new(left.x1, left.y0, right.x0, left.y1))
 }
 
 /// The variables the first-order sizer sets.
@@ -430,6 +407,7 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
         margins: best.margins.clone(),
         predictions,
         figures: figs,
+        nodes: best.corners.iter().flat_map(|f| f.nodes.iter().map(move |(k, v)| (f.process.clone(), f.temp_c, k.to_string(), *v))).collect(),
     };
     Ok((sizing, best))
 }

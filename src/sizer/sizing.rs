@@ -42,6 +42,9 @@ pub struct Sizing {
     pub predictions: Vec<Prediction>,
     /// Other predicted figures per corner, for the report.
     pub figures: Vec<(String, String, f64)>,
+    /// Predicted node voltages per corner: (process, temperature, node, V).
+    #[serde(default)]
+    pub nodes: Vec<(String, i32, String, f64)>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]

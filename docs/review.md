@@ -16,5 +16,5 @@ says so.
 | R8 | the fc code leaves the sized region | not covered: lowpass2's tune bench | not built |
 | R9 | CI bound of 60 minutes on 2 cores | docs/ci-budget.md: each group's wall time on 8 cores and under `taskset -c 0-1` | see docs/ci-budget.md |
 | R10 | the first step was too large | the issues as filed: lowpass1 first, then the tables, then the sizer | done by the issue plan |
-| R11 | Magic leaves out the isolated well's junction | signoff/pending row `lowpass1:pex:well_junction` gives the extracted value beside the kit's isolbox value for lowpass1's wells; the table per well is in docs/lowpass1.md; the sizer counts M3's junction in its predicted pole (docs/sizer.md, hand calculation: 101.5 fF) | open: the stand-in that adds it to the post-layout figures is not built; the run with and without it at tt 27 degC is not run |
+| R11 | Magic leaves out the isolated well's junction | signoff/pending row `lowpass1:pex:well_junction` gives the extracted value beside the kit's isolbox value for lowpass1's wells; the table per well is in docs/lowpass1.md; the sizer counts M3's junction in its predicted pole (docs/sizer.md, hand calculation: 101.5 fF) | stand-in built: `ilogsizer wells` adds each junction to Magic's netlist, which signoff simulates; with and without at tt 27 degC: 106.23 kHz and 108.57 kHz against the sizer's 100.00 kHz (docs/sizer.md); the tool: row stays |
 | R12 | VDS dependence in weak inversion | lowpass1's loop devices sit behind cascodes at matched VDS; bench op prints the largest VDS difference between the loop's devices (loop_dvds_mv, printed, not gated) | open: 41 mV at tt 27 degC, 57 mV at ff 85 degC after extraction (signoff run of 2026-12-22); the DC gain reads -0.67 to +0.38 dB over the corners; the sizer's gain prediction from each device's VDS comes with the sizer |

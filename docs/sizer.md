@@ -77,17 +77,38 @@ The sized point, tt 27 degC: M3 is 20 um / 3 um at 100 nA, C1 is 56.28 um square
 
 tests/sizer.rs holds the sizer's fc, C and n UT at this point to these hand figures within 1 %.
 
+## The wells' junctions in the post-layout figures
+
+Magic's extraction leaves out each isolated well's junction (design review R11).
+`ilogsizer wells lowpass1` puts it back: it draws each isolated device with the tiler's
+generator, takes the hole of its NWell ring (A, P), and adds to Magic's netlist
+(`signoff extract`) one capacitor per well, from the well's net to VDD, of Cj above at
+VR = VDD - V(net), V(net) from the sizer's tt 27 degC point. `make` writes
+build/extracted/lowpass1_wells.spice; signoff/lowpass1.toml names it as the cell's
+`extracted` netlist, so signoff's spec check simulates it at every corner. The stand-in
+holds the bias of tt 27 degC at every corner; the junction's change with bias over the
+corners is not in it. M3's well on N5: 102.2 fF.
+
+The pole with and without the junctions, tt 27 degC, signoff runs of 2026-12-22 on the
+sized point (ac bench, extracted netlist), against the sizer's 100.00 kHz:
+
+| netlist | fc at tt 27 degC | over the prediction |
+|---|---|---|
+| Magic's alone | 108.57 kHz | 1.086 |
+| Magic's with the wells' junctions | 106.23 kHz | 1.062 |
+
 ## Against the AC bench (second simulation)
 
-signoff run of 2026-12-22 on the extracted netlist of the sized point (C1 56.28 um, w_in
-8.5 um, l_in 3 um): the ac bench measures 108.57 kHz at tt 27 degC against the predicted
-100.00 kHz: 8.6 % high, outside the 3 % that the sizer issue asks. At ss -40 degC 141.94 kHz
-against 128.2 kHz (+10.7 %), at ff 85 degC 99.24 kHz against 83.45 kHz (+18.9 %). This is a
-miss, listed on signoff/pending under fc_track. Known parts of it: the prediction takes
-I01 = 100 nA, but the 1:1 pin mirror XMF1 sits at a VDS far from its diode's (docs/lowpass1.md,
-where the same mirrors run 2.5 % high at ss -40 degC); Magic leaves out M3's well junction
-(2 % of C, pending row lowpass1:pex:well_junction). Not run: a bench that reads the sink's
-current at each corner, which would split the rest.
+The same run with the junctions: the ac bench measures 106.23 kHz at tt 27 degC against the
+predicted 100.00 kHz: 6.2 % high, outside the 3 % that the sizer issue asks. At ss -40 degC
+138.78 kHz against 128.20 kHz (+8.2 %), at ff 85 degC 100.14 kHz against 83.45 kHz (+20.0 %).
+This is a miss; fc_track (0.9 to 1.1) holds at tt and ss -40 degC and misses at ff 85 degC
+(pending). A schematic run at tt 27 degC (ngspice, the netlist with the kit's models, no
+extraction) splits the tt error: M3 carries 101.5 nA, not 100 nA (+1.5 %: the 1:1 pin mirror
+XMF1 sits at another VDS than its diode); gm/ID of M3 reads 31.6 /V against the table's
+31.2 /V (+1.3 %: the table is drawn at W = 5 um, M3 is 20 um wide); and the -3 dB frequency
+lies 4 % above gm(M3) / (2 pi C) (108.8 kHz against 104.8 kHz): the response is not a single
+pole, and the prediction holds only the pole.
 
 ## Attempts of the search, and what it does not model
 
@@ -102,6 +123,13 @@ current at each corner, which would split the rest.
 - The sizer's headroom at ss -40 degC reads about 20 mV high against ngspice in both runs.
   The cause is not found; until it is, the search is not trusted beyond the hand design's
   lengths.
+- The tables hold one width per length (W = 5 um), as the gm/ID issue asked. The kit's
+  nMOS is not a width-scaled device in weak inversion: at ss -40 degC, L = 3 um, VGS =
+  0.18 V, VDS = 0.3 V, ID/W is 0.53, 0.68, 0.93, 1.73, 3.28 and 6.66 nA/um at W = 0.5, 1,
+  2, 5, 10 and 20 um (one ngspice operating point, scratch run). A 20 um device then needs
+  33 mV less VGS than the table's 5 um one at the same ID/W (172 mV simulated against 205 mV
+  from the table, 100 nA), and the shifts MSH1 (1 um) and MSH2 (0.5 um) need about 30 mV
+  more. That is the sizer's headroom error at ss -40 degC. The tables need a width axis.
 - Not built: the mismatch prediction (sigma of the DC gain from the kit's mismatch files),
   the input loop's stability (the flipped voltage followers), the pin mirrors' VDS error,
   and the output resistance behind gain_iout_span.
