@@ -57,7 +57,7 @@ build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(SIZINGS)
 views: all
 	mkdir -p netlist lef
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
-	mkdir -p tables && cp build/views/tables/*.csv tables/
+	mkdir -p tables/widths && cp build/views/tables/*.csv tables/ && cp build/views/tables/widths/*.csv tables/widths/
 	for b in $(SIZED); do cp build/views/docs/$$b-sizing.md docs/; done
 
 test:

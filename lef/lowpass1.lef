@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO lowpass1 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 181.020 BY 101.450 ;
+    SIZE 181.020 BY 101.780 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -256,11 +256,11 @@ MACRO lowpass1 ;
             RECT 108.910 43.605 109.310 44.005 ; 
             RECT 105.630 42.790 105.830 44.750 ; 
             RECT 105.530 43.605 105.930 44.005 ; 
-            RECT 165.810 42.710 166.210 43.110 ; 
-            RECT 166.810 42.710 167.210 43.110 ; 
+            RECT 166.605 42.710 167.005 43.110 ; 
+            RECT 167.605 42.710 168.005 43.110 ; 
         LAYER Metal2 ;
-            RECT 165.810 42.710 166.210 43.110 ; 
-            RECT 166.810 42.710 167.210 43.110 ; 
+            RECT 166.605 42.710 167.005 43.110 ; 
+            RECT 167.605 42.710 168.005 43.110 ; 
             RECT 0.550 4.750 0.850 38.325 ; 
             RECT 3.240 9.325 3.540 30.325 ; 
             RECT 4.930 4.750 5.230 37.525 ; 
@@ -357,11 +357,11 @@ MACRO lowpass1 ;
             RECT 107.770 34.835 108.070 42.625 ; 
             RECT 108.960 38.835 109.260 43.950 ; 
             RECT 106.580 38.835 106.880 43.950 ; 
-            RECT 165.860 38.035 166.160 43.055 ; 
-            RECT 166.860 32.435 167.160 43.055 ; 
+            RECT 166.655 38.035 166.955 43.055 ; 
+            RECT 167.655 32.435 167.955 43.055 ; 
         LAYER Metal3 ;
-            RECT 165.810 42.710 166.210 43.110 ; 
-            RECT 166.810 42.710 167.210 43.110 ; 
+            RECT 166.605 42.710 167.005 43.110 ; 
+            RECT 167.605 42.710 168.005 43.110 ; 
             RECT 0.555 38.035 0.845 38.325 ; 
             RECT 3.245 30.035 3.535 30.325 ; 
             RECT 4.935 37.235 5.225 37.525 ; 
@@ -458,8 +458,8 @@ MACRO lowpass1 ;
             RECT 107.775 34.835 108.065 35.125 ; 
             RECT 108.965 38.835 109.255 39.125 ; 
             RECT 106.585 38.835 106.875 39.125 ; 
-            RECT 165.865 38.035 166.155 38.325 ; 
-            RECT 166.865 32.435 167.155 32.725 ; 
+            RECT 166.660 38.035 166.950 38.325 ; 
+            RECT 167.660 32.435 167.950 32.725 ; 
             RECT 3.245 29.980 80.425 30.380 ; 
             RECT 96.945 30.780 166.885 31.180 ; 
             RECT 9.825 31.580 90.005 31.980 ; 
@@ -472,15 +472,15 @@ MACRO lowpass1 ;
             RECT 4.935 37.180 17.345 37.580 ; 
             RECT 11.515 40.380 28.605 40.780 ; 
         LAYER Metal4 ;
-            RECT 165.810 42.710 166.210 43.110 ; 
-            RECT 166.810 42.710 167.210 43.110 ; 
+            RECT 166.605 42.710 167.005 43.110 ; 
+            RECT 167.605 42.710 168.005 43.110 ; 
         LAYER Metal5 ;
-            RECT 111.370 43.470 168.850 100.950 ; 
-            RECT 166.700 42.600 167.320 43.220 ; 
-            RECT 165.700 42.600 166.320 43.780 ; 
+            RECT 111.370 43.470 169.180 101.280 ; 
+            RECT 167.495 42.600 168.115 43.220 ; 
+            RECT 166.495 42.600 167.115 43.780 ; 
         LAYER TopMetal1 ;
-            RECT 112.390 44.490 167.830 99.930 ; 
-            RECT 166.190 42.280 167.830 45.310 ; 
+            RECT 111.925 44.025 168.625 100.725 ; 
+            RECT 166.985 42.280 168.625 44.845 ; 
     END 
 END lowpass1 
 END LIBRARY 

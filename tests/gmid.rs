@@ -138,6 +138,8 @@ fn the_sweep_input_is_checked() {
     assert!(err(Input::parse(&input().replace("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"sf\"]"))).contains("corner sf"));
     assert!(err(Input::parse(&input().replace("workers = 4", "workers = 0"))).contains("at least 1"));
     assert!(err(Input::parse("kit = ")).contains("garbled gm/ID input"));
+    assert!(err(Input::parse(&input().replace("widths_um = [0.5, 1.0, 2.0, 5.0, 10.0, 20.0]", "widths_um = [0.5, 1.0, 2.0, 10.0, 20.0]"))).contains("hold width_um"));
+    assert!(err(Input::parse(&input().replace("width_vds = 0.3", "width_vds = 0.4"))).contains("width_vds 0.4 is not one of"));
 }
 
 #[test]
@@ -184,4 +186,41 @@ fn a_leakage_row_under_the_plateau_is_out_of_range() {
     let e = err(t.at_density(5.0, 0.6, c0.id_w / 10.0));
     assert!(e.contains("outside the curve"), "{e}");
     assert!(t.at_density(5.0, 0.6, c0.id_w).is_ok());
+}
+
+use ilogsizer::gmid::table::WidthTable;
+
+fn widths() -> WidthTable { WidthTable::read(Path::new("tests/cases/gmid/widths/good.csv")).unwrap() }
+
+#[test]
+fn a_width_table_reads_interpolates_and_refuses_its_outside() {
+    let w = widths();
+    assert_eq!(w.ratio(1.0, 20.0, 0.1).unwrap(), 4.0);
+    assert_eq!(w.ratio(5.0, 5.0, 0.3).unwrap(), 1.0);
+    // Half way in ln W between 5 and 20 um (10 um): half way between 1 and 4.
+    assert!((w.ratio(1.0, 10.0, 0.1).unwrap() - 2.5).abs() < 1e-12);
+    // Half way in VGS between 0.2 and 0.3 V at 20 um: between 4 and 1.4.
+    assert!((w.ratio(5.0, 20.0, 0.25).unwrap() - 2.7).abs() < 1e-12);
+    assert!(err(w.ratio(1.0, 0.99, 0.1)).contains("W (um) = 0.99 is outside"));
+    assert!(err(w.ratio(1.0, 20.01, 0.1)).contains("W (um) = 20.01 is outside"));
+    assert!(err(w.ratio(0.99, 5.0, 0.1)).contains("L (um) = 0.99 is outside"));
+    assert!(err(w.ratio(1.0, 5.0, 0.301)).contains("VGS (V) = 0.301 is outside"));
+    assert!(err(WidthTable::read(Path::new("tests/cases/gmid/widths/garbled.csv"))).contains("garbled line"));
+    assert!(err(WidthTable::read(Path::new("tests/cases/gmid/widths/none.csv"))).contains("reading width table"));
+}
+
+#[test]
+fn a_device_at_the_reference_width_reads_the_table_and_a_wider_one_its_density_over_the_ratio() {
+    let t = good();
+    let w = widths();
+    let c = t.curve(5.0, 0.6);
+    // At 5 um the ratio is 1: the plain lookup.
+    let id = c[1].id_w * 5.0;
+    assert_eq!(t.at_device(&w, 5.0, 5.0, 0.6, id).unwrap().vgs_v, c[1].vgs_v);
+    // At 20 um and VGS under 0.25 V the ratio is 4: the device's own density, over 4, is
+    // the reference width's at the same VGS.
+    let id20 = c[1].id_w * 4.0 * 20.0;
+    let p = t.at_device(&w, 5.0, 20.0, 0.6, id20).unwrap();
+    assert!((p.vgs_v - c[1].vgs_v).abs() < 1e-12, "{} against {}", p.vgs_v, c[1].vgs_v);
+    assert_eq!(p.id_w, c[1].id_w * 4.0);
 }

@@ -44,7 +44,7 @@ fn a_garbled_or_contradictory_specification_fails() {
     assert!(err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
-    assert!(err(spec_of(&text().replace("l_in = [3.0]", "l_in = []"))).contains("at least one value"));
+    assert!(err(spec_of(&text().replace("l_in = [2.0, 3.0, 4.0, 5.0]", "l_in = []"))).contains("at least one value"));
 }
 
 #[test]
@@ -124,29 +124,18 @@ fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
 
 #[test]
 fn the_sized_point_agrees_with_the_hand_calculation() {
-    // docs/sizer.md, "Hand calculation at one point": C = 4.9681 pF, n UT = 32.05 mV,
-    // fc = 99.95 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, C1 56.28 um.
+    // docs/sizer.md, "Hand calculation at one point": C = 5.0250 pF, n UT = 31.68 mV,
+    // fc = 99.99 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, C1 56.61 um.
     let t = text();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.28)]);
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.61)]);
     let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
     let c = check(&t, &spec, &kit, &vars).unwrap();
     let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
     let near = |a: f64, b: f64| (a - b).abs() <= 0.01 * b;
-    assert!(near(f.c_node, 4.9681e-12), "C {}", f.c_node);
-    assert!(near(f.nut, 32.05e-3), "n UT {}", f.nut);
-    assert!(near(f.fc_hz, 99.95e3), "fc {}", f.fc_hz);
-    assert!(near(kit.cmim.capacitance(56.28, 56.28), 4.7602e-12));
-    assert!(near(f.c_junction, 101.5e-15), "junction {}", f.c_junction);
-}
-
-#[test]
-#[ignore]
-fn print_nodes() {
-    let t = text();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.28)]);
-    let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
-    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
-    let c = check(&t, &spec, &kit, &vars).unwrap();
-    for f in &c.corners { eprintln!("{} {}: {:?}", f.process, f.temp_c, f.nodes); }
+    assert!(near(f.c_node, 5.0250e-12), "C {}", f.c_node);
+    assert!(near(f.nut, 31.68e-3), "n UT {}", f.nut);
+    assert!(near(f.fc_hz, 99.99e3), "fc {}", f.fc_hz);
+    assert!(near(kit.cmim.capacitance(56.61, 56.61), 4.8161e-12));
+    assert!(near(f.c_junction, 102.3e-15), "junction {}", f.c_junction);
 }

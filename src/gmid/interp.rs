@@ -5,7 +5,7 @@
 
 use anyhow::{bail, Result};
 
-use super::table::{Row, Table};
+use super::table::{Row, Table, WidthTable};
 
 /// A device's figures at one operating point.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -131,5 +131,23 @@ impl Table {
         let (l0, l1, t) = bracket(&self.lengths(), l_um, "L (um)", true)?;
         let at = |l: f64| self.rows.iter().find(|r| r.l_um == l).map(&f).unwrap();
         Ok(if t == 0.0 { at(l0) } else { at(l0) + t * (at(l1) - at(l0)) })
+    }
+}
+
+impl Table {
+    /// A device of width `w_um` carrying `id` (A): the table's curve read at the current
+    /// density that the reference width would carry at the same VGS, ID/W over the width
+    /// table's ratio at that VGS (three rounds, as the ratio follows VGS). The point's
+    /// id_w is the device's own ID/W; its IC is taken on the reference width's density.
+    pub fn at_device(&self, widths: &WidthTable, l_um: f64, w_um: f64, vds_v: f64, id: f64) -> Result<Point> {
+        let mut r = 1.0;
+        let mut p = self.at_density(l_um, vds_v, id / w_um)?;
+        for _ in 0..3 {
+            r = widths.ratio(l_um, w_um, p.vgs_v)?;
+            p = self.at_density(l_um, vds_v, id / w_um / r)?;
+        }
+        p.id_w = id / w_um;
+        let _ = r;
+        Ok(p)
     }
 }

@@ -11,7 +11,7 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use super::table::{derive, file_name, Raw, Table};
+use super::table::{derive, file_name, width_file_name, Raw, Table, WidthRow, WidthTable};
 use crate::kit;
 
 /// The operating-point values read from PSP, in the order of the table's columns.
@@ -29,6 +29,10 @@ pub struct Input {
     pub corners: Vec<String>,
     pub temps: Vec<i32>,
     pub width_um: f64,
+    /// Widths of the width table (its reference is width_um), um.
+    pub widths_um: Vec<f64>,
+    /// The drain voltage of the width table, V.
+    pub width_vds: f64,
     pub lengths_um: Vec<f64>,
     pub vgs_start: f64,
     pub vgs_stop: f64,
@@ -70,6 +74,12 @@ impl Input {
         }
         if !i.vds.iter().any(|&v| (v - i.plateau_vds).abs() < 1e-12) {
             bail!("plateau_vds {} is not one of the swept drain voltages", i.plateau_vds);
+        }
+        if !i.widths_um.iter().all(|&w| positive(w)) || !i.widths_um.windows(2).all(|w| w[0] < w[1]) || !i.widths_um.contains(&i.width_um) {
+            bail!("widths_um must rise and hold width_um ({} um)", i.width_um);
+        }
+        if !i.vds.iter().any(|&v| (v - i.width_vds).abs() < 1e-12) {
+            bail!("width_vds {} is not one of the swept drain voltages", i.width_vds);
         }
         if !(positive(i.vgs_step) && i.vgs_stop > i.vgs_start) {
             bail!("the VGS sweep must rise in positive steps");
@@ -125,6 +135,9 @@ pub fn deck(i: &Input, job: &Job) -> String {
     d.push_str("vg g 0 0\nvd d 0 0\n");
     for (k, l) in i.lengths_um.iter().enumerate() {
         d.push_str(&format!("xm{k} d g 0 0 {} w={}u l={}u ng=1 m=1\n", job.device, fmt_num(i.width_um), fmt_num(*l)));
+        for (j, w) in i.widths_um.iter().enumerate().filter(|(_, w)| **w != i.width_um) {
+            d.push_str(&format!("xw{k}_{j} d g 0 0 {} w={}u l={}u ng=1 m=1\n", job.device, fmt_num(*w), fmt_num(*l)));
+        }
     }
     d.push_str(".control\nset num_threads=1\nset wr_singlescale\noption numdgt=8\n");
     let mut vecs = Vec::new();
@@ -133,14 +146,62 @@ pub fn deck(i: &Input, job: &Job) -> String {
             vecs.push(format!("@{prefix}.xm{k}.n{}[{v}]", job.device));
         }
     }
-    d.push_str(&format!("save {}\n", vecs.join(" ")));
+    let wvecs = width_vectors(i, &job.device);
+    d.push_str(&format!("save {} {}\n", vecs.join(" "), wvecs.join(" ")));
     for (j, vds) in i.vds.iter().enumerate() {
         d.push_str(&format!("alter vd dc = {}\n", fmt_num(s * vds)));
         d.push_str(&format!("dc vg {} {} {}\n", fmt_num(s * i.vgs_start), fmt_num(s * i.vgs_stop), fmt_num(s * i.vgs_step)));
         d.push_str(&format!("wrdata vds{j}.txt {}\n", vecs.join(" ")));
+        if (vds - i.width_vds).abs() < 1e-12 {
+            d.push_str(&format!("wrdata width.txt {}\n", wvecs.join(" ")));
+        }
     }
     d.push_str(".endc\n.end\n");
     d
+}
+
+/// The drain currents of the width table's devices, per length: the reference width's
+/// device, then each other width's, in the order of widths_um.
+fn width_vectors(i: &Input, device: &str) -> Vec<String> {
+    let mut v = Vec::new();
+    for k in 0..i.lengths_um.len() {
+        for (j, w) in i.widths_um.iter().enumerate() {
+            if *w == i.width_um {
+                v.push(format!("@n.xm{k}.n{device}[ids]"));
+            } else {
+                v.push(format!("@n.xw{k}_{j}.n{device}[ids]"));
+            }
+        }
+    }
+    v
+}
+
+/// The width table from width.txt: per length, width and VGS, the ratio of ID/W at that
+/// width to ID/W at the reference width.
+pub fn parse_widths(i: &Input, job: &Job, dir: &Path) -> Result<Vec<WidthRow>> {
+    let s = if job.device == "sg13_lv_pmos" { -1.0 } else { 1.0 };
+    let nw = i.widths_um.len();
+    let ncol = 1 + i.lengths_um.len() * nw;
+    let path = dir.join("width.txt");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
+    let r = i.widths_um.iter().position(|w| *w == i.width_um).unwrap();
+    let mut out = Vec::new();
+    for (ln, line) in text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty()) {
+        let v: Vec<f64> = line.split_whitespace().map(|f| f.parse::<f64>()).collect::<std::result::Result<_, _>>()
+            .map_err(|_| anyhow!("{}:{}: not a line of numbers", path.display(), ln + 1))?;
+        if v.len() != ncol {
+            bail!("{}:{}: {} columns where {ncol} are expected", path.display(), ln + 1, v.len());
+        }
+        let vgs = (s * v[0] * 1e6).round() / 1e6 + 0.0;
+        for (k, &l) in i.lengths_um.iter().enumerate() {
+            let idw_ref = v[1 + k * nw + r].abs() / i.width_um;
+            for (j, &w) in i.widths_um.iter().enumerate() {
+                let idw = v[1 + k * nw + j].abs() / w;
+                out.push(WidthRow { l_um: l, w_um: w, vgs_v: vgs, ratio: idw / idw_ref });
+            }
+        }
+    }
+    Ok(out)
 }
 
 /// Reads the sweep's wrdata files back into raw points: VGS with its sign for an nMOS and
@@ -205,8 +266,8 @@ pub fn kit_version(pdk_root: &Path) -> Result<String> {
         .ok_or_else(|| anyhow!("{}: no release heading", path.display()))
 }
 
-/// Runs one sweep in `dir` and returns its table.
-pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[String]) -> Result<Table> {
+/// Runs one sweep in `dir` and returns its table and its width table.
+pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[String]) -> Result<(Table, WidthTable)> {
     if dir.exists() {
         std::fs::remove_dir_all(dir).with_context(|| format!("emptying {}", dir.display()))?;
     }
@@ -236,7 +297,16 @@ pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[Stri
     let rows = derive(&raw, job.temp_c as f64, i.plateau_vds, i.ic_floor).with_context(|| job.tag())?;
     let mut h = header.to_vec();
     h.push(format!("device {}, corner mos_{}, {} degC, W = {} um, bulk tied to source", job.device, job.corner, job.temp_c, fmt_num(i.width_um)));
-    Ok(Table { device: job.device.clone(), corner: job.corner.clone(), temp_c: job.temp_c as f64, header: h, rows })
+    let mut hw = header.to_vec();
+    hw.push(format!(
+        "width table of device {}, corner mos_{}, {} degC, VDS = {} V: ratio = (ID/W at w_um) / (ID/W at {} um), same L and VGS",
+        job.device, job.corner, job.temp_c, fmt_num(i.width_vds), fmt_num(i.width_um)
+    ));
+    let wrows = parse_widths(i, job, dir)?;
+    Ok((
+        Table { device: job.device.clone(), corner: job.corner.clone(), temp_c: job.temp_c as f64, header: h, rows },
+        WidthTable { header: hw, rows: wrows },
+    ))
 }
 
 /// Every sweep of the input, `workers` at a time, each in its own folder under `runs`;
@@ -273,10 +343,13 @@ pub fn run_all(i: &Input, pdk_root: &Path, runs: &Path, out: &Path, command: &st
                     None => break,
                 };
                 let t0 = Instant::now();
-                let res = run_one(i, &job, &runs.join(job.tag()), pdk_root, &header).and_then(|t| {
+                let res = run_one(i, &job, &runs.join(job.tag()), pdk_root, &header).and_then(|(t, w)| {
                     let path = out.join(file_name(&job.device, &job.corner, job.temp_c));
                     let text = t.to_csv();
                     crate::write_atomic(&path, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))?;
+                    let wpath = out.join(width_file_name(&job.device, &job.corner, job.temp_c));
+                    let text = w.to_csv();
+                    crate::write_atomic(&wpath, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))?;
                     Ok(path)
                 });
                 let mut d = done.lock().unwrap();

@@ -252,3 +252,98 @@ fn sorted_unique(it: impl Iterator<Item = f64>) -> Vec<f64> {
     v.dedup();
     v
 }
+
+/// The file name of a width table: tables/widths/DEVICE_CORNER_TEMP.csv.
+pub fn width_file_name(device: &str, corner: &str, temp_c: i32) -> String { format!("widths/{}", file_name(device, corner, temp_c)) }
+
+/// One point of a width table.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct WidthRow {
+    pub l_um: f64,
+    pub w_um: f64,
+    pub vgs_v: f64,
+    /// ID/W at this width over ID/W at the reference width, same L, VGS and VDS.
+    pub ratio: f64,
+}
+
+/// How the current density of a device changes with its width: the kit's devices do not
+/// scale with W in weak inversion (docs/sizer.md), so the gm/ID table, drawn at one width,
+/// is read through this factor.
+#[derive(Debug, Clone)]
+pub struct WidthTable {
+    pub header: Vec<String>,
+    pub rows: Vec<WidthRow>,
+}
+
+impl WidthTable {
+    pub fn to_csv(&self) -> String {
+        let mut s = String::new();
+        for h in &self.header {
+            s.push_str(&format!("# {h}\n"));
+        }
+        s.push_str("l_um,w_um,vgs_v,ratio\n");
+        for r in &self.rows {
+            s.push_str(&format!("{},{},{},{}\n", fmt(r.l_um), fmt(r.w_um), fmt(r.vgs_v), fmt(r.ratio)));
+        }
+        s
+    }
+
+    pub fn read(path: &Path) -> Result<WidthTable> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading width table {}", path.display()))?;
+        let mut header = Vec::new();
+        let mut rows = Vec::new();
+        let mut seen = false;
+        for (i, line) in text.lines().enumerate() {
+            if let Some(h) = line.strip_prefix('#') {
+                header.push(h.trim_start().to_string());
+                continue;
+            }
+            if !seen {
+                if line.trim() != "l_um,w_um,vgs_v,ratio" {
+                    bail!("{}:{}: the columns are not l_um,w_um,vgs_v,ratio", path.display(), i + 1);
+                }
+                seen = true;
+                continue;
+            }
+            let f: Vec<f64> = line.split(',').map(|x| x.trim().parse::<f64>().ok().filter(|v| v.is_finite())).collect::<Option<Vec<_>>>()
+                .filter(|v| v.len() == 4)
+                .ok_or_else(|| anyhow!("{}:{}: garbled line '{line}'", path.display(), i + 1))?;
+            rows.push(WidthRow { l_um: f[0], w_um: f[1], vgs_v: f[2], ratio: f[3] });
+        }
+        if rows.is_empty() {
+            bail!("{}: no data", path.display());
+        }
+        Ok(WidthTable { header, rows })
+    }
+
+    /// The factor at a length, width and VGS: linear in ln L and ln W between grid values,
+    /// linear in VGS. Outside the table is an error.
+    pub fn ratio(&self, l_um: f64, w_um: f64, vgs_v: f64) -> Result<f64> {
+        let ls = sorted_unique(self.rows.iter().map(|r| r.l_um));
+        let ws = sorted_unique(self.rows.iter().map(|r| r.w_um));
+        let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
+        let br = |g: &[f64], x: f64, what: &str, log: bool| -> Result<(f64, f64, f64)> {
+            let (lo, hi) = (g[0], g[g.len() - 1]);
+            if !(x >= lo && x <= hi) {
+                bail!("{what} = {x} is outside the width table's range {lo} to {hi}");
+            }
+            if let Some(&v) = g.iter().find(|&&v| v == x) {
+                return Ok((v, v, 0.0));
+            }
+            let k = g.iter().position(|&v| v > x).unwrap();
+            let (a, b) = (g[k - 1], g[k]);
+            Ok((a, b, if log { (x.ln() - a.ln()) / (b.ln() - a.ln()) } else { (x - a) / (b - a) }))
+        };
+        let (l0, l1, tl) = br(&ls, l_um, "L (um)", true)?;
+        let (w0, w1, tw) = br(&ws, w_um, "W (um)", true)?;
+        let (v0, v1, tv) = br(&vs, vgs_v, "VGS (V)", false)?;
+        let at = |l: f64, w: f64, v: f64| -> Result<f64> {
+            self.rows.iter().find(|r| r.l_um == l && r.w_um == w && r.vgs_v == v).map(|r| r.ratio)
+                .ok_or_else(|| anyhow!("the width table has no point at L = {l}, W = {w}, VGS = {v}"))
+        };
+        let lin = |a: f64, b: f64, t: f64| if t == 0.0 { a } else { a + t * (b - a) };
+        let at_lw = |l: f64, w: f64| -> Result<f64> { Ok(lin(at(l, w, v0)?, if tv == 0.0 { 0.0 } else { at(l, w, v1)? }, tv)) };
+        let at_l = |l: f64| -> Result<f64> { Ok(lin(at_lw(l, w0)?, if tw == 0.0 { 0.0 } else { at_lw(l, w1)? }, tw)) };
+        Ok(lin(at_l(l0)?, if tl == 0.0 { 0.0 } else { at_l(l1)? }, tl))
+    }
+}

@@ -20,7 +20,7 @@ use super::kitcap::Cmim;
 use super::sizing::{Margin, Prediction, Sizing};
 use crate::design::Design;
 use crate::gmid::isolbox::Junction;
-use crate::gmid::table::{file_name, ut, Table};
+use crate::gmid::table::{file_name, ut, width_file_name, Table, WidthTable};
 use crate::layout::block;
 
 /// The specification: the design file's [sizing] table.
@@ -86,6 +86,8 @@ pub struct Kit {
     /// Table of sg13_lv_nmos and sg13_lv_pmos per (process, temperature).
     pub nmos: BTreeMap<(String, i32), Table>,
     pub pmos: BTreeMap<(String, i32), Table>,
+    /// Width tables of sg13_lv_nmos per (process, temperature).
+    pub nmos_w: BTreeMap<(String, i32), WidthTable>,
     /// Table files read, with fingerprints.
     pub files: Vec<(String, String)>,
     pub junction: BTreeMap<String, Junction>,
@@ -98,6 +100,7 @@ impl Kit {
     pub fn load(root: &Path, spec: &Spec, models: &Path) -> Result<Kit> {
         let mut nmos = BTreeMap::new();
         let mut pmos = BTreeMap::new();
+        let mut nmos_w = BTreeMap::new();
         let mut files = Vec::new();
         for (p, t) in &spec.corners {
             for (dev, map) in [("sg13_lv_nmos", &mut nmos), ("sg13_lv_pmos", &mut pmos)] {
@@ -107,12 +110,16 @@ impl Kit {
                 files.push((rel, fingerprint(&std::fs::read(&path)?)));
                 map.insert((p.clone(), *t), table);
             }
+            let rel = format!("tables/{}", width_file_name("sg13_lv_nmos", p, *t));
+            let path = root.join(&rel);
+            nmos_w.insert((p.clone(), *t), WidthTable::read(&path)?);
+            files.push((rel, fingerprint(&std::fs::read(&path)?)));
         }
         let iso = root.join("tables/isolbox.csv");
         files.push(("tables/isolbox.csv".into(), fingerprint(&std::fs::read(&iso).with_context(|| format!("reading {}", iso.display()))?)));
         let junction = crate::gmid::isolbox::read_csv(&iso)?.into_iter().map(|j| (j.corner.clone(), j)).collect();
         let cmim = super::kitcap::read(models, "cap_typ")?;
-        Ok(Kit { nmos, pmos, files, junction, cmim })
+        Ok(Kit { nmos, pmos, nmos_w, files, junction, cmim })
     }
 }
 
@@ -159,6 +166,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let key = (process.to_string(), temp_c);
     let tn = kit.nmos.get(&key).ok_or_else(|| anyhow!("no nMOS table at {process} {temp_c} degC"))?;
     let tp = kit.pmos.get(&key).ok_or_else(|| anyhow!("no pMOS table at {process} {temp_c} degC"))?;
+    let tw = kit.nmos_w.get(&key).ok_or_else(|| anyhow!("no nMOS width table at {process} {temp_c} degC"))?;
     let i = spec.i_unit;
     let u = ut(temp_c as f64);
     let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3"];
@@ -167,10 +175,12 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         sz.insert(n, dev(d, n)?);
     }
     // VGS of an nMOS carrying `id` at drain voltage `vds` (bulk on source: the tables).
-    let vgs = |n: &str, id: f64, vds: f64| -> Result<f64> {
+    // The device at its width: the table's curve through the width table's factor.
+    let at = |n: &str, id: f64, vds: f64| -> Result<crate::gmid::interp::Point> {
         let x = sz[n];
-        Ok(tn.at_density(x.l, clamp_vds(tn, vds), id / x.w).with_context(|| format!("{n} at {process} {temp_c} degC"))?.vgs_v)
+        tn.at_device(tw, x.l, x.w, clamp_vds(tn, vds), id).with_context(|| format!("{n} at {process} {temp_c} degC"))
     };
+    let vgs = |n: &str, id: f64, vds: f64| -> Result<f64> { Ok(at(n, id, vds)?.vgs_v) };
     // Two passes: drain voltages guessed at 0.3 V, then taken from the first pass.
     let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
     let mut nodes = BTreeMap::new();
@@ -216,12 +226,9 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     // IOUT = IIN I02/I01 * f(M3) f(MOUT) / (f(MIN) f(M2)). f from the table at the
     // device's VGS, relative to VDS = 0.3 V.
     let f = |n: &str| -> Result<f64> {
-        let x = sz[n];
-        let at = |v: f64| tn.at_density(x.l, clamp_vds(tn, v), i / x.w).map(|p| p.vgs_v);
         // Same current at two drain voltages: the VGS difference, as a current factor.
-        let dv = at(0.3)? - at(vd[n])?;
-        let gm_id = tn.at_density(x.l, clamp_vds(tn, vd[n]), i / x.w)?.gm_id;
-        Ok((gm_id * dv).exp())
+        let dv = vgs(n, i, 0.3)? - vgs(n, i, vd[n])?;
+        Ok((at(n, i, vd[n])?.gm_id * dv).exp())
     };
     let gain_err_vds_db = 20.0 * ((f("M3")? * f("MOUT")?) / (f("MIN")? * f("M2")?)).log10();
     // The state node: C1, M3's well junction at VR = VDD - V(N5), and the gates on N5.
@@ -230,15 +237,15 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let j = kit.junction.get(process).ok_or_else(|| anyhow!("tables/isolbox.csv has no corner {process}"))?;
     let (a, p) = well_hole(sz["M3"]);
     let c_junction = j.capacitance(a, p, spec.vdd - nodes["N5"]);
-    let cgg = |n: &str| -> Result<f64> { let x = sz[n]; Ok(tn.at_density(x.l, clamp_vds(tn, vd[n]), i / x.w)?.cgg_w * x.w) };
+    let cgg = |n: &str| -> Result<f64> { Ok(at(n, i, vd[n])?.cgg_w * sz[n].w) };
     let c_node = c_mim + c_junction + cgg("MSHO")? + cgg("MCO")?;
-    let gm_id_m3 = |id: f64| -> Result<f64> { let x = sz["M3"]; Ok(tn.at_density(x.l, clamp_vds(tn, vd["M3"]), id / x.w)?.gm_id) };
+    let gm_id_m3 = |id: f64| -> Result<f64> { Ok(at("M3", id, vd["M3"])?.gm_id) };
     let nut = 1.0 / gm_id_m3(i)?;
     let fc_hz = i / (2.0 * PI * c_node * nut);
     let fc_low_hz = (i / 4.0) / (2.0 * PI * c_node / gm_id_m3(i / 4.0)?);
     // The pole at IIN: 1/gm of the input side over M2's well junction and MSH1's gate.
     let jin = j.capacitance(well_hole(sz["M2"]).0, well_hole(sz["M2"]).1, spec.vdd - nodes["IIN"]);
-    let gm_in = i * tn.at_density(sz["MIN"].l, clamp_vds(tn, vd["MIN"]), i / sz["MIN"].w)?.gm_id;
+    let gm_in = i * at("MIN", i, vd["MIN"])?.gm_id;
     let pole_iin_hz = gm_in / (2.0 * PI * (jin + cgg("MSH1")? + cgg("MCI")?));
     let _ = tp;
     Ok(CornerFigures {

@@ -9,10 +9,11 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 |---|---|---|---|
 | build | `cargo build --release --locked` (fetch and compile) | 13.9 s | 44.4 s |
 | views | `make all`: netlist, GDS and LEF of lowpass1 | 0.1 s | 0.1 s |
-| tables | `ilogsizer gmid`: 18 ngspice sweeps of 2,130 points, 4 workers (run of 2026-12-22, after the tables landed) | 1.1 s | 1.9 s |
+| tables | `ilogsizer gmid`: 18 ngspice sweeps of 2,130 points plus the width tables, 4 workers (run of 2026-12-22, after the width tables landed) | 1.8 s | 3.1 s |
+| sizing and wells | `ilogsizer size lowpass1` (4 candidates), `signoff extract`, `ilogsizer wells lowpass1` | about 2 s (not timed apart) | not timed |
 | tests | `make test`: cargo test, 19 tests | 1.3 s | 2.5 s |
 | signoff lowpass1 | `signoff run signoff/lowpass1.toml`: drc, lvs, pex, lef, spec (ac, op, tran at 3 corners), rebuilt | 5.7 s | 11.6 s |
-| **whole** | | about 22 s | about 61 s |
+| **whole** | | about 25 s (the whole of .ci/run below) | about 65 s |
 
 The whole of `.ci/run` on a fresh clone took 20.5 s on 8 cores in the same session.
 Each issue that adds a group adds its row here, timed the same way.

@@ -23,6 +23,13 @@ ngspice and kit versions, and the sweep's settings. Then come one CSV header row
 VDS is a dimension of the table, not a fixed condition. In weak inversion this kit's current at L = 5 um
 rises 1.5x from VDS = 0.2 V to 1.1 V (Design review of the architecture, R12).
 
+tables/widths/DEVICE_CORNER_TEMP.csv holds, per L, W in {0.5, 1, 2, 5, 10, 20} um and VGS, at
+VDS = 0.3 V, the ratio of ID/W at that width to ID/W at the table's 5 um: columns
+l_um,w_um,vgs_v,ratio. The kit's devices do not scale with W in weak inversion (about 30 mV of
+VGS between 5 and 20 um at the same ID/W); the sizer reads a device of another width through
+this factor (docs/sizer.md, section Width tables). Interpolation: linear in ln L and ln W
+between grid values, linear in VGS; outside the table is an error.
+
 tables/isolbox.csv holds the isolated p-well's junction capacitance per area and per perimeter at the three
 corners. It is read from the kit's diode models, not simulated.
 
@@ -177,4 +184,5 @@ n is highest at L = 0.5 um and flattens above L = 2 um:
 
 `ilogsizer gmid` on this machine (8 cores), 18 sweeps of 2,130 points, 38,340 points in all, run of
 2026-12-22 after the tables landed: 3.65 s with 1 worker, 1.08 s with 4 (the input's count), 0.60 s with 8;
-1.87 s with 4 workers under `taskset -c 0-1`. Each sweep takes 0.2 s in ngspice.
+1.87 s with 4 workers under `taskset -c 0-1`. Each sweep takes 0.2 s in ngspice. With the width
+table's 30 more devices per sweep (same run day): 1.8 s with 4 workers on 8 cores.

@@ -9,61 +9,61 @@ Specification: fc = 100.0 kHz at tt 27 degC, unit current 100 nA, IC <= 0.05, VD
 
 | variable | value |
 |---|---|
-| c_side | 56.28 um |
+| c_side | 56.61 um |
 | l_in | 3 um |
 | w_in | 8.5 um |
 
-Area of the drawn block (the tiler's bounding box): 18364 um^2.
+Area of the drawn block (the tiler's bounding box): 18424 um^2.
 
 ## Margins
 
 | bound | corner | value | limit | margin | unit |
 |---|---|---|---|---|---|
-| area | all | 18364.4790 | 30000 | 11635.5210 | um2 |
+| area | all | 18424.2156 | 30000 | 11575.7844 | um2 |
 | ic MIN | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
 | ic M2 | tt 27 degC | 0.0188 | 0.05 | 0.0312 |  |
 | ic M3 | tt 27 degC | 0.0188 | 0.05 | 0.0312 |  |
 | ic MOUT | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
-| vds margin (MIN) | tt 27 degC | 99.2209 | 0 | 99.2209 | mV |
-| pole at IIN / fc | tt 27 degC | 23.1681 | 15 | 8.1681 |  |
+| vds margin (MCO) | tt 27 degC | 113.5246 | 0 | 113.5246 | mV |
+| pole at IIN / fc | tt 27 degC | 23.4628 | 15 | 8.4628 |  |
 | ic MIN | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
 | ic M2 | ss -40 degC | 0.0211 | 0.05 | 0.0289 |  |
 | ic M3 | ss -40 degC | 0.0211 | 0.05 | 0.0289 |  |
 | ic MOUT | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| vds margin (MF3) | ss -40 degC | 16.6040 | 0 | 16.6040 | mV |
-| pole at IIN / fc | ss -40 degC | 22.7695 | 15 | 7.7695 |  |
+| vds margin (MF3) | ss -40 degC | 9.5356 | 0 | 9.5356 | mV |
+| pole at IIN / fc | ss -40 degC | 23.0641 | 15 | 8.0641 |  |
 | ic MIN | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
 | ic M2 | ff 85 degC | 0.0178 | 0.05 | 0.0322 |  |
 | ic M3 | ff 85 degC | 0.0178 | 0.05 | 0.0322 |  |
 | ic MOUT | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
-| vds margin (MIN) | ff 85 degC | 14.2450 | 0 | 14.2450 | mV |
-| pole at IIN / fc | ff 85 degC | 23.0772 | 15 | 8.0772 |  |
+| vds margin (MIN) | ff 85 degC | 23.8862 | 0 | 23.8862 | mV |
+| pole at IIN / fc | ff 85 degC | 23.5330 | 15 | 8.5330 |  |
 
 ## Predictions
 
 | corner | fc (kHz) | fc at I01/4 (kHz) | gain (dB) | gain at I02 = 2 I01 (dB) |
 |---|---|---|---|---|
-| tt 27 degC | 100.00 | 25.32 | 0.00 | 6.02 |
-| ss -40 degC | 128.20 | 32.56 | 0.00 | 6.02 |
-| ff 85 degC | 83.45 | 21.08 | 0.00 | 6.02 |
+| tt 27 degC | 100.00 | 25.06 | 0.00 | 6.02 |
+| ss -40 degC | 128.81 | 32.29 | 0.00 | 6.02 |
+| ff 85 degC | 83.23 | 20.83 | 0.00 | 6.02 |
 
 | corner | figure | value |
 |---|---|---|
-| tt 27 degC | n UT of M3 (mV) | 32.0392 |
-| tt 27 degC | state node C (pF) | 4.9677 |
-| tt 27 degC | M3 well junction (fF) | 102.2317 |
-| tt 27 degC | loop VDS spread (mV) | 44.4410 |
-| tt 27 degC | gain error from loop VDS (dB) | 0.1179 |
-| tt 27 degC | pole at IIN (MHz) | 2.3167 |
-| ss -40 degC | n UT of M3 (mV) | 24.9654 |
-| ss -40 degC | state node C (pF) | 4.9726 |
-| ss -40 degC | M3 well junction (fF) | 106.2421 |
-| ss -40 degC | loop VDS spread (mV) | 33.8310 |
-| ss -40 degC | gain error from loop VDS (dB) | 0.0134 |
-| ss -40 degC | pole at IIN (MHz) | 2.9191 |
-| ff 85 degC | n UT of M3 (mV) | 38.3952 |
-| ff 85 degC | state node C (pF) | 4.9673 |
-| ff 85 degC | M3 well junction (fF) | 98.9030 |
-| ff 85 degC | loop VDS spread (mV) | 53.4527 |
-| ff 85 degC | gain error from loop VDS (dB) | 0.1862 |
-| ff 85 degC | pole at IIN (MHz) | 1.9258 |
+| tt 27 degC | n UT of M3 (mV) | 31.6797 |
+| tt 27 degC | state node C (pF) | 5.0241 |
+| tt 27 degC | M3 well junction (fF) | 102.3323 |
+| tt 27 degC | loop VDS spread (mV) | 42.4970 |
+| tt 27 degC | gain error from loop VDS (dB) | 0.1125 |
+| tt 27 degC | pole at IIN (MHz) | 2.3462 |
+| ss -40 degC | n UT of M3 (mV) | 24.5688 |
+| ss -40 degC | state node C (pF) | 5.0291 |
+| ss -40 degC | M3 well junction (fF) | 106.5156 |
+| ss -40 degC | loop VDS spread (mV) | 39.9907 |
+| ss -40 degC | gain error from loop VDS (dB) | 0.0109 |
+| ss -40 degC | pole at IIN (MHz) | 2.9708 |
+| ff 85 degC | n UT of M3 (mV) | 38.0691 |
+| ff 85 degC | state node C (pF) | 5.0229 |
+| ff 85 degC | M3 well junction (fF) | 98.8709 |
+| ff 85 degC | loop VDS spread (mV) | 43.6427 |
+| ff 85 degC | gain error from loop VDS (dB) | 0.1799 |
+| ff 85 degC | pole at IIN (MHz) | 1.9587 |

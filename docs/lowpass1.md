@@ -179,7 +179,7 @@ step (run step) settles cleanly at tt 27 C and ss -40 C; at ff 85 C G1 overshoot
 ## The drawn block
 
 Since the equation sizer (docs/sizer.md), `ilogsizer size lowpass1` sets the input/output
-group and C1: MIN, MOUT, MCI and MCO at 8.5 um / 3 um, C1 56.28 um square (report:
+group and C1: MIN, MOUT, MCI and MCO at 8.5 um / 3 um, C1 56.61 um square (report:
 docs/lowpass1-sizing.md). This section and the next two describe the hand-sized drawing
 (9 um / 3 um, C1 60 um), from the signoff run before the sizer; the sized point's figures
 are in docs/sizer.md and on signoff/pending.

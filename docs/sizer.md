@@ -60,22 +60,24 @@ the bounds the nearest candidate misses.
 
 ## Hand calculation at one point
 
-The sized point, tt 27 degC: M3 is 20 um / 3 um at 100 nA, C1 is 56.28 um square.
+The sized point, tt 27 degC: M3 is 20 um / 3 um at 100 nA, C1 is 56.61 um square.
 
-- n UT of M3: gm/ID read from tables/sg13_lv_nmos_tt_27.csv at ID/W = 5 nA/um, between
-  L = 2 and 5 um (linear in ln L) and along the curve (linear in ln ID/W), by a separate
-  Python reading of the CSV: 31.17 /V at VDS = 0.2 V, 31.22 /V at 0.3 V, so n UT = 32.03 to
-  32.08 mV. The sizer: 32.04 mV (its VDS for M3 is 0.28 V).
-- C1 = 1.5 fF/um^2 x 56.28^2 um^2 + 0.04 fF/um x 4 x 56.28 um = 4.7602 pF.
-- M3's well: hole 5.46 um x 20.78 um, A = 113.5 um^2, P = 52.5 um; at VR = 0.87 V,
-  Cj = 0.9672 x 113.5 / (1 + 0.87/0.7312)^0.3436 + 0.436 x 52.5 / (1 + 0.87/0.7036)^0.3234
-  = 101.5 fF. The sizer: 102.2 fF.
-- Cgg of MSHO (1 um / 10 um, 100 nA) 52.6 fF and of MCO (8.5 um / 3 um) 53.9 fF, from the
-  table's cgg at VDS = 0.2 V.
-- C = 4.9681 pF (the sizer: 4.9677 pF); fc = 100 nA / (2 pi x 4.9681 pF x 32.05 mV)
-  = 99.95 kHz (the sizer: 100.00 kHz). a1 = 1 at I02 = I01.
+- n UT of M3: by a separate Python reading of tables/sg13_lv_nmos_tt_27.csv and
+  tables/widths/sg13_lv_nmos_tt_27.csv (the same interpolations written again: linear in
+  ln L between L = 2 and 5 um, in ln ID/W along the curve, in ln W and VGS in the width
+  table; three rounds of the width factor, which is 2.9 at 20 um): gm/ID 31.52 /V at
+  VDS = 0.2 V and 31.57 /V at 0.3 V, n UT = 31.72 to 31.68 mV. The sizer: 31.68 mV.
+- C1 = 1.5 fF/um^2 x 56.61^2 um^2 + 0.04 fF/um x 4 x 56.61 um = 4.8161 pF.
+- M3's well: hole 5.46 um x 20.78 um, A = 113.5 um^2, P = 52.5 um; at VR = 0.831 V,
+  Cj = 0.9672 x 113.5 / (1 + 0.831/0.7312)^0.3436 + 0.436 x 52.5 / (1 + 0.831/0.7036)^0.3234
+  = 102.3 fF. The sizer: 102.3 fF.
+- Cgg of MSHO (1 um / 10 um, 100 nA) 56.6 fF and of MCO (8.5 um / 3 um) 50.0 fF, from the
+  tables' cgg at VDS = 0.2 V.
+- C = 5.0250 pF (the sizer: 5.0241 pF); fc = 100 nA / (2 pi x 5.0250 pF x 31.68 mV)
+  = 99.99 kHz (the sizer: 100.00 kHz). a1 = 1 at I02 = I01.
 
-tests/sizer.rs holds the sizer's fc, C and n UT at this point to these hand figures within 1 %.
+tests/sizer.rs holds the sizer's fc, C, n UT and junction at this point to these hand
+figures within 1 %.
 
 ## The wells' junctions in the post-layout figures
 
@@ -87,28 +89,47 @@ VR = VDD - V(net), V(net) from the sizer's tt 27 degC point. `make` writes
 build/extracted/lowpass1_wells.spice; signoff/lowpass1.toml names it as the cell's
 `extracted` netlist, so signoff's spec check simulates it at every corner. The stand-in
 holds the bias of tt 27 degC at every corner; the junction's change with bias over the
-corners is not in it. M3's well on N5: 102.2 fF.
+corners is not in it. M3's well on N5: 102.3 fF.
 
-The pole with and without the junctions, tt 27 degC, signoff runs of 2026-12-22 on the
-sized point (ac bench, extracted netlist), against the sizer's 100.00 kHz:
+The pole with and without the junctions, tt 27 degC, runs of 2026-12-22 on the sized point
+(ac bench on the extracted netlist; without: `signoff sim` on a copy of the configuration
+without the `extracted` line), against the sizer's 100.00 kHz:
 
 | netlist | fc at tt 27 degC | over the prediction |
 |---|---|---|
-| Magic's alone | 108.57 kHz | 1.086 |
-| Magic's with the wells' junctions | 106.23 kHz | 1.062 |
+| Magic's alone | 107.26 kHz | 1.073 |
+| Magic's with the wells' junctions | 104.97 kHz | 1.050 |
 
 ## Against the AC bench (second simulation)
 
-The same run with the junctions: the ac bench measures 106.23 kHz at tt 27 degC against the
-predicted 100.00 kHz: 6.2 % high, outside the 3 % that the sizer issue asks. At ss -40 degC
-138.78 kHz against 128.20 kHz (+8.2 %), at ff 85 degC 100.14 kHz against 83.45 kHz (+20.0 %).
-This is a miss; fc_track (0.9 to 1.1) holds at tt and ss -40 degC and misses at ff 85 degC
-(pending). A schematic run at tt 27 degC (ngspice, the netlist with the kit's models, no
-extraction) splits the tt error: M3 carries 101.5 nA, not 100 nA (+1.5 %: the 1:1 pin mirror
-XMF1 sits at another VDS than its diode); gm/ID of M3 reads 31.6 /V against the table's
-31.2 /V (+1.3 %: the table is drawn at W = 5 um, M3 is 20 um wide); and the -3 dB frequency
+signoff run of 2026-12-22 with the junctions: the ac bench measures 104.97 kHz at tt 27 degC
+against the predicted 100.00 kHz: 5.0 % high, outside the 3 % that the sizer issue asks. At
+ss -40 degC 137.14 kHz against 128.81 kHz (+6.5 %), at ff 85 degC 98.70 kHz against
+83.23 kHz (+18.6 %). fc_track (0.9 to 1.1) holds at tt and ss -40 degC and misses at
+ff 85 degC (pending). A schematic run at tt 27 degC (ngspice, the netlist with the kit's
+models, no extraction, C1 56.28 um) splits the tt error: M3 carries 101.5 nA, not 100 nA
+(+1.5 %: the 1:1 pin mirror XMF1 sits at another VDS than its diode); and the -3 dB frequency
 lies 4 % above gm(M3) / (2 pi C) (108.8 kHz against 104.8 kHz): the response is not a single
-pole, and the prediction holds only the pole.
+pole, and the prediction holds only the pole. At ff 85 degC the response rises further
+above the pole; not analysed.
+
+## Width tables
+
+The gm/ID tables are drawn at one width per length (5 um), as the gm/ID issue asked. The
+kit's nMOS does not scale with W in weak inversion: at ss -40 degC, L = 3 um, VGS = 0.18 V,
+VDS = 0.3 V, ID/W is 0.53, 0.68, 0.93, 1.73, 3.28 and 6.66 nA/um at W = 0.5, 1, 2, 5, 10 and
+20 um (one ngspice operating point, scratch run). A 20 um device then needs 33 mV less VGS
+than the 5 um one at the same ID/W (172 mV simulated against 205 mV from the 5 um table at
+100 nA), and the shifts MSH1 (1 um) and MSH2 (0.5 um) need about 30 mV more. That made the
+sizer's headroom at ss -40 degC read 20 mV high (first two attempts below).
+
+`ilogsizer gmid` now also writes tables/widths/DEVICE_CORNER_TEMP.csv: at VDS = 0.3 V, per L,
+W in {0.5, 1, 2, 5, 10, 20} um and VGS, the ratio of ID/W at W to ID/W at 5 um. The sizer
+reads a device of width W carrying ID at the 5 um table's density ID/W / ratio(L, W, VGS),
+three rounds. Node voltages of the sized point against an ngspice operating point of the
+netlist (schematic, IOUT at 0.5 V): T2 1080 mV against 1083 mV at ss -40 degC, 723 mV against
+728 mV at tt 27 degC, 382 mV against 383 mV at ff 85 degC; G1, IIN and G3 within 2 mV at
+each. The width factor is taken at VDS = 0.3 V for every drain voltage.
 
 ## Attempts of the search, and what it does not model
 
@@ -120,16 +141,12 @@ pole, and the prediction holds only the pole.
 - Same day, l_in from 2, 3, 4, 5 um: the least area was L = 2 um, W = 6 um. The op bench
   read 17.7 mV at ss -40 degC (bound 30 mV; the sizer had predicted +6.9 mV of margin), and
   gain_iout_span 0.105 dB (bound 0.1 dB). The design file now offers l_in = 3 um only.
-- The sizer's headroom at ss -40 degC reads about 20 mV high against ngspice in both runs.
-  The cause is not found; until it is, the search is not trusted beyond the hand design's
-  lengths.
-- The tables hold one width per length (W = 5 um), as the gm/ID issue asked. The kit's
-  nMOS is not a width-scaled device in weak inversion: at ss -40 degC, L = 3 um, VGS =
-  0.18 V, VDS = 0.3 V, ID/W is 0.53, 0.68, 0.93, 1.73, 3.28 and 6.66 nA/um at W = 0.5, 1,
-  2, 5, 10 and 20 um (one ngspice operating point, scratch run). A 20 um device then needs
-  33 mV less VGS than the table's 5 um one at the same ID/W (172 mV simulated against 205 mV
-  from the table, 100 nA), and the shifts MSH1 (1 um) and MSH2 (0.5 um) need about 30 mV
-  more. That is the sizer's headroom error at ss -40 degC. The tables need a width axis.
+- The sizer's headroom at ss -40 degC read about 20 mV high against ngspice in both runs:
+  the tables' single width (section Width tables). With the width tables, the search over
+  l_in = 2, 3, 4, 5 um rejects L = 2 um on MF3's headroom (predicted 9.5 mV at L = 3 um,
+  measured 6.3 mV) and picks L = 3 um, W = 8.5 um; the design file offers all four lengths
+  again. The translinear pair stays at the hand design's 20 um / 3 um: its 8.5 um attempt
+  also read fc_track 1.43 at ff 85 degC, which the sizer, holding only the pole, cannot see.
 - Not built: the mismatch prediction (sigma of the DC gain from the kit's mismatch files),
   the input loop's stability (the flipped voltage followers), the pin mirrors' VDS error,
   and the output resistance behind gain_iout_span.
