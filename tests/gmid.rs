@@ -138,7 +138,7 @@ fn the_sweep_input_is_checked() {
     assert!(err(Input::parse(&input().replace("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"sf\"]"))).contains("corner sf"));
     assert!(err(Input::parse(&input().replace("workers = 4", "workers = 0"))).contains("at least 1"));
     assert!(err(Input::parse("kit = ")).contains("garbled gm/ID input"));
-    assert!(err(Input::parse(&input().replace("widths_um = [0.5, 1.0, 2.0, 5.0, 10.0, 20.0]", "widths_um = [0.5, 1.0, 2.0, 10.0, 20.0]"))).contains("hold width_um"));
+    assert!(err(Input::parse(&input().replace("widths_um = [0.4, 1.0, 2.0, 5.0, 10.0, 20.0]", "widths_um = [0.4, 1.0, 2.0, 10.0, 20.0]"))).contains("hold width_um"));
     assert!(err(Input::parse(&input().replace("width_vds = 0.3", "width_vds = 0.4"))).contains("width_vds 0.4 is not one of"));
 }
 

@@ -139,3 +139,20 @@ fn the_sized_point_agrees_with_the_hand_calculation() {
     assert!(near(kit.cmim.capacitance(56.61, 56.61), 4.8161e-12));
     assert!(near(f.c_junction, 102.3e-15), "junction {}", f.c_junction);
 }
+
+#[test]
+fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
+    // docs/sizer.md, "Mismatch": 40 fixed-seed samples at tt 27 degC gave 0.719 dB at the
+    // sized point; a 40-sample sigma scatters by about 11 %, so the prediction must lie
+    // within 15 % of it (a factor of sqrt 2 or 2 falls outside).
+    let t = text();
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.61)]);
+    let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
+    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
+    let c = check(&t, &spec, &kit, &vars).unwrap();
+    let f = c.corners.iter().find(|f| f.process == "tt").unwrap();
+    assert!((f.gain_sigma_db - 0.719).abs() <= 0.15 * 0.719, "sigma {} dB", f.gain_sigma_db);
+    let mm = ilogsizer::sizer::mismatch::read(&models(), "sg13g2_lv_nmos").unwrap();
+    assert_eq!((mm.delvto, mm.factuo), (0.0039, 0.005));
+    assert!(ilogsizer::sizer::mismatch::read(&models(), "nokit_nmos").is_err());
+}

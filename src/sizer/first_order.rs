@@ -17,6 +17,7 @@ use serde::Deserialize;
 
 use super::fingerprint;
 use super::kitcap::Cmim;
+use super::mismatch::Mismatch;
 use super::sizing::{Margin, Prediction, Sizing};
 use crate::design::Design;
 use crate::gmid::isolbox::Junction;
@@ -86,8 +87,12 @@ pub struct Kit {
     /// Table of sg13_lv_nmos and sg13_lv_pmos per (process, temperature).
     pub nmos: BTreeMap<(String, i32), Table>,
     pub pmos: BTreeMap<(String, i32), Table>,
-    /// Width tables of sg13_lv_nmos per (process, temperature).
+    /// Width tables of sg13_lv_nmos and sg13_lv_pmos per (process, temperature).
     pub nmos_w: BTreeMap<(String, i32), WidthTable>,
+    pub pmos_w: BTreeMap<(String, i32), WidthTable>,
+    /// The kit's mismatch parameters.
+    pub mm_n: Mismatch,
+    pub mm_p: Mismatch,
     /// Table files read, with fingerprints.
     pub files: Vec<(String, String)>,
     pub junction: BTreeMap<String, Junction>,
@@ -101,6 +106,7 @@ impl Kit {
         let mut nmos = BTreeMap::new();
         let mut pmos = BTreeMap::new();
         let mut nmos_w = BTreeMap::new();
+        let mut pmos_w = BTreeMap::new();
         let mut files = Vec::new();
         for (p, t) in &spec.corners {
             for (dev, map) in [("sg13_lv_nmos", &mut nmos), ("sg13_lv_pmos", &mut pmos)] {
@@ -110,16 +116,20 @@ impl Kit {
                 files.push((rel, fingerprint(&std::fs::read(&path)?)));
                 map.insert((p.clone(), *t), table);
             }
-            let rel = format!("tables/{}", width_file_name("sg13_lv_nmos", p, *t));
-            let path = root.join(&rel);
-            nmos_w.insert((p.clone(), *t), WidthTable::read(&path)?);
-            files.push((rel, fingerprint(&std::fs::read(&path)?)));
+            for (dev, map) in [("sg13_lv_nmos", &mut nmos_w), ("sg13_lv_pmos", &mut pmos_w)] {
+                let rel = format!("tables/{}", width_file_name(dev, p, *t));
+                let path = root.join(&rel);
+                map.insert((p.clone(), *t), WidthTable::read(&path)?);
+                files.push((rel, fingerprint(&std::fs::read(&path)?)));
+            }
         }
         let iso = root.join("tables/isolbox.csv");
         files.push(("tables/isolbox.csv".into(), fingerprint(&std::fs::read(&iso).with_context(|| format!("reading {}", iso.display()))?)));
         let junction = crate::gmid::isolbox::read_csv(&iso)?.into_iter().map(|j| (j.corner.clone(), j)).collect();
         let cmim = super::kitcap::read(models, "cap_typ")?;
-        Ok(Kit { nmos, pmos, nmos_w, files, junction, cmim })
+        let mm_n = super::mismatch::read(models, "sg13g2_lv_nmos")?;
+        let mm_p = super::mismatch::read(models, "sg13g2_lv_pmos")?;
+        Ok(Kit { nmos, pmos, nmos_w, pmos_w, mm_n, mm_p, files, junction, cmim })
     }
 }
 
@@ -147,6 +157,8 @@ pub struct CornerFigures {
     pub pole_iin_hz: f64,
     /// Predicted node voltages, V.
     pub nodes: BTreeMap<&'static str, f64>,
+    /// Predicted standard deviation of the DC gain from mismatch, dB.
+    pub gain_sigma_db: f64,
 }
 
 /// The sizes of the named devices in a resolved design.
@@ -169,7 +181,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let tw = kit.nmos_w.get(&key).ok_or_else(|| anyhow!("no nMOS width table at {process} {temp_c} degC"))?;
     let i = spec.i_unit;
     let u = ut(temp_c as f64);
-    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3"];
+    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF1"];
     let mut sz = BTreeMap::new();
     for n in names {
         sz.insert(n, dev(d, n)?);
@@ -247,7 +259,28 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let jin = j.capacitance(well_hole(sz["M2"]).0, well_hole(sz["M2"]).1, spec.vdd - nodes["IIN"]);
     let gm_in = i * at("MIN", i, vd["MIN"])?.gm_id;
     let pole_iin_hz = gm_in / (2.0 * PI * (jin + cgg("MSH1")? + cgg("MCI")?));
-    let _ = tp;
+    // Mismatch (design review R7): every loop device's VT error shifts VGS(MOUT), so the
+    // relative error of IOUT is gm/ID(MOUT) times their root sum; each loop device's beta
+    // error counts as its own relative current error scaled by gm/ID(MOUT) / gm/ID(device);
+    // the gain's bias ratio I02/I01 adds the 1:1 pin mirrors MF1/MF1D (nMOS) and MF3/MF3D
+    // (pMOS), each pair sqrt(2) times one device's current error.
+    let loop_devs = ["MIN", "MSH1", "M2", "M3", "MSHO", "MOUT"];
+    let g_out = at("MOUT", i, vd["MOUT"])?.gm_id;
+    let mut var = 0.0;
+    for n in loop_devs {
+        let x = sz[n];
+        let a = (x.w * x.l).sqrt();
+        let g = at(n, i, vd.get(n).copied().unwrap_or(0.3))?.gm_id;
+        var += (g_out * kit.mm_n.delvto / a).powi(2) + (g_out / g * kit.mm_n.factuo / a).powi(2);
+    }
+    let mf1 = sz["MF1"];
+    let g_mf1 = tn.at_device(tw, mf1.l, mf1.w, clamp_vds(tn, nodes["N5"]), i)?.gm_id;
+    var += 2.0 * kit.mm_n.sigma_id(mf1.w, mf1.l, g_mf1).powi(2);
+    let twp = kit.pmos_w.get(&key).ok_or_else(|| anyhow!("no pMOS width table at {process} {temp_c} degC"))?;
+    let mf3 = sz["MF3"];
+    let g_mf3 = tp.at_device(twp, mf3.l, mf3.w, clamp_vds(tp, spec.vdd - nodes["T2"]), i)?.gm_id;
+    var += 2.0 * kit.mm_p.sigma_id(mf3.w, mf3.l, g_mf3).powi(2);
+    let gain_sigma_db = 20.0 / 10f64.ln() * var.sqrt();
     Ok(CornerFigures {
         process: process.into(),
         temp_c,
@@ -262,6 +295,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         fc_low_hz,
         pole_iin_hz,
         nodes,
+        gain_sigma_db,
     })
 }
 
@@ -401,6 +435,7 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
             ("loop VDS spread (mV)", (f.vds_loop.iter().cloned().fold(f64::MIN, f64::max) - f.vds_loop.iter().cloned().fold(f64::MAX, f64::min)) * 1e3),
             ("gain error from loop VDS (dB)", f.gain_err_vds_db),
             ("pole at IIN (MHz)", f.pole_iin_hz / 1e6),
+            ("sigma of the DC gain from mismatch (dB)", f.gain_sigma_db),
         ] {
             figs.push((c.clone(), k.to_string(), v));
         }

@@ -3,6 +3,7 @@
 
 pub mod first_order;
 pub mod kitcap;
+pub mod mismatch;
 pub mod sizing;
 pub mod track;
 

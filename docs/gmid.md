@@ -23,7 +23,7 @@ ngspice and kit versions, and the sweep's settings. Then come one CSV header row
 VDS is a dimension of the table, not a fixed condition. In weak inversion this kit's current at L = 5 um
 rises 1.5x from VDS = 0.2 V to 1.1 V (Design review of the architecture, R12).
 
-tables/widths/DEVICE_CORNER_TEMP.csv holds, per L, W in {0.5, 1, 2, 5, 10, 20} um and VGS, at
+tables/widths/DEVICE_CORNER_TEMP.csv holds, per L, W in {0.4, 1, 2, 5, 10, 20} um and VGS, at
 VDS = 0.3 V, the ratio of ID/W at that width to ID/W at the table's 5 um: columns
 l_um,w_um,vgs_v,ratio. The kit's devices do not scale with W in weak inversion (about 30 mV of
 VGS between 5 and 20 um at the same ID/W); the sizer reads a device of another width through

@@ -25,45 +25,48 @@ Area of the drawn block (the tiler's bounding box): 18424 um^2.
 | ic M3 | tt 27 degC | 0.0188 | 0.05 | 0.0312 |  |
 | ic MOUT | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
 | vds margin (MCO) | tt 27 degC | 113.5246 | 0 | 113.5246 | mV |
-| pole at IIN / fc | tt 27 degC | 23.4628 | 15 | 8.4628 |  |
+| pole at IIN / fc | tt 27 degC | 23.4632 | 15 | 8.4632 |  |
 | ic MIN | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
 | ic M2 | ss -40 degC | 0.0211 | 0.05 | 0.0289 |  |
 | ic M3 | ss -40 degC | 0.0211 | 0.05 | 0.0289 |  |
 | ic MOUT | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| vds margin (MF3) | ss -40 degC | 9.5356 | 0 | 9.5356 | mV |
+| vds margin (MF3) | ss -40 degC | 9.7728 | 0 | 9.7728 | mV |
 | pole at IIN / fc | ss -40 degC | 23.0641 | 15 | 8.0641 |  |
 | ic MIN | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
 | ic M2 | ff 85 degC | 0.0178 | 0.05 | 0.0322 |  |
 | ic M3 | ff 85 degC | 0.0178 | 0.05 | 0.0322 |  |
 | ic MOUT | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
 | vds margin (MIN) | ff 85 degC | 23.8862 | 0 | 23.8862 | mV |
-| pole at IIN / fc | ff 85 degC | 23.5330 | 15 | 8.5330 |  |
+| pole at IIN / fc | ff 85 degC | 23.5340 | 15 | 8.5340 |  |
 
 ## Predictions
 
 | corner | fc (kHz) | fc at I01/4 (kHz) | gain (dB) | gain at I02 = 2 I01 (dB) |
 |---|---|---|---|---|
-| tt 27 degC | 100.00 | 25.06 | 0.00 | 6.02 |
+| tt 27 degC | 99.99 | 25.06 | 0.00 | 6.02 |
 | ss -40 degC | 128.81 | 32.29 | 0.00 | 6.02 |
 | ff 85 degC | 83.23 | 20.83 | 0.00 | 6.02 |
 
 | corner | figure | value |
 |---|---|---|
-| tt 27 degC | n UT of M3 (mV) | 31.6797 |
+| tt 27 degC | n UT of M3 (mV) | 31.6802 |
 | tt 27 degC | state node C (pF) | 5.0241 |
 | tt 27 degC | M3 well junction (fF) | 102.3323 |
-| tt 27 degC | loop VDS spread (mV) | 42.4970 |
-| tt 27 degC | gain error from loop VDS (dB) | 0.1125 |
+| tt 27 degC | loop VDS spread (mV) | 41.3747 |
+| tt 27 degC | gain error from loop VDS (dB) | 0.1127 |
 | tt 27 degC | pole at IIN (MHz) | 2.3462 |
-| ss -40 degC | n UT of M3 (mV) | 24.5688 |
+| tt 27 degC | sigma of the DC gain from mismatch (dB) | 0.6661 |
+| ss -40 degC | n UT of M3 (mV) | 24.5689 |
 | ss -40 degC | state node C (pF) | 5.0291 |
 | ss -40 degC | M3 well junction (fF) | 106.5156 |
-| ss -40 degC | loop VDS spread (mV) | 39.9907 |
+| ss -40 degC | loop VDS spread (mV) | 39.7589 |
 | ss -40 degC | gain error from loop VDS (dB) | 0.0109 |
 | ss -40 degC | pole at IIN (MHz) | 2.9708 |
-| ff 85 degC | n UT of M3 (mV) | 38.0691 |
+| ss -40 degC | sigma of the DC gain from mismatch (dB) | 0.8288 |
+| ff 85 degC | n UT of M3 (mV) | 38.0707 |
 | ff 85 degC | state node C (pF) | 5.0229 |
 | ff 85 degC | M3 well junction (fF) | 98.8709 |
-| ff 85 degC | loop VDS spread (mV) | 43.6427 |
-| ff 85 degC | gain error from loop VDS (dB) | 0.1799 |
+| ff 85 degC | loop VDS spread (mV) | 41.3308 |
+| ff 85 degC | gain error from loop VDS (dB) | 0.1801 |
 | ff 85 degC | pole at IIN (MHz) | 1.9587 |
+| ff 85 degC | sigma of the DC gain from mismatch (dB) | 0.5686 |

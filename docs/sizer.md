@@ -124,12 +124,35 @@ than the 5 um one at the same ID/W (172 mV simulated against 205 mV from the 5 u
 sizer's headroom at ss -40 degC read 20 mV high (first two attempts below).
 
 `ilogsizer gmid` now also writes tables/widths/DEVICE_CORNER_TEMP.csv: at VDS = 0.3 V, per L,
-W in {0.5, 1, 2, 5, 10, 20} um and VGS, the ratio of ID/W at W to ID/W at 5 um. The sizer
+W in {0.4, 1, 2, 5, 10, 20} um and VGS, the ratio of ID/W at W to ID/W at 5 um. The sizer
 reads a device of width W carrying ID at the 5 um table's density ID/W / ratio(L, W, VGS),
 three rounds. Node voltages of the sized point against an ngspice operating point of the
 netlist (schematic, IOUT at 0.5 V): T2 1080 mV against 1083 mV at ss -40 degC, 723 mV against
 728 mV at tt 27 degC, 382 mV against 383 mV at ff 85 degC; G1, IIN and G3 within 2 mV at
 each. The width factor is taken at VDS = 0.3 V for every drain voltage.
+
+## Mismatch
+
+The kit's mismatch models (sg13g2_moslv_mismatch.lib, read by the sizer) give each device
+sigma(VT) = delvto_mm / sqrt(W L) and sigma(beta)/beta = factuo_mm / sqrt(W L), with
+delvto_mm = 3.9 mV um and factuo_mm = 0.005 um for sg13g2_lv_nmos, 2.2 mV um and 0.0033 um
+for sg13g2_lv_pmos. A VT error of any of the six loop devices (MIN, MSH1, M2, M3, MSHO, MOUT)
+moves VGS(MOUT) by the same amount, so
+
+    sigma(dG/G)^2 = (gm/ID(MOUT))^2 sum sigma(VT_i)^2 + sum (gm/ID(MOUT) / gm/ID_i)^2 sigma(beta_i)^2
+                    + 2 sigma_I(MF1)^2 + 2 sigma_I(MF3)^2,
+    sigma_I = sqrt((gm/ID sigma(VT))^2 + sigma(beta)^2)
+
+the last two for the 1:1 pin mirrors that set I01 (nMOS MF1/MF1D) and I02 (pMOS MF3/MF3D);
+sigma(gain) = 8.686 dB x sigma(dG/G). The sizer predicts 0.666 dB at tt 27 degC (0.829 dB at
+ss -40 degC, 0.569 dB at ff 85 degC). The shifts MSH1 and MSHO, 1 um x 10 um, carry the most
+(1.23 mV each).
+
+Second simulation: `signoff sim signoff/lowpass1.toml ac --corner tt --samples 40` on the
+extracted netlist with the wells' junctions, run of 2026-12-22: sigma(gain_db) = 0.719 dB over
+40 fixed-seed samples, the sizer's 0.666 dB 7 % under it; a 40-sample sigma scatters by
+about 11 % (architecture, section 2). lowpass1 has no mismatch row; lowpass2's gain_sigma
+(0.5 dB) would not hold with these shifts.
 
 ## Attempts of the search, and what it does not model
 
