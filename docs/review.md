@@ -6,7 +6,7 @@ says so.
 
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
-| R1 | IC limit against saturation of diodes | the sizer checks IC <= 0.05 for MIN, M2, M3, MOUT and VDS >= 4 UT + 30 mV for every saturated device at tt 27, ss -40 and ff 85 degC (docs/sizer.md), with tests just past each bound (tests/sizer.rs); n from the gm/ID plateau (docs/gmid.md); bench op gates vds_margin (at least 30 mV) on the extracted netlist | met at the sized point: IC 0.046 worst (ss -40 degC, predicted), vds_margin 36.3 mV worst (ss -40 degC, signoff run of 2026-12-22); gain_track_x2 misses at tt and ss -40 degC (pending) |
+| R1 | IC limit against saturation of diodes | the sizer checks IC <= 0.05 for MIN, M2, M3, MOUT and VDS >= 4 UT + 30 mV for every saturated device at tt 27, ss -40 and ff 85 degC (docs/sizer.md), with tests just past each bound (tests/sizer.rs); n from the gm/ID plateau (docs/gmid.md); bench op gates vds_margin (at least 30 mV) on the extracted netlist | met at the sized point: IC 0.0496 worst (MIN and MOUT at ss -40 degC, predicted with the 5 um table's Ispec), vds_margin 36.3 mV worst (ss -40 degC, signoff run of 2026-12-22); gain_track_x2 misses at tt and ss -40 degC (pending) |
 | R2 | input and output sharing a shifted source | lowpass1's input and output devices have their sources on VSS (netlist/lowpass1.spice); the 1 MHz check belongs to lowpass2 | lowpass1: by construction; lowpass2: not built |
 | R3 | parasitic poles and well capacitance | the gm/ID tables carry Cgg, Cgs and Cgd per point, and tables/isolbox.csv the isolated well's junction read from the kit's models (docs/gmid.md); the poles themselves come with the second-order sizer | open: inputs built, H(s) not built |
 | R4 | planted faults that miss their row | not covered: lowpass2's faults | not built |
