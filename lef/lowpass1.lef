@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO lowpass1 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 181.020 BY 101.780 ;
+    SIZE 210.120 BY 104.620 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER Metal3 ;
-                RECT 15.015 38.780 150.965 39.180 ; 
+                RECT 9.995 36.380 194.805 36.780 ; 
         END 
     END VDD 
     PIN VSS 
@@ -16,7 +16,7 @@ MACRO lowpass1 ;
         USE GROUND ; 
         PORT 
             LAYER Metal3 ;
-                RECT 0.555 37.980 170.085 38.380 ; 
+                RECT 0.555 43.580 187.925 43.980 ; 
         END 
     END VSS 
     PIN IIN 
@@ -40,7 +40,7 @@ MACRO lowpass1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 8.695 28.380 175.275 28.780 ; 
+                RECT 176.905 28.380 207.225 28.780 ; 
         END 
     END IF1 
     PIN IF2 
@@ -48,7 +48,7 @@ MACRO lowpass1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 22.275 29.180 161.695 29.580 ; 
+                RECT 17.225 41.180 47.545 41.580 ; 
         END 
     END IF2 
     PIN IF3 
@@ -56,7 +56,7 @@ MACRO lowpass1 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 49.625 33.980 97.195 34.380 ; 
+                RECT 58.175 39.580 105.745 39.980 ; 
         END 
     END IF3 
     OBS 
@@ -129,26 +129,26 @@ MACRO lowpass1 ;
             RECT 89.660 0.590 90.060 0.990 ; 
             RECT 82.380 0.780 82.580 1.380 ; 
             RECT 82.280 0.590 82.680 0.990 ; 
-            RECT 96.890 22.980 97.290 23.380 ; 
-            RECT 95.300 3.035 95.500 22.675 ; 
-            RECT 98.680 3.035 98.880 22.675 ; 
-            RECT 95.200 12.655 95.600 13.055 ; 
-            RECT 98.580 12.655 98.980 13.055 ; 
-            RECT 94.300 3.070 94.500 22.710 ; 
-            RECT 94.200 12.655 94.600 13.055 ; 
-            RECT 94.400 12.755 95.400 12.955 ; 
-            RECT 93.260 2.560 93.460 23.220 ; 
-            RECT 93.160 12.655 93.560 13.055 ; 
-            RECT 108.150 22.980 108.550 23.380 ; 
-            RECT 106.560 3.035 106.760 22.675 ; 
-            RECT 109.940 3.035 110.140 22.675 ; 
-            RECT 106.460 12.655 106.860 13.055 ; 
-            RECT 109.840 12.655 110.240 13.055 ; 
-            RECT 105.560 3.070 105.760 22.710 ; 
-            RECT 105.460 12.655 105.860 13.055 ; 
-            RECT 105.660 12.755 106.660 12.955 ; 
-            RECT 104.520 2.560 104.720 23.220 ; 
-            RECT 104.420 12.655 104.820 13.055 ; 
+            RECT 96.890 11.480 97.290 11.880 ; 
+            RECT 95.300 3.065 95.500 11.145 ; 
+            RECT 98.680 3.065 98.880 11.145 ; 
+            RECT 95.200 6.905 95.600 7.305 ; 
+            RECT 98.580 6.905 98.980 7.305 ; 
+            RECT 94.300 2.930 94.500 11.350 ; 
+            RECT 94.200 6.905 94.600 7.305 ; 
+            RECT 94.400 7.005 95.400 7.205 ; 
+            RECT 93.260 2.590 93.460 11.690 ; 
+            RECT 93.160 6.905 93.560 7.305 ; 
+            RECT 108.150 11.480 108.550 11.880 ; 
+            RECT 106.560 3.065 106.760 11.145 ; 
+            RECT 109.940 3.065 110.140 11.145 ; 
+            RECT 106.460 6.905 106.860 7.305 ; 
+            RECT 109.840 6.905 110.240 7.305 ; 
+            RECT 105.560 2.930 105.760 11.350 ; 
+            RECT 105.460 6.905 105.860 7.305 ; 
+            RECT 105.660 7.005 106.660 7.205 ; 
+            RECT 104.520 2.590 104.720 11.690 ; 
+            RECT 104.420 6.905 104.820 7.305 ; 
             RECT 119.410 22.980 119.810 23.380 ; 
             RECT 117.820 3.035 118.020 22.675 ; 
             RECT 121.200 3.035 121.400 22.675 ; 
@@ -159,328 +159,404 @@ MACRO lowpass1 ;
             RECT 116.920 12.755 117.920 12.955 ; 
             RECT 115.780 2.560 115.980 23.220 ; 
             RECT 115.680 12.655 116.080 13.055 ; 
-            RECT 130.670 22.980 131.070 23.380 ; 
-            RECT 129.080 3.035 129.280 22.675 ; 
-            RECT 132.460 3.035 132.660 22.675 ; 
-            RECT 128.980 12.655 129.380 13.055 ; 
-            RECT 132.360 12.655 132.760 13.055 ; 
-            RECT 128.080 3.070 128.280 22.710 ; 
-            RECT 127.980 12.655 128.380 13.055 ; 
-            RECT 128.180 12.755 129.180 12.955 ; 
-            RECT 127.040 2.560 127.240 23.220 ; 
-            RECT 126.940 12.655 127.340 13.055 ; 
-            RECT 145.430 3.480 145.830 3.880 ; 
-            RECT 140.340 2.975 140.540 3.235 ; 
-            RECT 150.720 2.975 150.920 3.235 ; 
-            RECT 140.240 2.900 140.640 3.300 ; 
-            RECT 150.620 2.900 151.020 3.300 ; 
-            RECT 139.340 2.990 139.540 3.590 ; 
-            RECT 139.240 2.900 139.640 3.300 ; 
-            RECT 139.440 3.000 140.440 3.200 ; 
-            RECT 138.300 2.650 138.500 3.930 ; 
-            RECT 138.200 2.900 138.600 3.300 ; 
-            RECT 161.350 1.170 161.750 1.570 ; 
-            RECT 156.260 0.715 156.460 0.975 ; 
-            RECT 166.640 0.715 166.840 0.975 ; 
-            RECT 156.160 0.590 156.560 0.990 ; 
-            RECT 166.540 0.590 166.940 0.990 ; 
-            RECT 155.260 0.780 155.460 1.380 ; 
-            RECT 155.160 0.590 155.560 0.990 ; 
-            RECT 174.930 1.170 175.330 1.570 ; 
-            RECT 169.840 0.715 170.040 0.975 ; 
-            RECT 180.220 0.715 180.420 0.975 ; 
-            RECT 169.740 0.590 170.140 0.990 ; 
-            RECT 180.120 0.590 180.520 0.990 ; 
-            RECT 168.840 0.780 169.040 1.380 ; 
-            RECT 168.740 0.590 169.140 0.990 ; 
-            RECT 8.640 42.280 9.040 42.680 ; 
-            RECT 3.550 42.875 3.750 43.135 ; 
-            RECT 13.930 42.875 14.130 43.135 ; 
-            RECT 3.450 42.860 3.850 43.260 ; 
-            RECT 13.830 42.860 14.230 43.260 ; 
-            RECT 2.550 42.470 2.750 43.070 ; 
-            RECT 2.450 42.860 2.850 43.260 ; 
-            RECT 22.220 42.280 22.620 42.680 ; 
-            RECT 17.130 42.875 17.330 43.135 ; 
-            RECT 27.510 42.875 27.710 43.135 ; 
-            RECT 17.030 42.860 17.430 43.260 ; 
-            RECT 27.410 42.860 27.810 43.260 ; 
-            RECT 16.130 42.470 16.330 43.070 ; 
-            RECT 16.030 42.860 16.430 43.260 ; 
-            RECT 35.800 42.280 36.200 42.680 ; 
-            RECT 30.710 42.875 30.910 43.135 ; 
-            RECT 41.090 42.875 41.290 43.135 ; 
-            RECT 30.610 42.860 31.010 43.260 ; 
-            RECT 40.990 42.860 41.390 43.260 ; 
-            RECT 29.710 42.470 29.910 43.070 ; 
-            RECT 29.610 42.860 30.010 43.260 ; 
-            RECT 49.570 42.280 49.970 42.680 ; 
-            RECT 44.480 42.975 44.680 46.635 ; 
-            RECT 54.860 42.975 55.060 46.635 ; 
-            RECT 44.380 44.605 44.780 45.005 ; 
-            RECT 54.760 44.605 55.160 45.005 ; 
-            RECT 43.480 42.940 43.680 46.600 ; 
-            RECT 43.380 44.605 43.780 45.005 ; 
-            RECT 63.600 42.280 64.000 42.680 ; 
-            RECT 58.510 42.975 58.710 46.635 ; 
-            RECT 68.890 42.975 69.090 46.635 ; 
-            RECT 58.410 44.605 58.810 45.005 ; 
-            RECT 68.790 44.605 69.190 45.005 ; 
-            RECT 57.510 42.940 57.710 46.600 ; 
-            RECT 57.410 44.605 57.810 45.005 ; 
-            RECT 77.630 42.280 78.030 42.680 ; 
-            RECT 72.540 42.975 72.740 46.635 ; 
-            RECT 82.920 42.975 83.120 46.635 ; 
-            RECT 72.440 44.605 72.840 45.005 ; 
-            RECT 82.820 44.605 83.220 45.005 ; 
-            RECT 71.540 42.940 71.740 46.600 ; 
-            RECT 71.440 44.605 71.840 45.005 ; 
-            RECT 91.660 42.280 92.060 42.680 ; 
-            RECT 86.570 42.975 86.770 46.635 ; 
-            RECT 96.950 42.975 97.150 46.635 ; 
-            RECT 86.470 44.605 86.870 45.005 ; 
-            RECT 96.850 44.605 97.250 45.005 ; 
-            RECT 85.570 42.940 85.770 46.600 ; 
-            RECT 85.470 44.605 85.870 45.005 ; 
-            RECT 101.690 42.280 102.090 42.680 ; 
-            RECT 100.600 42.995 100.800 44.615 ; 
-            RECT 102.980 42.995 103.180 44.615 ; 
-            RECT 100.500 43.605 100.900 44.005 ; 
-            RECT 102.880 43.605 103.280 44.005 ; 
-            RECT 99.600 42.790 99.800 44.750 ; 
-            RECT 99.500 43.605 99.900 44.005 ; 
-            RECT 107.720 42.280 108.120 42.680 ; 
-            RECT 106.630 42.995 106.830 44.615 ; 
-            RECT 109.010 42.995 109.210 44.615 ; 
-            RECT 106.530 43.605 106.930 44.005 ; 
-            RECT 108.910 43.605 109.310 44.005 ; 
-            RECT 105.630 42.790 105.830 44.750 ; 
-            RECT 105.530 43.605 105.930 44.005 ; 
-            RECT 166.605 42.710 167.005 43.110 ; 
-            RECT 167.605 42.710 168.005 43.110 ; 
+            RECT 130.670 16.980 131.070 17.380 ; 
+            RECT 129.080 2.925 129.280 16.785 ; 
+            RECT 132.460 2.925 132.660 16.785 ; 
+            RECT 128.980 9.655 129.380 10.055 ; 
+            RECT 132.360 9.655 132.760 10.055 ; 
+            RECT 128.080 2.960 128.280 16.820 ; 
+            RECT 127.980 9.655 128.380 10.055 ; 
+            RECT 128.180 9.755 129.180 9.955 ; 
+            RECT 127.040 2.620 127.240 17.160 ; 
+            RECT 126.940 9.655 127.340 10.055 ; 
+            RECT 145.430 4.980 145.830 5.380 ; 
+            RECT 140.340 3.045 140.540 4.665 ; 
+            RECT 150.720 3.045 150.920 4.665 ; 
+            RECT 140.240 3.655 140.640 4.055 ; 
+            RECT 150.620 3.655 151.020 4.055 ; 
+            RECT 139.340 2.910 139.540 4.870 ; 
+            RECT 139.240 3.655 139.640 4.055 ; 
+            RECT 139.440 3.755 140.440 3.955 ; 
+            RECT 138.300 2.570 138.500 5.210 ; 
+            RECT 138.200 3.655 138.600 4.055 ; 
+            RECT 157.850 9.270 158.250 9.670 ; 
+            RECT 156.260 0.855 156.460 8.935 ; 
+            RECT 159.640 0.855 159.840 8.935 ; 
+            RECT 156.160 4.695 156.560 5.095 ; 
+            RECT 159.540 4.695 159.940 5.095 ; 
+            RECT 155.260 0.720 155.460 9.140 ; 
+            RECT 155.160 4.695 155.560 5.095 ; 
+            RECT 164.430 9.270 164.830 9.670 ; 
+            RECT 162.840 0.855 163.040 8.935 ; 
+            RECT 166.220 0.855 166.420 8.935 ; 
+            RECT 162.740 4.695 163.140 5.095 ; 
+            RECT 166.120 4.695 166.520 5.095 ; 
+            RECT 161.840 0.720 162.040 9.140 ; 
+            RECT 161.740 4.695 162.140 5.095 ; 
+            RECT 176.850 3.980 177.250 4.380 ; 
+            RECT 171.760 3.055 171.960 3.655 ; 
+            RECT 182.140 3.055 182.340 3.655 ; 
+            RECT 171.660 3.155 172.060 3.555 ; 
+            RECT 182.040 3.155 182.440 3.555 ; 
+            RECT 170.760 2.920 170.960 3.860 ; 
+            RECT 170.660 3.155 171.060 3.555 ; 
+            RECT 170.860 3.255 171.860 3.455 ; 
+            RECT 169.720 2.580 169.920 4.200 ; 
+            RECT 169.620 3.155 170.020 3.555 ; 
+            RECT 189.270 9.270 189.670 9.670 ; 
+            RECT 187.680 0.855 187.880 8.935 ; 
+            RECT 191.060 0.855 191.260 8.935 ; 
+            RECT 187.580 4.695 187.980 5.095 ; 
+            RECT 190.960 4.695 191.360 5.095 ; 
+            RECT 186.680 0.720 186.880 9.140 ; 
+            RECT 186.580 4.695 186.980 5.095 ; 
+            RECT 201.690 3.980 202.090 4.380 ; 
+            RECT 196.600 3.055 196.800 3.655 ; 
+            RECT 206.980 3.055 207.180 3.655 ; 
+            RECT 196.500 3.155 196.900 3.555 ; 
+            RECT 206.880 3.155 207.280 3.555 ; 
+            RECT 195.600 2.920 195.800 3.860 ; 
+            RECT 195.500 3.155 195.900 3.555 ; 
+            RECT 195.700 3.255 196.700 3.455 ; 
+            RECT 194.560 2.580 194.760 4.200 ; 
+            RECT 194.460 3.155 194.860 3.555 ; 
+            RECT 4.750 45.480 5.150 45.880 ; 
+            RECT 3.160 46.215 3.360 54.295 ; 
+            RECT 6.540 46.215 6.740 54.295 ; 
+            RECT 3.060 50.055 3.460 50.455 ; 
+            RECT 6.440 50.055 6.840 50.455 ; 
+            RECT 2.160 46.010 2.360 54.430 ; 
+            RECT 2.060 50.055 2.460 50.455 ; 
+            RECT 17.170 47.380 17.570 47.780 ; 
+            RECT 12.080 48.105 12.280 48.705 ; 
+            RECT 22.460 48.105 22.660 48.705 ; 
+            RECT 11.980 48.205 12.380 48.605 ; 
+            RECT 22.360 48.205 22.760 48.605 ; 
+            RECT 11.080 47.900 11.280 48.840 ; 
+            RECT 10.980 48.205 11.380 48.605 ; 
+            RECT 11.180 48.305 12.180 48.505 ; 
+            RECT 10.040 47.560 10.240 49.180 ; 
+            RECT 9.940 48.205 10.340 48.605 ; 
+            RECT 29.590 45.480 29.990 45.880 ; 
+            RECT 28.000 46.215 28.200 54.295 ; 
+            RECT 31.380 46.215 31.580 54.295 ; 
+            RECT 27.900 50.055 28.300 50.455 ; 
+            RECT 31.280 50.055 31.680 50.455 ; 
+            RECT 27.000 46.010 27.200 54.430 ; 
+            RECT 26.900 50.055 27.300 50.455 ; 
+            RECT 42.010 47.380 42.410 47.780 ; 
+            RECT 36.920 48.105 37.120 48.705 ; 
+            RECT 47.300 48.105 47.500 48.705 ; 
+            RECT 36.820 48.205 37.220 48.605 ; 
+            RECT 47.200 48.205 47.600 48.605 ; 
+            RECT 35.920 47.900 36.120 48.840 ; 
+            RECT 35.820 48.205 36.220 48.605 ; 
+            RECT 36.020 48.305 37.020 48.505 ; 
+            RECT 34.880 47.560 35.080 49.180 ; 
+            RECT 34.780 48.205 35.180 48.605 ; 
+            RECT 58.120 45.480 58.520 45.880 ; 
+            RECT 53.030 46.155 53.230 51.855 ; 
+            RECT 63.410 46.155 63.610 51.855 ; 
+            RECT 52.930 48.805 53.330 49.205 ; 
+            RECT 63.310 48.805 63.710 49.205 ; 
+            RECT 52.030 46.120 52.230 51.820 ; 
+            RECT 51.930 48.805 52.330 49.205 ; 
+            RECT 72.150 45.480 72.550 45.880 ; 
+            RECT 67.060 46.155 67.260 51.855 ; 
+            RECT 77.440 46.155 77.640 51.855 ; 
+            RECT 66.960 48.805 67.360 49.205 ; 
+            RECT 77.340 48.805 77.740 49.205 ; 
+            RECT 66.060 46.120 66.260 51.820 ; 
+            RECT 65.960 48.805 66.360 49.205 ; 
+            RECT 86.180 45.480 86.580 45.880 ; 
+            RECT 81.090 46.155 81.290 51.855 ; 
+            RECT 91.470 46.155 91.670 51.855 ; 
+            RECT 80.990 48.805 81.390 49.205 ; 
+            RECT 91.370 48.805 91.770 49.205 ; 
+            RECT 80.090 46.120 80.290 51.820 ; 
+            RECT 79.990 48.805 80.390 49.205 ; 
+            RECT 100.210 45.480 100.610 45.880 ; 
+            RECT 95.120 46.155 95.320 51.855 ; 
+            RECT 105.500 46.155 105.700 51.855 ; 
+            RECT 95.020 48.805 95.420 49.205 ; 
+            RECT 105.400 48.805 105.800 49.205 ; 
+            RECT 94.120 46.120 94.320 51.820 ; 
+            RECT 94.020 48.805 94.420 49.205 ; 
+            RECT 110.240 45.480 110.640 45.880 ; 
+            RECT 109.150 46.195 109.350 47.815 ; 
+            RECT 111.530 46.195 111.730 47.815 ; 
+            RECT 109.050 46.805 109.450 47.205 ; 
+            RECT 111.430 46.805 111.830 47.205 ; 
+            RECT 108.150 45.990 108.350 47.950 ; 
+            RECT 108.050 46.805 108.450 47.205 ; 
+            RECT 116.270 45.480 116.670 45.880 ; 
+            RECT 115.180 46.195 115.380 47.815 ; 
+            RECT 117.560 46.195 117.760 47.815 ; 
+            RECT 115.080 46.805 115.480 47.205 ; 
+            RECT 117.460 46.805 117.860 47.205 ; 
+            RECT 114.180 45.990 114.380 47.950 ; 
+            RECT 114.080 46.805 114.480 47.205 ; 
+            RECT 174.345 45.910 174.745 46.310 ; 
+            RECT 175.345 45.910 175.745 46.310 ; 
         LAYER Metal2 ;
-            RECT 166.605 42.710 167.005 43.110 ; 
-            RECT 167.605 42.710 168.005 43.110 ; 
-            RECT 0.550 4.750 0.850 38.325 ; 
-            RECT 3.240 9.325 3.540 30.325 ; 
-            RECT 4.930 4.750 5.230 37.525 ; 
-            RECT 1.550 4.750 1.850 38.325 ; 
-            RECT 7.130 4.750 7.430 38.325 ; 
-            RECT 9.820 9.325 10.120 31.925 ; 
-            RECT 11.510 4.750 11.810 40.725 ; 
-            RECT 8.130 4.750 8.430 38.325 ; 
-            RECT 15.010 6.960 15.310 39.125 ; 
+            RECT 174.345 45.910 174.745 46.310 ; 
+            RECT 175.345 45.910 175.745 46.310 ; 
+            RECT 0.550 4.750 0.850 43.925 ; 
+            RECT 3.240 9.325 3.540 31.925 ; 
+            RECT 4.930 4.750 5.230 40.725 ; 
+            RECT 1.550 4.750 1.850 43.925 ; 
+            RECT 7.130 4.750 7.430 43.925 ; 
+            RECT 9.820 9.325 10.120 33.525 ; 
+            RECT 11.510 4.750 11.810 43.125 ; 
+            RECT 8.130 4.750 8.430 43.925 ; 
+            RECT 15.010 6.960 15.310 36.725 ; 
             RECT 18.740 11.535 19.040 27.125 ; 
             RECT 20.430 6.960 20.730 27.125 ; 
-            RECT 17.050 6.960 17.350 37.525 ; 
-            RECT 26.270 6.960 26.570 39.125 ; 
-            RECT 30.000 11.535 30.300 32.725 ; 
+            RECT 17.050 6.960 17.350 40.725 ; 
+            RECT 26.270 6.960 26.570 36.725 ; 
+            RECT 30.000 11.535 30.300 34.325 ; 
             RECT 31.690 6.960 31.990 27.925 ; 
-            RECT 28.310 6.960 28.610 40.725 ; 
-            RECT 37.530 3.210 37.830 39.125 ; 
+            RECT 28.310 6.960 28.610 43.125 ; 
+            RECT 37.530 3.210 37.830 36.725 ; 
             RECT 44.760 4.035 45.060 27.125 ; 
-            RECT 49.950 3.210 50.250 33.525 ; 
-            RECT 39.570 3.210 39.870 30.325 ; 
-            RECT 55.790 3.210 56.090 39.125 ; 
-            RECT 63.020 4.035 63.320 32.725 ; 
-            RECT 68.210 3.210 68.510 35.125 ; 
-            RECT 57.830 3.210 58.130 31.925 ; 
-            RECT 72.750 0.645 73.050 38.325 ; 
-            RECT 76.940 1.225 77.240 33.525 ; 
-            RECT 80.130 0.645 80.430 30.325 ; 
-            RECT 73.750 0.645 74.050 38.325 ; 
-            RECT 82.330 0.645 82.630 38.325 ; 
-            RECT 86.520 1.225 86.820 35.125 ; 
-            RECT 89.710 0.645 90.010 31.925 ; 
-            RECT 83.330 0.645 83.630 38.325 ; 
-            RECT 93.210 12.710 93.510 39.125 ; 
-            RECT 96.940 23.035 97.240 31.125 ; 
-            RECT 98.630 12.710 98.930 35.925 ; 
-            RECT 95.250 12.710 95.550 27.125 ; 
-            RECT 104.470 12.710 104.770 39.125 ; 
-            RECT 108.200 23.035 108.500 31.125 ; 
-            RECT 109.890 12.710 110.190 36.725 ; 
-            RECT 106.510 12.710 106.810 32.725 ; 
-            RECT 115.730 12.710 116.030 39.125 ; 
-            RECT 119.460 23.035 119.760 39.925 ; 
-            RECT 121.150 12.710 121.450 39.925 ; 
+            RECT 49.950 3.210 50.250 38.325 ; 
+            RECT 39.570 3.210 39.870 31.925 ; 
+            RECT 55.790 3.210 56.090 36.725 ; 
+            RECT 63.020 4.035 63.320 34.325 ; 
+            RECT 68.210 3.210 68.510 39.125 ; 
+            RECT 57.830 3.210 58.130 33.525 ; 
+            RECT 72.750 0.645 73.050 43.925 ; 
+            RECT 76.940 1.225 77.240 38.325 ; 
+            RECT 80.130 0.645 80.430 31.925 ; 
+            RECT 73.750 0.645 74.050 43.925 ; 
+            RECT 82.330 0.645 82.630 43.925 ; 
+            RECT 86.520 1.225 86.820 39.125 ; 
+            RECT 89.710 0.645 90.010 33.525 ; 
+            RECT 83.330 0.645 83.630 43.925 ; 
+            RECT 93.210 6.960 93.510 36.725 ; 
+            RECT 96.940 11.535 97.240 32.725 ; 
+            RECT 98.630 6.960 98.930 35.925 ; 
+            RECT 95.250 6.960 95.550 27.125 ; 
+            RECT 104.470 6.960 104.770 36.725 ; 
+            RECT 108.200 11.535 108.500 32.725 ; 
+            RECT 109.890 6.960 110.190 37.525 ; 
+            RECT 106.510 6.960 106.810 34.325 ; 
+            RECT 115.730 12.710 116.030 36.725 ; 
+            RECT 119.460 23.035 119.760 35.125 ; 
+            RECT 121.150 12.710 121.450 35.125 ; 
             RECT 117.770 12.710 118.070 35.925 ; 
-            RECT 126.990 12.710 127.290 39.125 ; 
-            RECT 130.720 23.035 131.020 39.925 ; 
-            RECT 132.410 12.710 132.710 39.125 ; 
-            RECT 129.030 12.710 129.330 36.725 ; 
-            RECT 138.250 2.955 138.550 39.125 ; 
-            RECT 145.480 3.535 145.780 39.925 ; 
-            RECT 150.670 2.955 150.970 39.125 ; 
-            RECT 140.290 2.955 140.590 31.125 ; 
-            RECT 155.210 0.645 155.510 38.325 ; 
-            RECT 161.400 1.225 161.700 29.525 ; 
-            RECT 166.590 0.645 166.890 31.125 ; 
-            RECT 156.210 0.645 156.510 38.325 ; 
-            RECT 168.790 0.645 169.090 38.325 ; 
-            RECT 174.980 1.225 175.280 28.725 ; 
-            RECT 180.170 0.645 180.470 32.725 ; 
-            RECT 169.790 0.645 170.090 38.325 ; 
-            RECT 2.500 38.035 2.800 43.205 ; 
-            RECT 8.690 28.435 8.990 42.625 ; 
-            RECT 13.880 28.435 14.180 43.205 ; 
-            RECT 3.500 38.035 3.800 43.205 ; 
-            RECT 16.080 38.035 16.380 43.205 ; 
-            RECT 22.270 29.235 22.570 42.625 ; 
-            RECT 27.460 26.835 27.760 43.205 ; 
-            RECT 17.080 38.035 17.380 43.205 ; 
-            RECT 29.660 38.035 29.960 43.205 ; 
-            RECT 35.850 29.235 36.150 42.625 ; 
-            RECT 41.040 29.235 41.340 43.205 ; 
-            RECT 30.660 38.035 30.960 43.205 ; 
-            RECT 43.430 38.835 43.730 44.950 ; 
-            RECT 49.620 34.035 49.920 42.625 ; 
-            RECT 54.810 33.235 55.110 44.950 ; 
-            RECT 44.430 38.835 44.730 44.950 ; 
-            RECT 57.460 38.835 57.760 44.950 ; 
-            RECT 63.650 34.035 63.950 42.625 ; 
-            RECT 68.840 34.835 69.140 44.950 ; 
-            RECT 58.460 38.835 58.760 44.950 ; 
-            RECT 71.490 38.835 71.790 44.950 ; 
-            RECT 77.680 34.035 77.980 42.625 ; 
-            RECT 82.870 39.635 83.170 44.950 ; 
-            RECT 72.490 38.835 72.790 44.950 ; 
-            RECT 85.520 38.835 85.820 44.950 ; 
-            RECT 91.710 34.035 92.010 42.625 ; 
-            RECT 96.900 34.035 97.200 44.950 ; 
-            RECT 86.520 38.835 86.820 44.950 ; 
-            RECT 99.550 38.835 99.850 43.950 ; 
-            RECT 101.740 33.235 102.040 42.625 ; 
-            RECT 102.930 38.835 103.230 43.950 ; 
-            RECT 100.550 38.835 100.850 43.950 ; 
-            RECT 105.580 38.835 105.880 43.950 ; 
-            RECT 107.770 34.835 108.070 42.625 ; 
-            RECT 108.960 38.835 109.260 43.950 ; 
-            RECT 106.580 38.835 106.880 43.950 ; 
-            RECT 166.655 38.035 166.955 43.055 ; 
-            RECT 167.655 32.435 167.955 43.055 ; 
+            RECT 126.990 9.710 127.290 36.725 ; 
+            RECT 130.720 17.035 131.020 35.125 ; 
+            RECT 132.410 9.710 132.710 36.725 ; 
+            RECT 129.030 9.710 129.330 37.525 ; 
+            RECT 138.250 3.710 138.550 36.725 ; 
+            RECT 145.480 5.035 145.780 35.125 ; 
+            RECT 150.670 3.710 150.970 36.725 ; 
+            RECT 140.290 3.710 140.590 32.725 ; 
+            RECT 155.210 4.750 155.510 43.925 ; 
+            RECT 157.900 9.325 158.200 42.325 ; 
+            RECT 159.590 4.750 159.890 32.725 ; 
+            RECT 156.210 4.750 156.510 43.925 ; 
+            RECT 161.790 4.750 162.090 43.925 ; 
+            RECT 164.480 9.325 164.780 30.325 ; 
+            RECT 166.170 4.750 166.470 29.525 ; 
+            RECT 162.790 4.750 163.090 43.925 ; 
+            RECT 169.670 3.210 169.970 36.725 ; 
+            RECT 176.900 4.035 177.200 28.725 ; 
+            RECT 182.090 3.210 182.390 34.325 ; 
+            RECT 171.710 3.210 172.010 29.525 ; 
+            RECT 186.630 4.750 186.930 43.925 ; 
+            RECT 189.320 9.325 189.620 30.325 ; 
+            RECT 191.010 4.750 191.310 30.325 ; 
+            RECT 187.630 4.750 187.930 43.925 ; 
+            RECT 194.510 3.210 194.810 36.725 ; 
+            RECT 201.740 4.035 202.040 28.725 ; 
+            RECT 206.930 3.210 207.230 28.725 ; 
+            RECT 196.550 3.210 196.850 30.325 ; 
+            RECT 2.110 43.635 2.410 50.400 ; 
+            RECT 4.800 42.035 5.100 45.825 ; 
+            RECT 6.490 30.835 6.790 50.400 ; 
+            RECT 3.110 43.635 3.410 50.400 ; 
+            RECT 9.990 36.435 10.290 48.550 ; 
+            RECT 17.220 41.235 17.520 47.725 ; 
+            RECT 22.410 26.835 22.710 48.550 ; 
+            RECT 12.030 30.835 12.330 48.550 ; 
+            RECT 26.950 43.635 27.250 50.400 ; 
+            RECT 29.640 42.035 29.940 45.825 ; 
+            RECT 31.330 42.035 31.630 50.400 ; 
+            RECT 27.950 43.635 28.250 50.400 ; 
+            RECT 34.830 36.435 35.130 48.550 ; 
+            RECT 42.060 41.235 42.360 47.725 ; 
+            RECT 47.250 41.235 47.550 48.550 ; 
+            RECT 36.870 42.035 37.170 48.550 ; 
+            RECT 51.980 36.435 52.280 49.150 ; 
+            RECT 58.170 39.635 58.470 45.825 ; 
+            RECT 63.360 38.035 63.660 49.150 ; 
+            RECT 52.980 36.435 53.280 49.150 ; 
+            RECT 66.010 36.435 66.310 49.150 ; 
+            RECT 72.200 39.635 72.500 45.825 ; 
+            RECT 77.390 38.835 77.690 49.150 ; 
+            RECT 67.010 36.435 67.310 49.150 ; 
+            RECT 80.040 36.435 80.340 49.150 ; 
+            RECT 86.230 39.635 86.530 45.825 ; 
+            RECT 91.420 34.835 91.720 49.150 ; 
+            RECT 81.040 36.435 81.340 49.150 ; 
+            RECT 94.070 36.435 94.370 49.150 ; 
+            RECT 100.260 39.635 100.560 45.825 ; 
+            RECT 105.450 39.635 105.750 49.150 ; 
+            RECT 95.070 36.435 95.370 49.150 ; 
+            RECT 108.100 36.435 108.400 47.150 ; 
+            RECT 110.290 38.035 110.590 45.825 ; 
+            RECT 111.480 36.435 111.780 47.150 ; 
+            RECT 109.100 36.435 109.400 47.150 ; 
+            RECT 114.130 36.435 114.430 47.150 ; 
+            RECT 116.320 38.835 116.620 45.825 ; 
+            RECT 117.510 36.435 117.810 47.150 ; 
+            RECT 115.130 36.435 115.430 47.150 ; 
+            RECT 174.395 43.635 174.695 46.255 ; 
+            RECT 175.395 34.035 175.695 46.255 ; 
         LAYER Metal3 ;
-            RECT 166.605 42.710 167.005 43.110 ; 
-            RECT 167.605 42.710 168.005 43.110 ; 
-            RECT 0.555 38.035 0.845 38.325 ; 
-            RECT 3.245 30.035 3.535 30.325 ; 
-            RECT 4.935 37.235 5.225 37.525 ; 
-            RECT 1.555 38.035 1.845 38.325 ; 
-            RECT 7.135 38.035 7.425 38.325 ; 
-            RECT 9.825 31.635 10.115 31.925 ; 
-            RECT 11.515 40.435 11.805 40.725 ; 
-            RECT 8.135 38.035 8.425 38.325 ; 
-            RECT 15.015 38.835 15.305 39.125 ; 
+            RECT 174.345 45.910 174.745 46.310 ; 
+            RECT 175.345 45.910 175.745 46.310 ; 
+            RECT 0.555 43.635 0.845 43.925 ; 
+            RECT 3.245 31.635 3.535 31.925 ; 
+            RECT 4.935 40.435 5.225 40.725 ; 
+            RECT 1.555 43.635 1.845 43.925 ; 
+            RECT 7.135 43.635 7.425 43.925 ; 
+            RECT 9.825 33.235 10.115 33.525 ; 
+            RECT 11.515 42.835 11.805 43.125 ; 
+            RECT 8.135 43.635 8.425 43.925 ; 
+            RECT 15.015 36.435 15.305 36.725 ; 
             RECT 18.745 26.835 19.035 27.125 ; 
             RECT 20.435 26.835 20.725 27.125 ; 
-            RECT 17.055 37.235 17.345 37.525 ; 
-            RECT 26.275 38.835 26.565 39.125 ; 
-            RECT 30.005 32.435 30.295 32.725 ; 
+            RECT 17.055 40.435 17.345 40.725 ; 
+            RECT 26.275 36.435 26.565 36.725 ; 
+            RECT 30.005 34.035 30.295 34.325 ; 
             RECT 31.695 27.635 31.985 27.925 ; 
-            RECT 28.315 40.435 28.605 40.725 ; 
-            RECT 37.535 38.835 37.825 39.125 ; 
+            RECT 28.315 42.835 28.605 43.125 ; 
+            RECT 37.535 36.435 37.825 36.725 ; 
             RECT 44.765 26.835 45.055 27.125 ; 
-            RECT 49.955 33.235 50.245 33.525 ; 
-            RECT 39.575 30.035 39.865 30.325 ; 
-            RECT 55.795 38.835 56.085 39.125 ; 
-            RECT 63.025 32.435 63.315 32.725 ; 
-            RECT 68.215 34.835 68.505 35.125 ; 
-            RECT 57.835 31.635 58.125 31.925 ; 
-            RECT 72.755 38.035 73.045 38.325 ; 
-            RECT 76.945 33.235 77.235 33.525 ; 
-            RECT 80.135 30.035 80.425 30.325 ; 
-            RECT 73.755 38.035 74.045 38.325 ; 
-            RECT 82.335 38.035 82.625 38.325 ; 
-            RECT 86.525 34.835 86.815 35.125 ; 
-            RECT 89.715 31.635 90.005 31.925 ; 
-            RECT 83.335 38.035 83.625 38.325 ; 
-            RECT 93.215 38.835 93.505 39.125 ; 
-            RECT 96.945 30.835 97.235 31.125 ; 
+            RECT 49.955 38.035 50.245 38.325 ; 
+            RECT 39.575 31.635 39.865 31.925 ; 
+            RECT 55.795 36.435 56.085 36.725 ; 
+            RECT 63.025 34.035 63.315 34.325 ; 
+            RECT 68.215 38.835 68.505 39.125 ; 
+            RECT 57.835 33.235 58.125 33.525 ; 
+            RECT 72.755 43.635 73.045 43.925 ; 
+            RECT 76.945 38.035 77.235 38.325 ; 
+            RECT 80.135 31.635 80.425 31.925 ; 
+            RECT 73.755 43.635 74.045 43.925 ; 
+            RECT 82.335 43.635 82.625 43.925 ; 
+            RECT 86.525 38.835 86.815 39.125 ; 
+            RECT 89.715 33.235 90.005 33.525 ; 
+            RECT 83.335 43.635 83.625 43.925 ; 
+            RECT 93.215 36.435 93.505 36.725 ; 
+            RECT 96.945 32.435 97.235 32.725 ; 
             RECT 98.635 35.635 98.925 35.925 ; 
             RECT 95.255 26.835 95.545 27.125 ; 
-            RECT 104.475 38.835 104.765 39.125 ; 
-            RECT 108.205 30.835 108.495 31.125 ; 
-            RECT 109.895 36.435 110.185 36.725 ; 
-            RECT 106.515 32.435 106.805 32.725 ; 
-            RECT 115.735 38.835 116.025 39.125 ; 
-            RECT 119.465 39.635 119.755 39.925 ; 
-            RECT 121.155 39.635 121.445 39.925 ; 
+            RECT 104.475 36.435 104.765 36.725 ; 
+            RECT 108.205 32.435 108.495 32.725 ; 
+            RECT 109.895 37.235 110.185 37.525 ; 
+            RECT 106.515 34.035 106.805 34.325 ; 
+            RECT 115.735 36.435 116.025 36.725 ; 
+            RECT 119.465 34.835 119.755 35.125 ; 
+            RECT 121.155 34.835 121.445 35.125 ; 
             RECT 117.775 35.635 118.065 35.925 ; 
-            RECT 126.995 38.835 127.285 39.125 ; 
-            RECT 130.725 39.635 131.015 39.925 ; 
-            RECT 132.415 38.835 132.705 39.125 ; 
-            RECT 129.035 36.435 129.325 36.725 ; 
-            RECT 138.255 38.835 138.545 39.125 ; 
-            RECT 145.485 39.635 145.775 39.925 ; 
-            RECT 150.675 38.835 150.965 39.125 ; 
-            RECT 140.295 30.835 140.585 31.125 ; 
-            RECT 155.215 38.035 155.505 38.325 ; 
-            RECT 161.405 29.235 161.695 29.525 ; 
-            RECT 166.595 30.835 166.885 31.125 ; 
-            RECT 156.215 38.035 156.505 38.325 ; 
-            RECT 168.795 38.035 169.085 38.325 ; 
-            RECT 174.985 28.435 175.275 28.725 ; 
-            RECT 180.175 32.435 180.465 32.725 ; 
-            RECT 169.795 38.035 170.085 38.325 ; 
-            RECT 2.505 38.035 2.795 38.325 ; 
-            RECT 8.695 28.435 8.985 28.725 ; 
-            RECT 13.885 28.435 14.175 28.725 ; 
-            RECT 3.505 38.035 3.795 38.325 ; 
-            RECT 16.085 38.035 16.375 38.325 ; 
-            RECT 22.275 29.235 22.565 29.525 ; 
-            RECT 27.465 26.835 27.755 27.125 ; 
-            RECT 17.085 38.035 17.375 38.325 ; 
-            RECT 29.665 38.035 29.955 38.325 ; 
-            RECT 35.855 29.235 36.145 29.525 ; 
-            RECT 41.045 29.235 41.335 29.525 ; 
-            RECT 30.665 38.035 30.955 38.325 ; 
-            RECT 43.435 38.835 43.725 39.125 ; 
-            RECT 49.625 34.035 49.915 34.325 ; 
-            RECT 54.815 33.235 55.105 33.525 ; 
-            RECT 44.435 38.835 44.725 39.125 ; 
-            RECT 57.465 38.835 57.755 39.125 ; 
-            RECT 63.655 34.035 63.945 34.325 ; 
-            RECT 68.845 34.835 69.135 35.125 ; 
-            RECT 58.465 38.835 58.755 39.125 ; 
-            RECT 71.495 38.835 71.785 39.125 ; 
-            RECT 77.685 34.035 77.975 34.325 ; 
-            RECT 82.875 39.635 83.165 39.925 ; 
-            RECT 72.495 38.835 72.785 39.125 ; 
-            RECT 85.525 38.835 85.815 39.125 ; 
-            RECT 91.715 34.035 92.005 34.325 ; 
-            RECT 96.905 34.035 97.195 34.325 ; 
-            RECT 86.525 38.835 86.815 39.125 ; 
-            RECT 99.555 38.835 99.845 39.125 ; 
-            RECT 101.745 33.235 102.035 33.525 ; 
-            RECT 102.935 38.835 103.225 39.125 ; 
-            RECT 100.555 38.835 100.845 39.125 ; 
-            RECT 105.585 38.835 105.875 39.125 ; 
-            RECT 107.775 34.835 108.065 35.125 ; 
-            RECT 108.965 38.835 109.255 39.125 ; 
-            RECT 106.585 38.835 106.875 39.125 ; 
-            RECT 166.660 38.035 166.950 38.325 ; 
-            RECT 167.660 32.435 167.950 32.725 ; 
-            RECT 3.245 29.980 80.425 30.380 ; 
-            RECT 96.945 30.780 166.885 31.180 ; 
-            RECT 9.825 31.580 90.005 31.980 ; 
-            RECT 30.005 32.380 180.465 32.780 ; 
-            RECT 82.875 39.580 145.775 39.980 ; 
-            RECT 49.955 33.180 102.035 33.580 ; 
-            RECT 68.215 34.780 108.065 35.180 ; 
+            RECT 126.995 36.435 127.285 36.725 ; 
+            RECT 130.725 34.835 131.015 35.125 ; 
+            RECT 132.415 36.435 132.705 36.725 ; 
+            RECT 129.035 37.235 129.325 37.525 ; 
+            RECT 138.255 36.435 138.545 36.725 ; 
+            RECT 145.485 34.835 145.775 35.125 ; 
+            RECT 150.675 36.435 150.965 36.725 ; 
+            RECT 140.295 32.435 140.585 32.725 ; 
+            RECT 155.215 43.635 155.505 43.925 ; 
+            RECT 157.905 42.035 158.195 42.325 ; 
+            RECT 159.595 32.435 159.885 32.725 ; 
+            RECT 156.215 43.635 156.505 43.925 ; 
+            RECT 161.795 43.635 162.085 43.925 ; 
+            RECT 164.485 30.035 164.775 30.325 ; 
+            RECT 166.175 29.235 166.465 29.525 ; 
+            RECT 162.795 43.635 163.085 43.925 ; 
+            RECT 169.675 36.435 169.965 36.725 ; 
+            RECT 176.905 28.435 177.195 28.725 ; 
+            RECT 182.095 34.035 182.385 34.325 ; 
+            RECT 171.715 29.235 172.005 29.525 ; 
+            RECT 186.635 43.635 186.925 43.925 ; 
+            RECT 189.325 30.035 189.615 30.325 ; 
+            RECT 191.015 30.035 191.305 30.325 ; 
+            RECT 187.635 43.635 187.925 43.925 ; 
+            RECT 194.515 36.435 194.805 36.725 ; 
+            RECT 201.745 28.435 202.035 28.725 ; 
+            RECT 206.935 28.435 207.225 28.725 ; 
+            RECT 196.555 30.035 196.845 30.325 ; 
+            RECT 2.115 43.635 2.405 43.925 ; 
+            RECT 4.805 42.035 5.095 42.325 ; 
+            RECT 6.495 30.835 6.785 31.125 ; 
+            RECT 3.115 43.635 3.405 43.925 ; 
+            RECT 9.995 36.435 10.285 36.725 ; 
+            RECT 17.225 41.235 17.515 41.525 ; 
+            RECT 22.415 26.835 22.705 27.125 ; 
+            RECT 12.035 30.835 12.325 31.125 ; 
+            RECT 26.955 43.635 27.245 43.925 ; 
+            RECT 29.645 42.035 29.935 42.325 ; 
+            RECT 31.335 42.035 31.625 42.325 ; 
+            RECT 27.955 43.635 28.245 43.925 ; 
+            RECT 34.835 36.435 35.125 36.725 ; 
+            RECT 42.065 41.235 42.355 41.525 ; 
+            RECT 47.255 41.235 47.545 41.525 ; 
+            RECT 36.875 42.035 37.165 42.325 ; 
+            RECT 51.985 36.435 52.275 36.725 ; 
+            RECT 58.175 39.635 58.465 39.925 ; 
+            RECT 63.365 38.035 63.655 38.325 ; 
+            RECT 52.985 36.435 53.275 36.725 ; 
+            RECT 66.015 36.435 66.305 36.725 ; 
+            RECT 72.205 39.635 72.495 39.925 ; 
+            RECT 77.395 38.835 77.685 39.125 ; 
+            RECT 67.015 36.435 67.305 36.725 ; 
+            RECT 80.045 36.435 80.335 36.725 ; 
+            RECT 86.235 39.635 86.525 39.925 ; 
+            RECT 91.425 34.835 91.715 35.125 ; 
+            RECT 81.045 36.435 81.335 36.725 ; 
+            RECT 94.075 36.435 94.365 36.725 ; 
+            RECT 100.265 39.635 100.555 39.925 ; 
+            RECT 105.455 39.635 105.745 39.925 ; 
+            RECT 95.075 36.435 95.365 36.725 ; 
+            RECT 108.105 36.435 108.395 36.725 ; 
+            RECT 110.295 38.035 110.585 38.325 ; 
+            RECT 111.485 36.435 111.775 36.725 ; 
+            RECT 109.105 36.435 109.395 36.725 ; 
+            RECT 114.135 36.435 114.425 36.725 ; 
+            RECT 116.325 38.835 116.615 39.125 ; 
+            RECT 117.515 36.435 117.805 36.725 ; 
+            RECT 115.135 36.435 115.425 36.725 ; 
+            RECT 174.400 43.635 174.690 43.925 ; 
+            RECT 175.400 34.035 175.690 34.325 ; 
+            RECT 166.175 29.180 172.005 29.580 ; 
+            RECT 164.485 29.980 196.845 30.380 ; 
+            RECT 6.495 30.780 12.325 31.180 ; 
+            RECT 4.805 41.980 158.195 42.380 ; 
+            RECT 3.245 31.580 80.425 31.980 ; 
+            RECT 96.945 32.380 159.885 32.780 ; 
+            RECT 9.825 33.180 90.005 33.580 ; 
+            RECT 30.005 33.980 182.385 34.380 ; 
+            RECT 91.425 34.780 145.775 35.180 ; 
+            RECT 49.955 37.980 110.585 38.380 ; 
+            RECT 68.215 38.780 116.615 39.180 ; 
             RECT 98.635 35.580 118.065 35.980 ; 
-            RECT 109.895 36.380 129.325 36.780 ; 
-            RECT 4.935 37.180 17.345 37.580 ; 
-            RECT 11.515 40.380 28.605 40.780 ; 
+            RECT 109.895 37.180 129.325 37.580 ; 
+            RECT 4.935 40.380 17.345 40.780 ; 
+            RECT 11.515 42.780 28.605 43.180 ; 
         LAYER Metal4 ;
-            RECT 166.605 42.710 167.005 43.110 ; 
-            RECT 167.605 42.710 168.005 43.110 ; 
+            RECT 174.345 45.910 174.745 46.310 ; 
+            RECT 175.345 45.910 175.745 46.310 ; 
         LAYER Metal5 ;
-            RECT 111.370 43.470 169.180 101.280 ; 
-            RECT 167.495 42.600 168.115 43.220 ; 
-            RECT 166.495 42.600 167.115 43.780 ; 
+            RECT 119.920 46.670 177.370 104.120 ; 
+            RECT 175.235 45.800 175.855 46.420 ; 
+            RECT 174.235 45.800 174.855 46.980 ; 
         LAYER TopMetal1 ;
-            RECT 111.925 44.025 168.625 100.725 ; 
-            RECT 166.985 42.280 168.625 44.845 ; 
+            RECT 120.925 47.675 176.365 103.115 ; 
+            RECT 174.725 45.480 176.365 48.495 ; 
     END 
 END lowpass1 
 END LIBRARY 

@@ -18,7 +18,7 @@ fn models() -> PathBuf {
 fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
 
 fn point() -> BTreeMap<String, f64> {
-    BTreeMap::from([("w_in".into(), 9.0), ("l_in".into(), 3.0), ("c_side".into(), 60.0)])
+    BTreeMap::from([("w_in".into(), 9.0), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 60.0)])
 }
 
 fn spec_of(t: &str) -> anyhow::Result<Spec> { Spec::from_design(&Design::parse_with(t, &point())?) }
@@ -44,7 +44,7 @@ fn a_garbled_or_contradictory_specification_fails() {
     assert!(err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
-    assert!(err(spec_of(&text().replace("l_in = [2.0, 3.0, 4.0, 5.0]", "l_in = []"))).contains("at least one value"));
+    assert!(err(spec_of(&text().replace("l_in = [3.0]", "l_in = []"))).contains("at least one value"));
 }
 
 #[test]
@@ -124,34 +124,34 @@ fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
 
 #[test]
 fn the_sized_point_agrees_with_the_hand_calculation() {
-    // docs/sizer.md, "Hand calculation at one point": C = 5.0250 pF, n UT = 31.68 mV,
-    // fc = 99.99 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, C1 56.61 um.
+    // docs/sizer.md, "Hand calculation at one point": C = 4.9094 pF, n UT = 32.43 mV,
+    // fc = 99.97 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, w_sh2 2 um, C1 56.25 um.
     let t = text();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.61)]);
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 56.25)]);
     let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
     let c = check(&t, &spec, &kit, &vars).unwrap();
     let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
     let near = |a: f64, b: f64| (a - b).abs() <= 0.01 * b;
-    assert!(near(f.c_node, 5.0250e-12), "C {}", f.c_node);
-    assert!(near(f.nut, 31.68e-3), "n UT {}", f.nut);
-    assert!(near(f.fc_hz, 99.99e3), "fc {}", f.fc_hz);
-    assert!(near(kit.cmim.capacitance(56.61, 56.61), 4.8161e-12));
-    assert!(near(f.c_junction, 102.3e-15), "junction {}", f.c_junction);
+    assert!(near(f.c_node, 4.9094e-12), "C {}", f.c_node);
+    assert!(near(f.nut, 32.43e-3), "n UT {}", f.nut);
+    assert!(near(f.fc_hz, 99.97e3), "fc {}", f.fc_hz);
+    assert!(near(kit.cmim.capacitance(56.25, 56.25), 4.7551e-12));
+    assert!(near(f.c_junction, 47.7e-15), "junction {}", f.c_junction);
 }
 
 #[test]
 fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
-    // docs/sizer.md, "Mismatch": 40 fixed-seed samples at tt 27 degC gave 0.719 dB at the
-    // sized point; a 40-sample sigma scatters by about 11 %, so the prediction must lie
+    // docs/sizer.md, "Mismatch": 200 fixed-seed samples at tt 27 degC gave 0.641 dB at the
+    // sized point; a 200-sample sigma scatters by about 5 %, so the prediction must lie
     // within 15 % of it (a factor of sqrt 2 or 2 falls outside).
     let t = text();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("c_side".into(), 56.61)]);
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 56.25)]);
     let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
     let c = check(&t, &spec, &kit, &vars).unwrap();
     let f = c.corners.iter().find(|f| f.process == "tt").unwrap();
-    assert!((f.gain_sigma_db - 0.719).abs() <= 0.15 * 0.719, "sigma {} dB", f.gain_sigma_db);
+    assert!((f.gain_sigma_db - 0.641).abs() <= 0.15 * 0.641, "sigma {} dB", f.gain_sigma_db);
     let mm = ilogsizer::sizer::mismatch::read(&models(), "sg13g2_lv_nmos").unwrap();
     assert_eq!((mm.delvto, mm.factuo), (0.0039, 0.005));
     assert!(ilogsizer::sizer::mismatch::read(&models(), "nokit_nmos").is_err());

@@ -1,8 +1,10 @@
 * lowpass1 op: VDS margins of the saturated devices and VDS spread of the translinear loop
 * Margin of a device = VDS - 4 UT (VSD for pMOS), UT = k T / q at the run's temperature.
 * Saturated devices: loop XMIN XM2 XM3 XMOUT; cascodes XMC3 XMCO; followers XMSH1 XMSHO XMSH2;
-* sinks XMF1 XMF2 XMB2; pMOS sources XMF3 XMPB1 XMPBO. Diodes (XMCI XMC2 XMF1D XMF2D XMF3D) and
-* the follower shunts (XMPD1 XMPDO, triode by design) are not counted.
+* the pin mirrors' cascodes XMF1C XMF2C; the sink XMB2; pMOS sources XMF3 XMPB1 XMPBO. Diodes
+* (XMCI XMC2 XMF1D XMF1CD XMF2D XMF2CD XMF3D), the mirrors' lower devices XMF1 XMF2 (held at
+* their diodes' VDS by the cascodes, as the diodes are) and the follower shunts (XMPD1 XMPDO,
+* triode by design) are not counted.
 * Loop VDS: XMIN and XMOUT from VSS, XM2 from IIN, XM3 from the cap node N5.
 .param vdd=1.2
 .param iin0=100n i01=100n i02=100n vout=0.6
@@ -27,8 +29,8 @@ let d_co = v(iout) - v(xdut.yo)
 let d_sh1 = v(xdut.x1) - v(xdut.g1)
 let d_sho = v(xdut.xo) - v(xdut.g4)
 let d_sh2 = v(vdd) - v(xdut.g3)
-let d_f1 = v(xdut.n5)
-let d_f2 = v(iin)
+let d_f1 = v(xdut.n5) - v(xdut.f1e)
+let d_f2 = v(iin) - v(xdut.f2e)
 let d_b2 = v(xdut.g3)
 let d_f3 = v(vdd) - v(xdut.t2)
 let d_pb1 = v(vdd) - v(xdut.x1)

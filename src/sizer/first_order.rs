@@ -1,12 +1,14 @@
 //! The first-order sizer: lowpass1, the thesis's figure 4.2 in nMOS with matched level
 //! shifts and cascodes (docs/sizer.md gives the equations; docs/lowpass1.md the circuit).
 //!
-//! Variables: the input/output group's W and L (MIN, MOUT and their cascodes MCI, MCO)
-//! and the side of the square state capacitor C1. The other devices keep the sizes the
-//! design file gives. For each length of the specification's list, the width is the least
-//! that keeps IC <= ic_max at every corner, and C1 the least that puts the pole at fc at
-//! the first corner; the point is drawn by the tiler and kept if every bound holds at
-//! every corner. The smallest drawn area wins.
+//! Variables: the input/output group's W and L (MIN, MOUT, their cascodes MCI, MCO and the
+//! pin mirrors' lower devices, which copy them), the width of MSH2 (the shift of M2's
+//! diode, which sets M2's VDS and T2's headroom), and the side of the square state
+//! capacitor C1. The other devices keep the sizes the design file gives. For each length
+//! and MSH2 width of the specification's lists, the width is the least that keeps IC <=
+//! ic_max at every corner, and C1 the least that puts the pole at fc at the first corner;
+//! the point is drawn by the tiler and kept if every bound holds at every corner. The
+//! smallest drawn area wins.
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -45,6 +47,9 @@ pub struct Spec {
     pub pole_ratio_min: f64,
     /// Candidate lengths, um.
     pub l_in: Vec<f64>,
+    /// Candidate widths of MSH2, the level shift of M2's diode, um (its length is the
+    /// design file's).
+    pub w_sh2: Vec<f64>,
     /// Widths are rounded up to this, um.
     pub w_step: f64,
     /// (process, temperature) pairs; the first sets fc.
@@ -65,10 +70,10 @@ impl Spec {
         if s.iout_min >= s.vdd {
             bail!("[sizing]: iout_min = {} V is not under vdd = {} V", s.iout_min, s.vdd);
         }
-        if s.l_in.is_empty() || s.corners.is_empty() {
-            bail!("[sizing]: l_in and corners must each name at least one value");
+        if s.l_in.is_empty() || s.w_sh2.is_empty() || s.corners.is_empty() {
+            bail!("[sizing]: l_in, w_sh2 and corners must each name at least one value");
         }
-        if !s.l_in.iter().all(|&l| pos(l)) {
+        if !s.l_in.iter().chain(&s.w_sh2).all(|&l| pos(l)) {
             bail!("[sizing]: lengths must be positive");
         }
         Ok(s)
@@ -181,7 +186,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let tw = kit.nmos_w.get(&key).ok_or_else(|| anyhow!("no nMOS width table at {process} {temp_c} degC"))?;
     let i = spec.i_unit;
     let u = ut(temp_c as f64);
-    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF1"];
+    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF1", "MF1D", "MF2D", "MB2"];
     let mut sz = BTreeMap::new();
     for n in names {
         sz.insert(n, dev(d, n)?);
@@ -193,16 +198,33 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         tn.at_device(tw, x.l, x.w, clamp_vds(tn, vds), id).with_context(|| format!("{n} at {process} {temp_c} degC"))
     };
     let vgs = |n: &str, id: f64, vds: f64| -> Result<f64> { Ok(at(n, id, vds)?.vgs_v) };
-    // Two passes: drain voltages guessed at 0.3 V, then taken from the first pass.
+    // A diode-connected device sits at VDS = VGS. Under a few UT it leaves saturation: in
+    // weak inversion its current falls by 1 - exp(-VDS/UT), so it needs the density of id
+    // over that factor (MC2 at ff 85 degC sits near 15 mV). Solved by damped iteration.
+    let triode = |v: f64| 1.0 - (-(v.max(1e-3)) / u).exp();
+    let diode = |n: &str, id: f64| -> Result<f64> {
+        let mut v = vgs(n, id, 0.3)?;
+        for _ in 0..30 {
+            let t = if v < 4.0 * u { triode(v) } else { 1.0 };
+            v = 0.5 * v + 0.5 * vgs(n, id / t, v)?;
+        }
+        Ok(v)
+    };
+    // Five passes: drain voltages guessed at 0.3 V, then taken from the pass before.
     let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
     let mut nodes = BTreeMap::new();
-    for _ in 0..2 {
+    for _ in 0..5 {
+        // The pin diodes MF1D and MF2D sit at VDS = VGS; MB2, on MF2D's gate but saturated
+        // at VDS = G3, carries i over MF2D's triode factor, and MSH2 carries what MB2 sinks.
+        let f1m = diode("MF1D", i)?;
+        let f2m = diode("MF2D", i)?;
+        let i_sh2 = if f2m < 4.0 * u { i / triode(f2m) } else { i };
         let g1 = vgs("MIN", i, vd["MIN"])?;
         let iin = g1 + vgs("MSH1", i, vd["MSH1"])?;
-        let yi = iin - vgs("MCI", i, vd["MCI"])?;
+        let yi = iin - diode("MCI", i)?;
         let g3 = iin + vgs("M2", i, vd["M2"])?;
-        let t2 = g3 + vgs("MSH2", i, vd["MSH2"])?;
-        let y2 = t2 - vgs("MC2", i, vd["MC2"])?;
+        let t2 = g3 + vgs("MSH2", i_sh2, vd["MSH2"])?;
+        let y2 = t2 - diode("MC2", i)?;
         let n5 = g3 - vgs("M3", i, vd["M3"])?;
         let y3 = t2 - vgs("MC3", i, vd["MC3"])?;
         let g4 = n5 - vgs("MSHO", i, vd["MSHO"])?;
@@ -216,7 +238,12 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         vd.insert("MOUT", yo);
         vd.insert("MCO", spec.iout_min - yo);
         vd.insert("MSH2", spec.vdd - g3);
-        nodes = BTreeMap::from([("G1", g1), ("IIN", iin), ("YI", yi), ("G3", g3), ("T2", t2), ("Y2", y2), ("N5", n5), ("Y3", y3), ("G4", g4), ("YO", yo)]);
+        // The pin mirrors' inner nodes: their diodes' VGS; the cascodes hold F1E and F2E
+        // there, and IF1 and IF2 copy N5 and IIN.
+        nodes = BTreeMap::from([
+            ("G1", g1), ("IIN", iin), ("YI", yi), ("G3", g3), ("T2", t2), ("Y2", y2), ("N5", n5), ("Y3", y3), ("G4", g4), ("YO", yo),
+            ("F1M", f1m), ("F1E", f1m), ("IF1", n5), ("F2M", f2m), ("F2E", f2m), ("IF2", iin),
+        ]);
     }
     let ic = |n: &str, id: f64| -> Result<f64> { let x = sz[n]; Ok(id / (tn.ispec(x.l)? * x.w / x.l)) };
     let ics = [ic("MIN", i)?, ic("M2", i)?, ic("M3", i)?, ic("MOUT", i)?];
@@ -224,7 +251,10 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     // diodes, and the pMOS source XMF3 under T2.
     let need = 4.0 * u + spec.vds_margin;
     let mut worst = (f64::MAX, String::new());
-    for n in ["MIN", "M2", "M3", "MOUT", "MC3", "MCO"] {
+    // The pin mirrors' cascodes: MF1C from N5 down to F1E, MF2C from IIN down to F2E.
+    vd.insert("MF1C", nodes["N5"] - nodes["F1E"]);
+    vd.insert("MF2C", nodes["IIN"] - nodes["F2E"]);
+    for n in ["MIN", "M2", "M3", "MOUT", "MC3", "MCO", "MF1C", "MF2C"] {
         let m = vd[n] - need;
         if m < worst.0 {
             worst = (m, n.to_string());
@@ -274,7 +304,8 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         var += (g_out * kit.mm_n.delvto / a).powi(2) + (g_out / g * kit.mm_n.factuo / a).powi(2);
     }
     let mf1 = sz["MF1"];
-    let g_mf1 = tn.at_device(tw, mf1.l, mf1.w, clamp_vds(tn, nodes["N5"]), i)?.gm_id;
+    // MF1 sits at its diode's VDS (its cascode holds it there).
+    let g_mf1 = at("MF1", i, nodes["F1E"])?.gm_id;
     var += 2.0 * kit.mm_n.sigma_id(mf1.w, mf1.l, g_mf1).powi(2);
     let twp = kit.pmos_w.get(&key).ok_or_else(|| anyhow!("no pMOS width table at {process} {temp_c} degC"))?;
     let mf3 = sz["MF3"];
@@ -310,7 +341,7 @@ pub fn well_hole(x: Dev) -> (f64, f64) {
 }
 
 /// The variables the first-order sizer sets.
-pub const VARS: [&str; 3] = ["w_in", "l_in", "c_side"];
+pub const VARS: [&str; 4] = ["w_in", "l_in", "w_sh2", "c_side"];
 
 /// The candidate of least area; of equal areas, the first. None for no candidate.
 pub fn pick_min<T>(cands: Vec<(f64, T)>) -> Option<(f64, T)> {
@@ -390,10 +421,11 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
     let kit = Kit::load(root, &spec, models)?;
     let (p0, t0) = spec.corners[0].clone();
     let mut checked = Vec::new();
-    for &l_in in &spec.l_in {
+    for (&l_in, &w_sh2) in spec.l_in.iter().flat_map(|l| spec.w_sh2.iter().map(move |w| (l, w))) {
         let mut vars = BTreeMap::from([
             ("l_in".to_string(), l_in),
             ("w_in".to_string(), width_for(&spec, &kit, spec.i_unit, l_in)?),
+            ("w_sh2".to_string(), w_sh2),
         ]);
         // C1 from the pole at the first corner: three rounds, as the node's parasitics
         // are known only once a size is chosen.
