@@ -13,8 +13,10 @@ It cannot follow a signal current below it. Every binding row is DC or small-sig
 would see the clipping.
 
 Run: lowpass1's tran bench (a 10 kHz sine of half the DC input bias on IIN, THD of IOUT) on the
-extracted netlist, signoff run of 2026-12-22. THD is -60.7 dB at tt 27 degC, -54.3 dB at
-ss -40 degC and -26.2 dB at ff 85 degC, where the input device's gate falls to 2.7 mV. The case
+extracted netlist, signoff run of 2026-12-22 on the hand-sized drawing: THD -60.7 dB at
+tt 27 degC, -54.3 dB at ss -40 degC and -26.2 dB at ff 85 degC, where the input device's gate
+falls to 2.7 mV. On the sized block of the same day: -56.0, -57.6 and -31.8 dB, the gate at
+3.1 mV. The case
 holds for lowpass1. The project's own row thd_half_bias (at most -40 dB at every corner) gates
 it; it is open on signoff/pending until the input and output sources move off VSS. The hand
 analysis (docs/lowpass1.md, Numbers) shows why no width or bias mends it with the source on
@@ -42,5 +44,5 @@ more than the gain row allows, and no row would see it.
 Done in lowpass1: the output device has a cascode (XMCO), the interface states an IOUT range of
 0.5 V to 1.1 V (designs/lowpass1.toml, docs/lowpass1.md), and the ac bench measures the DC gain
 at both ends. The project's own row gain_iout_span holds the change to 0.1 dB: the signoff run
-of 2026-12-22 reads 0.080 dB at tt 27 degC, 0.078 dB at ss -40 degC and 0.077 dB at ff 85 degC
-after extraction. lowpass2 needs the same row when it is built.
+of 2026-12-22 on the sized block reads 0.081 dB at tt 27 degC, 0.079 dB at ss -40 degC and
+0.077 dB at ff 85 degC after extraction. lowpass2 needs the same row when it is built.

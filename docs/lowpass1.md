@@ -176,13 +176,27 @@ step (run step) settles cleanly at tt 27 C and ss -40 C; at ff 85 C G1 overshoot
   noise, PSRR, temperatures other than the corner's own. The four locked ratio rows need the sizer's
   prediction and were not computed.
 
+## Changes since this hand design
+
+- The pin mirrors (gain study, docs/sizer.md): each 1:1 nMOS mirror is now a copy of the
+  input or output side, cascoded by a copy of its shift, so the mirror's lower device sits
+  at its diode's VDS at every corner: MF1D and MF1 copy MOUT, MF1CD and MF1C (1 um / 10 um,
+  isolated wells) copy MSHO, and V(IF1) copies V(N5); MF2D, MF2, MF2CD, MF2C do the same
+  for IIN; MB2 hangs on MF2D's gate. The pMOS mirror is 6 um / 10 um, MC3 14 um / 3 um.
+- M2 and M3 are 8.5 um / 3 um, the least width that keeps IC <= 0.05 at ss -40 degC.
+- `ilogsizer size lowpass1` sets the input/output group and its copies (8.5 um / 3 um),
+  MSH2's width (2 um) and C1 (56.25 um square); report: docs/lowpass1-sizing.md.
+
+The sized block after extraction, with the wells' junctions (signoff run of 2026-12-22):
+fc_track 1.016 / 1.011 / 1.092, gain_track -0.02 / -0.30 / +0.25 dB, fc_track_low
+1.006 / 0.998 / 1.085 at tt 27, ss -40 and ff 85 degC: held. gain_track_x2 -0.69 / -0.94 /
+-0.10 dB and thd_half_bias -56.0 / -57.6 / -31.8 dB stay open (signoff/pending).
+vds_margin 67.8 / 56.7 / 40.5 mV, gain_iout_span 0.081 / 0.079 / 0.077 dB.
+
 ## The drawn block
 
-Since the equation sizer (docs/sizer.md), `ilogsizer size lowpass1` sets the input/output
-group and C1: MIN, MOUT, MCI and MCO at 8.5 um / 3 um, C1 56.61 um square (report:
-docs/lowpass1-sizing.md). This section and the next two describe the hand-sized drawing
-(9 um / 3 um, C1 60 um), from the signoff run before the sizer; the sized point's figures
-are in docs/sizer.md and on signoff/pending.
+This section and the next two describe the hand-sized drawing (9 um / 3 um, C1 60 um, the
+plain pin mirrors), from the signoff run before the sizer.
 
 designs/lowpass1.toml holds the circuit above with one change: the seven 0.3 um wide devices
 are drawn 0.4 um wide, the least width of the tool's nMOS generator (one source/drain contact

@@ -5,9 +5,15 @@ file) into a design point, checks every bound at every corner, and writes
 build/lowpass1/sizing.json (the point, read by the netlister and the tiler),
 build/lowpass1/predict.csv (the per-corner prediction that the ac bench's post step reads)
 and docs/lowpass1-sizing.md (the report; generated). The circuit is the hand design of
-docs/lowpass1.md; the sizer sets the input/output group (MIN, MOUT and their cascodes MCI,
-MCO: w_in, l_in) and the state capacitor C1 (c_side). Every other device keeps the size
-the design file gives.
+docs/lowpass1.md with the pin mirrors of the gain study below. The sizer sets the
+input/output group (MIN, MOUT, their cascodes MCI, MCO and the mirrors' lower devices MF1D,
+MF1, MF2D, MF2, MB2, which copy them: w_in, l_in), the width of MSH2 (w_sh2) and the state
+capacitor C1 (c_side). Every other device keeps the size the design file gives.
+
+The point of the signoff run of 2026-12-22: w_in 8.5 um, l_in 3 um, w_sh2 2 um, C1 56.25 um
+square; 21,983 um^2 drawn. After extraction, with the wells' junctions, it holds fc_track,
+gain_track and fc_track_low at tt 27, ss -40 and ff 85 degC; gain_track_x2 and the own row
+thd_half_bias stay open (signoff/pending).
 
 ## Equations
 
@@ -31,16 +37,22 @@ fc_low at I01/4 (n UT of M3 at I01/4), 20 log10(I02/I01) = 0 dB and 6.02 dB.
 Device limits, at every corner of the specification (tt 27, ss -40, ff 85 degC):
 
     IC = ID / (Ispec W/L) <= ic_max        for MIN, M2, M3, MOUT  (Ispec per L from the table)
-    VDS >= 4 UT + vds_margin               for MIN, M2, M3, MOUT, MC3, MCO and the pMOS source MF3
+    VDS >= 4 UT + vds_margin               for MIN, M2, M3, MOUT, MC3, MCO, the pin mirrors'
+                                           cascodes MF1C, MF2C and the pMOS source MF3
 
-Node voltages, each VGS from the table at the device's current and drain voltage (two
-passes: VDS guessed at 0.3 V, then taken from the first pass):
+Node voltages, each VGS from the tables at the device's current, width and drain voltage
+(five passes: VDS guessed at 0.3 V, then taken from the pass before). A diode-connected
+device (MCI, MC2, MF1D, MF2D) sits at VDS = VGS; under 4 UT its weak-inversion current
+falls by 1 - exp(-VDS/UT), so its VGS is solved with that factor (damped iteration). MB2,
+on MF2D's gate but saturated, sinks i / (1 - exp(-V(F2M)/UT)), and MSH2 carries that:
 
     G1 = VGS(MIN)              IIN = G1 + VGS(MSH1)      YI = IIN - VGS(MCI)
     G3 = IIN + VGS(M2)         T2 = G3 + VGS(MSH2)       Y2 = T2 - VGS(MC2)
+    F1M = F1E = VGS(MF1D)      F2M = F2E = VGS(MF2D)     (the mirrors' cascodes hold the lower devices there)
     N5 = G3 - VGS(M3)          Y3 = T2 - VGS(MC3)        YO = N5 - VGS(MCO)
     VDS(MIN) = YI, VDS(M2) = Y2 - IIN, VDS(M3) = Y3 - N5, VDS(MOUT) = YO,
-    VDS(MC3) = VDD - Y3, VDS(MCO) = IOUT_min - YO, VSD(MF3) = VDD - T2
+    VDS(MC3) = VDD - Y3, VDS(MCO) = IOUT_min - YO, VSD(MF3) = VDD - T2,
+    VDS(MF1C) = N5 - F1E, VDS(MF2C) = IIN - F2E
 
 Gain error from the loop's drain voltages (design review R12): with ID = Is exp(VGS/(n UT))
 f(VDS), the loop gives IOUT = IIN I02/I01 f(M3) f(MOUT) / (f(MIN) f(M2)); each f is read from
@@ -52,29 +64,29 @@ at least pole_ratio_min = 15 times fc (design review R3).
 
 Area: the tiler draws the candidate; its bounding box is the area (no separate guess).
 
-Search: for each L in l_in, the least W (rounded up to w_step) with IC <= ic_max at every
-corner; C1 the least square whose C puts fc at fc_hz at the first corner (three rounds,
-since the node's parasitics follow the sizes); the candidate is drawn and kept if every
-bound holds. The least area wins; a specification no point meets is an error that names
-the bounds the nearest candidate misses.
+Search: for each L in l_in and each MSH2 width in w_sh2, the least W (rounded up to
+w_step) with IC <= ic_max at every corner; C1 the least square whose C puts fc at fc_hz at
+the first corner (three rounds, since the node's parasitics follow the sizes); the
+candidate is drawn and kept if every bound holds. The least area wins; a specification no
+point meets is an error that names the bounds the nearest candidate misses.
 
 ## Hand calculation at one point
 
-The sized point, tt 27 degC: M3 is 20 um / 3 um at 100 nA, C1 is 56.61 um square.
+The sized point, tt 27 degC: M3 is 8.5 um / 3 um at 100 nA, C1 is 56.25 um square.
 
 - n UT of M3: by a separate Python reading of tables/sg13_lv_nmos_tt_27.csv and
   tables/widths/sg13_lv_nmos_tt_27.csv (the same interpolations written again: linear in
   ln L between L = 2 and 5 um, in ln ID/W along the curve, in ln W and VGS in the width
-  table; three rounds of the width factor, which is 2.9 at 20 um): gm/ID 31.52 /V at
-  VDS = 0.2 V and 31.57 /V at 0.3 V, n UT = 31.72 to 31.68 mV. The sizer: 31.68 mV.
-- C1 = 1.5 fF/um^2 x 56.61^2 um^2 + 0.04 fF/um x 4 x 56.61 um = 4.8161 pF.
-- M3's well: hole 5.46 um x 20.78 um, A = 113.5 um^2, P = 52.5 um; at VR = 0.831 V,
-  Cj = 0.9672 x 113.5 / (1 + 0.831/0.7312)^0.3436 + 0.436 x 52.5 / (1 + 0.831/0.7036)^0.3234
-  = 102.3 fF. The sizer: 102.3 fF.
+  table; three rounds of the width factor): gm/ID 30.81 /V at VDS = 0.2 V and 30.88 /V at
+  0.3 V; at the sizer's VDS for M3 (0.245 V) n UT = 32.43 mV. The sizer: 32.44 mV.
+- C1 = 1.5 fF/um^2 x 56.25^2 um^2 + 0.04 fF/um x 4 x 56.25 um = 4.7551 pF.
+- M3's well: hole 5.46 um x 9.28 um, A = 50.67 um^2, P = 29.48 um; at VR = 0.831 V,
+  Cj = 0.9672 x 50.67 / (1 + 0.831/0.7312)^0.3436 + 0.436 x 29.48 / (1 + 0.831/0.7036)^0.3234
+  = 47.7 fF. The sizer: 47.6 fF.
 - Cgg of MSHO (1 um / 10 um, 100 nA) 56.6 fF and of MCO (8.5 um / 3 um) 50.0 fF, from the
   tables' cgg at VDS = 0.2 V.
-- C = 5.0250 pF (the sizer: 5.0241 pF); fc = 100 nA / (2 pi x 5.0250 pF x 31.68 mV)
-  = 99.99 kHz (the sizer: 100.00 kHz). a1 = 1 at I02 = I01.
+- C = 4.9094 pF (the sizer: 4.9071 pF); fc = 100 nA / (2 pi x 4.9094 pF x 32.43 mV)
+  = 99.97 kHz (the sizer: 100.00 kHz). a1 = 1 at I02 = I01.
 
 tests/sizer.rs holds the sizer's fc, C, n UT and junction at this point to these hand
 figures within 1 %.
@@ -89,29 +101,26 @@ VR = VDD - V(net), V(net) from the sizer's tt 27 degC point. `make` writes
 build/extracted/lowpass1_wells.spice; signoff/lowpass1.toml names it as the cell's
 `extracted` netlist, so signoff's spec check simulates it at every corner. The stand-in
 holds the bias of tt 27 degC at every corner; the junction's change with bias over the
-corners is not in it. M3's well on N5: 102.3 fF.
+corners is not in it.
 
 The pole with and without the junctions, tt 27 degC, runs of 2026-12-22 on the sized point
 (ac bench on the extracted netlist; without: `signoff sim` on a copy of the configuration
-without the `extracted` line), against the sizer's 100.00 kHz:
+without the `extracted` line), against the sizer's 99.99 kHz:
 
 | netlist | fc at tt 27 degC | over the prediction |
 |---|---|---|
-| Magic's alone | 107.26 kHz | 1.073 |
-| Magic's with the wells' junctions | 104.97 kHz | 1.050 |
+| Magic's alone | 102.76 kHz | 1.028 |
+| Magic's with the wells' junctions | 101.57 kHz | 1.016 |
 
 ## Against the AC bench (second simulation)
 
-signoff run of 2026-12-22 with the junctions: the ac bench measures 104.97 kHz at tt 27 degC
-against the predicted 100.00 kHz: 5.0 % high, outside the 3 % that the sizer issue asks. At
-ss -40 degC 137.14 kHz against 128.81 kHz (+6.5 %), at ff 85 degC 98.70 kHz against
-83.23 kHz (+18.6 %). fc_track (0.9 to 1.1) holds at tt and ss -40 degC and misses at
-ff 85 degC (pending). A schematic run at tt 27 degC (ngspice, the netlist with the kit's
-models, no extraction, C1 56.28 um) splits the tt error: M3 carries 101.5 nA, not 100 nA
-(+1.5 %: the 1:1 pin mirror XMF1 sits at another VDS than its diode); and the -3 dB frequency
-lies 4 % above gm(M3) / (2 pi C) (108.8 kHz against 104.8 kHz): the response is not a single
-pole, and the prediction holds only the pole. At ff 85 degC the response rises further
-above the pole; not analysed.
+signoff run of 2026-12-22, with the junctions: the ac bench measures 101.57 kHz at tt 27 degC
+against the predicted 99.99 kHz: 1.6 % high, inside the 3 % that the sizer issue asks. At
+ss -40 degC 130.04 kHz against 128.67 kHz (+1.1 %), at ff 85 degC 90.96 kHz against
+83.29 kHz (+9.2 %). At ff 85 degC the -3 dB frequency lies above the pole: on the hand-sized
+drawing a schematic run put the -3 dB point 9 % above gm(M3) / (2 pi C) at ff 85 degC with
+no peak in the gain; the prediction holds only the pole. fc_track (0.9 to 1.1) holds at
+ff 85 degC with 1.092.
 
 ## Width tables
 
@@ -121,15 +130,16 @@ VDS = 0.3 V, ID/W is 0.53, 0.68, 0.93, 1.73, 3.28 and 6.66 nA/um at W = 0.5, 1, 
 20 um (one ngspice operating point, scratch run). A 20 um device then needs 33 mV less VGS
 than the 5 um one at the same ID/W (172 mV simulated against 205 mV from the 5 um table at
 100 nA), and the shifts MSH1 (1 um) and MSH2 (0.5 um) need about 30 mV more. That made the
-sizer's headroom at ss -40 degC read 20 mV high (first two attempts below).
+sizer's headroom at ss -40 degC read 20 mV high (attempts 1 and 2 below).
 
 `ilogsizer gmid` now also writes tables/widths/DEVICE_CORNER_TEMP.csv: at VDS = 0.3 V, per L,
 W in {0.4, 1, 2, 5, 10, 20} um and VGS, the ratio of ID/W at W to ID/W at 5 um. The sizer
 reads a device of width W carrying ID at the 5 um table's density ID/W / ratio(L, W, VGS),
-three rounds. Node voltages of the sized point against an ngspice operating point of the
-netlist (schematic, IOUT at 0.5 V): T2 1080 mV against 1083 mV at ss -40 degC, 723 mV against
-728 mV at tt 27 degC, 382 mV against 383 mV at ff 85 degC; G1, IIN and G3 within 2 mV at
-each. The width factor is taken at VDS = 0.3 V for every drain voltage.
+three rounds. On the point before the gain study (w_in 8.5 um, C1 56.28 um, the hand
+design's mirrors), node voltages against an ngspice operating point of the netlist
+(schematic, IOUT at 0.5 V): T2 1080 mV against 1083 mV at ss -40 degC, 723 mV against 728 mV
+at tt 27 degC, 382 mV against 383 mV at ff 85 degC; G1, IIN and G3 within 2 mV at each. The
+width factor is taken at VDS = 0.3 V for every drain voltage.
 
 ## Mismatch
 
@@ -144,32 +154,47 @@ moves VGS(MOUT) by the same amount, so
     sigma_I = sqrt((gm/ID sigma(VT))^2 + sigma(beta)^2)
 
 the last two for the 1:1 pin mirrors that set I01 (nMOS MF1/MF1D) and I02 (pMOS MF3/MF3D);
-sigma(gain) = 8.686 dB x sigma(dG/G). The sizer predicts 0.666 dB at tt 27 degC (0.829 dB at
-ss -40 degC, 0.569 dB at ff 85 degC). The shifts MSH1 and MSHO, 1 um x 10 um, carry the most
-(1.23 mV each).
+sigma(gain) = 8.686 dB x sigma(dG/G). The sizer predicts 0.694 dB at tt 27 degC at the sized
+point (0.893 dB at ss -40 degC, 0.579 dB at ff 85 degC). The shifts MSH1 and MSHO, 1 um x
+10 um, carry the most (1.23 mV each).
 
-Second simulation: `signoff sim signoff/lowpass1.toml ac --corner tt --samples 40` on the
-extracted netlist with the wells' junctions, run of 2026-12-22: sigma(gain_db) = 0.719 dB over
-40 fixed-seed samples, the sizer's 0.666 dB 7 % under it; a 40-sample sigma scatters by
-about 11 % (architecture, section 2). lowpass1 has no mismatch row; lowpass2's gain_sigma
-(0.5 dB) would not hold with these shifts.
+Second simulation: `signoff sim signoff/lowpass1.toml ac --corner tt --samples N` on the
+extracted netlist with the wells' junctions, runs of 2026-12-22 at the sized point:
+sigma(gain_db) = 0.595 dB over 40 fixed-seed samples and 0.641 dB over 200; the sizer's
+0.694 dB lies 8 % over the 200-sample figure (which scatters by about 5 %). tests/sizer.rs
+holds the prediction within 15 % of 0.641 dB. lowpass1 has no mismatch row; lowpass2's
+gain_sigma (0.5 dB) would not hold with these shifts.
 
-## Attempts of the search, and what it does not model
+## Attempts of the search, the gain study, and what the sizer does not model
 
-- Run of 2026-12-22, translinear pair sized too (W from ic_max: M2 and M3 8.5 um / 3 um,
-  IC 0.050 at ss -40 degC), input group 11.5 um / 4 um: the sizer predicted 3.2 mV of headroom
-  on MF3 at ss -40 degC, signoff's op bench measured VSD - 4 UT = 9.8 mV (-20.2 mV against
-  the 30 mV bound); fc_track read 1.43 at ff 85 degC. The translinear pair went back to the
-  hand design's 20 um / 3 um.
-- Same day, l_in from 2, 3, 4, 5 um: the least area was L = 2 um, W = 6 um. The op bench
-  read 17.7 mV at ss -40 degC (bound 30 mV; the sizer had predicted +6.9 mV of margin), and
-  gain_iout_span 0.105 dB (bound 0.1 dB). The design file now offers l_in = 3 um only.
-- The sizer's headroom at ss -40 degC read about 20 mV high against ngspice in both runs:
-  the tables' single width (section Width tables). With the width tables, the search over
-  l_in = 2, 3, 4, 5 um rejects L = 2 um on MF3's headroom (predicted 9.5 mV at L = 3 um,
-  measured 6.3 mV) and picks L = 3 um, W = 8.5 um; the design file offers all four lengths
-  again. The translinear pair stays at the hand design's 20 um / 3 um: its 8.5 um attempt
-  also read fc_track 1.43 at ff 85 degC, which the sizer, holding only the pole, cannot see.
-- Not built: the mismatch prediction (sigma of the DC gain from the kit's mismatch files),
-  the input loop's stability (the flipped voltage followers), the pin mirrors' VDS error,
-  and the output resistance behind gain_iout_span.
+All runs of 2026-12-22; figures after extraction unless marked.
+
+1. Translinear pair sized too (W from ic_max: M2, M3 8.5 um / 3 um, IC 0.050 at ss -40 degC),
+   input group 11.5 um / 4 um, the tables at one width: the sizer predicted 3.2 mV of headroom
+   on MF3 at ss -40 degC; the op bench measured VSD - 4 UT = 9.8 mV (-20.2 mV against the
+   30 mV bound); fc_track read 1.43 at ff 85 degC. Cause of the headroom error: the tables'
+   single width (section Width tables), since mended.
+2. l_in from 2, 3, 4, 5 um: the least area was L = 2 um, W = 6 um: gain_iout_span 0.105 dB
+   (bound 0.1 dB) and, with the pin mirrors below, vds_margin 25 mV at ff 85 degC. The sizer
+   models neither the output's resistance nor that device.
+3. Gain study (a schematic-level study in ngspice; its runs are not in the repository, and
+   only its proposal was taken): the DC gain errors came from the 1:1 pin mirrors (XMF1 at 540 mV
+   against 381 mV on its diode at ss -40 degC: +3.55 %; XMF3 at 120 mV VSD: -2.21 %) and
+   from the loop's VDS at ff 85 degC (XMC2's diode at 14 mV). Its change, taken here: the
+   pin mirrors' lower devices become copies of MIN/MOUT cascoded by copies of the shifts
+   (MF1C/MF1CD, MF2C/MF2CD), the pMOS mirror 6 um / 10 um, MC3 14 um / 3 um, MSH2 wider.
+   It proposed M2/M3 at 7.5 um / 3 um; the sizer refused that at IC 0.056 (ss -40 degC), so
+   they are 8.5 um / 3 um, the least width under 0.05.
+4. With the new mirrors, l_in = 4 um (11.5 um wide, the least area then) put the input
+   device's gate at 1.5 mV at ff 85 degC: fc_track 1.84, THD -17 dB. The sizer does not model
+   the input follower's loop. The design file now offers l_in = 3 um only, and w_sh2 from
+   0.5 to 2.5 um; the sizer chose 2 um (M2's VDS at ff 85 degC against T2's headroom at
+   ss -40 degC).
+
+Node voltages of the sized point against an ngspice operating point of its netlist
+(schematic, IOUT at 0.5 V), ff 85 degC: G1 23.5 / 23.5 mV, IIN 204.3 / 204.0 mV, G3 228.7 /
+227.7 mV, T2 362.4 / 370.3 mV, N5 205.8 / 205.6 mV, F1M 39.3 / 39.8 mV (sizer / ngspice).
+
+Not built: the input loop's stability (the flipped voltage followers), the response's shape
+beyond its pole, the output resistance behind gain_iout_span, and the bias dependence of the
+wells' junctions over the corners.
