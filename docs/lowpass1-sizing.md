@@ -9,64 +9,65 @@ Specification: fc = 100.0 kHz at tt 27 degC, unit current 100 nA, IC <= 0.05, VD
 
 | variable | value |
 |---|---|
-| c_side | 56.05 um |
-| l_in | 4 um |
-| w_in | 11.5 um |
+| c_side | 56.25 um |
+| l_in | 3 um |
+| w_in | 8.5 um |
+| w_sh2 | 2 um |
 
-Area of the drawn block (the tiler's bounding box): 21292 um^2.
+Area of the drawn block (the tiler's bounding box): 21983 um^2.
 
 ## Margins
 
 | bound | corner | value | limit | margin | unit |
 |---|---|---|---|---|---|
-| area | all | 21292.2822 | 30000 | 8707.7178 | um2 |
-| ic MIN | tt 27 degC | 0.0434 | 0.05 | 0.0066 |  |
+| area | all | 21982.7544 | 30000 | 8017.2456 | um2 |
+| ic MIN | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
 | ic M2 | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
 | ic M3 | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
-| ic MOUT | tt 27 degC | 0.0434 | 0.05 | 0.0066 |  |
-| vds margin (M3) | tt 27 degC | 98.9685 | 0 | 98.9685 | mV |
-| pole at IIN / fc | tt 27 degC | 26.4207 | 15 | 11.4207 |  |
-| ic MIN | ss -40 degC | 0.0486 | 0.05 | 0.0014 |  |
+| ic MOUT | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
+| vds margin (M3) | tt 27 degC | 111.7199 | 0 | 111.7199 | mV |
+| pole at IIN / fc | tt 27 degC | 31.7463 | 15 | 16.7463 |  |
+| ic MIN | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
 | ic M2 | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
 | ic M3 | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| ic MOUT | ss -40 degC | 0.0486 | 0.05 | 0.0014 |  |
-| vds margin (MCO) | ss -40 degC | 66.1131 | 0 | 66.1131 | mV |
-| pole at IIN / fc | ss -40 degC | 26.7531 | 15 | 11.7531 |  |
-| ic MIN | ff 85 degC | 0.0412 | 0.05 | 0.0088 |  |
+| ic MOUT | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
+| vds margin (MF3) | ss -40 degC | 42.2844 | 0 | 42.2844 | mV |
+| pole at IIN / fc | ss -40 degC | 31.5030 | 15 | 16.5030 |  |
+| ic MIN | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
 | ic M2 | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
 | ic M3 | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
-| ic MOUT | ff 85 degC | 0.0412 | 0.05 | 0.0088 |  |
-| vds margin (M3) | ff 85 degC | 9.3671 | 0 | 9.3671 | mV |
-| pole at IIN / fc | ff 85 degC | 25.8676 | 15 | 10.8676 |  |
+| ic MOUT | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
+| vds margin (M2) | ff 85 degC | 5.8695 | 0 | 5.8695 | mV |
+| pole at IIN / fc | ff 85 degC | 31.4556 | 15 | 16.4556 |  |
 
 ## Predictions
 
 | corner | fc (kHz) | fc at I01/4 (kHz) | gain (dB) | gain at I02 = 2 I01 (dB) |
 |---|---|---|---|---|
 | tt 27 degC | 99.99 | 25.56 | 0.00 | 6.02 |
-| ss -40 degC | 128.76 | 32.94 | 0.00 | 6.02 |
-| ff 85 degC | 83.17 | 21.26 | 0.00 | 6.02 |
+| ss -40 degC | 128.67 | 32.91 | 0.00 | 6.02 |
+| ff 85 degC | 83.29 | 21.28 | 0.00 | 6.02 |
 
 | corner | figure | value |
 |---|---|---|
-| tt 27 degC | n UT of M3 (mV) | 32.4366 |
-| tt 27 degC | state node C (pF) | 4.9071 |
-| tt 27 degC | M3 well junction (fF) | 47.5982 |
-| tt 27 degC | loop VDS spread (mV) | 20.0648 |
-| tt 27 degC | gain error from loop VDS (dB) | -0.0185 |
-| tt 27 degC | pole at IIN (MHz) | 2.6418 |
-| tt 27 degC | sigma of the DC gain from mismatch (dB) | 0.6419 |
-| ss -40 degC | n UT of M3 (mV) | 25.1902 |
-| ss -40 degC | state node C (pF) | 4.9071 |
-| ss -40 degC | M3 well junction (fF) | 49.5003 |
-| ss -40 degC | loop VDS spread (mV) | 20.8330 |
-| ss -40 degC | gain error from loop VDS (dB) | -0.0837 |
-| ss -40 degC | pole at IIN (MHz) | 3.4446 |
-| ss -40 degC | sigma of the DC gain from mismatch (dB) | 0.8268 |
-| ff 85 degC | n UT of M3 (mV) | 38.9671 |
-| ff 85 degC | state node C (pF) | 4.9106 |
-| ff 85 degC | M3 well junction (fF) | 46.0160 |
-| ff 85 degC | loop VDS spread (mV) | 20.9683 |
-| ff 85 degC | gain error from loop VDS (dB) | 0.0307 |
-| ff 85 degC | pole at IIN (MHz) | 2.1515 |
-| ff 85 degC | sigma of the DC gain from mismatch (dB) | 0.5350 |
+| tt 27 degC | n UT of M3 (mV) | 32.4271 |
+| tt 27 degC | state node C (pF) | 4.9085 |
+| tt 27 degC | M3 well junction (fF) | 47.7473 |
+| tt 27 degC | loop VDS spread (mV) | 7.8134 |
+| tt 27 degC | gain error from loop VDS (dB) | -0.0091 |
+| tt 27 degC | pole at IIN (MHz) | 3.1744 |
+| tt 27 degC | sigma of the DC gain from mismatch (dB) | 0.6939 |
+| ss -40 degC | n UT of M3 (mV) | 25.1857 |
+| ss -40 degC | state node C (pF) | 4.9113 |
+| ss -40 degC | M3 well junction (fF) | 49.6943 |
+| ss -40 degC | loop VDS spread (mV) | 12.4110 |
+| ss -40 degC | gain error from loop VDS (dB) | -0.0905 |
+| ss -40 degC | pole at IIN (MHz) | 4.0534 |
+| ss -40 degC | sigma of the DC gain from mismatch (dB) | 0.8925 |
+| ff 85 degC | n UT of M3 (mV) | 38.9231 |
+| ff 85 degC | state node C (pF) | 4.9092 |
+| ff 85 degC | M3 well junction (fF) | 46.1543 |
+| ff 85 degC | loop VDS spread (mV) | 34.1701 |
+| ff 85 degC | gain error from loop VDS (dB) | 0.5317 |
+| ff 85 degC | pole at IIN (MHz) | 2.6200 |
+| ff 85 degC | sigma of the DC gain from mismatch (dB) | 0.5786 |
