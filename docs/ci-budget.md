@@ -13,7 +13,7 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | sizing and wells | `ilogsizer size lowpass1` (4 candidates), `signoff extract`, `ilogsizer wells lowpass1` | about 2 s (not timed apart) | not timed |
 | tests | `make test`: cargo test, 19 tests | 1.3 s | 2.5 s |
 | signoff lowpass1 | `signoff run signoff/lowpass1.toml`: drc, lvs, pex, lef, spec (ac, op, tran at 3 corners), rebuilt | 5.7 s | 11.6 s |
-| **whole** | | about 25 s (the whole of .ci/run below) | about 65 s |
+| **whole `.ci/run`** | fresh clone, empty HOME and CARGO_HOME, run of 2026-12-22 after the gain study landed (commit "README: every command and document") | 57 s | 101 s |
 
-The whole of `.ci/run` on a fresh clone took 20.5 s on 8 cores in the same session.
+The whole of `.ci/run` on a fresh clone: 101 s under `taskset -c 0-1` and 57 s on 8 cores, same commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
 Each issue that adds a group adds its row here, timed the same way.
