@@ -47,7 +47,7 @@ impl Point {
 
 /// The two grid values around `x` and the weight of the upper one; `x` on a grid value
 /// gives that value with weight 0. Outside the grid is an error naming `what`.
-fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(f64, f64, f64)> {
+pub(crate) fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(f64, f64, f64)> {
     let (lo, hi) = (grid[0], grid[grid.len() - 1]);
     if !(x >= lo && x <= hi) {
         bail!("{what} = {x} is outside the table's range {lo} to {hi}");

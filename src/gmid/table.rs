@@ -322,18 +322,7 @@ impl WidthTable {
         let ls = sorted_unique(self.rows.iter().map(|r| r.l_um));
         let ws = sorted_unique(self.rows.iter().map(|r| r.w_um));
         let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
-        let br = |g: &[f64], x: f64, what: &str, log: bool| -> Result<(f64, f64, f64)> {
-            let (lo, hi) = (g[0], g[g.len() - 1]);
-            if !(x >= lo && x <= hi) {
-                bail!("{what} = {x} is outside the width table's range {lo} to {hi}");
-            }
-            if let Some(&v) = g.iter().find(|&&v| v == x) {
-                return Ok((v, v, 0.0));
-            }
-            let k = g.iter().position(|&v| v > x).unwrap();
-            let (a, b) = (g[k - 1], g[k]);
-            Ok((a, b, if log { (x.ln() - a.ln()) / (b.ln() - a.ln()) } else { (x - a) / (b - a) }))
-        };
+        let br = super::interp::bracket;
         let (l0, l1, tl) = br(&ls, l_um, "L (um)", true)?;
         let (w0, w1, tw) = br(&ws, w_um, "W (um)", true)?;
         let (v0, v1, tv) = br(&vs, vgs_v, "VGS (V)", false)?;
