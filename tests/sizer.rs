@@ -45,6 +45,9 @@ fn a_garbled_or_contradictory_specification_fails() {
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
     assert!(err(spec_of(&text().replace("l_in = [3.0]", "l_in = []"))).contains("at least one value"));
+    // A design with no [sizing] table: nothing to size.
+    let small = Design::load(Path::new("tests/cases"), "small").unwrap();
+    assert!(err(Spec::from_design(&small)).contains("has no [sizing] table"));
 }
 
 #[test]
