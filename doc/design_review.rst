@@ -21,7 +21,10 @@ holds for lowpass1. The project's own row thd_half_bias (at most -40 dB at every
 it; it is open on signoff/pending until the input and output sources move off VSS. The hand
 analysis (docs/lowpass1.md, Numbers) shows why no width or bias mends it with the source on
 VSS: the smallest current the device can follow, over the DC bias, is I0 / (Ispec IC), fixed by
-the process at a corner; at ff 85 degC it is 0.33 to 0.54 even at the IC limit of 0.05.
+the process at a corner; at ff 85 degC it is 0.33 to 0.54 even at the IC limit of 0.05. A
+schematic study of the suggested fix (held sources, docs/lowpass1.md) reached -46.6 dB at
+ff 85 degC; it was not taken, for its supply current (2.8 uA), a reference shared by the two
+sides, and a body effect that the sizer's tables do not describe.
 
 2. Nothing holds the response to a Butterworth
 ----------------------------------------------

@@ -258,3 +258,37 @@ quarters of its zero-bias value (grading coefficients 0.34 and 0.32, built-in 0.
 0.70 V). On the cap node N5 the 133 fF at 0 V is 2.5 % of C1's 5.41 pF: fc reads about
 2 % high without it. The stand-in that puts the junction back into the post-layout figures
 comes with the sizer; until then the pending row lowpass1:pex:well_junction stands.
+
+## Held sources: a study, not taken
+
+The two open rows, thd_half_bias at ff 85 C and gain_track_x2 at tt and ss -40 C, both come
+from the input and output devices' sources on VSS (section Numbers). A schematic-level study
+of 2026-12-22 (ngspice 45, kit models, cap_typ; its runs are not in the repository) held
+each source on its own node above VSS:
+
+    SI = VGS(MRD) - VGS(MFS)       (a long diode against a short follower: the lift follows the process)
+
+each node held by its own flipped-voltage-follower regulator (800 nA, 0.6 pF compensation),
+both regulators' gates on one reference, MIN and MOUT widened to 25.5 um / 3 um with their
+bulks on VSS, the shifts narrowed to 0.7 um / 10 um, the pMOS mirror 24 um / 10 um. Lift:
+51.0 mV at tt 27 C, 12.9 mV at ss -40 C, 76.2 mV at ff 85 C.
+
+| figure (schematic) | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| thd_db, today / held | -66.1 / -60.6 | -65.1 / -64.3 | -31.9 / -46.6 |
+| gain at I02 = 2 I01 minus 6.02 dB, today / held | -0.69 / -0.36 | -0.94 / -0.48 | -0.09 / -0.38 |
+| supply current, today / held | 0.94 to 0.96 uA / 2.75 to 2.84 uA | | |
+
+Every other row held in the study. It is not taken here, for these reasons:
+- The supply current triples, and the area grows by about 6,300 um^2 (estimated, not drawn).
+- The reference node is shared by the two regulators; it carries 82 to 243 uV of signal
+  through the followers' gates, against design review R2's rule (one reference per side is
+  five more devices; not run).
+- The input loop's step overshoot at G1 grows three to four times (35 to 50 %).
+- With MIN's and MOUT's bulks on VSS and their sources lifted, the gm/ID tables (bulk on
+  source) no longer describe them, so the sizer could not check their limits.
+- gain_track_x2 at ss -40 C reads -0.48 dB, 0.02 dB inside the row at schematic level:
+  the regulators' output impedance (about 1.5 kohm needed) limits it.
+
+The next step for both rows is a held source that the sizer can model: the devices in their
+own wells (bulk on the held node) and a lift that is small at ss -40 C.
