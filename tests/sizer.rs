@@ -125,15 +125,21 @@ fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
-#[test]
-fn the_sized_point_agrees_with_the_hand_calculation() {
-    // docs/sizer.md, "Hand calculation at one point": C = 4.9094 pF, n UT = 32.43 mV,
-    // fc = 99.97 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, w_sh2 2 um, C1 56.25 um.
+/// The sized point of the signoff run of 2026-12-22, checked at every corner.
+fn sized_point() -> (Kit, ilogsizer::sizer::first_order::Checked) {
     let t = text();
     let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 56.25)]);
     let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
     let c = check(&t, &spec, &kit, &vars).unwrap();
+    (kit, c)
+}
+
+#[test]
+fn the_sized_point_agrees_with_the_hand_calculation() {
+    // docs/sizer.md, "Hand calculation at one point": C = 4.9094 pF, n UT = 32.43 mV,
+    // fc = 99.97 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, w_sh2 2 um, C1 56.25 um.
+    let (kit, c) = sized_point();
     let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
     let near = |a: f64, b: f64| (a - b).abs() <= 0.01 * b;
     assert!(near(f.c_node, 4.9094e-12), "C {}", f.c_node);
@@ -148,11 +154,7 @@ fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
     // docs/sizer.md, "Mismatch": 200 fixed-seed samples at tt 27 degC gave 0.641 dB at the
     // sized point; a 200-sample sigma scatters by about 5 %, so the prediction must lie
     // within 15 % of it (a factor of sqrt 2 or 2 falls outside).
-    let t = text();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 56.25)]);
-    let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
-    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
-    let c = check(&t, &spec, &kit, &vars).unwrap();
+    let (_, c) = sized_point();
     let f = c.corners.iter().find(|f| f.process == "tt").unwrap();
     assert!((f.gain_sigma_db - 0.641).abs() <= 0.15 * 0.641, "sigma {} dB", f.gain_sigma_db);
     let mm = ilogsizer::sizer::mismatch::read(&models(), "sg13g2_lv_nmos").unwrap();
