@@ -3,7 +3,7 @@
 #
 #   make          gm/ID tables, sizing, netlists, GDS and LEF of every block, and the
 #                 extracted netlists with the wells' junctions, into build/
-#   make views    copies the built tables, netlists and LEF over the committed views
+#   make views    copies the built tables, netlists, LEF and sizing report over the committed views
 #   make check    cargo test, then `signoff run` whole on each block, then the pending list
 
 BLOCKS   := lowpass1
@@ -44,8 +44,8 @@ $(TABLES): designs/gmid.toml $(BIN)
 $(BIN): FORCE
 	$(CARGO) build --release --locked
 
-
-build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml $(BIN)
+# The sizer reads the committed tables: a change of them re-sizes.
+build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml $(BIN) $(wildcard tables/*.csv tables/widths/*.csv)
 	$(BIN) size $* --out build/views
 
 build/views/netlist/%.spice: designs/%.toml $(BIN) $(SIZINGS)

@@ -161,3 +161,16 @@ fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
     assert_eq!((mm.delvto, mm.factuo), (0.0039, 0.005));
     assert!(ilogsizer::sizer::mismatch::read(&models(), "nokit_nmos").is_err());
 }
+
+#[test]
+fn a_figure_that_could_not_be_predicted_fails_its_bound() {
+    use ilogsizer::sizer::sizing::Margin;
+    let m = |margin: f64| Margin { bound: "b".into(), corner: "c".into(), value: 0.0, limit: 0.0, margin, unit: String::new() };
+    let c = ilogsizer::sizer::first_order::Checked {
+        vars: BTreeMap::new(),
+        area_um2: 1.0,
+        corners: vec![],
+        margins: vec![m(0.0), m(f64::NAN), m(-1e-9), m(1.0)],
+    };
+    assert_eq!(c.failed().len(), 2);
+}

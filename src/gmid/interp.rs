@@ -140,14 +140,12 @@ impl Table {
     /// table's ratio at that VGS (three rounds, as the ratio follows VGS). The point's
     /// id_w is the device's own ID/W; its IC is taken on the reference width's density.
     pub fn at_device(&self, widths: &WidthTable, l_um: f64, w_um: f64, vds_v: f64, id: f64) -> Result<Point> {
-        let mut r = 1.0;
         let mut p = self.at_density(l_um, vds_v, id / w_um)?;
         for _ in 0..3 {
-            r = widths.ratio(l_um, w_um, p.vgs_v)?;
+            let r = widths.ratio(l_um, w_um, p.vgs_v)?;
             p = self.at_density(l_um, vds_v, id / w_um / r)?;
         }
         p.id_w = id / w_um;
-        let _ = r;
         Ok(p)
     }
 }

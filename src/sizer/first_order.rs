@@ -277,7 +277,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let c1 = d.devices.iter().find(|x| x.name == "C1").ok_or_else(|| anyhow!("lowpass1's sizer needs the capacitor C1"))?;
     let c_mim = kit.cmim.capacitance(c1.w, c1.l);
     let j = kit.junction.get(process).ok_or_else(|| anyhow!("tables/isolbox.csv has no corner {process}"))?;
-    let (a, p) = well_hole(sz["M3"]);
+    let (a, p) = well_hole(sz["M3"])?;
     let c_junction = j.capacitance(a, p, spec.vdd - nodes["N5"]);
     let cgg = |n: &str| -> Result<f64> { Ok(at(n, i, vd[n])?.cgg_w * sz[n].w) };
     let c_node = c_mim + c_junction + cgg("MSHO")? + cgg("MCO")?;
@@ -286,7 +286,8 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let fc_hz = i / (2.0 * PI * c_node * nut);
     let fc_low_hz = (i / 4.0) / (2.0 * PI * c_node / gm_id_m3(i / 4.0)?);
     // The pole at IIN: 1/gm of the input side over M2's well junction and MSH1's gate.
-    let jin = j.capacitance(well_hole(sz["M2"]).0, well_hole(sz["M2"]).1, spec.vdd - nodes["IIN"]);
+    let (a2, p2) = well_hole(sz["M2"])?;
+    let jin = j.capacitance(a2, p2, spec.vdd - nodes["IIN"]);
     let gm_in = i * at("MIN", i, vd["MIN"])?.gm_id;
     let pole_iin_hz = gm_in / (2.0 * PI * (jin + cgg("MSH1")? + cgg("MCI")?));
     // Mismatch (design review R7): every loop device's VT error shifts VGS(MOUT), so the
@@ -332,12 +333,11 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
 
 /// Area and perimeter (um^2, um) of the isolated p-well that the tiler draws around an
 /// nMOS of this size: the same generator, asked for its hole.
-pub fn well_hole(x: Dev) -> (f64, f64) {
+pub fn well_hole(x: Dev) -> Result<(f64, f64)> {
     let (w, l) = ((x.w * 1000.0).round() as i64, (x.l * 1000.0).round() as i64);
-    match crate::layout::devices::nmos_iso("probe", w, l).ok().and_then(|c| crate::layout::wells::iso_hole(&c)) {
-        Some(h) => (h.area_nm2() as f64 * 1e-6, 2.0 * (h.width() + h.height()) as f64 * 1e-3),
-        None => (f64::NAN, f64::NAN),
-    }
+    let cell = crate::layout::devices::nmos_iso("probe", w, l)?;
+    let h = crate::layout::wells::iso_hole(&cell).ok_or_else(|| anyhow!("the isolated well of a {} um / {} um nMOS has no hole", x.w, x.l))?;
+    Ok((h.area_nm2() as f64 * 1e-6, 2.0 * (h.width() + h.height()) as f64 * 1e-3))
 }
 
 /// The variables the first-order sizer sets.
@@ -374,7 +374,9 @@ pub struct Checked {
 }
 
 impl Checked {
-    pub fn failed(&self) -> Vec<&Margin> { self.margins.iter().filter(|m| m.margin < 0.0).collect() }
+    /// Bounds not met; a margin that is not a number (a figure that could not be
+    /// predicted) counts as not met.
+    pub fn failed(&self) -> Vec<&Margin> { self.margins.iter().filter(|m| !(m.margin >= 0.0)).collect() }
 }
 
 fn margin(bound: &str, corner: &str, value: f64, limit: f64, upper: bool, unit: &str) -> Margin {
@@ -532,9 +534,9 @@ mod tests {
     /// W/L = 9/3.
     #[test]
     fn the_well_hole_is_the_drawn_one() {
-        let (a, p) = super::well_hole(super::Dev { w: 20.0, l: 3.0 });
+        let (a, p) = super::well_hole(super::Dev { w: 20.0, l: 3.0 }).unwrap();
         assert!((a - 5.46 * 20.78).abs() < 0.05 && (p - 2.0 * (5.46 + 20.78)).abs() < 0.01, "{a} {p}");
-        let (a, p) = super::well_hole(super::Dev { w: 9.0, l: 3.0 });
+        let (a, p) = super::well_hole(super::Dev { w: 9.0, l: 3.0 }).unwrap();
         assert!((a - 5.46 * 9.78).abs() < 0.05 && (p - 2.0 * (5.46 + 9.78)).abs() < 0.01, "{a} {p}");
     }
 }
