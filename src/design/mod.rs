@@ -34,6 +34,12 @@ impl Kind {
     pub fn is_mos(&self) -> bool { !matches!(self, Kind::CapCmim) }
 }
 
+/// Most segments in one stack. A stack stands in for one long channel made of the kit's
+/// short ones, and 16 segments of even the least length are more than the filter needs,
+/// so a larger count is taken as a slip in the design file. The tiler bounds the stack's
+/// length by the latch-up rules on its own.
+pub const MAX_SEGMENTS: u32 = 16;
+
 /// One device as the design file gives it. Sizes in um.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -43,6 +49,9 @@ pub struct Device {
     pub kind: Kind,
     pub w: f64,
     pub l: f64,
+    /// MOS only: segments in series, each w by l (one when not given).
+    #[serde(default)]
+    pub segments: Option<u32>,
     /// What the device does, in words (kept in the netlist as a comment).
     #[serde(default)]
     pub role: String,
@@ -51,6 +60,16 @@ pub struct Device {
     pub s: Option<String>,
     pub plus: Option<String>,
     pub minus: Option<String>,
+}
+
+impl Device {
+    pub fn segments(&self) -> u32 { self.segments.unwrap_or(1) }
+
+    /// The nets between the segments of a stack, from the drain side: NAME_s1 to
+    /// NAME_s(N-1). None for a single device.
+    pub fn inner_nets(&self) -> Vec<String> {
+        (1..self.segments()).map(|k| format!("{}_s{k}", self.name)).collect()
+    }
 }
 
 /// A block's design file.
@@ -135,6 +154,12 @@ impl Design {
         if let Some(devs) = v.get_mut("device").and_then(|d| d.as_array_mut()) {
             for d in devs {
                 let dev = d.get("name").and_then(|n| n.as_str()).unwrap_or("?").to_string();
+                // Checked here, so that 0, 2.5 or "3" is named as such and not as a type.
+                if let Some(n) = d.get("segments") {
+                    if !n.as_integer().is_some_and(|k| (1..=MAX_SEGMENTS as i64).contains(&k)) {
+                        bail!("device {dev}: segments = {n} is not a whole number from 1 to {MAX_SEGMENTS}");
+                    }
+                }
                 for k in ["w", "l"] {
                     let Some(name) = d.get(k).and_then(|x| x.as_str()).map(str::to_string) else { continue };
                     let val = vars.get(&name).ok_or_else(|| {
@@ -214,6 +239,9 @@ impl Design {
             if !(dev.w.is_finite() && dev.l.is_finite() && dev.w > 0.0 && dev.l > 0.0) {
                 bail!("device {}: w and l must be positive numbers of um", dev.name);
             }
+            if dev.kind == Kind::CapCmim && dev.segments.is_some() {
+                bail!("device {}: a cap_cmim has no segments", dev.name);
+            }
             let pins = self.pins(dev)?;
             if dev.kind == Kind::NmosIso && pins.names[2].1 == self.ground {
                 bail!("device {}: an isolated-well nMOS with its source on {} needs no isolated well; make it nmos", dev.name, self.ground);
@@ -235,6 +263,16 @@ impl Design {
                     bail!("port {n} reaches no device");
                 }
                 bail!("net {n} reaches only one terminal: a missing net");
+            }
+        }
+        // Inner nets of stacks, against the design's nets and each other. SPICE does
+        // not tell case, so neither do we.
+        let mut taken: BTreeMap<String, String> = count.keys().map(|n| (n.to_ascii_lowercase(), n.clone())).collect();
+        for dev in &self.devices {
+            for inner in dev.inner_nets() {
+                if let Some(net) = taken.insert(inner.to_ascii_lowercase(), inner.clone()) {
+                    bail!("device {}: the inner net {inner} of its stack clashes with the net {net}", dev.name);
+                }
             }
         }
         Ok(())
