@@ -36,7 +36,17 @@ pub fn subckt(d: &Design, command: &str) -> Result<String> {
         }
         match dev.kind {
             Kind::CapCmim => writeln!(out, "X{} {} {} {} w={} l={}", dev.name, nets[0], nets[1], dev.kind.model(), um(dev.w), um(dev.l))?,
-            _ => writeln!(out, "X{} {} {} {} {} {} w={} l={} ng=1 m=1", dev.name, nets[0], nets[1], nets[2], nets[3], dev.kind.model(), um(dev.w), um(dev.l))?,
+            _ if dev.segments() == 1 => writeln!(out, "X{} {} {} {} {} {} w={} l={} ng=1 m=1", dev.name, nets[0], nets[1], nets[2], nets[3], dev.kind.model(), um(dev.w), um(dev.l))?,
+            // A stack: X{NAME}_1 to X{NAME}_N from drain to source, on the inner nets
+            // NAME_s1 to NAME_s(N-1) (the design refuses a net of its own by those names).
+            // Every segment has the device's gate and bulk.
+            _ => {
+                let inner = dev.inner_nets();
+                let chain: Vec<&str> = std::iter::once(nets[0]).chain(inner.iter().map(String::as_str)).chain(std::iter::once(nets[2])).collect();
+                for (k, pair) in chain.windows(2).enumerate() {
+                    writeln!(out, "X{}_{} {} {} {} {} {} w={} l={} ng=1 m=1", dev.name, k + 1, pair[0], nets[1], pair[1], nets[3], dev.kind.model(), um(dev.w), um(dev.l))?;
+                }
+            }
         }
     }
     writeln!(out, ".ends {}", d.name)?;
