@@ -159,6 +159,8 @@ pub const MIM_G_NM2: i128 = 5_625_000_000;
 pub const VMIM_SPACE: i64 = 840;
 
 // ---- 7.2 Latch-up ----
+/// LU.a: max space from P+Activ in NWell to an nSD-NWell tie.
+pub const LU_A: i64 = 20_000;
 /// LU.b: max space from N+Activ in PWell to a pSD-PWell tie.
 pub const LU_B: i64 = 20_000;
 
@@ -189,6 +191,10 @@ pub const ISO_RING_W: i64 = 2000;
 /// nBuLay extension past the ring's hole, under the ring: more than nmosi.d, and with
 /// nmosi.c it gives 1.39 um > nmosi.b around the Activ.
 pub const ISO_NBL_PAST_HOLE: i64 = 1000;
+
+/// Space between neighbouring gates of a stack over their shared Activ: Gat.b. Gat.b1
+/// (0.25 um) is for unrelated 3.3 V gates, and the gates of a stack are one net.
+pub const STACK_GATE_SPACE: i64 = GAT_B;
 
 /// Min MOS width: one S/D Cont (Cnt.c below, Cnt.a) under the gate pad's Metal1 with
 /// M1.b; the generators draw the gate pad over Activ's top edge.

@@ -41,9 +41,9 @@ pub fn draw_device(d: &Device) -> Result<Cell> {
     let w = nm(d.w, &format!("{}: w", d.name))?;
     let l = nm(d.l, &format!("{}: l", d.name))?;
     match d.kind {
-        Kind::Nmos => devices::nmos(&d.name, w, l),
-        Kind::NmosIso => devices::nmos_iso(&d.name, w, l),
-        Kind::Pmos => devices::pmos(&d.name, w, l),
+        Kind::Nmos => devices::nmos(&d.name, w, l, d.segments()),
+        Kind::NmosIso => devices::nmos_iso(&d.name, w, l, d.segments()),
+        Kind::Pmos => devices::pmos(&d.name, w, l, d.segments()),
         Kind::CapCmim => devices::cap_cmim(&d.name, w, l),
     }
 }

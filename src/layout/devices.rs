@@ -8,11 +8,17 @@
 //! in source (left) and drain (right), the gate contact on a poly head above the Activ,
 //! the tap (ptap or ntap) to the left of the source. Landings: tap, s, g, d from left
 //! to right, at least `ROUTE_PITCH` apart in x. No Metal2 or Metal3 is drawn.
+//!
+//! A stack of N segments is the same cell with N fingers across one Activ strip,
+//! `STACK_GATE_SPACE` apart and with no Cont between them, so the diffusion between
+//! two fingers is the stack's inner net. A GatPoly strap above the Activ joins the
+//! fingers and holds the one gate contact, over the middle of the stack.
 
 use anyhow::{bail, Result};
 
 use super::geom::{Cell, Rect, Terminal};
 use crate::kit::layers;
+use crate::design::MAX_SEGMENTS;
 use crate::kit::rules::*;
 
 
@@ -33,7 +39,10 @@ fn check_range(what: &str, name: &str, v: i64, min: i64, min_rule: &str, max: i6
     Ok(())
 }
 
-fn check_mos(name: &str, w: i64, l: i64) -> Result<()> {
+fn check_mos(name: &str, w: i64, l: i64, segments: u32) -> Result<()> {
+    if !(1..=MAX_SEGMENTS).contains(&segments) {
+        bail!("{name}: {segments} segments, where 1 to {MAX_SEGMENTS} are drawn");
+    }
     check_range(
         "W",
         name,
@@ -84,25 +93,32 @@ fn pad(cx: i64, cy: i64) -> Rect {
     Rect::centred(cx, cy, TERM_PAD, TERM_PAD)
 }
 
-/// Draws one MOS finger with its Activ's lower-left at (0, 0), and its tap Activ with
-/// Conts and Metal1 (no implant). Adds the terminals d, g, s.
-fn mos_core(cell: &mut Cell, w: i64, l: i64) -> Core {
+/// Draws `segments` MOS fingers `space` apart on one Activ with its lower-left at
+/// (0, 0), and the tap Activ with Conts and Metal1 (no implant). Adds the terminals d,
+/// g, s.
+fn mos_core(cell: &mut Cell, w: i64, l: i64, segments: u32, space: i64) -> Core {
+    let n = segments as i64;
     let (ax0, ay0) = (0, 0);
-    let ax1 = ax0 + 2 * SD_EXT + l;
+    let ax1 = ax0 + 2 * SD_EXT + n * l + (n - 1) * space;
     let ay1 = ay0 + w;
     let activ = Rect::new(ax0, ay0, ax1, ay1);
     cell.add(layers::ACTIV, activ);
 
-    // Gate: poly from the bottom end cap (Gat.c) up through a head that holds the
+    // Gates: poly from the bottom end cap (Gat.c) up through a head that holds the
     // gate Cont (Cnt.e above the Activ, Cnt.d around it).
     let gx0 = ax0 + SD_EXT;
-    let xg = gx0 + floor_grid(l / 2);
+    let gx1 = ax1 - SD_EXT;
+    let xg = gx0 + floor_grid((gx1 - gx0) / 2);
     let head_top = ay1 + CNT_E + CNT_A + CNT_D;
-    cell.add(layers::GATPOLY, Rect::new(gx0, ay0 - GAT_C, gx0 + l, head_top));
+    for k in 0..n {
+        let x = gx0 + k * (l + space);
+        cell.add(layers::GATPOLY, Rect::new(x, ay0 - GAT_C, x + l, head_top));
+    }
     let head_w = CNT_A + 2 * CNT_D;
-    if l < head_w {
-        // The widened head keeps Gat.d from the Activ.
-        cell.add(layers::GATPOLY, Rect::new(xg - head_w / 2, ay1 + GAT_D, xg + head_w / 2, head_top));
+    if n > 1 || l < head_w {
+        // One strap across the fingers' heads, at least as wide as a head; it keeps
+        // Gat.d from the Activ.
+        cell.add(layers::GATPOLY, Rect::new(gx0.min(xg - head_w / 2), ay1 + GAT_D, gx1.max(xg + head_w / 2), head_top));
     }
     let gc = Rect::new(xg - CNT_A / 2, ay1 + CNT_E, xg + CNT_A / 2, ay1 + CNT_E + CNT_A);
     cell.add(layers::CONT, gc);
@@ -156,6 +172,27 @@ fn mos_core(cell: &mut Cell, w: i64, l: i64) -> Core {
     Core { activ, s: (xs, y_land), tap: (xt, y_land), tap_activ }
 }
 
+/// A stack's fingers: the core, after the checks of the size, the count and the gates'
+/// space (Gat.b).
+fn mos_stack(name: &str, w: i64, l: i64, segments: u32, space: i64) -> Result<(Cell, Core)> {
+    check_mos(name, w, l, segments)?;
+    if segments > 1 {
+        check_range("gate space", name, space, GAT_B, "Gat.b: min GatPoly space", i64::MAX, "none")?;
+    }
+    let mut cell = Cell::new(name);
+    let core = mos_core(&mut cell, w, l, segments, space);
+    Ok((cell, core))
+}
+
+/// The far end of the device's Activ within `max` of its tap (LU.a or LU.b, as `rule`).
+fn check_latchup(name: &str, core: &Core, max: i64, rule: &str) -> Result<()> {
+    let reach = core.activ.x1 - core.tap_activ.x1;
+    if reach > max {
+        bail!("{name}: the Activ ends {reach} nm from its tap, more than {max} nm ({rule}); use fewer or shorter segments");
+    }
+    Ok(())
+}
+
 /// Moves the drawn shapes so that their bounding box starts at (CELL_MARGIN,
 /// CELL_MARGIN), and adds the prBoundary around them with CELL_MARGIN on every side.
 fn finish(cell: Cell) -> Cell {
@@ -166,12 +203,11 @@ fn finish(cell: Cell) -> Cell {
     out
 }
 
-/// sg13_lv_nmos, one finger, W and L in nm, with its own ptap (bulk) to the left.
-/// Terminals d, g, s, b.
-pub fn nmos(name: &str, w: i64, l: i64) -> Result<Cell> {
-    check_mos(name, w, l)?;
-    let mut cell = Cell::new(name);
-    let core = mos_core(&mut cell, w, l);
+/// sg13_lv_nmos, a stack of `segments` fingers of W and L in nm, with its own ptap
+/// (bulk) to the left. Terminals d, g, s, b.
+pub fn nmos(name: &str, w: i64, l: i64, segments: u32) -> Result<Cell> {
+    let (mut cell, core) = mos_stack(name, w, l, segments, STACK_GATE_SPACE)?;
+    check_latchup(name, &core, LU_B, "LU.b")?;
     // ptap: pSD around the tap Activ (pSD.c1, pSD.a), Cnt.g2 over its Conts.
     cell.add(layers::PSD, core.tap_activ.grow(PSD_C1.max((PSD_A - TAP_W + 1) / 2)));
     let b_pad = pad(core.tap.0, core.tap.1);
@@ -179,13 +215,12 @@ pub fn nmos(name: &str, w: i64, l: i64) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// sg13_lv_nmos, one finger, in an isolated PWell: nBuLay under the hole of an NWell
-/// ring; the ring has an ntap along its left side; the PWell's ptap is tied to the
-/// source by Metal1, so the bulk is the source net. Terminals d, g, s, ring.
-pub fn nmos_iso(name: &str, w: i64, l: i64) -> Result<Cell> {
-    check_mos(name, w, l)?;
-    let mut cell = Cell::new(name);
-    let core = mos_core(&mut cell, w, l);
+/// sg13_lv_nmos, a stack as `nmos`, in an isolated PWell: nBuLay under the hole of an
+/// NWell ring; the ring has an ntap along its left side; the PWell's ptap is tied to
+/// the source by Metal1, so the bulk is the source net. Terminals d, g, s, ring.
+pub fn nmos_iso(name: &str, w: i64, l: i64, segments: u32) -> Result<Cell> {
+    let (mut cell, core) = mos_stack(name, w, l, segments, STACK_GATE_SPACE)?;
+    check_latchup(name, &core, LU_B, "LU.b")?;
     cell.add(layers::PSD, core.tap_activ.grow(PSD_C1.max((PSD_A - TAP_W + 1) / 2)));
     // Tie ptap to source in Metal1.
     let (xt, y) = core.tap;
@@ -218,12 +253,11 @@ pub fn nmos_iso(name: &str, w: i64, l: i64) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// sg13_lv_pmos, one finger, in an NWell with its own ntap to the left.
+/// sg13_lv_pmos, a stack as `nmos`, in an NWell with its own ntap to the left.
 /// Terminals d, g, s, b.
-pub fn pmos(name: &str, w: i64, l: i64) -> Result<Cell> {
-    check_mos(name, w, l)?;
-    let mut cell = Cell::new(name);
-    let core = mos_core(&mut cell, w, l);
+pub fn pmos(name: &str, w: i64, l: i64, segments: u32) -> Result<Cell> {
+    let (mut cell, core) = mos_stack(name, w, l, segments, STACK_GATE_SPACE)?;
+    check_latchup(name, &core, LU_A, "LU.a")?;
     // pSD: pSD.c around the P+Activ along x, pSD.i past the gate along y.
     cell.add(layers::PSD, core.activ.grow_xy(PSD_C, PSD_I));
     // NWell: NW.c around the P+Activ, NW.e around the ntap.
@@ -396,7 +430,7 @@ mod tests {
     #[test]
     fn nmos_reads_back() {
         for (w, l) in [(2000, 5000), (400, 130), (10_000, 1000)] {
-            let c = roundtrip(&nmos("n", w, l).unwrap());
+            let c = roundtrip(&nmos("n", w, l, 1).unwrap());
             check_mos_core(&c, w, l);
             check_terminals(&c, &["b", "d", "g", "s"]);
             let psd: Vec<&Rect> = c.on(layers::PSD).collect();
@@ -411,7 +445,7 @@ mod tests {
     #[test]
     fn pmos_reads_back() {
         for (w, l) in [(2000, 5000), (400, 130)] {
-            let c = roundtrip(&pmos("p", w, l).unwrap());
+            let c = roundtrip(&pmos("p", w, l, 1).unwrap());
             check_mos_core(&c, w, l);
             check_terminals(&c, &["b", "d", "g", "s"]);
             let nw: Vec<&Rect> = c.on(layers::NWELL).collect();
@@ -431,7 +465,7 @@ mod tests {
     #[test]
     fn nmos_iso_reads_back() {
         let (w, l) = (2000, 5000);
-        let c = roundtrip(&nmos_iso("ni", w, l).unwrap());
+        let c = roundtrip(&nmos_iso("ni", w, l, 1).unwrap());
         check_mos_core(&c, w, l);
         check_terminals(&c, &["ring", "d", "g", "s"]);
         let nbl: Vec<&Rect> = c.on(layers::NBULAY).collect();
@@ -531,7 +565,7 @@ mod tests {
     fn sweep_keeps_spacing() {
         for l in [130, 135, 300, 305, 500, 800, 1000, 1005, 1300, 1600, 2000, 5000, 10_000] {
             for w in [400, 405, 1000, 2000, 10_000] {
-                for c in [nmos(&format!("n_{w}_{l}"), w, l).unwrap(), pmos(&format!("p_{w}_{l}"), w, l).unwrap(), nmos_iso(&format!("i_{w}_{l}"), w, l).unwrap()] {
+                for c in [nmos(&format!("n_{w}_{l}"), w, l, 1).unwrap(), pmos(&format!("p_{w}_{l}"), w, l, 1).unwrap(), nmos_iso(&format!("i_{w}_{l}"), w, l, 1).unwrap()] {
                     check_spacing(&c);
                     let g = gates(&c);
                     assert_eq!((g.len(), g[0].height(), g[0].width()), (1, w, l), "{} {w} {l}", c.name);
@@ -550,19 +584,19 @@ mod tests {
 
     #[test]
     fn just_past_rules_fails() {
-        let e = nmos("n", MOS_W_MIN - GRID, 1000).unwrap_err().to_string();
+        let e = nmos("n", MOS_W_MIN - GRID, 1000, 1).unwrap_err().to_string();
         assert!(e.contains("below") && e.contains("Cnt"), "{e}");
-        let e = pmos("p", 1000, GAT_A1 - GRID).unwrap_err().to_string();
+        let e = pmos("p", 1000, GAT_A1 - GRID, 1).unwrap_err().to_string();
         assert!(e.contains("Gat.a1"), "{e}");
-        let e = nmos_iso("i", 1002, 1000).unwrap_err().to_string();
+        let e = nmos_iso("i", 1002, 1000, 1).unwrap_err().to_string();
         assert!(e.contains("grid"), "{e}");
-        let e = nmos("n", 1000, MOS_L_MAX + GRID).unwrap_err().to_string();
+        let e = nmos("n", 1000, MOS_L_MAX + GRID, 1).unwrap_err().to_string();
         assert!(e.contains("above"), "{e}");
         let e = cap_cmim("c", CMIM_MIN_SIDE - GRID, 5000).unwrap_err().to_string();
         assert!(e.contains("TM1.a"), "{e}");
         let e = cap_cmim("c", 75_000, 75_005).unwrap_err().to_string();
         assert!(e.contains("MIM.g"), "{e}");
-        assert!(nmos("n", MOS_W_MIN, GAT_A1).is_ok());
+        assert!(nmos("n", MOS_W_MIN, GAT_A1, 1).is_ok());
         assert!(cap_cmim("c", CMIM_MIN_SIDE, CMIM_MIN_SIDE).is_ok());
     }
 }

@@ -85,6 +85,7 @@ impl Spec {
 pub struct Dev {
     pub w: f64,
     pub l: f64,
+    pub segments: u32,
 }
 
 /// What the sizer reads from the kit and the tables.
@@ -169,7 +170,7 @@ pub struct CornerFigures {
 /// The sizes of the named devices in a resolved design.
 fn dev(d: &Design, name: &str) -> Result<Dev> {
     let x = d.devices.iter().find(|x| x.name == name).ok_or_else(|| anyhow!("lowpass1's sizer needs a device {name}"))?;
-    Ok(Dev { w: x.w, l: x.l })
+    Ok(Dev { w: x.w, l: x.l, segments: x.segments() })
 }
 
 /// The drain voltage used for a table lookup: the predicted one, held inside the table.
@@ -332,10 +333,10 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
 }
 
 /// Area and perimeter (um^2, um) of the isolated p-well that the tiler draws around an
-/// nMOS of this size: the same generator, asked for its hole.
+/// nMOS of this size and segment count: the same generator, asked for its hole.
 pub fn well_hole(x: Dev) -> Result<(f64, f64)> {
     let (w, l) = ((x.w * 1000.0).round() as i64, (x.l * 1000.0).round() as i64);
-    let cell = crate::layout::devices::nmos_iso("probe", w, l)?;
+    let cell = crate::layout::devices::nmos_iso("probe", w, l, x.segments)?;
     let h = crate::layout::wells::iso_hole(&cell).ok_or_else(|| anyhow!("the isolated well of a {} um / {} um nMOS has no hole", x.w, x.l))?;
     Ok((h.area_nm2() as f64 * 1e-6, 2.0 * (h.width() + h.height()) as f64 * 1e-3))
 }
@@ -534,9 +535,9 @@ mod tests {
     /// W/L = 9/3.
     #[test]
     fn the_well_hole_is_the_drawn_one() {
-        let (a, p) = super::well_hole(super::Dev { w: 20.0, l: 3.0 }).unwrap();
+        let (a, p) = super::well_hole(super::Dev { w: 20.0, l: 3.0, segments: 1 }).unwrap();
         assert!((a - 5.46 * 20.78).abs() < 0.05 && (p - 2.0 * (5.46 + 20.78)).abs() < 0.01, "{a} {p}");
-        let (a, p) = super::well_hole(super::Dev { w: 9.0, l: 3.0 }).unwrap();
+        let (a, p) = super::well_hole(super::Dev { w: 9.0, l: 3.0, segments: 1 }).unwrap();
         assert!((a - 5.46 * 9.78).abs() < 0.05 && (p - 2.0 * (5.46 + 9.78)).abs() < 0.01, "{a} {p}");
     }
 }
