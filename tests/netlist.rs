@@ -1,6 +1,7 @@
 //! The design reader and the netlister: a good design netlists in the kit's terms; a
 //! missing net, a duplicate device name, an unknown device type, a wrong kit, a garbled
-//! file and an unknown block each fail with a clear error.
+//! file and an unknown block each fail with a clear error. Stacks netlist as segments in
+//! series; a bad segment count, segments on a cap and a clashing inner net fail.
 
 use std::path::Path;
 
@@ -61,4 +62,65 @@ fn a_garbled_file_and_an_unknown_block_fail() {
     assert!(err("garbled").contains("garbled design file"), "{}", err("garbled"));
     assert!(err("nosuchblock").contains("unknown block 'nosuchblock'"), "{}", err("nosuchblock"));
     assert!(err("../small").contains("is not a block name"), "{}", err("../small"));
+}
+
+#[test]
+fn a_stack_netlists_as_segments_in_series() {
+    let d = Design::load(root(), "stack").unwrap();
+    let text = netlist::subckt(&d, "test").unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let want = [
+        "XMS IN IN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1",
+        "* MN: stacked sink",
+        // nmos: bulk on the ground net
+        "XMN_1 OUT IN MN_s1 VSS sg13_lv_nmos w=5u l=1u ng=1 m=1",
+        "XMN_2 MN_s1 IN MN_s2 VSS sg13_lv_nmos w=5u l=1u ng=1 m=1",
+        "XMN_3 MN_s2 IN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1",
+        // nmos_iso: bulk on the device's source
+        "XMI_1 VDD IN MI_s1 OUT sg13_lv_nmos w=5u l=1u ng=1 m=1",
+        "XMI_2 MI_s1 IN MI_s2 OUT sg13_lv_nmos w=5u l=1u ng=1 m=1",
+        "XMI_3 MI_s2 IN OUT OUT sg13_lv_nmos w=5u l=1u ng=1 m=1",
+        // pmos: bulk on the supply
+        "XMP_1 OUT A MP_s1 VDD sg13_lv_pmos w=5u l=1u ng=1 m=1",
+        "XMP_2 MP_s1 A MP_s2 VDD sg13_lv_pmos w=5u l=1u ng=1 m=1",
+        "XMP_3 MP_s2 A VDD VDD sg13_lv_pmos w=5u l=1u ng=1 m=1",
+        ".ends stack",
+    ];
+    assert_eq!(&lines[2..], &want[..], "{text}");
+    // The inner nets get no routing track.
+    assert_eq!(d.nets().unwrap(), ["VDD", "VSS", "IN", "OUT", "A"]);
+}
+
+#[test]
+fn one_segment_netlists_as_a_single_device() {
+    let text = std::fs::read_to_string("tests/cases/designs/small.toml").unwrap();
+    let given = text.replace("type = \"nmos\"\n", "type = \"nmos\"\nsegments = 1\n").replace("type = \"nmos_iso\"\n", "type = \"nmos_iso\"\nsegments = 1\n");
+    assert_eq!(given.matches("segments = 1").count(), 3);
+    let a = netlist::subckt(&Design::parse(&text).unwrap(), "test").unwrap();
+    let b = netlist::subckt(&Design::parse(&given).unwrap(), "test").unwrap();
+    assert_eq!(a, b);
+    assert!(!a.contains("_s1") && !a.contains("XMREF_1"), "{a}");
+}
+
+#[test]
+fn a_garbled_segment_count_fails() {
+    let text = std::fs::read_to_string("tests/cases/designs/stack.toml").unwrap();
+    for bad in ["0", "-1", "2.5", "\"3\"", "17", "true"] {
+        let t = text.replacen("segments = 3", &format!("segments = {bad}"), 1);
+        let e = format!("{:#}", Design::parse(&t).expect_err(bad));
+        assert!(e.contains(&format!("device MN: segments = {bad} is not a whole number from 1 to 16")), "{bad}: {e}");
+    }
+    assert_eq!(ilogsizer::design::MAX_SEGMENTS, 16);
+    assert!(Design::parse(&text.replacen("segments = 3", "segments = 16", 1)).is_ok());
+}
+
+#[test]
+fn segments_on_a_cap_fail() {
+    assert!(err("stack_cap").contains("device C1: a cap_cmim has no segments"), "{}", err("stack_cap"));
+}
+
+#[test]
+fn an_inner_net_that_clashes_with_a_net_fails() {
+    let e = err("stack_clash");
+    assert!(e.contains("device MN: the inner net MN_s2 of its stack clashes with the net mn_S2"), "{e}");
 }
