@@ -55,3 +55,22 @@ fn an_off_grid_size_fails() {
     let e = format!("{:#}", block::build(&d).unwrap_err());
     assert!(e.contains("off the kit's 5 nm grid"), "{e}");
 }
+
+#[test]
+fn a_block_with_stacks_builds_pins_its_ports_and_reads_back() {
+    let d = Design::load(Path::new("tests/cases"), "stack").unwrap();
+    let b = block::build(&d).unwrap();
+    for p in &d.ports {
+        assert_eq!(b.pins.iter().filter(|(n, _, _)| n == p).count(), 1, "port {p}");
+    }
+    // Ten gates in all: three stacks of three and the single device.
+    let gates = b.cell.on(layers::ACTIV).map(|a| b.cell.on(layers::GATPOLY).filter(|g| a.overlaps(g)).count()).sum::<usize>();
+    assert_eq!(gates, 10);
+    let dir = std::env::temp_dir().join(format!("ilogsizer-stack-{}", std::process::id()));
+    let path = dir.join("stack.gds");
+    gds::write(&b.cell, &path).unwrap();
+    let back = gds::read(&path, "stack").unwrap();
+    assert_eq!(back.shapes.len(), b.cell.shapes.len());
+    assert_eq!(back.bbox(), b.cell.bbox());
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -50,3 +50,17 @@ fn a_missing_net_a_missing_bias_and_a_missing_ends_fail() {
     let e = add_junctions(NET, &w("OUT"), &junction(), "VDD", 1.2, |_| Some(1.5), "").unwrap_err();
     assert!(format!("{e}").contains("is not under VDD"));
 }
+
+#[test]
+fn the_well_of_a_stack_is_around_the_whole_stack_for_the_sizer_too() {
+    use ilogsizer::sizer::first_order::{well_hole, Dev};
+    let d = Design::load(Path::new("tests/cases"), "stack").unwrap();
+    let ws = wells(&d).unwrap();
+    assert_eq!(ws.len(), 1);
+    assert_eq!((ws[0].device.as_str(), ws[0].net.as_str()), ("MI", "OUT"));
+    let (a3, p3) = well_hole(Dev { w: 5.0, l: 1.0, segments: 3 }).unwrap();
+    assert_eq!((ws[0].area_um2, ws[0].perimeter_um), (a3, p3));
+    // Three 1 um segments and two gaps reach past one segment by more than 2 um.
+    let (a1, p1) = well_hole(Dev { w: 5.0, l: 1.0, segments: 1 }).unwrap();
+    assert!(p3 - p1 > 2.0 * 2.0 && a3 > a1, "{a1} {p1} against {a3} {p3}");
+}

@@ -599,4 +599,95 @@ mod tests {
         assert!(nmos("n", MOS_W_MIN, GAT_A1, 1).is_ok());
         assert!(cap_cmim("c", CMIM_MIN_SIDE, CMIM_MIN_SIDE).is_ok());
     }
+
+    /// Whether the rectangles form one piece (touching counts).
+    fn one_piece(rs: &[Rect]) -> bool {
+        let mut reached = vec![false; rs.len()];
+        let mut todo = vec![0];
+        reached[0] = true;
+        while let Some(i) = todo.pop() {
+            for j in 0..rs.len() {
+                let r = &rs[i];
+                let touch = r.x0 <= rs[j].x1 && rs[j].x0 <= r.x1 && r.y0 <= rs[j].y1 && rs[j].y0 <= r.y1;
+                if !reached[j] && touch {
+                    reached[j] = true;
+                    todo.push(j);
+                }
+            }
+        }
+        reached.iter().all(|&r| r)
+    }
+
+    #[test]
+    fn a_stack_is_one_activ_with_its_gates_gat_b_apart() {
+        for (w, l, n) in [(5000, 1000, 3u32), (400, 130, 2), (400, 130, MAX_SEGMENTS), (10_000, 5000, 2), (2000, 3000, 4)] {
+            let cells = [
+                (nmos(&format!("sn_{w}_{l}_{n}"), w, l, n).unwrap(), vec!["b", "d", "g", "s"]),
+                (pmos(&format!("sp_{w}_{l}_{n}"), w, l, n).unwrap(), vec!["b", "d", "g", "s"]),
+                (nmos_iso(&format!("si_{w}_{l}_{n}"), w, l, n).unwrap(), vec!["ring", "d", "g", "s"]),
+            ];
+            for (c, names) in cells {
+                let c = roundtrip(&c);
+                check_spacing(&c);
+                check_terminals(&c, &names);
+                let mut g = gates(&c);
+                g.sort_by_key(|r| r.x0);
+                assert_eq!(g.len(), n as usize, "{}: gates", c.name);
+                let dev: Vec<&Rect> = c.on(layers::ACTIV).filter(|a| g.iter().any(|x| a.contains(x))).collect();
+                assert_eq!(dev.len(), 1, "{}: one Activ under every gate", c.name);
+                for x in &g {
+                    assert_eq!((x.width(), x.height()), (l, w), "{}: W and L of each segment", c.name);
+                }
+                for pair in g.windows(2) {
+                    let space = pair[1].x0 - pair[0].x1;
+                    assert_eq!(space, STACK_GATE_SPACE);
+                    assert!(space >= GAT_B, "{}: gates {space} nm apart", c.name);
+                }
+                // Conts on the Activ only at its ends, Cnt.f from the outer gates.
+                let (first, last) = (g[0], g[g.len() - 1]);
+                for cont in c.on(layers::CONT).filter(|k| k.overlaps(dev[0])) {
+                    assert!(cont.x1 + CNT_F <= first.x0 || cont.x0 >= last.x1 + CNT_F, "{}: Cont at x = {} between the gates", c.name, cont.x0);
+                }
+                // Every finger and the gate Cont on one piece of GatPoly.
+                let poly: Vec<Rect> = c.on(layers::GATPOLY).copied().collect();
+                assert!(one_piece(&poly), "{}: GatPoly in more than one piece", c.name);
+                let gate_conts = c.on(layers::CONT).filter(|k| poly.iter().any(|p| enclosure(p, k) >= CNT_D)).count();
+                assert_eq!(gate_conts, 1, "{}: gate Conts", c.name);
+                // Source left of the strip's middle, drain right of it.
+                let (s, d) = (c.terminal("s").unwrap().landing.0, c.terminal("d").unwrap().landing.0);
+                assert!(s < first.x0 && d > last.x1, "{}: s at {s}, d at {d}", c.name);
+                if names[0] == "ring" {
+                    let hole = crate::layout::wells::iso_hole(&c).unwrap();
+                    assert!(enclosure(&hole, dev[0]) >= NMOSI_C, "{}: the hole is not around the stack", c.name);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_stack_just_past_its_rules_fails() {
+        let e = mos_stack("n", 1000, 1000, 3, GAT_B - GRID).err().unwrap().to_string();
+        assert!(e.contains("below") && e.contains("Gat.b"), "{e}");
+        assert!(mos_stack("n", 1000, 1000, 3, GAT_B).is_ok());
+        for n in [0, MAX_SEGMENTS + 1] {
+            let e = nmos("n", 1000, 1000, n).unwrap_err().to_string();
+            assert!(e.contains("segments"), "{e}");
+        }
+        // Two 9.22 um segments end exactly LU.a / LU.b from the tap; 5 nm longer is past it.
+        let reach = |c: &Cell| {
+            let g = gates(c);
+            let dev = c.on(layers::ACTIV).find(|a| a.contains(&g[0])).unwrap();
+            dev.x1 - c.on(layers::ACTIV).filter(|a| a.x1 < dev.x0).map(|a| a.x1).max().unwrap()
+        };
+        assert_eq!(reach(&nmos("n", 1000, 9220, 2).unwrap()), LU_B);
+        assert_eq!(reach(&nmos_iso("i", 1000, 9220, 2).unwrap()), LU_B);
+        assert_eq!(reach(&pmos("p", 1000, 9220, 2).unwrap()), LU_A);
+        for (e, rule) in [
+            (nmos("n", 1000, 9225, 2).unwrap_err(), "LU.b"),
+            (nmos_iso("i", 1000, 9225, 2).unwrap_err(), "LU.b"),
+            (pmos("p", 1000, 9225, 2).unwrap_err(), "LU.a"),
+        ] {
+            assert!(e.to_string().contains(rule), "{e}");
+        }
+    }
 }
