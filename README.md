@@ -41,6 +41,30 @@ CI runs `.ci/run`, which installs what it uses, runs both, and fails when sign-o
     docs/                    hand analysis, review table, CI budget
     tests/                   cases written here, fixtures taken from elsewhere, faults
 
+## Stacked devices
+
+A MOS device (nmos, nmos_iso, pmos) in a design file can be drawn as a series stack of
+short segments, because the kit's short channels have the higher threshold that the
+translinear devices need. `segments` gives the count (1 to 16, default 1), and `w` and
+`l` are the size of each segment:
+
+    [[device]]
+    name = "M2"
+    type = "nmos_iso"
+    segments = 3
+    w = 5.0
+    l = 1.0
+    d = "N2"
+    g = "G2"
+    s = "N3"
+
+The netlist then holds XM2_1 to XM2_3 in series from drain to source, on the inner nets
+M2_s1 and M2_s2, each with the device's gate and bulk. A design net with one of those
+names (in any case) is refused. The tiler draws the stack as one Activ strip with three
+gate fingers, 0.18 um apart (Gat.b), joined by a GatPoly strap above the strip, with
+contacts only at the two ends. The strip must end within 20 um of its tap (LU.a, LU.b),
+and an isolated well is drawn around the whole stack.
+
 ## Commands
 
     ilogsizer gmid [--input designs/gmid.toml] [--out DIR] [--workers N]
