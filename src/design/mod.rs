@@ -34,10 +34,9 @@ impl Kind {
     pub fn is_mos(&self) -> bool { !matches!(self, Kind::CapCmim) }
 }
 
-/// Most segments in one stack. A stack stands in for one long channel made of the kit's
-/// short ones, and 16 segments of even the least length are more than the filter needs,
-/// so a larger count is taken as a slip in the design file. The tiler bounds the stack's
-/// length by the latch-up rules on its own.
+/// Most segments in one stack. A larger count is more likely a slip in the design file
+/// (a length typed as a count, say) than a design. The tiler also holds the stack's strip
+/// within 20 um of its tap (LU.a, LU.b), which at l = 1 um already stops at 15 segments.
 pub const MAX_SEGMENTS: u32 = 16;
 
 /// One device as the design file gives it. Sizes in um.
@@ -66,7 +65,7 @@ impl Device {
     pub fn segments(&self) -> u32 { self.segments.unwrap_or(1) }
 
     /// The nets between the segments of a stack, from the drain side: NAME_s1 to
-    /// NAME_s(N-1). None for a single device.
+    /// NAME_s(N-1). Empty for a single device.
     pub fn inner_nets(&self) -> Vec<String> {
         (1..self.segments()).map(|k| format!("{}_s{k}", self.name)).collect()
     }
