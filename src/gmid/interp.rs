@@ -49,6 +49,9 @@ impl Point {
 /// gives that value with weight 0. Outside the grid is an error naming `what`.
 pub(crate) fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(f64, f64, f64)> {
     let (lo, hi) = (grid[0], grid[grid.len() - 1]);
+    if grid.len() == 1 && x != lo {
+        bail!("{what} = {x}: the table holds {what} = {lo} only");
+    }
     if !(x >= lo && x <= hi) {
         bail!("{what} = {x} is outside the table's range {lo} to {hi}");
     }
