@@ -145,11 +145,11 @@ fn the_sweep_input_is_checked() {
 #[test]
 fn the_deck_sweeps_a_pmos_below_its_source() {
     let i = Input::parse(&input()).unwrap();
-    let n = deck(&i, &Job { device: "sg13_lv_nmos".into(), corner: "ff".into(), temp_c: -40 });
+    let n = deck(&i, &Job { device: "sg13_lv_nmos".into(), corner: "ff".into(), temp_c: -40, stack: None });
     assert!(n.contains(".lib cornerMOSlv.lib mos_ff\n") && n.contains(".temp -40\n"));
     assert!(n.contains("dc vg -0.2 1.2 0.02\n") && n.contains("alter vd dc = 0.6\n"));
     assert!(n.contains("xm3 d g 0 0 sg13_lv_nmos w=5u l=5u ng=1 m=1\n"));
-    let p = deck(&i, &Job { device: "sg13_lv_pmos".into(), corner: "tt".into(), temp_c: 27 });
+    let p = deck(&i, &Job { device: "sg13_lv_pmos".into(), corner: "tt".into(), temp_c: 27, stack: None });
     assert!(p.contains("dc vg 0.2 -1.2 -0.02\n") && p.contains("alter vd dc = -0.6\n"), "{p}");
     assert!(p.contains("@n.xm0.nsg13_lv_pmos[cgg]"));
 }

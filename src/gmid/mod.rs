@@ -3,5 +3,6 @@
 
 pub mod interp;
 pub mod isolbox;
+pub mod stack;
 pub mod sweep;
 pub mod table;

@@ -11,7 +11,8 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use super::table::{derive, file_name, width_file_name, Raw, Table, WidthRow, WidthTable};
+use super::stack::{self, Stack};
+use super::table::{derive_stack, file_name, width_file_name, Raw, Table, WidthRow, WidthTable};
 use crate::kit;
 
 /// The operating-point values read from PSP, in the order of the table's columns.
@@ -41,6 +42,9 @@ pub struct Input {
     pub plateau_vds: f64,
     pub ic_floor: f64,
     pub workers: usize,
+    /// Series stacks of sg13_lv_nmos, each swept as a device of its own.
+    #[serde(default)]
+    pub stacks: Vec<Stack>,
 }
 
 impl Input {
@@ -94,6 +98,12 @@ impl Input {
         if !positive(i.ic_floor) {
             bail!("ic_floor must be positive");
         }
+        for (k, s) in i.stacks.iter().enumerate() {
+            s.check()?;
+            if i.stacks[..k].contains(s) {
+                bail!("stack {} is listed twice", s.name());
+            }
+        }
         Ok(i)
     }
 
@@ -104,19 +114,23 @@ impl Input {
     }
 }
 
-/// One sweep: a device at a corner and temperature.
+/// One sweep: a device, or a stack of it, at a corner and temperature.
 #[derive(Debug, Clone)]
 pub struct Job {
     pub device: String,
     pub corner: String,
     pub temp_c: i32,
+    pub stack: Option<Stack>,
 }
 
 impl Job {
-    pub fn tag(&self) -> String { file_name(&self.device, &self.corner, self.temp_c).trim_end_matches(".csv").to_string() }
+    /// The device's name in file names.
+    pub fn name(&self) -> String { self.stack.map_or_else(|| self.device.clone(), |s| s.name()) }
+
+    pub fn tag(&self) -> String { file_name(&self.name(), &self.corner, self.temp_c).trim_end_matches(".csv").to_string() }
 }
 
-fn fmt_num(v: f64) -> String {
+pub fn fmt_num(v: f64) -> String {
     let s = format!("{v:.6}");
     let s = s.trim_end_matches('0').trim_end_matches('.');
     if s.is_empty() || s == "-" { "0".into() } else { s.to_string() }
@@ -179,9 +193,15 @@ fn width_vectors(i: &Input, device: &str) -> Vec<String> {
 /// The width table from width.txt: per length, width and VGS, the ratio of ID/W at that
 /// width to ID/W at the reference width.
 pub fn parse_widths(i: &Input, job: &Job, dir: &Path) -> Result<Vec<WidthRow>> {
-    let s = if job.device == "sg13_lv_pmos" { -1.0 } else { 1.0 };
+    match job.stack {
+        Some(st) => read_widths(i, &[st.l_um], 1.0, dir),
+        None => read_widths(i, &i.lengths_um, if job.device == "sg13_lv_pmos" { -1.0 } else { 1.0 }, dir),
+    }
+}
+
+fn read_widths(i: &Input, lengths: &[f64], s: f64, dir: &Path) -> Result<Vec<WidthRow>> {
     let nw = i.widths_um.len();
-    let ncol = 1 + i.lengths_um.len() * nw;
+    let ncol = 1 + lengths.len() * nw;
     let path = dir.join("width.txt");
     let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
     let r = i.widths_um.iter().position(|w| *w == i.width_um).unwrap();
@@ -193,7 +213,7 @@ pub fn parse_widths(i: &Input, job: &Job, dir: &Path) -> Result<Vec<WidthRow>> {
             bail!("{}:{}: {} columns where {ncol} are expected", path.display(), ln + 1, v.len());
         }
         let vgs = (s * v[0] * 1e6).round() / 1e6 + 0.0;
-        for (k, &l) in i.lengths_um.iter().enumerate() {
+        for (k, &l) in lengths.iter().enumerate() {
             let idw_ref = v[1 + k * nw + r].abs() / i.width_um;
             for (j, &w) in i.widths_um.iter().enumerate() {
                 let idw = v[1 + k * nw + j].abs() / w;
@@ -266,6 +286,28 @@ pub fn kit_version(pdk_root: &Path) -> Result<String> {
         .ok_or_else(|| anyhow!("{}: no release heading", path.display()))
 }
 
+/// The header's lines on the sweep and the columns.
+fn sweep_lines(i: &Input, job: &Job) -> Vec<String> {
+    let grid = format!(
+        "VDS = {:?} V, VGS {} to {} V in {} V steps; n at VDS = {} V",
+        i.vds, fmt_num(i.vgs_start), fmt_num(i.vgs_stop), fmt_num(i.vgs_step), fmt_num(i.plateau_vds)
+    );
+    match &job.stack {
+        None => vec![
+            format!("sweep: L = {:?} um, {grid}", i.lengths_um),
+            "columns: magnitudes (pMOS: VSG, VSD, |ID|); n = 1/(UT max gm/ID); ispec_a per square where gm/ID = 0.618 of its plateau; ic = id_a/(ispec_a W/L)".to_string(),
+        ],
+        Some(s) => vec![
+            format!("sweep: l = {} um per segment, {grid}", fmt_num(s.l_um)),
+            format!(
+                "columns: l_um is the segment length l; a square is W/({} l); n = 1/(UT max gm/ID); ispec_a per square where gm/ID = 0.618 of its plateau; ic = id_a/(ispec_a W/({} l)); \
+                 id_a of the top segment; gm_s and gds_s of the whole stack, solved from the segments' PSP gm, gds and gmb; cgg_f summed over the segments, cgs_f of the bottom one, cgd_f of the top one",
+                s.segments, s.segments
+            ),
+        ],
+    }
+}
+
 /// Runs one sweep in `dir` and returns its table and its width table.
 pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[String]) -> Result<(Table, WidthTable)> {
     if dir.exists() {
@@ -274,7 +316,11 @@ pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[Stri
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
     let init = kit_ngspice(pdk_root).join(".spiceinit");
     std::fs::copy(&init, dir.join(".spiceinit")).with_context(|| format!("copying the kit's {}", init.display()))?;
-    std::fs::write(dir.join("deck.sp"), deck(i, job))?;
+    let text = match &job.stack {
+        Some(s) => stack::deck(i, s, job),
+        None => deck(i, job),
+    };
+    std::fs::write(dir.join("deck.sp"), text)?;
     let out = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(dir)
@@ -293,18 +339,33 @@ pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[Stri
             bail!("{}: ngspice said '{}'; see {}", job.tag(), line.trim(), dir.join("ngspice.log").display());
         }
     }
-    let raw = parse(i, job, dir)?;
-    let rows = derive(&raw, job.temp_c as f64, i.plateau_vds, i.ic_floor).with_context(|| job.tag())?;
+    let (raw, segments) = match &job.stack {
+        Some(s) => (stack::parse(i, s, dir)?, s.segments),
+        None => (parse(i, job, dir)?, 1),
+    };
+    let rows = derive_stack(&raw, segments, job.temp_c as f64, i.plateau_vds, i.ic_floor).with_context(|| job.tag())?;
     let mut h = header.to_vec();
-    h.push(format!("device {}, corner mos_{}, {} degC, W = {} um, bulk tied to source", job.device, job.corner, job.temp_c, fmt_num(i.width_um)));
-    let mut hw = header.to_vec();
-    hw.push(format!(
-        "width table of device {}, corner mos_{}, {} degC, VDS = {} V: ratio = (ID/W at w_um) / (ID/W at {} um), same L and VGS",
-        job.device, job.corner, job.temp_c, fmt_num(i.width_vds), fmt_num(i.width_um)
-    ));
+    h.extend(sweep_lines(i, job));
+    let mut hw = h.clone();
+    match &job.stack {
+        Some(s) => {
+            h.push(format!("device: {}, W = {} um, corner mos_{}, {} degC", s.construction(), fmt_num(i.width_um), job.corner, job.temp_c));
+            hw.push(format!(
+                "width table of the {}, corner mos_{}, {} degC, VDS = {} V: ratio = (ID/W at w_um) / (ID/W at {} um), same l and VGS, ID of the top segment",
+                s.construction(), job.corner, job.temp_c, fmt_num(i.width_vds), fmt_num(i.width_um)
+            ));
+        }
+        None => {
+            h.push(format!("device {}, corner mos_{}, {} degC, W = {} um, bulk tied to source", job.device, job.corner, job.temp_c, fmt_num(i.width_um)));
+            hw.push(format!(
+                "width table of device {}, corner mos_{}, {} degC, VDS = {} V: ratio = (ID/W at w_um) / (ID/W at {} um), same L and VGS",
+                job.device, job.corner, job.temp_c, fmt_num(i.width_vds), fmt_num(i.width_um)
+            ));
+        }
+    }
     let wrows = parse_widths(i, job, dir)?;
     Ok((
-        Table { device: job.device.clone(), corner: job.corner.clone(), temp_c: job.temp_c as f64, header: h, rows },
+        Table { device: job.name(), corner: job.corner.clone(), temp_c: job.temp_c as f64, header: h, rows },
         WidthTable { header: hw, rows: wrows },
     ))
 }
@@ -316,17 +377,19 @@ pub fn run_all(i: &Input, pdk_root: &Path, runs: &Path, out: &Path, command: &st
     let header = vec![
         format!("generated by `{command}` from designs/gmid.toml; do not edit by hand"),
         format!("simulator {}, kit {}", ngspice_version()?, kit_version(pdk_root)?),
-        format!(
-            "sweep: L = {:?} um, VDS = {:?} V, VGS {} to {} V in {} V steps; n at VDS = {} V",
-            i.lengths_um, i.vds, fmt_num(i.vgs_start), fmt_num(i.vgs_stop), fmt_num(i.vgs_step), fmt_num(i.plateau_vds)
-        ),
-        "columns: magnitudes (pMOS: VSG, VSD, |ID|); n = 1/(UT max gm/ID); ispec_a per square where gm/ID = 0.618 of its plateau; ic = id_a/(ispec_a W/L)".to_string(),
     ];
     let mut jobs = VecDeque::new();
     for d in &i.devices {
         for c in &i.corners {
             for &t in &i.temps {
-                jobs.push_back(Job { device: d.clone(), corner: c.clone(), temp_c: t });
+                jobs.push_back(Job { device: d.clone(), corner: c.clone(), temp_c: t, stack: None });
+            }
+        }
+    }
+    for s in &i.stacks {
+        for c in &i.corners {
+            for &t in &i.temps {
+                jobs.push_back(Job { device: Stack::DEVICE.to_string(), corner: c.clone(), temp_c: t, stack: Some(*s) });
             }
         }
     }
@@ -344,10 +407,10 @@ pub fn run_all(i: &Input, pdk_root: &Path, runs: &Path, out: &Path, command: &st
                 };
                 let t0 = Instant::now();
                 let res = run_one(i, &job, &runs.join(job.tag()), pdk_root, &header).and_then(|(t, w)| {
-                    let path = out.join(file_name(&job.device, &job.corner, job.temp_c));
+                    let path = out.join(file_name(&job.name(), &job.corner, job.temp_c));
                     let text = t.to_csv();
                     crate::write_atomic(&path, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))?;
-                    let wpath = out.join(width_file_name(&job.device, &job.corner, job.temp_c));
+                    let wpath = out.join(width_file_name(&job.name(), &job.corner, job.temp_c));
                     let text = w.to_csv();
                     crate::write_atomic(&wpath, |tmp| std::fs::write(tmp, &text).with_context(|| format!("writing {}", tmp.display())))?;
                     Ok(path)
@@ -371,6 +434,9 @@ pub fn run_all(i: &Input, pdk_root: &Path, runs: &Path, out: &Path, command: &st
         bail!("{} of {total} sweeps failed:\n{}", errors.len(), errors.join("\n"));
     }
     paths.sort();
-    eprintln!("gmid: {total} tables, {} points each, {:.1} s on {} workers", i.points_per_table(), start.elapsed().as_secs_f64(), i.workers.min(total));
+    eprintln!(
+        "gmid: {total} tables ({} of stacks), {} points per device table, {:.1} s on {} workers",
+        i.stacks.len() * i.corners.len() * i.temps.len(), i.points_per_table(), start.elapsed().as_secs_f64(), i.workers.min(total)
+    );
     Ok(paths)
 }

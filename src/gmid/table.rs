@@ -92,6 +92,13 @@ pub fn file_name(device: &str, corner: &str, temp_c: i32) -> String {
 /// Ispec where gm/ID falls to 2/(1 + sqrt 5) of it. Fails when a length has no point at
 /// that VDS, when gm/ID never falls that far, or when the sweep stops above `ic_floor`.
 pub fn derive(raw: &[Raw], temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Result<Vec<Row>> {
+    derive_stack(raw, 1, temp_c, plateau_vds, ic_floor)
+}
+
+/// As `derive`, for a stack of `segments` in series whose l_um is the segment length: a
+/// square is W over the total length.
+pub fn derive_stack(raw: &[Raw], segments: usize, temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Result<Vec<Row>> {
+    let count = segments as f64;
     let mut lengths: Vec<f64> = raw.iter().map(|r| r.l_um).collect();
     lengths.sort_by(|a, b| a.partial_cmp(b).unwrap());
     lengths.dedup();
@@ -113,15 +120,15 @@ pub fn derive(raw: &[Raw], temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Resu
             if gmid[i] >= target && gmid[i + 1] < target {
                 let t = (gmid[i] - target) / (gmid[i] - gmid[i + 1]);
                 let id = (curve[i].id_a.ln() + t * (curve[i + 1].id_a.ln() - curve[i].id_a.ln())).exp();
-                ispec = Some(id / (curve[i].w_um / l));
+                ispec = Some(id / (curve[i].w_um / (count * l)));
                 break;
             }
         }
         let ispec = ispec.ok_or_else(|| anyhow!("L = {l} um: gm/ID never falls to IC = 1 within the sweep"))?;
         // The lowest IC of the weak-inversion side that still stands on the plateau.
-        let lowest = curve[valid_from].id_a / (ispec * curve[valid_from].w_um / l);
+        let lowest = curve[valid_from].id_a / (ispec * curve[valid_from].w_um / (count * l));
         for r in raw.iter().filter(|r| r.l_um == l) {
-            let ic = r.id_a / (ispec * r.w_um / r.l_um);
+            let ic = r.id_a / (ispec * r.w_um / (count * r.l_um));
             out.push(Row {
                 l_um: r.l_um, w_um: r.w_um, vds_v: r.vds_v, vgs_v: r.vgs_v, id_a: r.id_a, gm_s: r.gm_s, gds_s: r.gds_s,
                 cgg_f: r.cgg_f, cgs_f: r.cgs_f, cgd_f: r.cgd_f, gm_id: r.gm_s / r.id_a, id_w: r.id_a / r.w_um, n, ispec_a: ispec, ic,
