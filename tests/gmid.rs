@@ -224,3 +224,125 @@ fn a_device_at_the_reference_width_reads_the_table_and_a_wider_one_its_density_o
     assert!((p.vgs_v - c[1].vgs_v).abs() < 1e-12, "{} against {}", p.vgs_v, c[1].vgs_v);
     assert_eq!(p.id_w, c[1].id_w * 4.0);
 }
+
+use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable};
+
+fn stack_table() -> StackTable { StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap() }
+
+#[test]
+fn the_stack_table_reads_back() {
+    let path = Path::new("tables/sg13_lv_nmos_s3x1_tt_27.csv");
+    let t = Table::read(path).unwrap();
+    assert_eq!(t.to_csv(), std::fs::read_to_string(path).unwrap());
+    let s = stack_table();
+    assert_eq!(s.table.device, "sg13_lv_nmos_s3x1");
+    assert_eq!(s.table.lengths(), vec![1.0]);
+    assert_eq!(s.table.rows.len(), 5 * 71);
+    assert!(s.table.header.iter().any(|h| h.contains("stack of 3 sg13_lv_nmos segments of l = 1 um (3 um in all)")));
+    assert!(s.n() > 1.1 && s.n() < 1.4, "n {}", s.n());
+    assert!(s.ispec() > 0.3e-6 && s.ispec() < 2e-6, "Ispec {}", s.ispec());
+    assert_eq!(s.squares(5.0), 5.0 / 3.0);
+    // A stored point at the reference width: the stored values, IC on W/(3 l).
+    let r = *s.table.curve(1.0, 0.6)[40];
+    let p = s.at_device(5.0, 0.6, r.id_w * 5.0).unwrap();
+    assert_eq!((p.vgs_v, p.gm_id, p.cgg_w), (r.vgs_v, r.gm_id, r.cgg_f / 5.0));
+    assert!((r.ic - r.id_a / (s.ispec() * 5.0 / 3.0)).abs() < 1e-4 * r.ic);
+}
+
+#[test]
+fn a_stack_table_refuses_a_length_it_does_not_hold() {
+    let s = stack_table();
+    let e = err(s.table.at_density(3.0, 0.6, 1e-8));
+    assert!(e.contains("L (um) = 3: the table holds L (um) = 1 only"), "{e}");
+    assert!(err(s.table.at_density(0.999, 0.6, 1e-8)).contains("holds L (um) = 1 only"));
+    assert!(err(s.widths.ratio(2.0, 5.0, 0.1)).contains("holds L (um) = 1 only"));
+    assert!(s.table.n(1.0).is_ok() && s.table.n(1.001).is_err());
+    let e = err(StackTable::load(Path::new("tests/cases/gmid/stack/wrong"), 3, 2.0, "tt", 27));
+    assert!(e.contains("holds segment lengths [1.0] um, not 2 um alone"), "{e}");
+}
+
+#[test]
+fn a_garbled_or_missing_stack_table_fails_to_load() {
+    let e = err(StackTable::load(Path::new("tests/cases/gmid/stack/garbled"), 3, 1.0, "tt", 27));
+    assert!(e.contains("column id_a holds 'abc', not a number"), "{e}");
+    let e = err(StackTable::load(Path::new("tests/cases/gmid/stack/garbled"), 3, 1.0, "ss", -40));
+    assert!(e.contains("reading gm/ID table") && e.contains("sg13_lv_nmos_s3x1_ss_m40.csv"), "{e}");
+    let e = err(StackTable::load(Path::new("tests/cases/gmid/stack/widthless"), 3, 1.0, "tt", 27));
+    assert!(e.contains("reading width table"), "{e}");
+    assert!(err(StackTable::load(Path::new("tables"), 1, 3.0, "tt", 27)).contains("at least 2 segments"));
+}
+
+#[test]
+fn the_stack_entries_of_the_input_are_checked() {
+    let i = Input::parse(&input()).unwrap();
+    assert_eq!(i.stacks, vec![Stack { segments: 3, l_um: 1.0 }]);
+    assert_eq!(i.stacks[0].name(), "sg13_lv_nmos_s3x1");
+    assert_eq!(Stack { segments: 6, l_um: 0.5 }.name(), "sg13_lv_nmos_s6x0p5");
+    let with = |entry: &str| input().replace("stacks = [{ segments = 3, l_um = 1.0 }]", entry);
+    assert!(Input::parse(&with("")).unwrap().stacks.is_empty());
+    assert!(err(Input::parse(&with("stacks = [{ segments = 0, l_um = 1.0 }]"))).contains("at least 2 segments, not 0"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 1, l_um = 1.0 }]"))).contains("at least 2 segments, not 1"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = -1.0 }]"))).contains("-1 um is outside the kit's 0.13 to 10 um"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 0.1 }]"))).contains("outside the kit's"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = \"1u\" }]"))).contains("garbled gm/ID input"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0, w_um = 5.0 }]"))).contains("unknown field `w_um`"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 3 }]"))).contains("missing field `l_um`"));
+    assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0 }, { segments = 3, l_um = 1.0 }]"))).contains("listed twice"));
+}
+
+#[test]
+fn the_deck_of_a_three_segment_stack_puts_them_in_series_with_the_bulk_on_the_source() {
+    let i = Input::parse(&input()).unwrap();
+    let s = Stack { segments: 3, l_um: 1.0 };
+    let job = Job { device: Stack::DEVICE.into(), corner: "tt".into(), temp_c: 27, stack: Some(s) };
+    assert_eq!(job.tag(), "sg13_lv_nmos_s3x1_tt_27");
+    let d = stack::deck(&i, &s, &job);
+    assert!(d.contains(
+        "xs1 d g s1 0 sg13_lv_nmos w=5u l=1u ng=1 m=1\nxs2 s1 g s2 0 sg13_lv_nmos w=5u l=1u ng=1 m=1\nxs3 s2 g 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=1\n"
+    ), "{d}");
+    assert_eq!(d.lines().filter(|l| l.starts_with("xs")).count(), 3);
+    // Every segment of every width's stack: gate on g, bulk on the grounded source.
+    let segments: Vec<Vec<&str>> = d.lines().filter(|l| l.starts_with('x')).map(|l| l.split_whitespace().collect()).collect();
+    assert_eq!(segments.len(), 3 * 6);
+    assert!(segments.iter().all(|f| f[2] == "g" && f[4] == "0" && f[5] == "sg13_lv_nmos" && f[7] == "l=1u"));
+    assert!(d.contains("xw5s3 w5s2 g 0 0 sg13_lv_nmos w=20u l=1u"));
+    assert!(d.contains("@n.xs3.nsg13_lv_nmos[gmb]") && d.contains("wrdata width.txt @n.xw0s1.nsg13_lv_nmos[ids]"));
+    assert!(d.contains(".lib cornerMOSlv.lib mos_tt\n") && d.contains("alter vd dc = 0.6\n"));
+}
+
+#[test]
+fn the_stacks_gm_and_gds_come_from_the_chain_of_segments() {
+    let seg = |gm: f64, gds: f64, gmb: f64| Segment { ids: 1e-6, gm, gds, gmb, cgg: 0.0, cgs: 0.0, cgd: 0.0 };
+    assert_eq!(small_signal(&[seg(2e-5, 1e-7, 3e-6)]), (2e-5, 1e-7));
+    // Hand calculation, top then bottom: gm = (gm0 gds1 + G0 gm1)/(gds1 + G0) and
+    // gds = gds0 gds1/(gds1 + G0), with G0 = gm0 + gds0 + gmb0 = 1.21.
+    let (gm, gds) = small_signal(&[seg(1.0, 0.01, 0.2), seg(0.5, 1.0, 0.3)]);
+    assert!((gm - 1.605 / 2.21).abs() < 1e-12, "{gm}");
+    assert!((gds - 0.01 / 2.21).abs() < 1e-12, "{gds}");
+}
+
+#[test]
+fn a_stack_point_takes_the_top_segments_current_and_the_sum_of_the_gate_capacitances() {
+    let dir = std::env::temp_dir().join(format!("ilogsizer-stack-parse-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    let i = Input::parse(&input().replace("vgs_start = -0.2", "vgs_start = 0.0").replace("vgs_stop = 1.2", "vgs_stop = 0.02")).unwrap();
+    let s = Stack { segments: 2, l_um: 1.0 };
+    // Per VGS: top segment (ids gm gds gmb cgg cgs cgd), then the bottom one.
+    let line = |v: f64| format!("{v} 1e-8 3e-7 1e-9 4e-8 7e-15 2e-16 1e-18 1.0001e-8 3e-7 5e-7 0 8e-15 3e-16 2e-18\n");
+    for k in 0..i.vds.len() {
+        std::fs::write(dir.join(format!("vds{k}.txt")), line(0.0) + &line(0.02)).unwrap();
+    }
+    let raw = stack::parse(&i, &s, &dir).unwrap();
+    assert_eq!(raw.len(), 2 * i.vds.len());
+    let r = raw[1];
+    assert_eq!((r.l_um, r.w_um, r.vgs_v, r.id_a), (1.0, 5.0, 0.02, 1e-8));
+    assert!((r.cgg_f - 15e-15).abs() < 1e-27 && r.cgs_f == 3e-16 && r.cgd_f == 1e-18);
+    let (gm, gds) = small_signal(&[
+        Segment { ids: 1e-8, gm: 3e-7, gds: 1e-9, gmb: 4e-8, cgg: 0.0, cgs: 0.0, cgd: 0.0 },
+        Segment { ids: 1e-8, gm: 3e-7, gds: 5e-7, gmb: 0.0, cgg: 0.0, cgs: 0.0, cgd: 0.0 },
+    ]);
+    assert_eq!((r.gm_s, r.gds_s), (gm, gds));
+    std::fs::write(dir.join("vds0.txt"), line(0.0)).unwrap();
+    assert!(err(stack::parse(&i, &s, &dir)).contains("1 points where the sweep has 2"));
+    std::fs::remove_dir_all(&dir).ok();
+}
