@@ -1,13 +1,14 @@
-//! The second simulation of the gm/ID tables: a separate two-point DC deck
-//! (tests/cases/gmid/two_point.sp, sg13_lv_nmos W/L = 5u/5u, VDS = 0.6 V, tt 27 degC, drain
-//! currents 2.5 nA and 25 nA, about IC 0.003 and 0.03) run in ngspice, against the committed
-//! table. VGS at each current and the two-point n must agree within 2 %: tight enough to
-//! catch a factor of 2 in a current or UT in place of n UT. Needs ngspice and PDK_ROOT; a
-//! missing tool or kit fails the test.
+//! The second simulation of the gm/ID tables: separate two-point DC decks run in ngspice
+//! against the committed tables (tests/cases/gmid/two_point.sp, sg13_lv_nmos W/L = 5u/5u at
+//! 2.5 nA and 25 nA; tests/cases/gmid/stack_two_point.sp, the 3 x 1 um stack at W = 5 um,
+//! 4 nA and 40 nA; VDS = 0.6 V, tt 27 degC, about IC 0.003 and 0.03). VGS at each current
+//! and the two-point n must agree within 2 %: tight enough to catch a factor of 2 in a
+//! current or UT in place of n UT. Needs ngspice and PDK_ROOT; a missing tool or kit fails.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use ilogsizer::gmid::stack::StackTable;
 use ilogsizer::gmid::table::{ut, Table};
 
 fn value(log: &str, name: &str) -> f64 {
@@ -18,21 +19,27 @@ fn value(log: &str, name: &str) -> f64 {
         .unwrap_or_else(|| panic!("the deck printed no '{name} = number':\n{log}"))
 }
 
-#[test]
-fn the_two_point_deck_agrees_with_the_table() {
+/// Runs a deck of tests/cases/gmid in its own scratch folder and returns what it printed.
+fn run_deck(deck: &str) -> String {
     let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the check needs the kit"));
-    let dir = std::env::temp_dir().join(format!("ilogsizer-two-point-{}", std::process::id()));
+    let dir = std::env::temp_dir().join(format!("ilogsizer-{}-{}", deck.trim_end_matches(".sp"), std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     std::fs::copy(pdk.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
-    std::fs::copy("tests/cases/gmid/two_point.sp", dir.join("two_point.sp")).unwrap();
+    std::fs::copy(Path::new("tests/cases/gmid").join(deck), dir.join(deck)).unwrap();
     let out = Command::new("ngspice")
-        .args(["-b", "two_point.sp"])
+        .args(["-b", deck])
         .current_dir(&dir)
         .env("PDK", "ihp-sg13g2")
         .output()
         .expect("ngspice must run");
     assert!(out.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&out.stderr));
-    let log = String::from_utf8_lossy(&out.stdout).into_owned();
+    std::fs::remove_dir_all(&dir).ok();
+    String::from_utf8_lossy(&out.stdout).into_owned()
+}
+
+#[test]
+fn the_two_point_deck_agrees_with_the_table() {
+    let log = run_deck("two_point.sp");
     let (vgs1, vgs2, n) = (value(&log, "vgs1"), value(&log, "vgs2"), value(&log, "n"));
 
     let t = Table::read(Path::new("tables/sg13_lv_nmos_tt_27.csv")).unwrap();
@@ -50,5 +57,22 @@ fn the_two_point_deck_agrees_with_the_table() {
     // inversion, and within 5 % of it.
     let n_plateau = t.n(5.0).unwrap();
     assert!(n_plateau <= n && n <= 1.05 * n_plateau, "plateau n {n_plateau}, two-point n {n}");
-    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn the_stack_two_point_deck_agrees_with_the_stack_table() {
+    let log = run_deck("stack_two_point.sp");
+    let (vgs1, vgs2, n) = (value(&log, "vgs1"), value(&log, "vgs2"), value(&log, "n"));
+
+    let s = StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap();
+    let p1 = s.at_device(5.0, 0.6, 4e-9).unwrap();
+    let p2 = s.at_device(5.0, 0.6, 40e-9).unwrap();
+    let n_table = (p2.vgs_v - p1.vgs_v) / (ut(27.0) * 10f64.ln());
+    eprintln!("deck: VGS {vgs1:.5} V, {vgs2:.5} V, n {n:.4}; stack table: VGS {:.5} V, {:.5} V, n {n_table:.4}, plateau n {:.4}",
+        p1.vgs_v, p2.vgs_v, s.n());
+    let close = |a: f64, b: f64| (a - b).abs() <= 0.02 * b.abs();
+    assert!(close(p1.vgs_v, vgs1), "VGS at 4 nA: table {} V, deck {vgs1} V", p1.vgs_v);
+    assert!(close(p2.vgs_v, vgs2), "VGS at 40 nA: table {} V, deck {vgs2} V", p2.vgs_v);
+    assert!(close(n_table, n), "two-point n: table {n_table}, deck {n}");
+    assert!(s.n() <= n && n <= 1.05 * s.n(), "plateau n {}, two-point n {n}", s.n());
 }
