@@ -44,7 +44,7 @@ CI runs `.ci/run`, which installs what it uses, runs both, and fails when sign-o
 ## Commands
 
     ilogsizer gmid [--input designs/gmid.toml] [--out DIR] [--workers N]
-                                          # ngspice sweeps: DIR/tables/*.csv (gm/ID), tables/widths/*.csv,
+                                          # ngspice sweeps of the devices and stacks: DIR/tables/*.csv (gm/ID), tables/widths/*.csv,
                                           # tables/isolbox.csv (the isolated well's junction)
     ilogsizer size BLOCK [--out DIR]      # the design point: build/BLOCK/sizing.json, build/BLOCK/predict.csv,
                                           # DIR/docs/BLOCK-sizing.md

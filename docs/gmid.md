@@ -8,7 +8,7 @@ sweep, as in the filter. These are the tables of a log-domain design, not of a d
 
 One file per device, corner and temperature: tables/DEVICE_CORNER_TEMP.csv. DEVICE is sg13_lv_nmos
 or sg13_lv_pmos, CORNER is tt, ss or ff (the kit's mos_tt, mos_ss, mos_ff), and TEMP is m40, 27 or 85 (m40 is
--40 degC). That gives 18 files. The lines starting with '#' are the header: the generating command, the
+-40 degC). That gives 18 files, and the series stacks add their own (section Stacks). The lines starting with '#' are the header: the generating command, the
 ngspice and kit versions, and the sweep's settings. Then come one CSV header row and the data rows:
 
     l_um,w_um,vds_v,vgs_v,id_a,gm_s,gds_s,cgg_f,cgs_f,cgd_f,gm_id,id_w,n,ispec_a,ic
@@ -110,6 +110,103 @@ within 2 %; it fails if ngspice or the kit is missing. The 2 % bound is tight en
 where gm/ID is already 2 % below its plateau. Over the same two ICs, EKV gives a two-point n 1.2 % above
 the plateau. Taken from the table's own grid, the two-point n is 1.2223, the deck's figure to four digits.
 
+## Stacks
+
+The filter's translinear devices are drawn as series stacks: N segments of sg13_lv_nmos of length l each,
+same width, gates common, drain to source in series, and the bulk of every segment on the stack's source.
+A stack keeps the area of one long device but not its low threshold, because every short segment has the
+higher threshold of the kit's short channels. Its n, VDS dependence and mismatch differ from a single device
+of the same total length too, so `ilogsizer gmid` sweeps each stack as a device of its own.
+
+designs/gmid.toml lists the stacks, nMOS only:
+
+    stacks = [{ segments = 3, l_um = 1.0 }]
+
+segments must be at least 2, and l_um must lie within the kit's 0.13 to 10 um. Any other key fails the input.
+Each stack is swept at every corner and temperature of the input, at width_um, with the single devices'
+VDS list and VGS grid, and it gets a width table at widths_um and width_vds. The files are named after
+the stack, with a decimal point written p (6 segments of 0.5 um would be sg13_lv_nmos_s6x0p5):
+
+    tables/sg13_lv_nmos_s3x1_CORNER_TEMP.csv
+    tables/widths/sg13_lv_nmos_s3x1_CORNER_TEMP.csv
+
+The columns are those of the single devices. The header names the construction, and l_um holds the
+segment length, so a stack table has exactly one length and a lookup at any other (the total length
+included) fails. A square of a stack is W over its total length N l, so ispec_a is per W/(N l) and
+ic = id_a / (ispec_a W/(N l)).
+
+The operating-point columns describe the whole stack:
+
+- id_a is the top segment's channel current.
+- gm_s and gds_s are dID/dVG and dID/dVD of the whole stack, solved from every segment's PSP gm, gds and
+  gmb along the chain. Every segment carries the same change of current, and the upper segments see
+  their bulk below their source, so gmb counts. In a scratch run (W = 5 um, VDS = 0.6 V, tt 27 degC)
+  they agree with central differences of the top segment's ids (1 mV either side of VG or VD) within
+  0.05 % (gm) and 0.15 % (gds) at VGS = 0.1, 0.2 and 0.4 V.
+- cgg_f is the sum of the segments' cgg, cgs_f is the bottom segment's cgs and cgd_f the top segment's cgd,
+  as PSP gives them with the internal nodes held. Like the single devices' values they leave out the
+  overlap capacitances. With the internal nodes free, the gate current of an AC run at 100 Hz in the same
+  scratch run gives the sum of cgg and the overlaps within 0.2 % at VGS = 0.1 V and 2 % at 0.2 V (IC 0.13).
+  In strong inversion the internal nodes follow the gate, and at 0.4 V the AC figure is 14 % lower. So
+  cgg_f holds in weak and moderate inversion and overstates the gate capacitance in strong inversion.
+
+The sizer reads a stack through src/gmid/stack.rs:
+
+    StackTable::load(tables: &Path, segments: usize, l_um: f64, process: &str, temp_c: i32) -> Result<StackTable>
+    StackTable::at_device(&self, w_um: f64, vds_v: f64, id: f64) -> Result<Point>   // vgs_v, gm_id, n, ic, cgg_w
+    StackTable::n(&self) -> f64
+    StackTable::ispec(&self) -> f64                                                 // per W/(N l)
+    StackTable::squares(&self, w_um: f64) -> f64
+
+n and Ispec at VDS = 0.6 V of the 3 x 1 um stack (tables as committed, ngspice-45, kit ihp-sg13g2 of
+2024-10-14) and of a single 3 um device from a scratch run of `ilogsizer gmid` with lengths_um = [3.0]
+(same build, not committed; the committed tables give 1.2170 and 0.799 uA at tt 27 degC by interpolation
+in ln L):
+
+| device | corner | n | Ispec per square |
+|---|---|---|---|
+| 3 x 1 um stack | tt 27 degC | 1.2349 | 0.892 uA |
+| single 3 um | tt 27 degC | 1.2165 | 0.800 uA |
+| 3 x 1 um stack | ss -40 degC | 1.2266 | 0.736 uA |
+| single 3 um | ss -40 degC | 1.2165 | 0.712 uA |
+| 3 x 1 um stack | ff 85 degC | 1.2433 | 0.964 uA |
+| single 3 um | ff 85 degC | 1.2233 | 0.841 uA |
+
+The stack's n is 0.8 to 1.6 % above the single device's, and its Ispec per square 3 to 15 % above.
+Its VGS is about 40 mV higher. At W = 9 um, VDS = 0.6 V and 100 nA, ngspice gives 145.6 mV for the
+stack against 105.5 mV for the single device at tt 27 degC.
+
+The stack's current density depends strongly on W (at 100 nA, VGS is 178.0 mV at 5 um and 139.6 mV at
+10 um), and the width table's interpolation in ln W does not follow it closely. The stack's lookup at
+W = 9 um is 0.6 mV under ngspice, and at 8.5 um 0.9 mV under, against 0.05 mV and 0.3 mV for the single
+3 um device. At the grid widths the lookups agree within 0.05 mV.
+
+The second simulation covers one stack point. The deck tests/cases/gmid/stack_two_point.sp sets the
+3 x 1 um stack at W = 5 um, VDS = 0.6 V, mos_tt, 27 degC, and finds VGS at I1 = 4 nA and I2 = 40 nA
+(IC 0.0028 and 0.028) as two_point.sp does. tests/gmid_second.rs holds it to the committed table within
+2 %:
+
+| figure | deck | stack table | difference |
+|---|---|---|---|
+| VGS1 at 4 nA | 73.801 mV | 73.803 mV | +0.002 mV |
+| VGS2 at 40 nA | 147.709 mV | 147.745 mV | +0.036 mV |
+| n | 1.2410 | 1.2416 (plateau 1.2349) | +0.05 % |
+
+Mismatch was measured outside the tables with the kit's mos_tt_mismatch section, which draws w, l,
+delvto and factuo of every instance by agauss (sg13g2_moslv_mismatch.lib). One deck held the 3 x 1 um
+stack and a single 8.5 um / 3 um device, both at W = 8.5 um, and found VGS at 100 nA with VDS = 0.6 V,
+tt 27 degC. It ran 200 times, with `.option seed=K` for K = 1 to 200 and one ngspice thread per run, on
+four workers that each had their own scratch folder. A second pass gave the same samples.
+
+| device | nominal VGS | mean | sigma of VGS |
+|---|---|---|---|
+| 3 x 1 um stack, W = 8.5 um | 148.83 mV | 148.81 mV | 0.752 mV |
+| single 8.5 um / 3 um | 108.60 mV | 108.55 mV | 0.781 mV |
+
+With 200 samples a sigma is known to about 5 %, so the two do not differ. The kit's delvto sigma of
+3.9 mV um / sqrt(W L) gives 0.77 mV for the single device, and 1.34 mV per segment over sqrt 3 for the
+stack, the same figure.
+
 ## Hand calculation of IC at one point
 
 The point: sg13_lv_nmos, W/L = 5u/5u, VDS = 0.6 V, ID = 100 nA, mos_tt, 27 degC.
@@ -185,4 +282,7 @@ n is highest at L = 0.5 um and flattens above L = 2 um:
 `ilogsizer gmid` on this machine (8 cores), 18 sweeps of 2,130 points, 38,340 points in all, run of
 2026-12-22 after the tables landed: 3.65 s with 1 worker, 1.08 s with 4 (the input's count), 0.60 s with 8;
 1.87 s with 4 workers under `taskset -c 0-1`. Each sweep takes 0.2 s in ngspice. With the width
-table's 30 more devices per sweep (same run day): 1.8 s with 4 workers on 8 cores.
+table's 30 more devices per sweep (same run day): 1.8 s with 4 workers on 8 cores. With the 3 x 1 um
+stack's 9 sweeps (27 in all, run of 2026-12-23 while other jobs loaded the machine to a load average of
+8 to 14): 2.6 to 3.8 s with 4 workers, against 2.2 to 2.5 s for the same build without stacks; 9.6 s with
+1 worker and 2.5 s with 8.
