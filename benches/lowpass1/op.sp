@@ -6,6 +6,8 @@
 * their diodes' VDS by the cascodes, as the diodes are) and the follower shunts (XMPD1 XMPDO,
 * triode by design) are not counted.
 * Loop VDS: XMIN and XMOUT from VSS, XM2 from IIN, XM3 from the cap node N5.
+* Supply: idd_total_ua is all the current that VDD gives, the bench's pin currents IIN, IF1 and
+* IF2 (fed from VDD) included; idd_block_ua is that less the three pin currents.
 .param vdd=1.2
 .param iin0=100n i01=100n i02=100n vout=0.6
 VDD VDD 0 {vdd}
@@ -44,6 +46,8 @@ let vds_m2_mv = 1000*d_m2
 let vds_m3_mv = 1000*d_m3
 let vds_out_mv = 1000*d_out
 let iout_na = -1e9*i(vout)
+let idd_total_ua = -1e6*i(vdd)
+let idd_block_ua = idd_total_ua - 1e6*(@iin[dc] + @ib1[dc] + @ib2[dc])
 print vds_margin_mv
 print loop_dvds_mv
 print vds_in_mv
@@ -51,5 +55,7 @@ print vds_m2_mv
 print vds_m3_mv
 print vds_out_mv
 print iout_na
+print idd_total_ua
+print idd_block_ua
 .endc
 .end

@@ -23,6 +23,7 @@ use super::mismatch::Mismatch;
 use super::sizing::{Margin, Prediction, Sizing};
 use crate::design::Design;
 use crate::gmid::isolbox::Junction;
+use crate::gmid::stack::StackTable;
 use crate::gmid::table::{file_name, ut, width_file_name, Table, WidthTable};
 use crate::layout::block;
 
@@ -54,6 +55,25 @@ pub struct Spec {
     pub w_step: f64,
     /// (process, temperature) pairs; the first sets fc.
     pub corners: Vec<(String, i32)>,
+    /// The benches' bias settings other than the nominal one; every translinear and output
+    /// device keeps IC <= ic_max at each (design review R16).
+    #[serde(default, rename = "setting")]
+    pub settings: Vec<Setting>,
+}
+
+/// One bias setting of the benches: the input bias and the two bias currents, A.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Setting {
+    pub name: String,
+    pub iin: f64,
+    pub i01: f64,
+    pub i02: f64,
+}
+
+impl Setting {
+    /// Currents of MIN, M2, M3 and MOUT: IIN, I02, I01 and IIN I02 / I01.
+    pub fn loop_currents(&self) -> [f64; 4] { [self.iin, self.i02, self.i01, self.iin * self.i02 / self.i01] }
 }
 
 impl Spec {
@@ -76,7 +96,22 @@ impl Spec {
         if !s.l_in.iter().chain(&s.w_sh2).all(|&l| pos(l)) {
             bail!("[sizing]: lengths must be positive");
         }
+        for (k, st) in s.settings.iter().enumerate() {
+            if st.name.is_empty() || st.name == "nominal" || s.settings[..k].iter().any(|o| o.name == st.name) {
+                bail!("[sizing]: setting '{}' is empty, repeated or named nominal", st.name);
+            }
+            if !(pos(st.iin) && pos(st.i01) && pos(st.i02)) {
+                bail!("[sizing]: setting {}: iin, i01 and i02 must be positive", st.name);
+            }
+        }
         Ok(s)
+    }
+
+    /// The nominal setting (I01 = I02 = IIN = i_unit), then the others.
+    pub fn all_settings(&self) -> Vec<Setting> {
+        let mut v = vec![Setting { name: "nominal".into(), iin: self.i_unit, i01: self.i_unit, i02: self.i_unit }];
+        v.extend(self.settings.iter().cloned());
+        v
     }
 }
 
@@ -103,12 +138,20 @@ pub struct Kit {
     pub files: Vec<(String, String)>,
     pub junction: BTreeMap<String, Junction>,
     pub cmim: Cmim,
+    /// Stack tables per (segments, segment length in nm, process, temperature).
+    pub stacks: BTreeMap<(u32, i64, String, i32), StackTable>,
 }
+
+fn length_key(l_um: f64) -> i64 { (l_um * 1000.0).round() as i64 }
 
 impl Kit {
     /// The tables under root/tables for the specification's corners, tables/isolbox.csv,
     /// and cap_cmim at cap_typ from the kit's model files.
-    pub fn load(root: &Path, spec: &Spec, models: &Path) -> Result<Kit> {
+    pub fn load(root: &Path, spec: &Spec, models: &Path) -> Result<Kit> { Kit::load_with(root, spec, models, 1) }
+
+    /// As `load`, with the stack tables of `segments` segments of each of the
+    /// specification's lengths when the translinear devices are stacks.
+    pub fn load_with(root: &Path, spec: &Spec, models: &Path, segments: u32) -> Result<Kit> {
         let mut nmos = BTreeMap::new();
         let mut pmos = BTreeMap::new();
         let mut nmos_w = BTreeMap::new();
@@ -135,7 +178,20 @@ impl Kit {
         let cmim = super::kitcap::read(models, "cap_typ")?;
         let mm_n = super::mismatch::read(models, "sg13g2_lv_nmos")?;
         let mm_p = super::mismatch::read(models, "sg13g2_lv_pmos")?;
-        Ok(Kit { nmos, pmos, nmos_w, pmos_w, mm_n, mm_p, files, junction, cmim })
+        let mut stacks = BTreeMap::new();
+        if segments > 1 {
+            for (p, t) in &spec.corners {
+                for &l in &spec.l_in {
+                    let st = StackTable::load(&root.join("tables"), segments as usize, l, p, *t)?;
+                    for rel in [file_name(&st.stack.name(), p, *t), width_file_name(&st.stack.name(), p, *t)] {
+                        let rel = format!("tables/{rel}");
+                        files.push((rel.clone(), fingerprint(&std::fs::read(root.join(&rel))?)));
+                    }
+                    stacks.insert((segments, length_key(l), p.clone(), *t), st);
+                }
+            }
+        }
+        Ok(Kit { nmos, pmos, nmos_w, pmos_w, mm_n, mm_p, files, junction, cmim, stacks })
     }
 }
 
@@ -144,8 +200,11 @@ impl Kit {
 pub struct CornerFigures {
     pub process: String,
     pub temp_c: i32,
-    /// Inversion coefficient of MIN, M2, M3, MOUT at the nominal bias.
-    pub ic: [f64; 4],
+    /// Inversion coefficient of MIN, M2, M3, MOUT at each setting, nominal first.
+    pub ic: Vec<(String, [f64; 4])>,
+    /// Predicted small-signal gain error at each setting from the gm/ID of MOUT and MIN at
+    /// their own currents, dB: 20 log10 of (gm/ID of MOUT over gm/ID of MIN).
+    pub gain_err_gmid_db: Vec<(String, f64)>,
     /// VDS of MIN, M2, M3, MOUT, V.
     pub vds_loop: [f64; 4],
     /// Smallest VDS - (4 UT + margin) over the saturated devices, V, and which.
@@ -194,9 +253,23 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     }
     // VGS of an nMOS carrying `id` at drain voltage `vds` (bulk on source: the tables).
     // The device at its width: the table's curve through the width table's factor.
+    // A stack reads its own table.
+    let stack_of = |x: Dev| -> Result<Option<&StackTable>> {
+        if x.segments <= 1 {
+            return Ok(None);
+        }
+        kit.stacks
+            .get(&(x.segments, length_key(x.l), process.to_string(), temp_c))
+            .map(Some)
+            .ok_or_else(|| anyhow!("no table of a stack of {} segments of {} um at {process} {temp_c} degC", x.segments, x.l))
+    };
     let at = |n: &str, id: f64, vds: f64| -> Result<crate::gmid::interp::Point> {
         let x = sz[n];
-        tn.at_device(tw, x.l, x.w, clamp_vds(tn, vds), id).with_context(|| format!("{n} at {process} {temp_c} degC"))
+        match stack_of(x)? {
+            Some(st) => st.at_device(x.w, clamp_vds(&st.table, vds), id),
+            None => tn.at_device(tw, x.l, x.w, clamp_vds(tn, vds), id),
+        }
+        .with_context(|| format!("{n} at {process} {temp_c} degC"))
     };
     let vgs = |n: &str, id: f64, vds: f64| -> Result<f64> { Ok(at(n, id, vds)?.vgs_v) };
     // A diode-connected device sits at VDS = VGS. Under a few UT it leaves saturation: in
@@ -211,15 +284,24 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         }
         Ok(v)
     };
+    // The current of a saturated device at a gate voltage: bisection in ln ID, 60 steps.
+    let current_at = |n: &str, v: f64, vds: f64| -> Result<f64> {
+        let (mut lo, mut hi) = ((1e-12f64).ln(), (2e-6f64).ln());
+        for _ in 0..60 {
+            let mid = 0.5 * (lo + hi);
+            if vgs(n, mid.exp(), vds)? < v { lo = mid } else { hi = mid }
+        }
+        Ok((0.5 * (lo + hi)).exp())
+    };
     // Five passes: drain voltages guessed at 0.3 V, then taken from the pass before.
     let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
     let mut nodes = BTreeMap::new();
     for _ in 0..5 {
-        // The pin diodes MF1D and MF2D sit at VDS = VGS; MB2, on MF2D's gate but saturated
-        // at VDS = G3, carries i over MF2D's triode factor, and MSH2 carries what MB2 sinks.
+        // The pin diodes MF1D and MF2D sit at VDS = VGS. MB2, on MF2D's gate but saturated
+        // at VDS = G3, sinks what its own size draws there, and MSH2 carries that.
         let f1m = diode("MF1D", i)?;
         let f2m = diode("MF2D", i)?;
-        let i_sh2 = if f2m < 4.0 * u { i / triode(f2m) } else { i };
+        let i_sh2 = current_at("MB2", f2m, vd["MB2"])?;
         let g1 = vgs("MIN", i, vd["MIN"])?;
         let iin = g1 + vgs("MSH1", i, vd["MSH1"])?;
         let yi = iin - diode("MCI", i)?;
@@ -239,6 +321,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         vd.insert("MOUT", yo);
         vd.insert("MCO", spec.iout_min - yo);
         vd.insert("MSH2", spec.vdd - g3);
+        vd.insert("MB2", g3);
         // The pin mirrors' inner nodes: their diodes' VGS; the cascodes hold F1E and F2E
         // there, and IF1 and IF2 copy N5 and IIN.
         nodes = BTreeMap::from([
@@ -246,8 +329,24 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
             ("F1M", f1m), ("F1E", f1m), ("IF1", n5), ("F2M", f2m), ("F2E", f2m), ("IF2", iin),
         ]);
     }
-    let ic = |n: &str, id: f64| -> Result<f64> { let x = sz[n]; Ok(id / (tn.ispec(x.l)? * x.w / x.l)) };
-    let ics = [ic("MIN", i)?, ic("M2", i)?, ic("M3", i)?, ic("MOUT", i)?];
+    let ic = |n: &str, id: f64| -> Result<f64> {
+        let x = sz[n];
+        Ok(match stack_of(x)? {
+            Some(st) => id / (st.ispec() * st.squares(x.w)),
+            None => id / (tn.ispec(x.l)? * x.w / x.l),
+        })
+    };
+    let mut ics = Vec::new();
+    let mut gain_err_gmid_db = Vec::new();
+    for st in spec.all_settings() {
+        let c = st.loop_currents();
+        ics.push((st.name.clone(), [ic("MIN", c[0])?, ic("M2", c[1])?, ic("M3", c[2])?, ic("MOUT", c[3])?]));
+        // The small-signal gain is gm(MOUT) / gm(MIN) at their DC currents, IOUT / IIN times
+        // the ratio of their gm/ID: under 1 where MOUT runs at the higher density.
+        let g_out = at("MOUT", c[3], vd["MOUT"])?.gm_id;
+        let g_in = at("MIN", c[0], vd["MIN"])?.gm_id;
+        gain_err_gmid_db.push((st.name.clone(), 20.0 * (g_out / g_in).log10()));
+    }
     // Saturation: VDS >= 4 UT + margin for the loop devices, the cascodes that are not
     // diodes, and the pMOS source XMF3 under T2.
     let need = 4.0 * u + spec.vds_margin;
@@ -301,7 +400,8 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let mut var = 0.0;
     for n in loop_devs {
         let x = sz[n];
-        let a = (x.w * x.l).sqrt();
+        // A stack's VT error is its segments' mean: sigma over the whole gate area.
+        let a = (x.w * x.l * x.segments as f64).sqrt();
         let g = at(n, i, vd.get(n).copied().unwrap_or(0.3))?.gm_id;
         var += (g_out * kit.mm_n.delvto / a).powi(2) + (g_out / g * kit.mm_n.factuo / a).powi(2);
     }
@@ -318,6 +418,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         process: process.into(),
         temp_c,
         ic: ics,
+        gain_err_gmid_db,
         vds_loop: [vd["MIN"], vd["M2"], vd["M3"], vd["MOUT"]],
         vds_margin: worst,
         gain_err_vds_db,
@@ -341,6 +442,20 @@ pub fn well_hole(x: Dev) -> Result<(f64, f64)> {
     Ok((h.area_nm2() as f64 * 1e-6, 2.0 * (h.width() + h.height()) as f64 * 1e-3))
 }
 
+/// The segment count of the translinear loop's devices, which must share one construction
+/// (design review R15: a loop that mixes stacks and single devices loses its gain).
+pub fn loop_segments(d: &Design) -> Result<u32> {
+    let devs = ["MIN", "M2", "M3", "MOUT"].map(|n| dev(d, n));
+    let first = devs[0].as_ref().map_err(|e| anyhow!("{e}"))?;
+    for (n, x) in ["MIN", "M2", "M3", "MOUT"].iter().zip(&devs) {
+        let x = x.as_ref().map_err(|e| anyhow!("{e}"))?;
+        if x.segments != first.segments || x.l != first.l {
+            bail!("{n} is {} segment(s) of {} um where MIN is {} of {} um: every device of the translinear loop has the same construction", x.segments, x.l, first.segments, first.l);
+        }
+    }
+    Ok(first.segments)
+}
+
 /// The variables the first-order sizer sets.
 pub const VARS: [&str; 4] = ["w_in", "l_in", "w_sh2", "c_side"];
 
@@ -355,12 +470,21 @@ pub fn pick_min<T>(cands: Vec<(f64, T)>) -> Option<(f64, T)> {
     best
 }
 
-/// Width (um) that keeps IC <= ic_max for `id` at length `l` at every corner, rounded up
-/// to the specification's step.
-fn width_for(spec: &Spec, kit: &Kit, id: f64, l: f64) -> Result<f64> {
+/// Width (um) that keeps IC <= ic_max for the largest current that a translinear or
+/// output device carries at any setting, at length `l` (a stack: `segments` of `l`) at
+/// every corner, rounded up to the specification's step.
+fn width_for(spec: &Spec, kit: &Kit, segments: u32, l: f64) -> Result<f64> {
+    let id = spec.all_settings().iter().flat_map(|s| s.loop_currents()).fold(0.0, f64::max);
     let mut w: f64 = 0.0;
-    for t in kit.nmos.values() {
-        w = w.max(id * l / (spec.ic_max * t.ispec(l)?));
+    for ((p, t), tn) in &kit.nmos {
+        // Specific current per um of width.
+        let per_um = if segments > 1 {
+            let st = kit.stacks.get(&(segments, length_key(l), p.clone(), *t)).ok_or_else(|| anyhow!("no stack table at {p} {t} degC"))?;
+            st.ispec() * st.squares(1.0)
+        } else {
+            tn.ispec(l)? / l
+        };
+        w = w.max(id / (spec.ic_max * per_um));
     }
     Ok(((w / spec.w_step) - 1e-9).ceil() * spec.w_step)
 }
@@ -400,8 +524,11 @@ pub fn check(text: &str, spec: &Spec, kit: &Kit, vars: &BTreeMap<String, f64>) -
     for (p, t) in &spec.corners {
         let f = figures(&d, spec, kit, p, *t)?;
         let c = format!("{p} {t} degC");
-        for (k, n) in ["MIN", "M2", "M3", "MOUT"].iter().enumerate() {
-            margins.push(margin(&format!("ic {n}"), &c, f.ic[k], spec.ic_max, true, ""));
+        for (setting, ic) in &f.ic {
+            for (k, n) in ["MIN", "M2", "M3", "MOUT"].iter().enumerate() {
+                let bound = if setting == "nominal" { format!("ic {n}") } else { format!("ic {n} ({setting})") };
+                margins.push(margin(&bound, &c, ic[k], spec.ic_max, true, ""));
+            }
         }
         margins.push(margin(&format!("vds margin ({})", f.vds_margin.1), &c, f.vds_margin.0 * 1e3, 0.0, false, "mV"));
         margins.push(margin("pole at IIN / fc", &c, f.pole_iin_hz / f.fc_hz, spec.pole_ratio_min, false, ""));
@@ -421,13 +548,14 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
     let placeholder: BTreeMap<String, f64> = VARS.iter().map(|v| (v.to_string(), 1.0)).collect();
     let d0 = Design::parse_with(&text, &placeholder).with_context(|| format!("in {}", path.display()))?;
     let spec = Spec::from_design(&d0)?;
-    let kit = Kit::load(root, &spec, models)?;
+    let segments = loop_segments(&d0)?;
+    let kit = Kit::load_with(root, &spec, models, segments)?;
     let (p0, t0) = spec.corners[0].clone();
     let mut checked = Vec::new();
     for (&l_in, &w_sh2) in spec.l_in.iter().flat_map(|l| spec.w_sh2.iter().map(move |w| (l, w))) {
         let mut vars = BTreeMap::from([
             ("l_in".to_string(), l_in),
-            ("w_in".to_string(), width_for(&spec, &kit, spec.i_unit, l_in)?),
+            ("w_in".to_string(), width_for(&spec, &kit, segments, l_in)?),
             ("w_sh2".to_string(), w_sh2),
         ]);
         // C1 from the pole at the first corner: three rounds, as the node's parasitics
@@ -474,6 +602,10 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
         ] {
             figs.push((c.clone(), k.to_string(), v));
         }
+        for (setting, e) in &f.gain_err_gmid_db {
+            figs.push((c.clone(), format!("gain error from gm/ID of MOUT over MIN, {setting} (dB)"), *e));
+        }
+
     }
     let sizing = Sizing {
         block: block.into(),
