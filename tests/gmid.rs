@@ -225,7 +225,7 @@ fn a_device_at_the_reference_width_reads_the_table_and_a_wider_one_its_density_o
     assert_eq!(p.id_w, c[1].id_w * 4.0);
 }
 
-use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable};
+use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable, NMOS};
 
 fn stack_table() -> StackTable { StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap() }
 
@@ -275,10 +275,12 @@ fn a_garbled_or_missing_stack_table_fails_to_load() {
 #[test]
 fn the_stack_entries_of_the_input_are_checked() {
     let i = Input::parse(&input()).unwrap();
-    assert_eq!(i.stacks, vec![Stack { segments: 3, l_um: 1.0 }]);
+    assert_eq!(i.stacks, vec![Stack::new(NMOS, 3, 1.0), Stack::new(NMOS, 2, 10.0), Stack::new("sg13_lv_pmos", 2, 10.0)]);
     assert_eq!(i.stacks[0].name(), "sg13_lv_nmos_s3x1");
-    assert_eq!(Stack { segments: 6, l_um: 0.5 }.name(), "sg13_lv_nmos_s6x0p5");
-    let with = |entry: &str| input().replace("stacks = [{ segments = 3, l_um = 1.0 }]", entry);
+    assert_eq!(Stack::new(NMOS, 6, 0.5).name(), "sg13_lv_nmos_s6x0p5");
+    let list = input().lines().skip_while(|l| !l.starts_with("stacks = [")).take_while(|l| *l != "]").collect::<Vec<_>>().join("\n") + "\n]";
+    let with = |entry: &str| input().replace(&list, entry);
+    assert_eq!(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0 }]")).unwrap().stacks.len(), 1);
     assert!(Input::parse(&with("")).unwrap().stacks.is_empty());
     assert!(err(Input::parse(&with("stacks = [{ segments = 0, l_um = 1.0 }]"))).contains("at least 2 segments, not 0"));
     assert!(err(Input::parse(&with("stacks = [{ segments = 1, l_um = 1.0 }]"))).contains("at least 2 segments, not 1"));
@@ -293,8 +295,8 @@ fn the_stack_entries_of_the_input_are_checked() {
 #[test]
 fn the_deck_of_a_three_segment_stack_puts_them_in_series_with_the_bulk_on_the_source() {
     let i = Input::parse(&input()).unwrap();
-    let s = Stack { segments: 3, l_um: 1.0 };
-    let job = Job { device: Stack::DEVICE.into(), corner: "tt".into(), temp_c: 27, stack: Some(s) };
+    let s = Stack::new(NMOS, 3, 1.0);
+    let job = Job { device: NMOS.into(), corner: "tt".into(), temp_c: 27, stack: Some(s.clone()) };
     assert_eq!(job.tag(), "sg13_lv_nmos_s3x1_tt_27");
     let d = stack::deck(&i, &s, &job);
     assert!(d.contains(
@@ -326,7 +328,7 @@ fn a_stack_point_takes_the_top_segments_current_and_the_sum_of_the_gate_capacita
     let dir = std::env::temp_dir().join(format!("ilogsizer-stack-parse-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     let i = Input::parse(&input().replace("vgs_start = -0.2", "vgs_start = 0.0").replace("vgs_stop = 1.2", "vgs_stop = 0.02")).unwrap();
-    let s = Stack { segments: 2, l_um: 1.0 };
+    let s = Stack::new(NMOS, 2, 1.0);
     // Per VGS: top segment (ids gm gds gmb cgg cgs cgd), then the bottom one.
     let line = |v: f64| format!("{v} 1e-8 3e-7 1e-9 4e-8 7e-15 2e-16 1e-18 1.0001e-8 3e-7 5e-7 0 8e-15 3e-16 2e-18\n");
     for k in 0..i.vds.len() {

@@ -1,5 +1,5 @@
-//! Series stacks of sg13_lv_nmos as devices of their own: the sweep's deck, the stack's
-//! small-signal values from its segments, and the tables the sizer reads.
+//! Series stacks of sg13_lv_nmos or sg13_lv_pmos as devices of their own: the sweep's deck,
+//! the stack's small-signal values from its segments, and the tables the sizer reads.
 
 use std::path::Path;
 
@@ -7,27 +7,37 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
 use super::interp::Point;
-use super::sweep::{fmt_num, Input, Job};
+use super::sweep::{fmt_num, Input, Job, DEVICES};
 use super::table::{file_name, width_file_name, Raw, Table, WidthTable};
 use crate::kit::rules::{MOS_L_MAX, MOS_L_MIN};
 
 /// The operating-point values read from PSP per segment.
 pub const SEGMENT_VARS: [&str; 7] = ["ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd"];
 
-/// N segments of sg13_lv_nmos of length l each, same width, gates common, drain to source
-/// in series, the bulk of every segment on the stack's source.
-#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+/// N segments of one device of length l each, same width, gates common, drain to source in
+/// series, the bulk of every segment on the stack's source.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Stack {
+    #[serde(default = "default_device")]
+    pub device: String,
     pub segments: usize,
     /// Length of one segment, um.
     pub l_um: f64,
 }
 
+fn default_device() -> String { NMOS.to_string() }
+
+pub const NMOS: &str = "sg13_lv_nmos";
+pub const PMOS: &str = "sg13_lv_pmos";
+
 impl Stack {
-    pub const DEVICE: &'static str = "sg13_lv_nmos";
+    pub fn new(device: &str, segments: usize, l_um: f64) -> Stack { Stack { device: device.to_string(), segments, l_um } }
 
     pub fn check(&self) -> Result<()> {
+        if !DEVICES.contains(&self.device.as_str()) {
+            bail!("stack device {} is not one of {}", self.device, DEVICES.join(", "));
+        }
         if self.segments < 2 {
             bail!("a stack needs at least 2 segments, not {}", self.segments);
         }
@@ -40,7 +50,10 @@ impl Stack {
 
     /// The stack's name in file names: sg13_lv_nmos_s3x1 for 3 segments of 1 um, a
     /// decimal point written p (s6x0p5).
-    pub fn name(&self) -> String { format!("{}_s{}x{}", Self::DEVICE, self.segments, fmt_num(self.l_um).replace('.', "p")) }
+    pub fn name(&self) -> String { format!("{}_s{}x{}", self.device, self.segments, fmt_num(self.l_um).replace('.', "p")) }
+
+    /// -1 for a pMOS, swept below its source, else 1.
+    pub fn sign(&self) -> f64 { if self.device == PMOS { -1.0 } else { 1.0 } }
 
     /// Total drawn length N l, um.
     pub fn total_length_um(&self) -> f64 { self.segments as f64 * self.l_um }
@@ -49,12 +62,13 @@ impl Stack {
     pub fn construction(&self) -> String {
         format!(
             "stack of {} {} segments of l = {} um ({} um in all), gates common, drain to source in series, bulk of every segment on the stack's source",
-            self.segments, Self::DEVICE, fmt_num(self.l_um), fmt_num(self.total_length_um())
+            self.segments, self.device, fmt_num(self.l_um), fmt_num(self.total_length_um())
         )
     }
 }
 
-/// The instance lines of one stack: segment 1 at the drain, segment N at the source.
+/// The instance lines of one stack: segment 1 at the drain, segment N at the source (0 V,
+/// the top of a pMOS stack).
 fn instances(prefix: &str, stack: &Stack, w_um: f64) -> String {
     let mut s = String::new();
     for k in 1..=stack.segments {
@@ -62,19 +76,21 @@ fn instances(prefix: &str, stack: &Stack, w_um: f64) -> String {
         let bottom = if k == stack.segments { "0".to_string() } else { format!("{prefix}{k}") };
         s.push_str(&format!(
             "x{prefix}{k} {top} g {bottom} 0 {} w={}u l={}u ng=1 m=1\n",
-            Stack::DEVICE, fmt_num(w_um), fmt_num(stack.l_um)
+            stack.device, fmt_num(w_um), fmt_num(stack.l_um)
         ));
     }
     s
 }
 
 /// The ngspice deck of one stack at a corner and temperature: the stack at the reference
-/// width (instances xs1..xsN), then one stack per other width (xw{j}s1..).
+/// width (instances xs1..xsN), then one stack per other width (xw{j}s1..). A pMOS stack is
+/// swept as the single pMOS is, with negative gate and drain voltages.
 pub fn deck(i: &Input, stack: &Stack, job: &Job) -> String {
+    let s = stack.sign();
     let mut d = String::new();
     d.push_str(&format!(
         "* gm/ID sweep of a stack of {} {} segments of {} um at mos_{}, {} degC, bulk of every segment on the stack's source (written by ilogsizer gmid)\n",
-        stack.segments, Stack::DEVICE, fmt_num(stack.l_um), job.corner, job.temp_c
+        stack.segments, stack.device, fmt_num(stack.l_um), job.corner, job.temp_c
     ));
     d.push_str(&format!(".lib cornerMOSlv.lib mos_{}\n", job.corner));
     d.push_str(&format!(".temp {}\n", job.temp_c));
@@ -85,11 +101,11 @@ pub fn deck(i: &Input, stack: &Stack, job: &Job) -> String {
     }
     d.push_str(".control\nset num_threads=1\nset wr_singlescale\noption numdgt=8\n");
     let vecs = segment_vectors(stack);
-    let wvecs = width_vectors(i);
+    let wvecs = width_vectors(i, stack);
     d.push_str(&format!("save {} {}\n", vecs.join(" "), wvecs.join(" ")));
     for (j, vds) in i.vds.iter().enumerate() {
-        d.push_str(&format!("alter vd dc = {}\n", fmt_num(*vds)));
-        d.push_str(&format!("dc vg {} {} {}\n", fmt_num(i.vgs_start), fmt_num(i.vgs_stop), fmt_num(i.vgs_step)));
+        d.push_str(&format!("alter vd dc = {}\n", fmt_num(s * vds)));
+        d.push_str(&format!("dc vg {} {} {}\n", fmt_num(s * i.vgs_start), fmt_num(s * i.vgs_stop), fmt_num(s * i.vgs_step)));
         d.push_str(&format!("wrdata vds{j}.txt {}\n", vecs.join(" ")));
         if (vds - i.width_vds).abs() < 1e-12 {
             d.push_str(&format!("wrdata width.txt {}\n", wvecs.join(" ")));
@@ -103,28 +119,30 @@ fn segment_vectors(stack: &Stack) -> Vec<String> {
     let mut v = Vec::new();
     for k in 1..=stack.segments {
         for var in SEGMENT_VARS {
-            v.push(format!("@n.xs{k}.n{}[{var}]", Stack::DEVICE));
+            v.push(format!("@n.xs{k}.n{}[{var}]", stack.device));
         }
     }
     v
 }
 
 /// The top segment's current of each width's stack, in the order of widths_um.
-fn width_vectors(i: &Input) -> Vec<String> {
+fn width_vectors(i: &Input, stack: &Stack) -> Vec<String> {
     i.widths_um
         .iter()
         .enumerate()
         .map(|(j, w)| {
             if *w == i.width_um {
-                format!("@n.xs1.n{}[ids]", Stack::DEVICE)
+                format!("@n.xs1.n{}[ids]", stack.device)
             } else {
-                format!("@n.xw{j}s1.n{}[ids]", Stack::DEVICE)
+                format!("@n.xw{j}s1.n{}[ids]", stack.device)
             }
         })
         .collect()
 }
 
-/// One segment's PSP values, as ngspice gives them (nMOS: positive in normal operation).
+/// One segment's PSP values, as ngspice gives them. PSP reports a pMOS in its own sense
+/// (ids the source-to-drain current, gm, gds and gmb against VSG, VSD and VSB), so both
+/// kinds are positive in normal operation and chain the same way.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Segment {
     pub ids: f64,
@@ -181,7 +199,7 @@ pub fn parse(i: &Input, stack: &Stack, dir: &Path) -> Result<Vec<Raw>> {
                 })
                 .collect();
             let (gm, gds) = small_signal(&seg);
-            let vgs = (v[0] * 1e6).round() / 1e6 + 0.0;
+            let vgs = (stack.sign() * v[0] * 1e6).round() / 1e6 + 0.0;
             if !(gm.is_finite() && gds.is_finite()) {
                 bail!("{}:{}: the stack's gm or gds is not finite at VGS = {vgs} V", path.display(), ln + 1);
             }
@@ -209,11 +227,16 @@ pub struct StackTable {
 }
 
 impl StackTable {
-    /// Reads TABLES/NAME_CORNER_TEMP.csv and TABLES/widths/NAME_CORNER_TEMP.csv of the stack.
-    /// A missing or garbled file, a table of another segment length or one whose header
-    /// does not name the stack's construction is an error.
+    /// The sg13_lv_nmos stack of `segments` of `l_um`, as `load_device`.
     pub fn load(tables: &Path, segments: usize, l_um: f64, process: &str, temp_c: i32) -> Result<StackTable> {
-        let stack = Stack { segments, l_um };
+        StackTable::load_device(tables, NMOS, segments, l_um, process, temp_c)
+    }
+
+    /// Reads TABLES/NAME_CORNER_TEMP.csv and TABLES/widths/NAME_CORNER_TEMP.csv of the stack.
+    /// A device other than the tables', a missing or garbled file, a table of another
+    /// segment length or one whose header does not name the stack's construction is an error.
+    pub fn load_device(tables: &Path, device: &str, segments: usize, l_um: f64, process: &str, temp_c: i32) -> Result<StackTable> {
+        let stack = Stack::new(device, segments, l_um);
         stack.check()?;
         let path = tables.join(file_name(&stack.name(), process, temp_c));
         let table = Table::read(&path)?;

@@ -42,7 +42,7 @@ pub struct Input {
     pub plateau_vds: f64,
     pub ic_floor: f64,
     pub workers: usize,
-    /// Series stacks of sg13_lv_nmos, each swept as a device of its own.
+    /// Series stacks of sg13_lv_nmos or sg13_lv_pmos, each swept as a device of its own.
     #[serde(default)]
     pub stacks: Vec<Stack>,
 }
@@ -125,7 +125,7 @@ pub struct Job {
 
 impl Job {
     /// The device's name in file names.
-    pub fn name(&self) -> String { self.stack.map_or_else(|| self.device.clone(), |s| s.name()) }
+    pub fn name(&self) -> String { self.stack.as_ref().map_or_else(|| self.device.clone(), |s| s.name()) }
 
     pub fn tag(&self) -> String { file_name(&self.name(), &self.corner, self.temp_c).trim_end_matches(".csv").to_string() }
 }
@@ -193,8 +193,8 @@ fn width_vectors(i: &Input, device: &str) -> Vec<String> {
 /// The width table from width.txt: per length, width and VGS, the ratio of ID/W at that
 /// width to ID/W at the reference width.
 pub fn parse_widths(i: &Input, job: &Job, dir: &Path) -> Result<Vec<WidthRow>> {
-    match job.stack {
-        Some(st) => read_widths(i, &[st.l_um], 1.0, dir),
+    match &job.stack {
+        Some(st) => read_widths(i, &[st.l_um], st.sign(), dir),
         None => read_widths(i, &i.lengths_um, if job.device == "sg13_lv_pmos" { -1.0 } else { 1.0 }, dir),
     }
 }
@@ -300,9 +300,9 @@ fn sweep_lines(i: &Input, job: &Job) -> Vec<String> {
         Some(s) => vec![
             format!("sweep: l = {} um per segment, {grid}", fmt_num(s.l_um)),
             format!(
-                "columns: l_um is the segment length l; a square is W/({} l); n = 1/(UT max gm/ID); ispec_a per square where gm/ID = 0.618 of its plateau; ic = id_a/(ispec_a W/({} l)); \
+                "columns: {}l_um is the segment length l; a square is W/({} l); n = 1/(UT max gm/ID); ispec_a per square where gm/ID = 0.618 of its plateau; ic = id_a/(ispec_a W/({} l)); \
                  id_a of the top segment; gm_s and gds_s of the whole stack, solved from the segments' PSP gm, gds and gmb; cgg_f summed over the segments, cgs_f of the bottom one, cgd_f of the top one",
-                s.segments, s.segments
+                if s.sign() < 0.0 { "magnitudes (VSG, VSD, |ID|); " } else { "" }, s.segments, s.segments
             ),
         ],
     }
@@ -389,7 +389,7 @@ pub fn run_all(i: &Input, pdk_root: &Path, runs: &Path, out: &Path, command: &st
     for s in &i.stacks {
         for c in &i.corners {
             for &t in &i.temps {
-                jobs.push_back(Job { device: Stack::DEVICE.to_string(), corner: c.clone(), temp_c: t, stack: Some(*s) });
+                jobs.push_back(Job { device: s.device.clone(), corner: c.clone(), temp_c: t, stack: Some(s.clone()) });
             }
         }
     }
