@@ -7,7 +7,7 @@ use std::path::Path;
 
 use ilogsizer::gmid::isolbox;
 use ilogsizer::gmid::sweep::{deck, Input, Job};
-use ilogsizer::gmid::table::{derive, plateau, ut, Raw, Table};
+use ilogsizer::gmid::table::{derive, derive_stack, plateau, ut, Raw, Table};
 
 fn good() -> Table { Table::read(Path::new("tests/cases/gmid/good/sg13_lv_nmos_tt_27.csv")).unwrap() }
 
@@ -334,7 +334,8 @@ fn a_stack_point_takes_the_top_segments_current_and_the_sum_of_the_gate_capacita
     for k in 0..i.vds.len() {
         std::fs::write(dir.join(format!("vds{k}.txt")), line(0.0) + &line(0.02)).unwrap();
     }
-    let raw = stack::parse(&i, &s, &dir).unwrap();
+    let (raw, split_vgs) = stack::parse(&i, &s, &dir).unwrap();
+    assert_eq!(split_vgs, f64::NEG_INFINITY);
     assert_eq!(raw.len(), 2 * i.vds.len());
     let r = raw[1];
     assert_eq!((r.l_um, r.w_um, r.vgs_v, r.id_a), (1.0, 5.0, 0.02, 1e-8));
@@ -344,7 +345,33 @@ fn a_stack_point_takes_the_top_segments_current_and_the_sum_of_the_gate_capacita
         Segment { ids: 1e-8, gm: 3e-7, gds: 5e-7, gmb: 0.0, cgg: 0.0, cgs: 0.0, cgd: 0.0 },
     ]);
     assert_eq!((r.gm_s, r.gds_s), (gm, gds));
+
+    // At the plateau's VDS (0.6 V, the fourth file) the bottom segment carries 3 % more at
+    // VGS = 0: gate leakage into the inner node.
+    let leaky = "0 1e-8 3e-7 1e-9 4e-8 7e-15 2e-16 1e-18 1.03e-8 3e-7 5e-7 0 8e-15 3e-16 2e-18\n".to_string() + &line(0.02);
+    std::fs::write(dir.join("vds3.txt"), &leaky).unwrap();
+    assert_eq!(stack::parse(&i, &s, &dir).unwrap().1, 0.0);
+    std::fs::write(dir.join("vds0.txt"), &leaky).unwrap();
+    std::fs::write(dir.join("vds3.txt"), line(0.0) + &line(0.02)).unwrap();
+    assert_eq!(stack::parse(&i, &s, &dir).unwrap().1, f64::NEG_INFINITY);
+
     std::fs::write(dir.join("vds0.txt"), line(0.0)).unwrap();
     assert!(err(stack::parse(&i, &s, &dir)).contains("1 points where the sweep has 2"));
     std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn a_stacks_plateau_is_read_only_where_its_segments_carry_one_current() {
+    // Under VGS = 0.1 V the top segment's gm/ID climbs towards 1/UT as leakage at the
+    // inner node takes a growing share of the current.
+    let mut raw = ekv(1.2, 8e-7, 27.0);
+    for r in raw.iter_mut().filter(|r| r.vgs_v < 0.1 && r.vgs_v > -0.15) {
+        r.gm_s *= 1.0 + 1.5 * (0.1 - r.vgs_v);
+    }
+    let all = derive_stack(&raw, 2, f64::NEG_INFINITY, 27.0, 0.6, 0.005).unwrap();
+    assert!(all[0].n < 1.1, "n {}", all[0].n);
+    let rows = derive_stack(&raw, 2, 0.1, 27.0, 0.6, 0.005).unwrap();
+    assert!((rows[0].n - 1.2).abs() < 0.012, "n {}", rows[0].n);
+    let e = err(derive_stack(&raw, 2, 0.3, 27.0, 0.6, 0.005));
+    assert!(e.contains("above the floor 0.005"), "{e}");
 }

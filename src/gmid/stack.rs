@@ -11,6 +11,10 @@ use super::sweep::{fmt_num, Input, Job, DEVICES};
 use super::table::{file_name, width_file_name, Raw, Table, WidthTable};
 use crate::kit::rules::{MOS_L_MAX, MOS_L_MIN};
 
+/// The largest difference between the segments' channel currents, relative to the top
+/// segment's, that still counts as one current through the stack.
+pub const CURRENT_SPREAD: f64 = 0.02;
+
 /// The operating-point values read from PSP per segment.
 pub const SEGMENT_VARS: [&str; 7] = ["ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd"];
 
@@ -172,12 +176,14 @@ pub fn small_signal(segments: &[Segment]) -> (f64, f64) {
 /// The stack's points from the sweep's wrdata files: ID of the top segment, gm and gds of
 /// the whole stack, cgg summed over the segments, cgs of the bottom segment and cgd of the
 /// top one (the internal nodes held, as PSP gives each segment's own). l_um holds the
-/// segment length.
-pub fn parse(i: &Input, stack: &Stack, dir: &Path) -> Result<Vec<Raw>> {
+/// segment length. Also returns the highest VGS at the plateau's VDS where the segments'
+/// currents differ by more than CURRENT_SPREAD (minus infinity where they never do).
+pub fn parse(i: &Input, stack: &Stack, dir: &Path) -> Result<(Vec<Raw>, f64)> {
     let nv = SEGMENT_VARS.len();
     let ncol = 1 + stack.segments * nv;
     let nvgs = ((i.vgs_stop - i.vgs_start) / i.vgs_step).round() as usize + 1;
     let mut out = Vec::with_capacity(i.vds.len() * nvgs);
+    let mut split_vgs = f64::NEG_INFINITY;
     for (j, &vds) in i.vds.iter().enumerate() {
         let path = dir.join(format!("vds{j}.txt"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
@@ -203,6 +209,10 @@ pub fn parse(i: &Input, stack: &Stack, dir: &Path) -> Result<Vec<Raw>> {
             if !(gm.is_finite() && gds.is_finite()) {
                 bail!("{}:{}: the stack's gm or gds is not finite at VGS = {vgs} V", path.display(), ln + 1);
             }
+            let spread = seg.iter().map(|s| (s.ids - seg[0].ids).abs()).fold(0.0, f64::max) / seg[0].ids.abs();
+            if (vds - i.plateau_vds).abs() < 1e-12 && !(spread <= CURRENT_SPREAD) {
+                split_vgs = split_vgs.max(vgs);
+            }
             out.push(Raw {
                 l_um: stack.l_um, w_um: i.width_um, vds_v: vds, vgs_v: vgs,
                 id_a: seg[0].ids.abs(), gm_s: gm.abs(), gds_s: gds.abs(),
@@ -214,7 +224,7 @@ pub fn parse(i: &Input, stack: &Stack, dir: &Path) -> Result<Vec<Raw>> {
             bail!("{}: {rows} points where the sweep has {nvgs}", path.display());
         }
     }
-    Ok(out)
+    Ok((out, split_vgs))
 }
 
 /// A stack's gm/ID table and width table at one corner and temperature, as the sizer reads

@@ -339,11 +339,14 @@ pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[Stri
             bail!("{}: ngspice said '{}'; see {}", job.tag(), line.trim(), dir.join("ngspice.log").display());
         }
     }
-    let (raw, segments) = match &job.stack {
-        Some(s) => (stack::parse(i, s, dir)?, s.segments),
-        None => (parse(i, job, dir)?, 1),
+    let (raw, segments, split_vgs) = match &job.stack {
+        Some(s) => {
+            let (raw, split_vgs) = stack::parse(i, s, dir)?;
+            (raw, s.segments, split_vgs)
+        }
+        None => (parse(i, job, dir)?, 1, f64::NEG_INFINITY),
     };
-    let rows = derive_stack(&raw, segments, job.temp_c as f64, i.plateau_vds, i.ic_floor).with_context(|| job.tag())?;
+    let rows = derive_stack(&raw, segments, split_vgs, job.temp_c as f64, i.plateau_vds, i.ic_floor).with_context(|| job.tag())?;
     let mut h = header.to_vec();
     h.extend(sweep_lines(i, job));
     let mut hw = h.clone();

@@ -92,12 +92,13 @@ pub fn file_name(device: &str, corner: &str, temp_c: i32) -> String {
 /// Ispec where gm/ID falls to 2/(1 + sqrt 5) of it. Fails when a length has no point at
 /// that VDS, when gm/ID never falls that far, or when the sweep stops above `ic_floor`.
 pub fn derive(raw: &[Raw], temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Result<Vec<Row>> {
-    derive_stack(raw, 1, temp_c, plateau_vds, ic_floor)
+    derive_stack(raw, 1, f64::NEG_INFINITY, temp_c, plateau_vds, ic_floor)
 }
 
 /// As `derive`, for a stack of `segments` in series whose l_um is the segment length: a
-/// square is W over the total length.
-pub fn derive_stack(raw: &[Raw], segments: usize, temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Result<Vec<Row>> {
+/// square is W over the total length. The plateau is looked for above `split_vgs` only,
+/// where every segment still carries the same current.
+pub fn derive_stack(raw: &[Raw], segments: usize, split_vgs: f64, temp_c: f64, plateau_vds: f64, ic_floor: f64) -> Result<Vec<Row>> {
     let count = segments as f64;
     let mut lengths: Vec<f64> = raw.iter().map(|r| r.l_um).collect();
     lengths.sort_by(|a, b| a.partial_cmp(b).unwrap());
@@ -111,7 +112,10 @@ pub fn derive_stack(raw: &[Raw], segments: usize, temp_c: f64, plateau_vds: f64,
         }
         curve.sort_by(|a, b| a.vgs_v.partial_cmp(&b.vgs_v).unwrap());
         let gmid: Vec<f64> = curve.iter().map(|r| r.gm_s / r.id_a).collect();
-        let (ipk, peak, valid_from) = plateau(&gmid, u).ok_or_else(|| anyhow!("L = {l} um: gm/ID has no plateau"))?;
+        let start = curve.iter().position(|r| r.vgs_v > split_vgs).unwrap_or(curve.len());
+        let (ipk, peak, valid_from) = plateau(&gmid[start..], u)
+            .map(|(i, g, low)| (i + start, g, low + start))
+            .ok_or_else(|| anyhow!("L = {l} um: gm/ID has no plateau"))?;
         let n = 1.0 / (u * peak);
         let target = peak * 2.0 / (1.0 + 5f64.sqrt());
         // First fall through the target above the plateau, interpolated in VGS.
