@@ -1,14 +1,15 @@
 //! The second simulation of the gm/ID tables: separate two-point DC decks run in ngspice
 //! against the committed tables (tests/cases/gmid/two_point.sp, sg13_lv_nmos W/L = 5u/5u at
 //! 2.5 nA and 25 nA; tests/cases/gmid/stack_two_point.sp, the 3 x 1 um stack at W = 5 um,
-//! 4 nA and 40 nA; VDS = 0.6 V, tt 27 degC, about IC 0.003 and 0.03). VGS at each current
-//! and the two-point n must agree within 2 %: tight enough to catch a factor of 2 in a
-//! current or UT in place of n UT. Needs ngspice and PDK_ROOT; a missing tool or kit fails.
+//! 4 nA and 40 nA; tests/cases/gmid/pstack_two_point.sp, the 2 x 10 um pMOS stack at
+//! W = 5 um, 0.2 nA and 2 nA; VDS = 0.6 V, tt 27 degC, about IC 0.003 to 0.04). VGS at each
+//! current and the two-point n must agree within 2 %: tight enough to catch a factor of 2 in
+//! a current or UT in place of n UT. Needs ngspice and PDK_ROOT; a missing tool or kit fails.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use ilogsizer::gmid::stack::StackTable;
+use ilogsizer::gmid::stack::{StackTable, PMOS};
 use ilogsizer::gmid::table::{ut, Table};
 
 fn value(log: &str, name: &str) -> f64 {
@@ -73,6 +74,24 @@ fn the_stack_two_point_deck_agrees_with_the_stack_table() {
     let close = |a: f64, b: f64| (a - b).abs() <= 0.02 * b.abs();
     assert!(close(p1.vgs_v, vgs1), "VGS at 4 nA: table {} V, deck {vgs1} V", p1.vgs_v);
     assert!(close(p2.vgs_v, vgs2), "VGS at 40 nA: table {} V, deck {vgs2} V", p2.vgs_v);
+    assert!(close(n_table, n), "two-point n: table {n_table}, deck {n}");
+    assert!(s.n() <= n && n <= 1.05 * s.n(), "plateau n {}, two-point n {n}", s.n());
+}
+
+#[test]
+fn the_pmos_stack_two_point_deck_agrees_with_its_table() {
+    let log = run_deck("pstack_two_point.sp");
+    let (vsg1, vsg2, n) = (value(&log, "vsg1"), value(&log, "vsg2"), value(&log, "n"));
+
+    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 10.0, "tt", 27).unwrap();
+    let p1 = s.at_device(5.0, 0.6, 0.2e-9).unwrap();
+    let p2 = s.at_device(5.0, 0.6, 2e-9).unwrap();
+    let n_table = (p2.vgs_v - p1.vgs_v) / (ut(27.0) * 10f64.ln());
+    eprintln!("deck: VSG {vsg1:.5} V, {vsg2:.5} V, n {n:.4}; pMOS stack table: VSG {:.5} V, {:.5} V, n {n_table:.4}, plateau n {:.4}",
+        p1.vgs_v, p2.vgs_v, s.n());
+    let close = |a: f64, b: f64| (a - b).abs() <= 0.02 * b.abs();
+    assert!(close(p1.vgs_v, vsg1), "VSG at 0.2 nA: table {} V, deck {vsg1} V", p1.vgs_v);
+    assert!(close(p2.vgs_v, vsg2), "VSG at 2 nA: table {} V, deck {vsg2} V", p2.vgs_v);
     assert!(close(n_table, n), "two-point n: table {n_table}, deck {n}");
     assert!(s.n() <= n && n <= 1.05 * s.n(), "plateau n {}, two-point n {n}", s.n());
 }
