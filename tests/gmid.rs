@@ -225,7 +225,7 @@ fn a_device_at_the_reference_width_reads_the_table_and_a_wider_one_its_density_o
     assert_eq!(p.id_w, c[1].id_w * 4.0);
 }
 
-use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable, NMOS};
+use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable, NMOS, PMOS};
 
 fn stack_table() -> StackTable { StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap() }
 
@@ -247,6 +247,41 @@ fn the_stack_table_reads_back() {
     let p = s.at_device(5.0, 0.6, r.id_w * 5.0).unwrap();
     assert_eq!((p.vgs_v, p.gm_id, p.cgg_w), (r.vgs_v, r.gm_id, r.cgg_f / 5.0));
     assert!((r.ic - r.id_a / (s.ispec() * 5.0 / 3.0)).abs() < 1e-4 * r.ic);
+}
+
+#[test]
+fn the_pmos_stack_table_reads_back() {
+    let path = Path::new("tables/sg13_lv_pmos_s2x10_tt_27.csv");
+    assert_eq!(Table::read(path).unwrap().to_csv(), std::fs::read_to_string(path).unwrap());
+    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 10.0, "tt", 27).unwrap();
+    assert_eq!(s.stack.name(), "sg13_lv_pmos_s2x10");
+    assert_eq!(s.table.device, "sg13_lv_pmos_s2x10");
+    assert_eq!(s.table.lengths(), vec![10.0]);
+    assert_eq!(s.table.rows.len(), 5 * 71);
+    assert!(s.table.header.iter().any(|h| h.contains("stack of 2 sg13_lv_pmos segments of l = 10 um (20 um in all)")));
+    assert!(s.table.header.iter().any(|h| h.contains("magnitudes (VSG, VSD, |ID|)")));
+    assert!(s.n() > 1.1 && s.n() < 1.4, "n {}", s.n());
+    assert!(s.ispec() > 0.05e-6 && s.ispec() < 0.5e-6, "Ispec {}", s.ispec());
+    assert_eq!(s.squares(5.0), 0.25);
+    // VSG stored as a magnitude: the current rises with it.
+    let c = s.table.curve(10.0, 0.6);
+    assert!(c.windows(2).skip(30).all(|w| w[1].vgs_v > w[0].vgs_v && w[1].id_a > w[0].id_a));
+    let r = *c[40];
+    let p = s.at_device(5.0, 0.6, r.id_w * 5.0).unwrap();
+    assert_eq!((p.vgs_v, p.gm_id, p.cgg_w), (r.vgs_v, r.gm_id, r.cgg_f / 5.0));
+    assert!(s.widths.ratio(10.0, 20.0, 0.3).unwrap() > 0.0);
+    // The nMOS stack of the same size is a table of its own.
+    let n = StackTable::load(Path::new("tables"), 2, 10.0, "tt", 27).unwrap();
+    assert_eq!(n.stack.name(), "sg13_lv_nmos_s2x10");
+    assert!(n.ispec() > 2.0 * s.ispec());
+}
+
+#[test]
+fn a_stack_of_a_device_the_tables_do_not_cover_fails() {
+    let e = err(StackTable::load_device(Path::new("tables"), "nokit", 2, 10.0, "tt", 27));
+    assert!(e.contains("stack device nokit is not one of sg13_lv_nmos, sg13_lv_pmos"), "{e}");
+    let e = err(StackTable::load_device(Path::new("tables"), PMOS, 3, 1.0, "tt", 27));
+    assert!(e.contains("reading gm/ID table") && e.contains("sg13_lv_pmos_s3x1_tt_27.csv"), "{e}");
 }
 
 #[test]
@@ -290,6 +325,14 @@ fn the_stack_entries_of_the_input_are_checked() {
     assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0, w_um = 5.0 }]"))).contains("unknown field `w_um`"));
     assert!(err(Input::parse(&with("stacks = [{ segments = 3 }]"))).contains("missing field `l_um`"));
     assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0 }, { segments = 3, l_um = 1.0 }]"))).contains("listed twice"));
+    let p = Input::parse(&with("stacks = [{ segments = 2, l_um = 10.0 }, { device = \"sg13_lv_pmos\", segments = 2, l_um = 10.0 }]")).unwrap();
+    assert_eq!(p.stacks[1].device, PMOS);
+    assert_eq!(p.stacks[1].name(), "sg13_lv_pmos_s2x10");
+    assert_eq!(p.stacks[0].device, NMOS);
+    let e = err(Input::parse(&with("stacks = [{ device = \"nokit\", segments = 2, l_um = 10.0 }]")));
+    assert!(e.contains("stack device nokit is not one of sg13_lv_nmos, sg13_lv_pmos"), "{e}");
+    assert!(err(Input::parse(&with("stacks = [{ device = 3, segments = 2, l_um = 10.0 }]"))).contains("garbled gm/ID input"));
+    assert!(err(Input::parse(&with("stacks = [{ device = \"sg13_lv_pmos\", segments = 2, l_um = 20.0 }]"))).contains("outside the kit's"));
 }
 
 #[test]
@@ -310,6 +353,43 @@ fn the_deck_of_a_three_segment_stack_puts_them_in_series_with_the_bulk_on_the_so
     assert!(d.contains("xw5s3 w5s2 g 0 0 sg13_lv_nmos w=20u l=1u"));
     assert!(d.contains("@n.xs3.nsg13_lv_nmos[gmb]") && d.contains("wrdata width.txt @n.xw0s1.nsg13_lv_nmos[ids]"));
     assert!(d.contains(".lib cornerMOSlv.lib mos_tt\n") && d.contains("alter vd dc = 0.6\n"));
+}
+
+#[test]
+fn the_deck_of_a_pmos_stack_sweeps_it_below_its_source() {
+    let i = Input::parse(&input()).unwrap();
+    let s = Stack::new(PMOS, 2, 10.0);
+    let job = Job { device: PMOS.into(), corner: "ss".into(), temp_c: -40, stack: Some(s.clone()) };
+    assert_eq!(job.tag(), "sg13_lv_pmos_s2x10_ss_m40");
+    let d = stack::deck(&i, &s, &job);
+    assert!(d.contains("xs1 d g s1 0 sg13_lv_pmos w=5u l=10u ng=1 m=1\nxs2 s1 g 0 0 sg13_lv_pmos w=5u l=10u ng=1 m=1\n"), "{d}");
+    assert!(d.contains("dc vg 0.2 -1.2 -0.02\n") && d.contains("alter vd dc = -0.6\n") && d.contains("alter vd dc = -0.1\n"), "{d}");
+    assert!(d.contains("@n.xs2.nsg13_lv_pmos[gmb]") && d.contains(".lib cornerMOSlv.lib mos_ss\n") && d.contains(".temp -40\n"));
+    assert!(!d.contains("nsg13_lv_nmos"));
+}
+
+/// The instance lines of a SPICE deck, split into fields.
+fn instances(deck: &str) -> Vec<Vec<String>> {
+    deck.lines().filter(|l| l.starts_with(['x', 'X'])).map(|l| l.split_whitespace().map(str::to_lowercase).collect()).collect()
+}
+
+#[test]
+fn the_pmos_stack_two_point_deck_is_two_segments_in_series_below_their_source() {
+    let d = std::fs::read_to_string("tests/cases/gmid/pstack_two_point.sp").unwrap();
+    let x = instances(&d);
+    assert_eq!(x.len(), 2, "{x:?}");
+    // Drain, gate, source, bulk: segment 1 at the drain, segment 2 at the stack's source.
+    let source = &x[1][3];
+    assert_eq!(source, "0");
+    assert_eq!(x[0][3], x[1][1], "the segments are not in series");
+    assert_ne!(x[0][3], "0");
+    assert!(x.iter().all(|f| f[2] == "g" && &f[4] == source && f[5] == "sg13_lv_pmos" && f[6] == "w=5u" && f[7] == "l=10u"), "{x:?}");
+    // Gate and drain below the source.
+    assert!(d.lines().any(|l| l.trim() == "vd d 0 -0.6"));
+    let sweep: Vec<f64> = d.lines().find_map(|l| l.strip_prefix("dc vg ")).unwrap().split_whitespace()
+        .map(|v| v.trim_end_matches('m').parse::<f64>().unwrap() * if v.ends_with('m') { 1e-3 } else { 1.0 }).collect();
+    assert!(sweep[0] <= 0.0 && sweep[1] < 0.0 && sweep[2] < 0.0, "{sweep:?}");
+    assert!(d.contains(".lib cornerMOSlv.lib mos_tt") && d.contains(".temp 27"));
 }
 
 #[test]
