@@ -117,18 +117,30 @@ same width, gates common, drain to source in series, and the bulk of every segme
 A stack keeps the area of one long device but not its low threshold, because every short segment has the
 higher threshold of the kit's short channels. Its n, VDS dependence and mismatch differ from a single device
 of the same total length too, so `ilogsizer gmid` sweeps each stack as a device of its own.
+The pMOS current mirrors are stacks too, of two 10 um segments of sg13_lv_pmos, because they need
+20 um for accuracy at low VSD and the models hold only up to 10 um per device (section pMOS stacks).
 
-designs/gmid.toml lists the stacks, nMOS only:
+designs/gmid.toml lists the stacks:
 
-    stacks = [{ segments = 3, l_um = 1.0 }]
+    stacks = [
+        { segments = 3, l_um = 1.0 },
+        { segments = 2, l_um = 10.0 },
+        { device = "sg13_lv_pmos", segments = 2, l_um = 10.0 },
+    ]
 
-segments must be at least 2, and l_um must lie within the kit's 0.13 to 10 um. Any other key fails the input.
+device is sg13_lv_nmos when it is left out, and any name other than sg13_lv_nmos and sg13_lv_pmos
+fails the input. segments must be at least 2, and l_um must lie within the kit's 0.13 to 10 um. Any other
+key fails the input.
 Each stack is swept at every corner and temperature of the input, at width_um, with the single devices'
 VDS list and VGS grid, and it gets a width table at widths_um and width_vds. The files are named after
 the stack, with a decimal point written p (6 segments of 0.5 um would be sg13_lv_nmos_s6x0p5):
 
     tables/sg13_lv_nmos_s3x1_CORNER_TEMP.csv
     tables/widths/sg13_lv_nmos_s3x1_CORNER_TEMP.csv
+    tables/sg13_lv_nmos_s2x10_CORNER_TEMP.csv
+    tables/widths/sg13_lv_nmos_s2x10_CORNER_TEMP.csv
+    tables/sg13_lv_pmos_s2x10_CORNER_TEMP.csv
+    tables/widths/sg13_lv_pmos_s2x10_CORNER_TEMP.csv
 
 The columns are those of the single devices. The header names the construction, and l_um holds the
 segment length, so a stack table has exactly one length and a lookup at any other (the total length
@@ -152,7 +164,8 @@ The operating-point columns describe the whole stack:
 
 The sizer reads a stack through src/gmid/stack.rs:
 
-    StackTable::load(tables: &Path, segments: usize, l_um: f64, process: &str, temp_c: i32) -> Result<StackTable>
+    StackTable::load(tables: &Path, segments: usize, l_um: f64, process: &str, temp_c: i32) -> Result<StackTable>   // sg13_lv_nmos
+    StackTable::load_device(tables: &Path, device: &str, segments: usize, l_um: f64, process: &str, temp_c: i32) -> Result<StackTable>
     StackTable::at_device(&self, w_um: f64, vds_v: f64, id: f64) -> Result<Point>   // vgs_v, gm_id, n, ic, cgg_w
     StackTable::n(&self) -> f64
     StackTable::ispec(&self) -> f64                                                 // per W/(N l)
@@ -206,6 +219,75 @@ four workers that each had their own scratch folder. A second pass gave the same
 With 200 samples a sigma is known to about 5 %, so the two do not differ. The kit's delvto sigma of
 3.9 mV um / sqrt(W L) gives 0.77 mV for the single device, and 1.34 mV per segment over sqrt 3 for the
 stack, the same figure.
+
+### pMOS stacks
+
+A pMOS stack is swept as the single pMOS is. Its source, the top terminal on the supply, is at 0 V with
+the bulk of every segment, because the drawn stack sits in one n-well on the supply. The gate and drain
+are driven below it, and the table holds magnitudes (VSG in vgs_v, VSD in vds_v, |ID| in id_a). PSP
+reports a pMOS in its own sense: ids is the source-to-drain current, and gm, gds and gmb are taken
+against VSG, VSD and VSB, all positive in normal operation. The segments therefore chain exactly as
+the nMOS segments do.
+
+We checked this in a scratch run of the 2 x 10 um stack (W = 5 um, VSD = 0.6 V, tt 27 degC) against
+central differences of the top segment's ids, 1 mV either side of VG or VD:
+
+| VSG | IC | gm, chain against difference | gds, chain against difference |
+|---|---|---|---|
+| 0.2 V | 0.0065 | -0.02 % | 1.63 pS against 0.57 pS (2.9 times) |
+| 0.4 V | 1.5 | -0.001 % | +0.12 % |
+| 0.6 V | 14 | 0.000 % | +0.01 % |
+
+gm agrees everywhere, and so does gds once the channel dominates (+3.6 % at 0.3 V, IC 0.14). At low
+current, PSP's gds is the derivative of the whole drain current, which includes the gate, GIDL and
+junction currents (ids_i in PSP103_module.include), while ids is the channel alone. The top segment's
+drain sees about 2.6 pS of this leakage conductance, and the chain passes it through the lower segment
+as if it were channel conductance. So the stack's gds_s under IC 0.1 lies between the channel's figure
+and that of the drain terminal (2.67 pS at 0.2 V). The single devices' gds_s carries the same leakage
+(2.7 pS against 0.08 pS from the channel for a single 10 um pMOS at VSG = 0.1 V). The same check on
+the 3 x 1 um nMOS stack gives 0.02 % for gm and gds at VGS = 0.1 V.
+
+Under a few tens of pA, gate leakage at the inner node takes part of the current, and the top segment
+no longer carries the same current as the bottom one (the bottom one carries 5.5 % more at ff -40 degC
+and VSG = 0.16 V). The top segment's gm/ID then climbs past its plateau towards 1/UT, and at -40 degC
+the plateau search took that climb for the plateau (n = 1.04 to 1.05). For a stack the search therefore
+starts above the highest VGS at which the segments' currents differ by more than 2 % (CURRENT_SPREAD in
+src/gmid/stack.rs). At ff -40 degC, the worst case, n then comes out 0.6 % under the single 20 um
+device's (1.1825 against 1.1896). The bound leaves the sweep's lowest IC on the plateau at 0.0035 for
+ff -40 degC, under the floor of 0.005. A 1 % bound would give 0.0079 and fail the sweep. The bound lies
+between 3 and 70 pA at W = 5 um over the nine corners. The nMOS stacks never reach it above their
+plateau, so their tables did not change. The rows under it stay in the table, and the reader still
+takes them while gm/ID stays under 1/UT.
+
+n and Ispec at VSD = 0.6 V of the 2 x 10 um pMOS stack against a single 20 um pMOS, both from the
+committed tables (the single device's L = 20 um rows of sg13_lv_pmos_CORNER_TEMP.csv), run of
+`ilogsizer gmid --out build/views` on branch pstack, ngspice-45, kit ihp-sg13g2 of 2024-10-14:
+
+| device | corner | n | Ispec per square | VSG at 1 nA, W = 5 um |
+|---|---|---|---|---|
+| 2 x 10 um pMOS stack | tt 27 degC | 1.2058 | 0.2005 uA | 235.13 mV |
+| single 20 um pMOS | tt 27 degC | 1.2087 | 0.1979 uA | 235.06 mV |
+| 2 x 10 um pMOS stack | ss -40 degC | 1.1858 | 0.1457 uA | 343.51 mV |
+| single 20 um pMOS | ss -40 degC | 1.1892 | 0.1444 uA | 343.31 mV |
+| 2 x 10 um pMOS stack | ff 85 degC | 1.2342 | 0.2633 uA | 122.15 mV |
+| single 20 um pMOS | ff 85 degC | 1.2336 | 0.2568 uA | 122.23 mV |
+
+Unlike the 3 x 1 um nMOS stack, the long segments keep the threshold of a long device. The stack's n
+is within 0.3 % of the single device's and its Ispec 0.9 to 2.5 % higher, and VSG agrees within 0.2 mV
+at 1 nA, also at VSD = 0.1 V (235.64 mV against 235.48 mV at tt 27 degC). The 2 x 10 um nMOS stack
+gives n = 1.2185 and 0.863 uA per square at tt 27 degC, against 1.2161 and 0.815 uA for a single
+20 um nMOS.
+
+The second simulation has one pMOS stack point as well. The deck tests/cases/gmid/pstack_two_point.sp
+sets the 2 x 10 um pMOS stack at W = 5 um, VSD = 0.6 V, mos_tt, 27 degC, with both bulks on the source,
+sweeps VG from 0 to -0.4 V in 0.1 mV steps and finds VSG at I1 = 0.2 nA and I2 = 2 nA (IC 0.004 and
+0.04). It runs in 0.19 s wall. tests/gmid_second.rs holds it to the committed table within 2 %:
+
+| figure | deck | pMOS stack table | difference |
+|---|---|---|---|
+| VSG1 at 0.2 nA | 184.529 mV | 184.650 mV | +0.121 mV |
+| VSG2 at 2 nA | 257.191 mV | 257.222 mV | +0.031 mV |
+| n | 1.2201 | 1.2186 (plateau 1.2058) | -0.12 % |
 
 ## Hand calculation of IC at one point
 
@@ -285,4 +367,5 @@ n is highest at L = 0.5 um and flattens above L = 2 um:
 table's 30 more devices per sweep (same run day): 1.8 s with 4 workers on 8 cores. With the 3 x 1 um
 stack's 9 sweeps (27 in all, run of 2026-12-23 while other jobs loaded the machine to a load average of
 8 to 14): 2.6 to 3.8 s with 4 workers, against 2.2 to 2.5 s for the same build without stacks; 9.6 s with
-1 worker and 2.5 s with 8.
+1 worker and 2.5 s with 8. With the two 2 x 10 um stacks' 18 more sweeps (45 in all, run of 2026-12-23
+at a load average of 1.2 to 1.6): 3.1 and 4.3 s in two runs with 4 workers.
