@@ -7,7 +7,7 @@ use std::path::Path;
 
 use ilogsizer::gmid::isolbox;
 use ilogsizer::gmid::sweep::{deck, Input, Job};
-use ilogsizer::gmid::table::{derive, plateau, ut, Raw, Table};
+use ilogsizer::gmid::table::{derive, derive_stack, plateau, ut, Raw, Table};
 
 fn good() -> Table { Table::read(Path::new("tests/cases/gmid/good/sg13_lv_nmos_tt_27.csv")).unwrap() }
 
@@ -225,7 +225,7 @@ fn a_device_at_the_reference_width_reads_the_table_and_a_wider_one_its_density_o
     assert_eq!(p.id_w, c[1].id_w * 4.0);
 }
 
-use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable};
+use ilogsizer::gmid::stack::{self, small_signal, Segment, Stack, StackTable, NMOS, PMOS};
 
 fn stack_table() -> StackTable { StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap() }
 
@@ -247,6 +247,41 @@ fn the_stack_table_reads_back() {
     let p = s.at_device(5.0, 0.6, r.id_w * 5.0).unwrap();
     assert_eq!((p.vgs_v, p.gm_id, p.cgg_w), (r.vgs_v, r.gm_id, r.cgg_f / 5.0));
     assert!((r.ic - r.id_a / (s.ispec() * 5.0 / 3.0)).abs() < 1e-4 * r.ic);
+}
+
+#[test]
+fn the_pmos_stack_table_reads_back() {
+    let path = Path::new("tables/sg13_lv_pmos_s2x10_tt_27.csv");
+    assert_eq!(Table::read(path).unwrap().to_csv(), std::fs::read_to_string(path).unwrap());
+    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 10.0, "tt", 27).unwrap();
+    assert_eq!(s.stack.name(), "sg13_lv_pmos_s2x10");
+    assert_eq!(s.table.device, "sg13_lv_pmos_s2x10");
+    assert_eq!(s.table.lengths(), vec![10.0]);
+    assert_eq!(s.table.rows.len(), 5 * 71);
+    assert!(s.table.header.iter().any(|h| h.contains("stack of 2 sg13_lv_pmos segments of l = 10 um (20 um in all)")));
+    assert!(s.table.header.iter().any(|h| h.contains("magnitudes (VSG, VSD, |ID|)")));
+    assert!(s.n() > 1.1 && s.n() < 1.4, "n {}", s.n());
+    assert!(s.ispec() > 0.05e-6 && s.ispec() < 0.5e-6, "Ispec {}", s.ispec());
+    assert_eq!(s.squares(5.0), 0.25);
+    // VSG stored as a magnitude: the current rises with it.
+    let c = s.table.curve(10.0, 0.6);
+    assert!(c.windows(2).skip(30).all(|w| w[1].vgs_v > w[0].vgs_v && w[1].id_a > w[0].id_a));
+    let r = *c[40];
+    let p = s.at_device(5.0, 0.6, r.id_w * 5.0).unwrap();
+    assert_eq!((p.vgs_v, p.gm_id, p.cgg_w), (r.vgs_v, r.gm_id, r.cgg_f / 5.0));
+    assert!(s.widths.ratio(10.0, 20.0, 0.3).unwrap() > 0.0);
+    // The nMOS stack of the same size is a table of its own.
+    let n = StackTable::load(Path::new("tables"), 2, 10.0, "tt", 27).unwrap();
+    assert_eq!(n.stack.name(), "sg13_lv_nmos_s2x10");
+    assert!(n.ispec() > 2.0 * s.ispec());
+}
+
+#[test]
+fn a_stack_of_a_device_the_tables_do_not_cover_fails() {
+    let e = err(StackTable::load_device(Path::new("tables"), "nokit", 2, 10.0, "tt", 27));
+    assert!(e.contains("stack device nokit is not one of sg13_lv_nmos, sg13_lv_pmos"), "{e}");
+    let e = err(StackTable::load_device(Path::new("tables"), PMOS, 3, 1.0, "tt", 27));
+    assert!(e.contains("reading gm/ID table") && e.contains("sg13_lv_pmos_s3x1_tt_27.csv"), "{e}");
 }
 
 #[test]
@@ -275,10 +310,12 @@ fn a_garbled_or_missing_stack_table_fails_to_load() {
 #[test]
 fn the_stack_entries_of_the_input_are_checked() {
     let i = Input::parse(&input()).unwrap();
-    assert_eq!(i.stacks, vec![Stack { segments: 3, l_um: 1.0 }]);
+    assert_eq!(i.stacks, vec![Stack::new(NMOS, 3, 1.0), Stack::new(NMOS, 2, 10.0), Stack::new("sg13_lv_pmos", 2, 10.0)]);
     assert_eq!(i.stacks[0].name(), "sg13_lv_nmos_s3x1");
-    assert_eq!(Stack { segments: 6, l_um: 0.5 }.name(), "sg13_lv_nmos_s6x0p5");
-    let with = |entry: &str| input().replace("stacks = [{ segments = 3, l_um = 1.0 }]", entry);
+    assert_eq!(Stack::new(NMOS, 6, 0.5).name(), "sg13_lv_nmos_s6x0p5");
+    let list = input().lines().skip_while(|l| !l.starts_with("stacks = [")).take_while(|l| *l != "]").collect::<Vec<_>>().join("\n") + "\n]";
+    let with = |entry: &str| input().replace(&list, entry);
+    assert_eq!(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0 }]")).unwrap().stacks.len(), 1);
     assert!(Input::parse(&with("")).unwrap().stacks.is_empty());
     assert!(err(Input::parse(&with("stacks = [{ segments = 0, l_um = 1.0 }]"))).contains("at least 2 segments, not 0"));
     assert!(err(Input::parse(&with("stacks = [{ segments = 1, l_um = 1.0 }]"))).contains("at least 2 segments, not 1"));
@@ -288,13 +325,21 @@ fn the_stack_entries_of_the_input_are_checked() {
     assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0, w_um = 5.0 }]"))).contains("unknown field `w_um`"));
     assert!(err(Input::parse(&with("stacks = [{ segments = 3 }]"))).contains("missing field `l_um`"));
     assert!(err(Input::parse(&with("stacks = [{ segments = 3, l_um = 1.0 }, { segments = 3, l_um = 1.0 }]"))).contains("listed twice"));
+    let p = Input::parse(&with("stacks = [{ segments = 2, l_um = 10.0 }, { device = \"sg13_lv_pmos\", segments = 2, l_um = 10.0 }]")).unwrap();
+    assert_eq!(p.stacks[1].device, PMOS);
+    assert_eq!(p.stacks[1].name(), "sg13_lv_pmos_s2x10");
+    assert_eq!(p.stacks[0].device, NMOS);
+    let e = err(Input::parse(&with("stacks = [{ device = \"nokit\", segments = 2, l_um = 10.0 }]")));
+    assert!(e.contains("stack device nokit is not one of sg13_lv_nmos, sg13_lv_pmos"), "{e}");
+    assert!(err(Input::parse(&with("stacks = [{ device = 3, segments = 2, l_um = 10.0 }]"))).contains("garbled gm/ID input"));
+    assert!(err(Input::parse(&with("stacks = [{ device = \"sg13_lv_pmos\", segments = 2, l_um = 20.0 }]"))).contains("outside the kit's"));
 }
 
 #[test]
 fn the_deck_of_a_three_segment_stack_puts_them_in_series_with_the_bulk_on_the_source() {
     let i = Input::parse(&input()).unwrap();
-    let s = Stack { segments: 3, l_um: 1.0 };
-    let job = Job { device: Stack::DEVICE.into(), corner: "tt".into(), temp_c: 27, stack: Some(s) };
+    let s = Stack::new(NMOS, 3, 1.0);
+    let job = Job { device: NMOS.into(), corner: "tt".into(), temp_c: 27, stack: Some(s.clone()) };
     assert_eq!(job.tag(), "sg13_lv_nmos_s3x1_tt_27");
     let d = stack::deck(&i, &s, &job);
     assert!(d.contains(
@@ -308,6 +353,43 @@ fn the_deck_of_a_three_segment_stack_puts_them_in_series_with_the_bulk_on_the_so
     assert!(d.contains("xw5s3 w5s2 g 0 0 sg13_lv_nmos w=20u l=1u"));
     assert!(d.contains("@n.xs3.nsg13_lv_nmos[gmb]") && d.contains("wrdata width.txt @n.xw0s1.nsg13_lv_nmos[ids]"));
     assert!(d.contains(".lib cornerMOSlv.lib mos_tt\n") && d.contains("alter vd dc = 0.6\n"));
+}
+
+#[test]
+fn the_deck_of_a_pmos_stack_sweeps_it_below_its_source() {
+    let i = Input::parse(&input()).unwrap();
+    let s = Stack::new(PMOS, 2, 10.0);
+    let job = Job { device: PMOS.into(), corner: "ss".into(), temp_c: -40, stack: Some(s.clone()) };
+    assert_eq!(job.tag(), "sg13_lv_pmos_s2x10_ss_m40");
+    let d = stack::deck(&i, &s, &job);
+    assert!(d.contains("xs1 d g s1 0 sg13_lv_pmos w=5u l=10u ng=1 m=1\nxs2 s1 g 0 0 sg13_lv_pmos w=5u l=10u ng=1 m=1\n"), "{d}");
+    assert!(d.contains("dc vg 0.2 -1.2 -0.02\n") && d.contains("alter vd dc = -0.6\n") && d.contains("alter vd dc = -0.1\n"), "{d}");
+    assert!(d.contains("@n.xs2.nsg13_lv_pmos[gmb]") && d.contains(".lib cornerMOSlv.lib mos_ss\n") && d.contains(".temp -40\n"));
+    assert!(!d.contains("nsg13_lv_nmos"));
+}
+
+/// The instance lines of a SPICE deck, split into fields.
+fn instances(deck: &str) -> Vec<Vec<String>> {
+    deck.lines().filter(|l| l.starts_with(['x', 'X'])).map(|l| l.split_whitespace().map(str::to_lowercase).collect()).collect()
+}
+
+#[test]
+fn the_pmos_stack_two_point_deck_is_two_segments_in_series_below_their_source() {
+    let d = std::fs::read_to_string("tests/cases/gmid/pstack_two_point.sp").unwrap();
+    let x = instances(&d);
+    assert_eq!(x.len(), 2, "{x:?}");
+    // Drain, gate, source, bulk: segment 1 at the drain, segment 2 at the stack's source.
+    let source = &x[1][3];
+    assert_eq!(source, "0");
+    assert_eq!(x[0][3], x[1][1], "the segments are not in series");
+    assert_ne!(x[0][3], "0");
+    assert!(x.iter().all(|f| f[2] == "g" && &f[4] == source && f[5] == "sg13_lv_pmos" && f[6] == "w=5u" && f[7] == "l=10u"), "{x:?}");
+    // Gate and drain below the source.
+    assert!(d.lines().any(|l| l.trim() == "vd d 0 -0.6"));
+    let sweep: Vec<f64> = d.lines().find_map(|l| l.strip_prefix("dc vg ")).unwrap().split_whitespace()
+        .map(|v| v.trim_end_matches('m').parse::<f64>().unwrap() * if v.ends_with('m') { 1e-3 } else { 1.0 }).collect();
+    assert!(sweep[0] <= 0.0 && sweep[1] < 0.0 && sweep[2] < 0.0, "{sweep:?}");
+    assert!(d.contains(".lib cornerMOSlv.lib mos_tt") && d.contains(".temp 27"));
 }
 
 #[test]
@@ -326,13 +408,14 @@ fn a_stack_point_takes_the_top_segments_current_and_the_sum_of_the_gate_capacita
     let dir = std::env::temp_dir().join(format!("ilogsizer-stack-parse-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     let i = Input::parse(&input().replace("vgs_start = -0.2", "vgs_start = 0.0").replace("vgs_stop = 1.2", "vgs_stop = 0.02")).unwrap();
-    let s = Stack { segments: 2, l_um: 1.0 };
+    let s = Stack::new(NMOS, 2, 1.0);
     // Per VGS: top segment (ids gm gds gmb cgg cgs cgd), then the bottom one.
     let line = |v: f64| format!("{v} 1e-8 3e-7 1e-9 4e-8 7e-15 2e-16 1e-18 1.0001e-8 3e-7 5e-7 0 8e-15 3e-16 2e-18\n");
     for k in 0..i.vds.len() {
         std::fs::write(dir.join(format!("vds{k}.txt")), line(0.0) + &line(0.02)).unwrap();
     }
-    let raw = stack::parse(&i, &s, &dir).unwrap();
+    let (raw, split_vgs) = stack::parse(&i, &s, &dir).unwrap();
+    assert_eq!(split_vgs, f64::NEG_INFINITY);
     assert_eq!(raw.len(), 2 * i.vds.len());
     let r = raw[1];
     assert_eq!((r.l_um, r.w_um, r.vgs_v, r.id_a), (1.0, 5.0, 0.02, 1e-8));
@@ -342,7 +425,33 @@ fn a_stack_point_takes_the_top_segments_current_and_the_sum_of_the_gate_capacita
         Segment { ids: 1e-8, gm: 3e-7, gds: 5e-7, gmb: 0.0, cgg: 0.0, cgs: 0.0, cgd: 0.0 },
     ]);
     assert_eq!((r.gm_s, r.gds_s), (gm, gds));
+
+    // At the plateau's VDS (0.6 V, the fourth file) the bottom segment carries 3 % more at
+    // VGS = 0: gate leakage into the inner node.
+    let leaky = "0 1e-8 3e-7 1e-9 4e-8 7e-15 2e-16 1e-18 1.03e-8 3e-7 5e-7 0 8e-15 3e-16 2e-18\n".to_string() + &line(0.02);
+    std::fs::write(dir.join("vds3.txt"), &leaky).unwrap();
+    assert_eq!(stack::parse(&i, &s, &dir).unwrap().1, 0.0);
+    std::fs::write(dir.join("vds0.txt"), &leaky).unwrap();
+    std::fs::write(dir.join("vds3.txt"), line(0.0) + &line(0.02)).unwrap();
+    assert_eq!(stack::parse(&i, &s, &dir).unwrap().1, f64::NEG_INFINITY);
+
     std::fs::write(dir.join("vds0.txt"), line(0.0)).unwrap();
     assert!(err(stack::parse(&i, &s, &dir)).contains("1 points where the sweep has 2"));
     std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn a_stacks_plateau_is_read_only_where_its_segments_carry_one_current() {
+    // Under VGS = 0.1 V the top segment's gm/ID climbs towards 1/UT as leakage at the
+    // inner node takes a growing share of the current.
+    let mut raw = ekv(1.2, 8e-7, 27.0);
+    for r in raw.iter_mut().filter(|r| r.vgs_v < 0.1 && r.vgs_v > -0.15) {
+        r.gm_s *= 1.0 + 1.5 * (0.1 - r.vgs_v);
+    }
+    let all = derive_stack(&raw, 2, f64::NEG_INFINITY, 27.0, 0.6, 0.005).unwrap();
+    assert!(all[0].n < 1.1, "n {}", all[0].n);
+    let rows = derive_stack(&raw, 2, 0.1, 27.0, 0.6, 0.005).unwrap();
+    assert!((rows[0].n - 1.2).abs() < 0.012, "n {}", rows[0].n);
+    let e = err(derive_stack(&raw, 2, 0.3, 27.0, 0.6, 0.005));
+    assert!(e.contains("above the floor 0.005"), "{e}");
 }
