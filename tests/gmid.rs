@@ -138,7 +138,7 @@ fn the_sweep_input_is_checked() {
     assert!(err(Input::parse(&input().replace("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"sf\"]"))).contains("corner sf"));
     assert!(err(Input::parse(&input().replace("workers = 4", "workers = 0"))).contains("at least 1"));
     assert!(err(Input::parse("kit = ")).contains("garbled gm/ID input"));
-    assert!(err(Input::parse(&input().replace("widths_um = [0.4, 1.0, 2.0, 5.0, 10.0, 20.0]", "widths_um = [0.4, 1.0, 2.0, 10.0, 20.0]"))).contains("hold width_um"));
+    assert!(err(Input::parse(&input().replace("widths_um = [0.4, 1.0, 2.0, 5.0, 8.0, 12.0, 20.0, 50.0]", "widths_um = [0.4, 1.0, 2.0, 8.0, 12.0, 20.0, 50.0]"))).contains("hold width_um"));
     assert!(err(Input::parse(&input().replace("width_vds = 0.3", "width_vds = 0.4"))).contains("width_vds 0.4 is not one of"));
 }
 
@@ -251,28 +251,27 @@ fn the_stack_table_reads_back() {
 
 #[test]
 fn the_pmos_stack_table_reads_back() {
-    let path = Path::new("tables/sg13_lv_pmos_s2x10_tt_27.csv");
+    let path = Path::new("tables/sg13_lv_pmos_s2x9_tt_27.csv");
     assert_eq!(Table::read(path).unwrap().to_csv(), std::fs::read_to_string(path).unwrap());
-    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 10.0, "tt", 27).unwrap();
-    assert_eq!(s.stack.name(), "sg13_lv_pmos_s2x10");
-    assert_eq!(s.table.device, "sg13_lv_pmos_s2x10");
-    assert_eq!(s.table.lengths(), vec![10.0]);
+    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 9.0, "tt", 27).unwrap();
+    assert_eq!(s.stack.name(), "sg13_lv_pmos_s2x9");
+    assert_eq!(s.table.device, "sg13_lv_pmos_s2x9");
+    assert_eq!(s.table.lengths(), vec![9.0]);
     assert_eq!(s.table.rows.len(), 5 * 71);
-    assert!(s.table.header.iter().any(|h| h.contains("stack of 2 sg13_lv_pmos segments of l = 10 um (20 um in all)")));
+    assert!(s.table.header.iter().any(|h| h.contains("stack of 2 sg13_lv_pmos segments of l = 9 um (18 um in all)")));
     assert!(s.table.header.iter().any(|h| h.contains("magnitudes (VSG, VSD, |ID|)")));
     assert!(s.n() > 1.1 && s.n() < 1.4, "n {}", s.n());
     assert!(s.ispec() > 0.05e-6 && s.ispec() < 0.5e-6, "Ispec {}", s.ispec());
-    assert_eq!(s.squares(5.0), 0.25);
+    assert!((s.squares(5.0) - 5.0 / 18.0).abs() < 1e-12);
     // VSG stored as a magnitude: the current rises with it.
-    let c = s.table.curve(10.0, 0.6);
+    let c = s.table.curve(9.0, 0.6);
     assert!(c.windows(2).skip(30).all(|w| w[1].vgs_v > w[0].vgs_v && w[1].id_a > w[0].id_a));
     let r = *c[40];
     let p = s.at_device(5.0, 0.6, r.id_w * 5.0).unwrap();
     assert_eq!((p.vgs_v, p.gm_id, p.cgg_w), (r.vgs_v, r.gm_id, r.cgg_f / 5.0));
-    assert!(s.widths.ratio(10.0, 20.0, 0.3).unwrap() > 0.0);
-    // The nMOS stack of the same size is a table of its own.
-    let n = StackTable::load(Path::new("tables"), 2, 10.0, "tt", 27).unwrap();
-    assert_eq!(n.stack.name(), "sg13_lv_nmos_s2x10");
+    assert!(s.widths.ratio(9.0, 20.0, 0.3).unwrap() > 0.0);
+    // The nMOS stack is a table of its own, with a higher Ispec.
+    let n = StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap();
     assert!(n.ispec() > 2.0 * s.ispec());
 }
 
@@ -310,7 +309,7 @@ fn a_garbled_or_missing_stack_table_fails_to_load() {
 #[test]
 fn the_stack_entries_of_the_input_are_checked() {
     let i = Input::parse(&input()).unwrap();
-    assert_eq!(i.stacks, vec![Stack::new(NMOS, 3, 1.0), Stack::new(NMOS, 2, 10.0), Stack::new("sg13_lv_pmos", 2, 10.0)]);
+    assert_eq!(i.stacks, vec![Stack::new(NMOS, 3, 1.0), Stack::new("sg13_lv_pmos", 2, 9.0)]);
     assert_eq!(i.stacks[0].name(), "sg13_lv_nmos_s3x1");
     assert_eq!(Stack::new(NMOS, 6, 0.5).name(), "sg13_lv_nmos_s6x0p5");
     let list = input().lines().skip_while(|l| !l.starts_with("stacks = [")).take_while(|l| *l != "]").collect::<Vec<_>>().join("\n") + "\n]";
@@ -348,9 +347,9 @@ fn the_deck_of_a_three_segment_stack_puts_them_in_series_with_the_bulk_on_the_so
     assert_eq!(d.lines().filter(|l| l.starts_with("xs")).count(), 3);
     // Every segment of every width's stack: gate on g, bulk on the grounded source.
     let segments: Vec<Vec<&str>> = d.lines().filter(|l| l.starts_with('x')).map(|l| l.split_whitespace().collect()).collect();
-    assert_eq!(segments.len(), 3 * 6);
+    assert_eq!(segments.len(), 3 * 8);
     assert!(segments.iter().all(|f| f[2] == "g" && f[4] == "0" && f[5] == "sg13_lv_nmos" && f[7] == "l=1u"));
-    assert!(d.contains("xw5s3 w5s2 g 0 0 sg13_lv_nmos w=20u l=1u"));
+    assert!(d.contains("xw7s3 w7s2 g 0 0 sg13_lv_nmos w=50u l=1u"));
     assert!(d.contains("@n.xs3.nsg13_lv_nmos[gmb]") && d.contains("wrdata width.txt @n.xw0s1.nsg13_lv_nmos[ids]"));
     assert!(d.contains(".lib cornerMOSlv.lib mos_tt\n") && d.contains("alter vd dc = 0.6\n"));
 }
@@ -383,7 +382,7 @@ fn the_pmos_stack_two_point_deck_is_two_segments_in_series_below_their_source() 
     assert_eq!(source, "0");
     assert_eq!(x[0][3], x[1][1], "the segments are not in series");
     assert_ne!(x[0][3], "0");
-    assert!(x.iter().all(|f| f[2] == "g" && &f[4] == source && f[5] == "sg13_lv_pmos" && f[6] == "w=5u" && f[7] == "l=10u"), "{x:?}");
+    assert!(x.iter().all(|f| f[2] == "g" && &f[4] == source && f[5] == "sg13_lv_pmos" && f[6] == "w=5u" && f[7] == "l=9u"), "{x:?}");
     // Gate and drain below the source.
     assert!(d.lines().any(|l| l.trim() == "vd d 0 -0.6"));
     let sweep: Vec<f64> = d.lines().find_map(|l| l.strip_prefix("dc vg ")).unwrap().split_whitespace()

@@ -1,7 +1,7 @@
 //! The second simulation of the gm/ID tables: separate two-point DC decks run in ngspice
 //! against the committed tables (tests/cases/gmid/two_point.sp, sg13_lv_nmos W/L = 5u/5u at
 //! 2.5 nA and 25 nA; tests/cases/gmid/stack_two_point.sp, the 3 x 1 um stack at W = 5 um,
-//! 4 nA and 40 nA; tests/cases/gmid/pstack_two_point.sp, the 2 x 10 um pMOS stack at
+//! 4 nA and 40 nA; tests/cases/gmid/pstack_two_point.sp, the 2 x 9 um pMOS stack at
 //! W = 5 um, 0.2 nA and 2 nA; VDS = 0.6 V, tt 27 degC, about IC 0.003 to 0.04). VGS at each
 //! current and the two-point n must agree within 2 %: tight enough to catch a factor of 2 in
 //! a current or UT in place of n UT. Needs ngspice and PDK_ROOT; a missing tool or kit fails.
@@ -83,7 +83,7 @@ fn the_pmos_stack_two_point_deck_agrees_with_its_table() {
     let log = run_deck("pstack_two_point.sp");
     let (vsg1, vsg2, n) = (value(&log, "vsg1"), value(&log, "vsg2"), value(&log, "n"));
 
-    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 10.0, "tt", 27).unwrap();
+    let s = StackTable::load_device(Path::new("tables"), PMOS, 2, 9.0, "tt", 27).unwrap();
     let p1 = s.at_device(5.0, 0.6, 0.2e-9).unwrap();
     let p2 = s.at_device(5.0, 0.6, 2e-9).unwrap();
     let n_table = (p2.vgs_v - p1.vgs_v) / (ut(27.0) * 10f64.ln());

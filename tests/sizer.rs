@@ -18,7 +18,7 @@ fn models() -> PathBuf {
 fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
 
 fn point() -> BTreeMap<String, f64> {
-    BTreeMap::from([("w_in".into(), 9.0), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 60.0)])
+    BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 1.0), ("w_sh2".into(), 0.5), ("c_side".into(), 55.665)])
 }
 
 fn spec_of(t: &str) -> anyhow::Result<Spec> { Spec::from_design(&Design::parse_with(t, &point())?) }
@@ -44,7 +44,12 @@ fn a_garbled_or_contradictory_specification_fails() {
     assert!(err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
-    assert!(err(spec_of(&text().replace("l_in = [3.0]", "l_in = []"))).contains("at least one value"));
+    assert!(err(spec_of(&text().replace("l_in = [1.0]", "l_in = []"))).contains("at least one value"));
+    // Bias settings: a repeated or reserved name, a current that is not positive, an unknown key.
+    assert!(err(spec_of(&text().replace("name = \"x2\"", "name = \"fc_low\""))).contains("repeated"));
+    assert!(err(spec_of(&text().replace("name = \"x2\"", "name = \"nominal\""))).contains("named nominal"));
+    assert!(err(spec_of(&text().replace("i02 = 100e-9", "i02 = -100e-9"))).contains("must be positive"));
+    assert!(err(spec_of(&text().replace("i02 = 100e-9", "i02 = 100e-9\nvout = 0.6"))).contains("garbled [sizing]"));
     // A design with no [sizing] table: nothing to size.
     let small = Design::load(Path::new("tests/cases"), "small").unwrap();
     assert!(err(Spec::from_design(&small)).contains("has no [sizing] table"));
@@ -54,7 +59,7 @@ fn a_garbled_or_contradictory_specification_fails() {
 fn each_bound_fails_just_past_its_limit() {
     let t = text();
     let spec = spec_of(&t).unwrap();
-    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
+    let kit = Kit::load(Path::new("."), &t, &spec, &models()).unwrap();
     let base = check(&t, &spec, &kit, &point()).unwrap();
     let value = |bound: &str, corner: &str| base.margins.iter().find(|m| m.bound.starts_with(bound) && m.corner.starts_with(corner)).unwrap().value;
     // Area: the budget 1 um^2 under and over the drawn area.
@@ -63,6 +68,22 @@ fn each_bound_fails_just_past_its_limit() {
         let mut s = spec.clone();
         s.area_max_um2 = budget;
         assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "area budget {budget}");
+    }
+    // IC at the x2 setting alone: its currents 5 % over the least that breaks the limit
+    // fail, 5 % under hold (MOUT carries IIN I02 / I01 there).
+    let ic_x2 = base.margins.iter().filter(|m| m.bound.ends_with("(x2)")).map(|m| m.value).fold(0.0, f64::max);
+    let ic_nom = base.margins.iter().filter(|m| m.bound.starts_with("ic ") && !m.bound.contains('(')).map(|m| m.value).fold(0.0, f64::max);
+    assert!(ic_x2 > 0.0 && ic_nom > ic_x2 * 0.99, "x2 {ic_x2}, nominal {ic_nom}");
+    let scale = ic_nom / ic_x2;
+    for (k, ok) in [(1.05, false), (0.95, true)] {
+        let mut s = spec.clone();
+        let x2 = s.settings.iter_mut().find(|x| x.name == "x2").unwrap();
+        x2.iin *= scale * k;
+        x2.i02 *= scale * k;
+        x2.i01 *= scale * k;
+        let c = check(&t, &s, &kit, &point()).unwrap();
+        let failed: Vec<String> = c.failed().iter().map(|m| m.bound.clone()).collect();
+        assert_eq!(failed.iter().any(|b| b.ends_with("(x2)")), !ok, "x2 currents times {} : {failed:?}", scale * k);
     }
     // IC: the limit 0.1 % under and over the largest IC at any corner.
     let ic = base.margins.iter().filter(|m| m.bound.starts_with("ic ")).map(|m| m.value).fold(0.0, f64::max);
@@ -125,41 +146,72 @@ fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
-/// The sized point of the signoff run of 2026-12-22, checked at every corner.
+/// The sized point of the stacked cell, checked at every corner.
 fn sized_point() -> (Kit, ilogsizer::sizer::first_order::Checked) {
     let t = text();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 3.0), ("w_sh2".into(), 2.0), ("c_side".into(), 56.25)]);
+    let vars = point();
     let spec = Spec::from_design(&Design::parse_with(&t, &vars).unwrap()).unwrap();
-    let kit = Kit::load(Path::new("."), &spec, &models()).unwrap();
+    let kit = Kit::load(Path::new("."), &t, &spec, &models()).unwrap();
     let c = check(&t, &spec, &kit, &vars).unwrap();
     (kit, c)
 }
 
 #[test]
 fn the_sized_point_agrees_with_the_hand_calculation() {
-    // docs/sizer.md, "Hand calculation at one point": C = 4.9094 pF, n UT = 32.43 mV,
-    // fc = 99.97 kHz at tt 27 degC for w_in 8.5 um, l_in 3 um, w_sh2 2 um, C1 56.25 um.
+    // docs/sizer.md, "Hand calculation at one point": n UT = 32.970 mV, Cj = 50.36 fF,
+    // C = 4.8275 pF, fc = 99.99 kHz at tt 27 degC for w_in 8.5 um, three 1 um segments,
+    // w_sh2 0.5 um, C1 55.665 um.
     let (kit, c) = sized_point();
     let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
     let near = |a: f64, b: f64| (a - b).abs() <= 0.01 * b;
-    assert!(near(f.c_node, 4.9094e-12), "C {}", f.c_node);
-    assert!(near(f.nut, 32.43e-3), "n UT {}", f.nut);
-    assert!(near(f.fc_hz, 99.97e3), "fc {}", f.fc_hz);
-    assert!(near(kit.cmim.capacitance(56.25, 56.25), 4.7551e-12));
-    assert!(near(f.c_junction, 47.7e-15), "junction {}", f.c_junction);
+    assert!(near(f.c_node, 4.8275e-12), "C {}", f.c_node);
+    assert!(near(f.nut, 32.970e-3), "n UT {}", f.nut);
+    assert!(near(f.fc_hz, 99.99e3), "fc {}", f.fc_hz);
+    assert!(near(kit.cmim.capacitance(55.665, 55.665), 4.6568e-12));
+    assert!(near(f.c_junction, 50.36e-15), "junction {}", f.c_junction);
 }
 
 #[test]
 fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
-    // docs/sizer.md, "Mismatch": 200 fixed-seed samples at tt 27 degC gave 0.641 dB at the
-    // sized point; a 200-sample sigma scatters by about 5 %, so the prediction must lie
+    // docs/sizer.md, "Mismatch": 200 fixed-seed samples at tt 27 degC gave 0.555 dB on the
+    // stacked cell; a 200-sample sigma scatters by about 5 %, so the prediction must lie
     // within 15 % of it (a factor of sqrt 2 or 2 falls outside).
     let (_, c) = sized_point();
     let f = c.corners.iter().find(|f| f.process == "tt").unwrap();
-    assert!((f.gain_sigma_db - 0.641).abs() <= 0.15 * 0.641, "sigma {} dB", f.gain_sigma_db);
+    assert!((f.gain_sigma_db - 0.555).abs() <= 0.15 * 0.555, "sigma {} dB", f.gain_sigma_db);
     let mm = ilogsizer::sizer::mismatch::read(&models(), "sg13g2_lv_nmos").unwrap();
     assert_eq!((mm.delvto, mm.factuo), (0.0039, 0.005));
     assert!(ilogsizer::sizer::mismatch::read(&models(), "nokit_nmos").is_err());
+}
+
+#[test]
+fn a_loop_of_mixed_construction_is_refused() {
+    // Design review R15: stacked MIN and MOUT with single M2 and M3.
+    let t = text();
+    let mixed = t.replacen("name = \"M2\"\ntype = \"nmos_iso\"\nsegments = 3\n", "name = \"M2\"\ntype = \"nmos_iso\"\n", 1);
+    assert_ne!(mixed, t);
+    let d = Design::parse_with(&mixed, &point()).unwrap();
+    assert!(err(ilogsizer::sizer::first_order::loop_segments(&d)).contains("same construction"));
+    assert_eq!(ilogsizer::sizer::first_order::loop_segments(&Design::parse_with(&t, &point()).unwrap()).unwrap(), 3);
+}
+
+#[test]
+fn the_ac_bench_sets_the_currents_the_sizer_checks() {
+    // benches/lowpass1/ac.sp must run each [[sizing.setting]] of the design file: the
+    // alterparam lines of each block (iin0, i01, i02) against the setting's currents.
+    let spec = spec_of(&text()).unwrap();
+    let deck = std::fs::read_to_string("benches/lowpass1/ac.sp").unwrap();
+    let blocks = ilogsizer::sizer::first_order::bench_settings(&deck).unwrap();
+    for s in &spec.settings {
+        assert!(blocks.iter().any(|b| (b[0] - s.iin).abs() < 1e-15 && (b[1] - s.i01).abs() < 1e-15 && (b[2] - s.i02).abs() < 1e-15),
+            "setting {} ({}, {}, {}) is not run by the ac bench: {blocks:?}", s.name, s.iin, s.i01, s.i02);
+    }
+    // A bench that sets a current the design does not list, or a garbled value, fails.
+    assert!(ilogsizer::sizer::first_order::bench_settings("alterparam i01=fast\nreset\n").is_err());
+    let short = deck.replace("alterparam iin0=50n\n", "");
+    let b = ilogsizer::sizer::first_order::bench_settings(&short).unwrap();
+    let x2 = spec.settings.iter().find(|s| s.name == "x2").unwrap();
+    assert!(!b.iter().any(|b| (b[0] - x2.iin).abs() < 1e-15 && (b[1] - x2.i01).abs() < 1e-15));
 }
 
 #[test]

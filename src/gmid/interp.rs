@@ -15,6 +15,8 @@ pub struct Point {
     pub id_w: f64,
     /// Gate capacitance per um of width, F/um.
     pub cgg_w: f64,
+    /// Gate-source capacitance per um of width, F/um.
+    pub cgs_w: f64,
     /// Output conductance over drain current, 1/V.
     pub gds_id: f64,
     pub ic: f64,
@@ -23,7 +25,7 @@ pub struct Point {
 
 impl Point {
     fn from_row(r: &Row) -> Point {
-        Point { vgs_v: r.vgs_v, gm_id: r.gm_id, id_w: r.id_w, cgg_w: r.cgg_f / r.w_um, gds_id: r.gds_s / r.id_a, ic: r.ic, n: r.n }
+        Point { vgs_v: r.vgs_v, gm_id: r.gm_id, id_w: r.id_w, cgg_w: r.cgg_f / r.w_um, cgs_w: r.cgs_f / r.w_um, gds_id: r.gds_s / r.id_a, ic: r.ic, n: r.n }
     }
     fn mix(a: &Point, b: &Point, t: f64) -> Point {
         if t == 0.0 {
@@ -38,6 +40,7 @@ impl Point {
             gm_id: m(a.gm_id, b.gm_id),
             id_w: m(a.id_w, b.id_w),
             cgg_w: m(a.cgg_w, b.cgg_w),
+            cgs_w: m(a.cgs_w, b.cgs_w),
             gds_id: m(a.gds_id, b.gds_id),
             ic: m(a.ic, b.ic),
             n: m(a.n, b.n),
@@ -142,6 +145,9 @@ impl Table {
     /// density that the reference width would carry at the same VGS, ID/W over the width
     /// table's ratio at that VGS (three rounds, as the ratio follows VGS). The point's
     /// id_w is the device's own ID/W; its IC is taken on the reference width's density.
+    /// Its gm/ID adds the slope of the ratio: ID = W ratio(VGS) (ID/W)ref(VGS), so
+    /// d ln ID / dVGS = gm/ID of the reference plus d ln ratio / dVGS (central difference
+    /// over one VGS step of the width table, one-sided at its ends).
     pub fn at_device(&self, widths: &WidthTable, l_um: f64, w_um: f64, vds_v: f64, id: f64) -> Result<Point> {
         let mut p = self.at_density(l_um, vds_v, id / w_um)?;
         for _ in 0..3 {
@@ -149,6 +155,10 @@ impl Table {
             p = self.at_density(l_um, vds_v, id / w_um / r)?;
         }
         p.id_w = id / w_um;
+        let (lo, hi) = widths.vgs_range();
+        let h = widths.vgs_step() / 2.0;
+        let (a, b) = ((p.vgs_v - h).max(lo), (p.vgs_v + h).min(hi));
+        p.gm_id += (widths.ratio(l_um, w_um, b)?.ln() - widths.ratio(l_um, w_um, a)?.ln()) / (b - a);
         Ok(p)
     }
 }

@@ -329,6 +329,18 @@ impl WidthTable {
 
     /// The factor at a length, width and VGS: linear in ln L and ln W between grid values,
     /// linear in VGS. Outside the table is an error.
+    /// The lowest and highest VGS of the table.
+    pub fn vgs_range(&self) -> (f64, f64) {
+        let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
+        (vs[0], vs[vs.len() - 1])
+    }
+
+    /// The VGS grid step.
+    pub fn vgs_step(&self) -> f64 {
+        let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
+        vs[1] - vs[0]
+    }
+
     pub fn ratio(&self, l_um: f64, w_um: f64, vgs_v: f64) -> Result<f64> {
         let ls = sorted_unique(self.rows.iter().map(|r| r.l_um));
         let ws = sorted_unique(self.rows.iter().map(|r| r.w_um));

@@ -138,20 +138,49 @@ pub struct Kit {
     pub files: Vec<(String, String)>,
     pub junction: BTreeMap<String, Junction>,
     pub cmim: Cmim,
-    /// Stack tables per (segments, segment length in nm, process, temperature).
-    pub stacks: BTreeMap<(u32, i64, String, i32), StackTable>,
+    /// Stack tables per (device, segments, segment length in nm, process, temperature).
+    pub stacks: BTreeMap<(String, u32, i64, String, i32), StackTable>,
+}
+
+/// A stacked construction that the sizer reads: device, segments, segment length (um).
+pub type StackKind = (String, u32, f64);
+
+/// The stacked constructions of a design file at each of the specification's loop lengths.
+pub fn stack_kinds(text: &str, spec: &Spec) -> Result<Vec<StackKind>> {
+    let mut out: Vec<StackKind> = Vec::new();
+    for &l in &spec.l_in {
+        let vars: BTreeMap<String, f64> = VARS.iter().map(|v| (v.to_string(), if *v == "l_in" { l } else { 1.0 })).collect();
+        for x in Design::parse_with(text, &vars)?.devices.iter().filter(|x| x.segments() > 1) {
+            let k = (x.kind.model().to_string(), x.segments(), x.l);
+            if !out.contains(&k) {
+                out.push(k);
+            }
+        }
+    }
+    Ok(out)
 }
 
 fn length_key(l_um: f64) -> i64 { (l_um * 1000.0).round() as i64 }
 
 impl Kit {
-    /// The tables under root/tables for the specification's corners, tables/isolbox.csv,
-    /// and cap_cmim at cap_typ from the kit's model files.
-    pub fn load(root: &Path, spec: &Spec, models: &Path) -> Result<Kit> { Kit::load_with(root, spec, models, 1) }
+    /// The table of a stacked device; None for a single device.
+    pub fn stack(&self, x: Dev, device: &str, process: &str, temp_c: i32) -> Result<Option<&StackTable>> {
+        if x.segments <= 1 {
+            return Ok(None);
+        }
+        self.stacks
+            .get(&(device.to_string(), x.segments, length_key(x.l), process.to_string(), temp_c))
+            .map(Some)
+            .ok_or_else(|| anyhow!("no table of a stack of {} {device} segments of {} um at {process} {temp_c} degC", x.segments, x.l))
+    }
+}
 
-    /// As `load`, with the stack tables of `segments` segments of each of the
-    /// specification's lengths when the translinear devices are stacks.
-    pub fn load_with(root: &Path, spec: &Spec, models: &Path, segments: u32) -> Result<Kit> {
+impl Kit {
+    /// The tables under root/tables for the specification's corners (with those of each
+    /// stacked construction of the design file `text`), tables/isolbox.csv, and cap_cmim at
+    /// cap_typ from the kit's model files.
+    pub fn load(root: &Path, text: &str, spec: &Spec, models: &Path) -> Result<Kit> {
+        let kinds = stack_kinds(text, spec)?;
         let mut nmos = BTreeMap::new();
         let mut pmos = BTreeMap::new();
         let mut nmos_w = BTreeMap::new();
@@ -179,16 +208,14 @@ impl Kit {
         let mm_n = super::mismatch::read(models, "sg13g2_lv_nmos")?;
         let mm_p = super::mismatch::read(models, "sg13g2_lv_pmos")?;
         let mut stacks = BTreeMap::new();
-        if segments > 1 {
+        for (device, segments, l) in &kinds {
             for (p, t) in &spec.corners {
-                for &l in &spec.l_in {
-                    let st = StackTable::load(&root.join("tables"), segments as usize, l, p, *t)?;
-                    for rel in [file_name(&st.stack.name(), p, *t), width_file_name(&st.stack.name(), p, *t)] {
-                        let rel = format!("tables/{rel}");
-                        files.push((rel.clone(), fingerprint(&std::fs::read(root.join(&rel))?)));
-                    }
-                    stacks.insert((segments, length_key(l), p.clone(), *t), st);
+                let st = StackTable::load_device(&root.join("tables"), device, *segments as usize, *l, p, *t)?;
+                for rel in [file_name(&st.stack.name(), p, *t), width_file_name(&st.stack.name(), p, *t)] {
+                    let rel = format!("tables/{rel}");
+                    files.push((rel.clone(), fingerprint(&std::fs::read(root.join(&rel))?)));
                 }
+                stacks.insert((device.clone(), *segments, length_key(*l), p.clone(), *t), st);
             }
         }
         Ok(Kit { nmos, pmos, nmos_w, pmos_w, mm_n, mm_p, files, junction, cmim, stacks })
@@ -246,7 +273,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let tw = kit.nmos_w.get(&key).ok_or_else(|| anyhow!("no nMOS width table at {process} {temp_c} degC"))?;
     let i = spec.i_unit;
     let u = ut(temp_c as f64);
-    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF1", "MF1D", "MF2D", "MB2"];
+    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF3D", "MPB1", "MF1", "MF1D", "MF2D", "MB2"];
     let mut sz = BTreeMap::new();
     for n in names {
         sz.insert(n, dev(d, n)?);
@@ -254,15 +281,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     // VGS of an nMOS carrying `id` at drain voltage `vds` (bulk on source: the tables).
     // The device at its width: the table's curve through the width table's factor.
     // A stack reads its own table.
-    let stack_of = |x: Dev| -> Result<Option<&StackTable>> {
-        if x.segments <= 1 {
-            return Ok(None);
-        }
-        kit.stacks
-            .get(&(x.segments, length_key(x.l), process.to_string(), temp_c))
-            .map(Some)
-            .ok_or_else(|| anyhow!("no table of a stack of {} segments of {} um at {process} {temp_c} degC", x.segments, x.l))
-    };
+    let stack_of = |x: Dev| -> Result<Option<&StackTable>> { kit.stack(x, "sg13_lv_nmos", process, temp_c) };
     let at = |n: &str, id: f64, vds: f64| -> Result<crate::gmid::interp::Point> {
         let x = sz[n];
         match stack_of(x)? {
@@ -293,6 +312,25 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         }
         Ok((0.5 * (lo + hi)).exp())
     };
+    // The followers' bias: MPB1 mirrors the IF3 diode MF3D at its own width, at VSD 0.6 V.
+    let pmos_vsg = |n: &str, id: f64, vsd: f64| -> Result<f64> {
+        let x = sz[n];
+        let tp_w = kit.pmos_w.get(&key).ok_or_else(|| anyhow!("no pMOS width table at {process} {temp_c} degC"))?;
+        Ok(match kit.stack(x, "sg13_lv_pmos", process, temp_c)? {
+            Some(st) => st.at_device(x.w, clamp_vds(&st.table, vsd), id)?.vgs_v,
+            None => tp.at_device(tp_w, x.l, x.w, clamp_vds(tp, vsd), id)?.vgs_v,
+        })
+    };
+    let vsg_f3d = pmos_vsg("MF3D", i, 0.3)?;
+    let vsg_f3d = pmos_vsg("MF3D", i, vsg_f3d)?;
+    let i_fvf = {
+        let (mut lo, mut hi) = ((1e-12f64).ln(), (2e-6f64).ln());
+        for _ in 0..60 {
+            let mid = 0.5 * (lo + hi);
+            if pmos_vsg("MPB1", mid.exp(), 0.6)? < vsg_f3d { lo = mid } else { hi = mid }
+        }
+        (0.5 * (lo + hi)).exp()
+    };
     // Five passes: drain voltages guessed at 0.3 V, then taken from the pass before.
     let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
     let mut nodes = BTreeMap::new();
@@ -303,14 +341,14 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         let f2m = diode("MF2D", i)?;
         let i_sh2 = current_at("MB2", f2m, vd["MB2"])?;
         let g1 = vgs("MIN", i, vd["MIN"])?;
-        let iin = g1 + vgs("MSH1", i, vd["MSH1"])?;
+        let iin = g1 + vgs("MSH1", i_fvf, vd["MSH1"])?;
         let yi = iin - diode("MCI", i)?;
         let g3 = iin + vgs("M2", i, vd["M2"])?;
         let t2 = g3 + vgs("MSH2", i_sh2, vd["MSH2"])?;
         let y2 = t2 - diode("MC2", i)?;
         let n5 = g3 - vgs("M3", i, vd["M3"])?;
         let y3 = t2 - vgs("MC3", i, vd["MC3"])?;
-        let g4 = n5 - vgs("MSHO", i, vd["MSHO"])?;
+        let g4 = n5 - vgs("MSHO", i_fvf, vd["MSHO"])?;
         let yo = n5 - vgs("MCO", i, vd["MCO"])?;
         vd.insert("MIN", yi);
         vd.insert("MCI", iin - yi);
@@ -379,8 +417,12 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let j = kit.junction.get(process).ok_or_else(|| anyhow!("tables/isolbox.csv has no corner {process}"))?;
     let (a, p) = well_hole(sz["M3"])?;
     let c_junction = j.capacitance(a, p, spec.vdd - nodes["N5"]);
-    let cgg = |n: &str| -> Result<f64> { Ok(at(n, i, vd[n])?.cgg_w * sz[n].w) };
-    let c_node = c_mim + c_junction + cgg("MSHO")? + cgg("MCO")?;
+    let cgg = |n: &str, id: f64| -> Result<f64> { Ok(at(n, id, vd[n])?.cgg_w * sz[n].w) };
+    // A follower's source follows its gate, so its gate-source capacitance carries no
+    // current (design review R13): MSHO and MSH1 load their gates with Cgg - Cgs. MCO's
+    // source does not follow N5 (its VGS moves with IOUT), so all of its Cgg counts.
+    let c_follower = |n: &str, id: f64| -> Result<f64> { let p = at(n, id, vd[n])?; Ok((p.cgg_w - p.cgs_w) * sz[n].w) };
+    let c_node = c_mim + c_junction + c_follower("MSHO", i_fvf)? + cgg("MCO", i)?;
     let gm_id_m3 = |id: f64| -> Result<f64> { Ok(at("M3", id, vd["M3"])?.gm_id) };
     let nut = 1.0 / gm_id_m3(i)?;
     let fc_hz = i / (2.0 * PI * c_node * nut);
@@ -389,7 +431,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let (a2, p2) = well_hole(sz["M2"])?;
     let jin = j.capacitance(a2, p2, spec.vdd - nodes["IIN"]);
     let gm_in = i * at("MIN", i, vd["MIN"])?.gm_id;
-    let pole_iin_hz = gm_in / (2.0 * PI * (jin + cgg("MSH1")? + cgg("MCI")?));
+    let pole_iin_hz = gm_in / (2.0 * PI * (jin + c_follower("MSH1", i_fvf)? + cgg("MCI", i)?));
     // Mismatch (design review R7): every loop device's VT error shifts VGS(MOUT), so the
     // relative error of IOUT is gm/ID(MOUT) times their root sum; each loop device's beta
     // error counts as its own relative current error scaled by gm/ID(MOUT) / gm/ID(device);
@@ -402,17 +444,21 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         let x = sz[n];
         // A stack's VT error is its segments' mean: sigma over the whole gate area.
         let a = (x.w * x.l * x.segments as f64).sqrt();
-        let g = at(n, i, vd.get(n).copied().unwrap_or(0.3))?.gm_id;
+        let id = if n.starts_with("MSH") { i_fvf } else { i };
+        let g = at(n, id, vd.get(n).copied().unwrap_or(0.3))?.gm_id;
         var += (g_out * kit.mm_n.delvto / a).powi(2) + (g_out / g * kit.mm_n.factuo / a).powi(2);
     }
     let mf1 = sz["MF1"];
     // MF1 sits at its diode's VDS (its cascode holds it there).
     let g_mf1 = at("MF1", i, nodes["F1E"])?.gm_id;
-    var += 2.0 * kit.mm_n.sigma_id(mf1.w, mf1.l, g_mf1).powi(2);
+    var += 2.0 * kit.mm_n.sigma_id(mf1.w, mf1.l * mf1.segments as f64, g_mf1).powi(2);
     let twp = kit.pmos_w.get(&key).ok_or_else(|| anyhow!("no pMOS width table at {process} {temp_c} degC"))?;
     let mf3 = sz["MF3"];
-    let g_mf3 = tp.at_device(twp, mf3.l, mf3.w, clamp_vds(tp, spec.vdd - nodes["T2"]), i)?.gm_id;
-    var += 2.0 * kit.mm_p.sigma_id(mf3.w, mf3.l, g_mf3).powi(2);
+    let g_mf3 = match kit.stack(mf3, "sg13_lv_pmos", process, temp_c)? {
+        Some(st) => st.at_device(mf3.w, clamp_vds(&st.table, spec.vdd - nodes["T2"]), i)?.gm_id,
+        None => tp.at_device(twp, mf3.l, mf3.w, clamp_vds(tp, spec.vdd - nodes["T2"]), i)?.gm_id,
+    };
+    var += 2.0 * kit.mm_p.sigma_id(mf3.w, mf3.l * mf3.segments as f64, g_mf3).powi(2);
     let gain_sigma_db = 20.0 / 10f64.ln() * var.sqrt();
     Ok(CornerFigures {
         process: process.into(),
@@ -456,6 +502,59 @@ pub fn loop_segments(d: &Design) -> Result<u32> {
     Ok(first.segments)
 }
 
+/// A SPICE number with its scale suffix: 50n, 1.2u, 100e-9.
+fn spice_number(v: &str) -> Result<f64> {
+    let v = v.trim().to_ascii_lowercase();
+    let (body, scale) = match v.char_indices().find(|(_, c)| c.is_ascii_alphabetic() && *c != 'e') {
+        Some((k, _)) => {
+            let scale = match &v[k..] {
+                "f" => 1e-15,
+                "p" => 1e-12,
+                "n" => 1e-9,
+                "u" => 1e-6,
+                "m" => 1e-3,
+                "k" => 1e3,
+                s => bail!("'{v}': unknown scale '{s}'"),
+            };
+            (&v[..k], scale)
+        }
+        None => (v.as_str(), 1.0),
+    };
+    body.parse::<f64>().map(|x| x * scale).map_err(|_| anyhow!("'{v}' is not a number"))
+}
+
+/// The bias settings (IIN, I01, I02) that a bench deck runs: the .param values of iin0, i01
+/// and i02, changed by each alterparam, taken at every analysis line (ac, op, tran).
+pub fn bench_settings(deck: &str) -> Result<Vec<[f64; 3]>> {
+    let names = ["iin0", "i01", "i02"];
+    let mut now: [Option<f64>; 3] = [None; 3];
+    let mut out: Vec<[f64; 3]> = Vec::new();
+    for line in deck.lines().map(str::trim) {
+        let assignments: Vec<&str> = if let Some(rest) = line.strip_prefix(".param") {
+            rest.split_whitespace().collect()
+        } else if let Some(rest) = line.strip_prefix("alterparam") {
+            rest.split_whitespace().collect()
+        } else {
+            if ["ac ", "op", "tran "].iter().any(|a| line == "op" || line.starts_with(a)) {
+                let set = now.map(|x| x.ok_or_else(|| anyhow!("an analysis runs before iin0, i01 and i02 are all set")));
+                let [a, b, c] = set;
+                let v = [a?, b?, c?];
+                if !out.contains(&v) {
+                    out.push(v);
+                }
+            }
+            continue;
+        };
+        for a in assignments {
+            let (k, v) = a.split_once('=').ok_or_else(|| anyhow!("'{line}': not name=value"))?;
+            if let Some(i) = names.iter().position(|n| *n == k.trim()) {
+                now[i] = Some(spice_number(v)?);
+            }
+        }
+    }
+    Ok(out)
+}
+
 /// The variables the first-order sizer sets.
 pub const VARS: [&str; 4] = ["w_in", "l_in", "w_sh2", "c_side"];
 
@@ -479,7 +578,7 @@ fn width_for(spec: &Spec, kit: &Kit, segments: u32, l: f64) -> Result<f64> {
     for ((p, t), tn) in &kit.nmos {
         // Specific current per um of width.
         let per_um = if segments > 1 {
-            let st = kit.stacks.get(&(segments, length_key(l), p.clone(), *t)).ok_or_else(|| anyhow!("no stack table at {p} {t} degC"))?;
+            let st = kit.stack(Dev { w: 1.0, l, segments }, "sg13_lv_nmos", p, *t)?.expect("a stack");
             st.ispec() * st.squares(1.0)
         } else {
             tn.ispec(l)? / l
@@ -549,7 +648,7 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
     let d0 = Design::parse_with(&text, &placeholder).with_context(|| format!("in {}", path.display()))?;
     let spec = Spec::from_design(&d0)?;
     let segments = loop_segments(&d0)?;
-    let kit = Kit::load_with(root, &spec, models, segments)?;
+    let kit = Kit::load(root, &text, &spec, models)?;
     let (p0, t0) = spec.corners[0].clone();
     let mut checked = Vec::new();
     for (&l_in, &w_sh2) in spec.l_in.iter().flat_map(|l| spec.w_sh2.iter().map(move |w| (l, w))) {

@@ -1,4 +1,4 @@
-* Two-point check of the 2 x 10 um pMOS stack: two sg13_lv_pmos segments of W/L = 5u/10u in
+* Two-point check of the 2 x 9 um pMOS stack: two sg13_lv_pmos segments of W/L = 5u/9u in
 * series, gates common, the bulk of both segments on the stack's source (0, the supply side),
 * VSD = 0.6 V, mos_tt, 27 degC. Gate and drain are driven below the source, as in the table's
 * sweep. VSG is solved at two drain currents a decade apart, I1 = 0.2 nA and I2 = 2 nA (IC
@@ -12,8 +12,8 @@
 .temp 27
 vg g 0 0
 vd d 0 -0.6
-xm1 d g m1 0 sg13_lv_pmos w=5u l=10u ng=1 m=1
-xm2 m1 g 0 0 sg13_lv_pmos w=5u l=10u ng=1 m=1
+xm1 d g m1 0 sg13_lv_pmos w=5u l=9u ng=1 m=1
+xm2 m1 g 0 0 sg13_lv_pmos w=5u l=9u ng=1 m=1
 .control
 set num_threads=1
 option numdgt=8

@@ -9,65 +9,98 @@ Specification: fc = 100.0 kHz at tt 27 degC, unit current 100 nA, IC <= 0.05, VD
 
 | variable | value |
 |---|---|
-| c_side | 56.25 um |
-| l_in | 3 um |
+| c_side | 55.665 um |
+| l_in | 1 um |
 | w_in | 8.5 um |
-| w_sh2 | 2 um |
+| w_sh2 | 0.5 um |
 
-Area of the drawn block (the tiler's bounding box): 21983 um^2.
+Area of the drawn block (the tiler's bounding box): 22842 um^2.
 
 ## Margins
 
 | bound | corner | value | limit | margin | unit |
 |---|---|---|---|---|---|
-| area | all | 21982.7544 | 30000 | 8017.2456 | um2 |
-| ic MIN | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
-| ic M2 | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
-| ic M3 | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
-| ic MOUT | tt 27 degC | 0.0442 | 0.05 | 0.0058 |  |
-| vds margin (M3) | tt 27 degC | 111.7199 | 0 | 111.7199 | mV |
-| pole at IIN / fc | tt 27 degC | 31.7463 | 15 | 16.7463 |  |
-| ic MIN | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| ic M2 | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| ic M3 | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| ic MOUT | ss -40 degC | 0.0496 | 0.05 | 0.0004 |  |
-| vds margin (MF3) | ss -40 degC | 42.2844 | 0 | 42.2844 | mV |
-| pole at IIN / fc | ss -40 degC | 31.5030 | 15 | 16.5030 |  |
-| ic MIN | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
-| ic M2 | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
-| ic M3 | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
-| ic MOUT | ff 85 degC | 0.0420 | 0.05 | 0.0080 |  |
-| vds margin (M2) | ff 85 degC | 5.8695 | 0 | 5.8695 | mV |
-| pole at IIN / fc | ff 85 degC | 31.4556 | 15 | 16.4556 |  |
+| area | all | 22841.9246 | 30000 | 7158.0754 | um2 |
+| ic MIN | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic M2 | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic M3 | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic MOUT | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic MIN (fc_low) | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic M2 (fc_low) | tt 27 degC | 0.0099 | 0.05 | 0.0401 |  |
+| ic M3 (fc_low) | tt 27 degC | 0.0099 | 0.05 | 0.0401 |  |
+| ic MOUT (fc_low) | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic MIN (x2) | tt 27 degC | 0.0198 | 0.05 | 0.0302 |  |
+| ic M2 (x2) | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| ic M3 (x2) | tt 27 degC | 0.0198 | 0.05 | 0.0302 |  |
+| ic MOUT (x2) | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
+| vds margin (MCO) | tt 27 degC | 77.5688 | 0 | 77.5688 | mV |
+| pole at IIN / fc | tt 27 degC | 28.1714 | 15 | 13.1714 |  |
+| ic MIN | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic M2 | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic M3 | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic MOUT | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic MIN (fc_low) | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic M2 (fc_low) | ss -40 degC | 0.0120 | 0.05 | 0.0380 |  |
+| ic M3 (fc_low) | ss -40 degC | 0.0120 | 0.05 | 0.0380 |  |
+| ic MOUT (fc_low) | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic MIN (x2) | ss -40 degC | 0.0240 | 0.05 | 0.0260 |  |
+| ic M2 (x2) | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| ic M3 (x2) | ss -40 degC | 0.0240 | 0.05 | 0.0260 |  |
+| ic MOUT (x2) | ss -40 degC | 0.0479 | 0.05 | 0.0021 |  |
+| vds margin (MF3) | ss -40 degC | 8.9911 | 0 | 8.9911 | mV |
+| pole at IIN / fc | ss -40 degC | 29.3696 | 15 | 14.3696 |  |
+| ic MIN | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic M2 | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic M3 | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic MOUT | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic MIN (fc_low) | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic M2 (fc_low) | ff 85 degC | 0.0092 | 0.05 | 0.0408 |  |
+| ic M3 (fc_low) | ff 85 degC | 0.0092 | 0.05 | 0.0408 |  |
+| ic MOUT (fc_low) | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic MIN (x2) | ff 85 degC | 0.0183 | 0.05 | 0.0317 |  |
+| ic M2 (x2) | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| ic M3 (x2) | ff 85 degC | 0.0183 | 0.05 | 0.0317 |  |
+| ic MOUT (x2) | ff 85 degC | 0.0366 | 0.05 | 0.0134 |  |
+| vds margin (MF2C) | ff 85 degC | 2.7673 | 0 | 2.7673 | mV |
+| pole at IIN / fc | ff 85 degC | 26.7631 | 15 | 11.7631 |  |
 
 ## Predictions
 
 | corner | fc (kHz) | fc at I01/4 (kHz) | gain (dB) | gain at I02 = 2 I01 (dB) |
 |---|---|---|---|---|
-| tt 27 degC | 99.99 | 25.56 | 0.00 | 6.02 |
-| ss -40 degC | 128.67 | 32.91 | 0.00 | 6.02 |
-| ff 85 degC | 83.29 | 21.28 | 0.00 | 6.02 |
+| tt 27 degC | 99.99 | 25.73 | 0.00 | 6.02 |
+| ss -40 degC | 128.47 | 33.27 | 0.00 | 6.02 |
+| ff 85 degC | 83.51 | 21.41 | 0.00 | 6.02 |
 
 | corner | figure | value |
 |---|---|---|
-| tt 27 degC | n UT of M3 (mV) | 32.4271 |
-| tt 27 degC | state node C (pF) | 4.9085 |
-| tt 27 degC | M3 well junction (fF) | 47.7473 |
-| tt 27 degC | loop VDS spread (mV) | 7.8134 |
-| tt 27 degC | gain error from loop VDS (dB) | -0.0091 |
-| tt 27 degC | pole at IIN (MHz) | 3.1744 |
-| tt 27 degC | sigma of the DC gain from mismatch (dB) | 0.6939 |
-| ss -40 degC | n UT of M3 (mV) | 25.1857 |
-| ss -40 degC | state node C (pF) | 4.9113 |
-| ss -40 degC | M3 well junction (fF) | 49.6943 |
-| ss -40 degC | loop VDS spread (mV) | 12.4110 |
-| ss -40 degC | gain error from loop VDS (dB) | -0.0905 |
-| ss -40 degC | pole at IIN (MHz) | 4.0534 |
-| ss -40 degC | sigma of the DC gain from mismatch (dB) | 0.8925 |
-| ff 85 degC | n UT of M3 (mV) | 38.9231 |
-| ff 85 degC | state node C (pF) | 4.9092 |
-| ff 85 degC | M3 well junction (fF) | 46.1543 |
-| ff 85 degC | loop VDS spread (mV) | 34.1701 |
-| ff 85 degC | gain error from loop VDS (dB) | 0.5317 |
-| ff 85 degC | pole at IIN (MHz) | 2.6200 |
-| ff 85 degC | sigma of the DC gain from mismatch (dB) | 0.5786 |
+| tt 27 degC | n UT of M3 (mV) | 32.9704 |
+| tt 27 degC | state node C (pF) | 4.8278 |
+| tt 27 degC | M3 well junction (fF) | 50.3645 |
+| tt 27 degC | loop VDS spread (mV) | 23.2911 |
+| tt 27 degC | gain error from loop VDS (dB) | 0.0314 |
+| tt 27 degC | pole at IIN (MHz) | 2.8168 |
+| tt 27 degC | sigma of the DC gain from mismatch (dB) | 0.5781 |
+| tt 27 degC | gain error from gm/ID of MOUT over MIN, nominal (dB) | 0.0008 |
+| tt 27 degC | gain error from gm/ID of MOUT over MIN, fc_low (dB) | 0.0008 |
+| tt 27 degC | gain error from gm/ID of MOUT over MIN, x2 (dB) | -0.1666 |
+| ss -40 degC | n UT of M3 (mV) | 25.6972 |
+| ss -40 degC | state node C (pF) | 4.8211 |
+| ss -40 degC | M3 well junction (fF) | 52.5531 |
+| ss -40 degC | loop VDS spread (mV) | 10.5286 |
+| ss -40 degC | gain error from loop VDS (dB) | -0.0123 |
+| ss -40 degC | pole at IIN (MHz) | 3.7730 |
+| ss -40 degC | sigma of the DC gain from mismatch (dB) | 0.7411 |
+| ss -40 degC | gain error from gm/ID of MOUT over MIN, nominal (dB) | -0.0001 |
+| ss -40 degC | gain error from gm/ID of MOUT over MIN, fc_low (dB) | -0.0001 |
+| ss -40 degC | gain error from gm/ID of MOUT over MIN, x2 (dB) | -0.2039 |
+| ff 85 degC | n UT of M3 (mV) | 39.4068 |
+| ff 85 degC | state node C (pF) | 4.8362 |
+| ff 85 degC | M3 well junction (fF) | 48.5921 |
+| ff 85 degC | loop VDS spread (mV) | 58.4235 |
+| ff 85 degC | gain error from loop VDS (dB) | 0.5290 |
+| ff 85 degC | pole at IIN (MHz) | 2.2350 |
+| ff 85 degC | sigma of the DC gain from mismatch (dB) | 0.4839 |
+| ff 85 degC | gain error from gm/ID of MOUT over MIN, nominal (dB) | 0.0145 |
+| ff 85 degC | gain error from gm/ID of MOUT over MIN, fc_low (dB) | 0.0145 |
+| ff 85 degC | gain error from gm/ID of MOUT over MIN, x2 (dB) | -0.1429 |
