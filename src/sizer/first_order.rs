@@ -142,15 +142,19 @@ pub struct Kit {
     pub stacks: BTreeMap<(String, u32, i64, String, i32), StackTable>,
 }
 
+/// The devices whose operating points the sizer reads.
+pub const READ: [&str; 18] = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF3D", "MPB1", "MF1", "MF1D", "MF2D", "MB2"];
+
 /// A stacked construction that the sizer reads: device, segments, segment length (um).
 pub type StackKind = (String, u32, f64);
 
-/// The stacked constructions of a design file at each of the specification's loop lengths.
+/// The stacked constructions among the devices the sizer reads, at each of the
+/// specification's loop lengths.
 pub fn stack_kinds(text: &str, spec: &Spec) -> Result<Vec<StackKind>> {
     let mut out: Vec<StackKind> = Vec::new();
     for &l in &spec.l_in {
         let vars: BTreeMap<String, f64> = VARS.iter().map(|v| (v.to_string(), if *v == "l_in" { l } else { 1.0 })).collect();
-        for x in Design::parse_with(text, &vars)?.devices.iter().filter(|x| x.segments() > 1) {
+        for x in Design::parse_with(text, &vars)?.devices.iter().filter(|x| x.segments() > 1 && READ.contains(&x.name.as_str())) {
             let k = (x.kind.model().to_string(), x.segments(), x.l);
             if !out.contains(&k) {
                 out.push(k);
@@ -273,7 +277,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let tw = kit.nmos_w.get(&key).ok_or_else(|| anyhow!("no nMOS width table at {process} {temp_c} degC"))?;
     let i = spec.i_unit;
     let u = ut(temp_c as f64);
-    let names = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF3D", "MPB1", "MF1", "MF1D", "MF2D", "MB2"];
+    let names = READ;
     let mut sz = BTreeMap::new();
     for n in names {
         sz.insert(n, dev(d, n)?);

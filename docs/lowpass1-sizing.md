@@ -14,13 +14,13 @@ Specification: fc = 100.0 kHz at tt 27 degC, unit current 100 nA, IC <= 0.05, VD
 | w_in | 8.5 um |
 | w_sh2 | 0.5 um |
 
-Area of the drawn block (the tiler's bounding box): 22842 um^2.
+Area of the drawn block (the tiler's bounding box): 23296 um^2.
 
 ## Margins
 
 | bound | corner | value | limit | margin | unit |
 |---|---|---|---|---|---|
-| area | all | 22841.9246 | 30000 | 7158.0754 | um2 |
+| area | all | 23295.5172 | 30000 | 6704.4828 | um2 |
 | ic MIN | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
 | ic M2 | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
 | ic M3 | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
