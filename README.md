@@ -84,10 +84,9 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
 
 ## Documents
 
-    docs/lowpass1.md          hand analysis of lowpass1 and its changes
+    docs/lowpass1.md          lowpass1: the stacked cell, its runs, crossings and attempts
     docs/gmid.md              the gm/ID tables, their second simulation and plots
     docs/sizer.md             the sizer's equations, hand calculation, runs and attempts
     docs/lowpass1-sizing.md   the sizer's report (generated)
-    docs/review.md            the design review's findings and what covers each
     docs/ci-budget.md         CI's wall time per group
-    doc/design_review.rst     the cases of the second review of the plan
+    doc/design_review.rst     the review table: R1 to R17, the second review's cases and the stacked cell's review

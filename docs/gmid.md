@@ -23,7 +23,7 @@ ngspice and kit versions, and the sweep's settings. Then come one CSV header row
 VDS is a dimension of the table, not a fixed condition. In weak inversion this kit's current at L = 5 um
 rises 1.5x from VDS = 0.2 V to 1.1 V (Design review of the architecture, R12).
 
-tables/widths/DEVICE_CORNER_TEMP.csv holds, per L, W in {0.4, 1, 2, 5, 10, 20} um and VGS, at
+tables/widths/DEVICE_CORNER_TEMP.csv holds, per L, W in {0.4, 1, 2, 5, 8, 12, 20, 50} um and VGS, at
 VDS = 0.3 V, the ratio of ID/W at that width to ID/W at the table's 5 um: columns
 l_um,w_um,vgs_v,ratio. The kit's devices do not scale with W in weak inversion (about 30 mV of
 VGS between 5 and 20 um at the same ID/W); the sizer reads a device of another width through
@@ -117,15 +117,15 @@ same width, gates common, drain to source in series, and the bulk of every segme
 A stack keeps the area of one long device but not its low threshold, because every short segment has the
 higher threshold of the kit's short channels. Its n, VDS dependence and mismatch differ from a single device
 of the same total length too, so `ilogsizer gmid` sweeps each stack as a device of its own.
-The pMOS current mirrors are stacks too, of two 10 um segments of sg13_lv_pmos, because they need
-20 um for accuracy at low VSD and the models hold only up to 10 um per device (section pMOS stacks).
+The pMOS current mirrors are stacks too, of two 9 um segments of sg13_lv_pmos, because they need
+about 20 um for accuracy at low VSD, the models hold only up to 10 um per device, and the drawn strip
+must end within 20 um of its tap (LU.a) (section pMOS stacks).
 
 designs/gmid.toml lists the stacks:
 
     stacks = [
         { segments = 3, l_um = 1.0 },
-        { segments = 2, l_um = 10.0 },
-        { device = "sg13_lv_pmos", segments = 2, l_um = 10.0 },
+        { device = "sg13_lv_pmos", segments = 2, l_um = 9.0 },
     ]
 
 device is sg13_lv_nmos when it is left out, and any name other than sg13_lv_nmos and sg13_lv_pmos
@@ -137,10 +137,8 @@ the stack, with a decimal point written p (6 segments of 0.5 um would be sg13_lv
 
     tables/sg13_lv_nmos_s3x1_CORNER_TEMP.csv
     tables/widths/sg13_lv_nmos_s3x1_CORNER_TEMP.csv
-    tables/sg13_lv_nmos_s2x10_CORNER_TEMP.csv
-    tables/widths/sg13_lv_nmos_s2x10_CORNER_TEMP.csv
-    tables/sg13_lv_pmos_s2x10_CORNER_TEMP.csv
-    tables/widths/sg13_lv_pmos_s2x10_CORNER_TEMP.csv
+    tables/sg13_lv_pmos_s2x9_CORNER_TEMP.csv
+    tables/widths/sg13_lv_pmos_s2x9_CORNER_TEMP.csv
 
 The columns are those of the single devices. The header names the construction, and l_um holds the
 segment length, so a stack table has exactly one length and a lookup at any other (the total length
@@ -190,9 +188,9 @@ Its VGS is about 40 mV higher. At W = 9 um, VDS = 0.6 V and 100 nA, ngspice give
 stack against 105.5 mV for the single device at tt 27 degC.
 
 The stack's current density depends strongly on W (at 100 nA, VGS is 178.0 mV at 5 um and 139.6 mV at
-10 um), and the width table's interpolation in ln W does not follow it closely. The stack's lookup at
-W = 9 um is 0.6 mV under ngspice, and at 8.5 um 0.9 mV under, against 0.05 mV and 0.3 mV for the single
-3 um device. At the grid widths the lookups agree within 0.05 mV.
+10 um). With the width grid of 0.4, 1, 2, 5, 10 and 20 um the stack's lookup at W = 9 um was 0.6 mV under
+ngspice and at 8.5 um 0.9 mV under; the grid now holds 8 and 12 um as well (and 50 um for the wide
+cascodes), and at the grid widths the lookups agree within 0.05 mV.
 
 The second simulation covers one stack point. The deck tests/cases/gmid/stack_two_point.sp sets the
 3 x 1 um stack at W = 5 um, VDS = 0.6 V, mos_tt, 27 degC, and finds VGS at I1 = 4 nA and I2 = 40 nA
@@ -229,7 +227,7 @@ reports a pMOS in its own sense: ids is the source-to-drain current, and gm, gds
 against VSG, VSD and VSB, all positive in normal operation. The segments therefore chain exactly as
 the nMOS segments do.
 
-We checked this in a scratch run of the 2 x 10 um stack (W = 5 um, VSD = 0.6 V, tt 27 degC) against
+We checked this in a scratch run of a 2 x 10 um stack (W = 5 um, VSD = 0.6 V, tt 27 degC) against
 central differences of the top segment's ids, 1 mV either side of VG or VD:
 
 | VSG | IC | gm, chain against difference | gds, chain against difference |
@@ -259,35 +257,36 @@ between 3 and 70 pA at W = 5 um over the nine corners. The nMOS stacks never rea
 plateau, so their tables did not change. The rows under it stay in the table, and the reader still
 takes them while gm/ID stays under 1/UT.
 
-n and Ispec at VSD = 0.6 V of the 2 x 10 um pMOS stack against a single 20 um pMOS, both from the
-committed tables (the single device's L = 20 um rows of sg13_lv_pmos_CORNER_TEMP.csv), run of
-`ilogsizer gmid --out build/views` on branch pstack, ngspice-45, kit ihp-sg13g2 of 2024-10-14:
+n and Ispec at VSD = 0.6 V of the 2 x 9 um pMOS stack against a single 20 um pMOS, both from the
+committed tables (the single device's L = 20 um rows of sg13_lv_pmos_CORNER_TEMP.csv), tables as
+committed with lowpass1's stacked cell, ngspice-45, kit ihp-sg13g2 of 2024-10-14:
 
-| device | corner | n | Ispec per square | VSG at 1 nA, W = 5 um |
-|---|---|---|---|---|
-| 2 x 10 um pMOS stack | tt 27 degC | 1.2058 | 0.2005 uA | 235.13 mV |
-| single 20 um pMOS | tt 27 degC | 1.2087 | 0.1979 uA | 235.06 mV |
-| 2 x 10 um pMOS stack | ss -40 degC | 1.1858 | 0.1457 uA | 343.51 mV |
-| single 20 um pMOS | ss -40 degC | 1.1892 | 0.1444 uA | 343.31 mV |
-| 2 x 10 um pMOS stack | ff 85 degC | 1.2342 | 0.2633 uA | 122.15 mV |
-| single 20 um pMOS | ff 85 degC | 1.2336 | 0.2568 uA | 122.23 mV |
+| device | corner | n | Ispec per square |
+|---|---|---|---|
+| 2 x 9 um pMOS stack | tt 27 degC | 1.2064 | 0.2011 uA |
+| single 20 um pMOS | tt 27 degC | 1.2087 | 0.1979 uA |
+| 2 x 9 um pMOS stack | ss -40 degC | 1.1832 | 0.1447 uA |
+| single 20 um pMOS | ss -40 degC | 1.1892 | 0.1444 uA |
+| 2 x 9 um pMOS stack | ff 85 degC | 1.2342 | 0.2637 uA |
+| single 20 um pMOS | ff 85 degC | 1.2336 | 0.2568 uA |
 
-Unlike the 3 x 1 um nMOS stack, the long segments keep the threshold of a long device. The stack's n
-is within 0.3 % of the single device's and its Ispec 0.9 to 2.5 % higher, and VSG agrees within 0.2 mV
-at 1 nA, also at VSD = 0.1 V (235.64 mV against 235.48 mV at tt 27 degC). The 2 x 10 um nMOS stack
-gives n = 1.2185 and 0.863 uA per square at tt 27 degC, against 1.2161 and 0.815 uA for a single
-20 um nMOS.
+Unlike the 3 x 1 um nMOS stack, the long segments keep the threshold of a long device: the stack's n
+is within 0.5 % of the single device's and its Ispec 0.2 to 2.7 % higher. (On the first pass the pMOS
+stack was 2 x 10 um and a 2 x 10 um nMOS stack was swept as well; neither is drawn now, so neither is
+in the tables. A 2 x 10 um nMOS stack read n = 1.2185 and 0.863 uA per square at tt 27 degC against
+1.2161 and 0.815 uA for a single 20 um nMOS, on that pass.)
 
 The second simulation has one pMOS stack point as well. The deck tests/cases/gmid/pstack_two_point.sp
-sets the 2 x 10 um pMOS stack at W = 5 um, VSD = 0.6 V, mos_tt, 27 degC, with both bulks on the source,
-sweeps VG from 0 to -0.4 V in 0.1 mV steps and finds VSG at I1 = 0.2 nA and I2 = 2 nA (IC 0.004 and
-0.04). It runs in 0.19 s wall. tests/gmid_second.rs holds it to the committed table within 2 %:
+sets the 2 x 9 um pMOS stack at W = 5 um, VSD = 0.6 V, mos_tt, 27 degC, with both bulks on the source,
+sweeps VG from 0 to -0.4 V in 0.1 mV steps and finds VSG at I1 = 0.2 nA and I2 = 2 nA (IC about 0.004
+and 0.04). tests/gmid_second.rs holds it to the committed table within 2 % (cargo test, run with the
+stacked cell's tables):
 
 | figure | deck | pMOS stack table | difference |
 |---|---|---|---|
-| VSG1 at 0.2 nA | 184.529 mV | 184.650 mV | +0.121 mV |
-| VSG2 at 2 nA | 257.191 mV | 257.222 mV | +0.031 mV |
-| n | 1.2201 | 1.2186 (plateau 1.2058) | -0.12 % |
+| VSG1 at 0.2 nA | 181.31 mV | 181.43 mV | +0.12 mV |
+| VSG2 at 2 nA | 253.89 mV | 253.94 mV | +0.05 mV |
+| n | 1.2186 | 1.2174 (plateau 1.2064) | -0.10 % |
 
 ## Hand calculation of IC at one point
 

@@ -1,294 +1,231 @@
-# lowpass1: hand sizing
+# lowpass1
 
-The first-order log-domain lowpass of "Design and Implementation of Current Mode Filters Using Log
-Domain Techniques", section 4.3.1 (figure 4.2, equations 4.13 to 4.18), on sg13_lv_nmos in weak
-inversion at 1.2 V. This page is the hand calculation that the sizer will replace. All simulated
-figures here are schematic level (ngspice 45, kit models, cap_cmim typical), not extracted.
+lowpass1 is the first-order log-domain lowpass of "Design and Implementation of Current Mode
+Filters Using Log Domain Techniques", section 4.3.1 (figure 4.2, equations 4.13 to 4.18), on
+sg13_lv_nmos in weak inversion at 1.2 V. Its translinear loop devices are stacks of three 1 um
+segments, so that the input device can follow a sine of half its bias at ff 85 degC. The block
+draws 0.78 to 0.79 uA from VDD, the bench's pin currents included, and its area is 23,296 um^2.
 
 ## Circuit
 
-Thesis node 1 is pin IIN, node 3 is G3 (gate of XM2 and XM3), node 5 is N5 (the cap node).
+Thesis node 1 is pin IIN, node 3 is G3 (the gate of XM2 and XM3), and node 5 is N5 (the cap node).
+The translinear loop is
 
-- XMIN (thesis Q1) and XMOUT (Q4) have their sources on VSS (design review R2).
-- Their gates are driven through matched level shifts: XMSH1 (IIN to G1) and XMSHO (N5 to G4), each the
-  follower of a flipped voltage follower (FVF) with its shunt (XMPD1, XMPDO), its bias from IF3
-  (XMPB1, XMPBO) and a 2 um x 2 um pMOS gate capacitor (XMCC1, XMCCO) for stability.
-  XMIN is thus a level-shifted diode; IIN and N5 sit one shift above the gates.
-- XM2 (Q2) is a level-shifted diode: IF3 (XMF3) feeds T2, XMSH2 drives G3 from T2, XMB2 biases XMSH2.
-- XM3 (Q3) has its source on N5. XMF1 sinks I01 from N5; XMF2 sinks I02 from IIN (thesis IF2).
-- Drain shifts: XMCI (diode, gate IIN) on XMIN, XMCO (gate N5) on XMOUT, XMC2 (diode, gate T2) on XM2,
-  XMC3 (gate T2) on XM3. XMCO is the output cascode.
-- Nine isolated p-wells: XMCI, XMSH1, XM2, XMC2, XMSH2, XM3, XMC3, XMSHO, XMCO.
+    VGS(XMIN) + VGS(XMSH1) + VGS(XM2) = VGS(XM3) + VGS(XMSHO) + VGS(XMOUT)
 
-Pins at nominal: IIN takes 100 nA DC into the pin plus the signal. IF1 and IF2 take 100 nA into the pin
-(nMOS diodes). IF3 gives 100 nA out of the pin (pMOS diode from VDD). IOUT sinks the output current,
-100 nA at nominal; its allowed voltage is 0.5 V to 1.1 V.
+so IOUT = IIN I02 / I01, w0 = I01 / (C n UT) and the DC gain is I02 / I01.
 
-## Equations
-
-Weak inversion, saturated, bulk on source: ID = IS (W/L) exp(VGS / (n UT)).
-
-Translinear loop, with the two matched shifts Vsh = VGS(XMSH1) = VGS(XMSHO):
-
-    VGS(XMIN) + Vsh + VGS(XM2) = VGS(XM3) + Vsh + VGS(XMOUT)
-    Iout = Iin * I02 / I01 * (A3 A4) / (A1 A2),   A3 = A2 and A4 = A1, so Iout = Iin * I02 / I01
-
-Cap node (thesis equation 4.15): C dV5/dt = I(XM3) - I01. So
-
-    w0 = I01 / (C n UT),   fc = I01 / (2 pi C n UT),   a1 = I02 / I01 (DC gain)
-
-Inversion coefficient: IC = ID / (Ispec W/L), Ispec about 0.9 to 1.2 uA per square.
-Check by gm/ID: gm/ID = (gm/ID)plateau * 2 / (1 + sqrt(1 + 4 IC)).
-
-Saturation: VDS >= 4 UT + 30 mV, UT = k T / q:
-
-| corner | UT | 4 UT + 30 mV |
+| device | size (um) | role |
 |---|---|---|
-| tt 27 C | 25.85 mV | 133.4 mV |
-| ss -40 C | 20.09 mV | 110.4 mV |
-| ff 85 C | 30.86 mV | 153.4 mV |
+| XMIN, XMOUT | 3 x (8.5 / 1) | input and output devices (thesis Q1, Q4), sources on VSS |
+| XM2, XM3 | 3 x (8.5 / 1), isolated wells | Q2 (level-shifted diode, source on IIN) and Q3 (pole device, source on N5) |
+| XMSH1, XMSHO | 2 / 10, isolated wells | matched level shifts, followers of flipped voltage followers (FVF) |
+| XMPD1, XMPDO | 2 x (0.4 / 6) | FVF shunts holding G1 and G4 |
+| XMPB1, XMPBO | pMOS 2 x (10 / 9) | FVF bias, 84 nA from the IF3 mirror |
+| XMCC1, XMCCO | pMOS 1.5 / 2 | FVF compensation, gate capacitors on X1 and XO |
+| XMCI, XMCO | 20 / 3, isolated wells | drain shifts of XMIN (diode) and XMOUT (output cascode, gate on N5) |
+| XMC2, XMC3 | 20 / 3 and 17 / 3, isolated wells | drain shifts of XM2 (diode) and XM3 (gate on T2) |
+| XMSH2, XMB2 | 0.5 / 10 (isolated well) and 3 / 3 | level shift of XM2's diode (T2 to G3) and its bias, 12 to 26 nA |
+| XMF1, XMF1D; XMF1C, XMF1CD | 12 / 3; 0.5 / 10 | I01 sink from N5 and the IF1 pin diode, cascoded at the diode's VDS |
+| XMF2, XMF2D; XMF2C, XMF2CD | 12 / 3; 2 / 10 | I02 sink from IIN and the IF2 pin diode, cascoded likewise |
+| XMF3, XMF3D | pMOS 2 x (12 / 9) | I02 source into T2 and the IF3 pin diode |
+| XC1 | cap_cmim 55.665 um square, 4.66 pF | the state capacitor |
 
-Loop VDS. Each loop device sits at its own VGS plus one shift, less its cascode's VGS:
+The sizer sets XMIN, XMOUT, XM2 and XM3 (w_in, l_in), XMSH2 (w_sh2) and XC1 (c_side), see
+docs/sizer.md and the report docs/lowpass1-sizing.md. The other sizes come from the schematic study
+below. No device is longer than 10 um: the models' range (architecture, section 1) is met by stacking
+segments, and the pMOS stacks stop at 2 x 9 um so that the strip ends within 20 um of its tap (LU.a).
 
-    VDS(XMIN) = VGS(XMIN) + VGS(XMSH1) - VGS(XMCI)
-    VDS(XMOUT) = VGS(XMOUT) + VGS(XMSHO) - VGS(XMCO)
-    VDS(XM2) = VGS(XM2) + VGS(XMSH2) - VGS(XMC2)
-    VDS(XM3) = VGS(XM3) + VGS(XMSH2) - VGS(XMC3)
+Pins at the nominal setting: IIN takes 100 nA DC into the pin plus the signal; IF1 and IF2 take 100 nA
+into the pin; IF3 gives 100 nA out of the pin; IOUT sinks the output current at 0.5 V to 1.1 V.
 
-Each cascode matches its loop device in size and current, so the pairs (XMIN, XMOUT) and (XM2, XM3)
-sit at equal VDS at any a1, and each VDS is about one shift.
+## Why the loop devices are stacks
 
-Headroom. The tallest node is T2:
+With its source on VSS, the input device carries I0 W/L at VGS = 0, and the least input current it can
+follow is Imin = I0 / (Ispec IC) of its bias, which the process fixes at a corner. The single 8.5 um /
+3 um device of the earlier cell sat at 23 mV at 100 nA at ff 85 degC and clipped on a sine of half the
+bias (THD -31.8 dB). A short channel has a higher threshold (reverse short-channel effect of the halo
+implants), so a stack of short segments raises VGS at every corner without raising IC. Probe of
+2026-12-23 (ngspice 45, W = 9 um, VDS = 0.6 V, bulk on source; VGS at 100 nA / at 50 nA, and ID at
+VGS = 0):
 
-    V(T2) = VGS(XMIN) + VGS(XMSH1) + VGS(XM2) + VGS(XMSH2) <= VDD - (4 UT + 30 mV) of XMF3
-
-Input clipping (second review, case 1). With the source on VSS, the lowest input current that the
-input device can follow is the current at VGS = 0:
-
-    Imin = Iin * exp(-VGS(XMIN) / (n UT))
-
-## Numbers
-
-Unit current I01 = I02 = Iin = 100 nA.
-
-Capacitor. For fc = 100 kHz at tt 27 C with n UT = 31.6 mV (gm/ID of XM3 at its operating point):
-C = 100 nA / (2 pi 100 kHz 31.6 mV) = 5.0 pF. Drawn: cap_cmim 60 um x 60 um, 3600 um^2 x 1.5 fF/um^2
-plus 240 um x 0.04 fF/um = 5.41 pF. Predicted fc with I01 = 100 nA and n UT from XM3's gm/ID:
-
-| corner | n UT (XM3) | fc predicted |
-|---|---|---|
-| tt 27 C | 31.64 mV | 93.0 kHz |
-| ss -40 C | 24.63 mV | 119.4 kHz |
-| ff 85 C | 37.92 mV | 77.6 kHz |
-
-fc moves with n UT because the pin currents are fixed; the PTAT bias of lowpass2 removes that.
-
-Inversion. XMIN and XMOUT: W/L = 9/3 = 3, IC = 100 nA / (0.9 to 1.2 uA x 3) = 0.028 to 0.037.
-XMOUT carries 109.3 nA at ff 85 C: IC = 0.030 to 0.040. XM2 and XM3: W/L = 20/3, IC = 0.013 to 0.017.
-gm/ID check on XMOUT (run opfinal): 30.78 /V at tt 27 C, 39.58 /V at ss -40 C, 25.62 /V at ff 85 C,
-against plateaus (1 nA, same L) of 31.66, 40.87 and 26.19 /V: IC = 0.029, 0.034 and 0.023.
-L = 3 um keeps VGS(XMIN) at 100 nA at +20 mV at ff 85 C; at L = 5 um it is -9 mV at W/L = 3, below VSS.
-
-Shifts. XMSH1 and XMSHO (1 um / 10 um, 100 nA) give Vsh = 178 mV at ff 85 C, 256 mV at tt 27 C,
-330 mV at ss -40 C. At ff 85 C: VDS(XMIN) = 20 + 178 - 38 = 161 mV, above 153.4 mV.
-
-Headroom at ss -40 C (run opfinal): V(T2) = 211 + 330 + 171 + 367 = 1079 mV, XMF3 keeps VSD = 121 mV
-against 110.4 mV. This sets the design: the shifts are CTAT, so the ff 85 C floor on each shift
-returns as the ss -40 C ceiling on T2.
-
-Input clipping at ff 85 C: VGS(XMIN) = 20 mV, n UT = 37.9 mV, so Imin = 100 nA x exp(-20/37.9) = 59 nA.
-A sine of IB/2 goes down to 50 nA: the input device clips at ff 85 C.
-
-No width or bias mends this while the source is on VSS. With I0 the current per square at
-VGS = 0, Imin = I0 W/L, and IC = IB / (Ispec W/L) at the DC input bias IB, so
-
-    Imin / IB = I0 / (Ispec IC)
-
-which the process fixes at a corner, whatever W/L and IB are. At ff 85 C, I0 is about 20 nA
-per square (59 nA over W/L = 3 here; 24 nA in the architecture's probe, section 1) and Ispec
-is 0.9 to 1.2 uA per square, so I0 / Ispec = 0.017 to 0.027. At the IC limit of 0.05,
-Imin / IB = 0.33 to 0.54: a sine of IB/2 needs 0.5, so even a device at the limit clips at
-the weak end of Ispec, and this design (IC 0.03) clips at any. The gate must go below the
-source: the input and output sources must sit on their own held nodes above VSS (the second
-review's fix), and the ss -40 C headroom above (T2 at 1079 mV) has no room for that lift in
-this topology.
-
-Output range. XMCO needs IOUT >= V(YO) + 4 UT + 30 mV: 185 + 153 = 338 mV at ff 85 C,
-258 + 133 = 391 mV at tt 27 C, 328 + 110 = 439 mV at ss -40 C. Stated range: 0.5 V to 1.1 V.
-
-## Simulated figures (schematic level)
-
-Benches: benches/lowpass1/ac.sp, op.sp, tran.sp, run in wrapper decks with the kit's models and the
-reference subcircuit, runs ac_tt, ac_ss, ac_ff, op_tt, op_ss, op_ff, tran_tt, tran_ss, tran_ff (ngspice 45,
-one thread, cap_typ). The same three decks were also run through `signoff sim ... --schematic` on a scratch
-copy of the project with the reference as schematic; every figure agreed with the wrapper runs.
-
-Settings of the ac bench: nominal I01 = I02 = 100 nA; fc_low: I01 = 25 nA, I02 = 100 nA; x2: I01 = 50 nA,
-I02 = 100 nA. Iin = 100 nA DC, IOUT at 0.6 V unless stated.
-
-| figure | tt 27 C | ss -40 C | ff 85 C | run |
+| construction | tt 27 degC | ss -40 degC | ff 85 degC | ID at VGS = 0, ff 85 degC |
 |---|---|---|---|---|
-| fc_khz | 94.83 | 123.59 | 83.91 | ac_* |
-| fc measured / predicted | 1.020 | 1.035 | 1.082 | ac_*, opfinal |
-| gain_db (expected 0) | -0.07 | -0.57 | +0.38 | ac_* |
-| fc_low_khz | 24.28 | 31.75 | 20.27 | ac_* |
-| gain_low_db (expected 12.04) | 9.82 | 9.37 | 11.07 | ac_* |
-| fc_x2_khz | 47.80 | 62.43 | 40.93 | ac_* |
-| gain_x2_db (expected 6.02) | 5.11 | 4.62 | 6.25 | ac_* |
-| gain_iout_lo_db (IOUT 0.5 V) | -0.086 | -0.588 | +0.361 | ac_* |
-| gain_iout_hi_db (IOUT 1.1 V) | -0.006 | -0.510 | +0.438 | ac_* |
-| gain_iout_span_db | 0.080 | 0.078 | 0.077 | ac_* |
-| attenuation at 1 MHz | 20.3 dB | 18.2 dB | 25.8 dB | ac_* (extra measure) |
-| vds_margin_mv | 87.7 | 40.2 | 37.4 | op_* |
-| loop_dvds_mv | 40.8 | 38.9 | 57.6 | op_* |
-| VDS XMIN / XM2 / XM3 / XMOUT (mV) | 252 / 281 / 293 / 258 | 327 / 363 / 366 / 328 | 161 / 163 / 218 / 185 | op_* |
-| Iout DC (nA) | 100.0 | 91.4 | 109.3 | op_* |
-| thd_db (10 kHz, IB/2) | -64.5 | -54.8 | -24.9 | tran_* |
-| lowest V(G1) (mV) | 90.6 | 193.0 | 3.7 | tran_* |
+| 1 x 3 um | 105.5 / 83.3 mV | 207.5 / 190.2 mV | 8.8 / -17.7 mV | 79.5 nA |
+| 2 x 1.5 um | 129.7 / 107.3 mV | 235.5 / 218.1 mV | 29.3 / 2.6 mV | 46.7 nA |
+| 3 x 1 um | 145.6 / 123.1 mV | 253.8 / 236.4 mV | 43.0 / 16.1 mV | 32.9 nA |
+| 4 x 0.75 um | 158.8 / 136.2 mV | 268.7 / 251.2 mV | 54.5 / 27.4 mV | 24.6 nA |
+| 6 x 0.5 um | 181.9 / 159.0 mV | 294.2 / 276.5 mV | 75.1 / 47.7 mV | 14.7 nA |
 
-The gain has no peak above its DC value from 100 Hz to 100 MHz at the three corners (ac_*, extra measure).
-The worst VDS margin is XMIN at ff 85 C and XMF3 at ss -40 C.
+Every extra mV at ss -40 degC is paid twice in the tallest node, T2 = VGS(XMIN) + VGS(XMSH1) + VGS(XM2)
++ VGS(XMSH2), under which the pMOS source XMF3 needs 4 UT + 30 mV. Three 1 um segments are the
+shortest that follow the sine (THD -47.9 dB at ff 85 degC after extraction). With four or six segments
+T2 reached 1.165 V and 1.185 V at ss -40 degC in the schematic study and the gain fell by 8.6 dB and
+20 dB there. Every device of the loop has the same construction (design review R15), and the sizer
+refuses a loop that mixes stacks and single devices.
 
-Where the gain errors come from (run opfinal, device currents):
-- ss -40 C, -0.57 dB: XMF1 and XMF2 sit at VDS 540 mV against 402 mV on their diodes and carry 2.5 % more;
-  XMF3 sits at VSD 121 mV against 468 mV and carries 2.2 % less. XMF2 minus XMF3 is an input offset.
-- ff 85 C, +0.38 dB: XMC2 is a diode at 14 mV, so XM2 sits at 163 mV against 218 mV on XM3.
-- fc_low and x2: XMOUT carries 312 to 340 nA (fc_low) and 172 to 190 nA (x2) at the three corners
-  (runs opfinal_low, opfinal_x2), IC 0.06 to 0.13 with Ispec 0.9 uA; the small-signal gain reads low by
-  the factor 1/(1 + q) of the architecture's section 1, and the DC mirror errors above add to it.
+The level shifts are CTAT (a shift sized for 4 UT + 30 mV at ff 85 degC is about 150 mV larger at
+ss -40 degC), so their margins at ff 85 degC were cut to about 35 mV to give the stacks their headroom:
+XMSH1 and XMSHO went from 1 / 10 to 2 / 10, and XMSH2 runs at 12 to 26 nA.
 
-Stability. Without XMCC1 and XMCCO the input loop (IIN, G1, XMIN, XMCI) oscillated near 360 kHz at tt 27 C
-(thd_db -17.6). A 1 um x 1 um gate capacitor still oscillated at ss -40 C (thd_db -8.5); 4 um x 4 um
-slowed the FVFs at ff 85 C enough to move fc_x2 to 52.7 kHz. 2 um x 2 um is the middle. A 10 % input
-step (run step) settles cleanly at tt 27 C and ss -40 C; at ff 85 C G1 overshoots by about 23 % of its step.
+## Bias settings of the benches
 
-## Misses and what was not run
+| setting | IIN | I01 | I02 | IOUT | why |
+|---|---|---|---|---|---|
+| nominal | 100 nA | 100 nA | 100 nA | 100 nA | |
+| fc_low | 100 nA | 25 nA | 25 nA | 100 nA | the pole bias at a quarter; I02 follows so that IOUT stays at the input bias |
+| x2 | 50 nA | 50 nA | 100 nA | 100 nA | I02 = 2 I01; IOUT = 200 nA would put XMOUT at IC 0.1, and I02 = 200 nA lifts T2 past XMF3's headroom at ss -40 degC |
 
-- Input clipping at ff 85 C: thd_db = -24.9 dB, G1 falls to 3.7 mV. The second review's case 1 holds
-  for this design; it stays open.
-- x2 with I02 doubled (I01 = 100 nA, I02 = 200 nA) fails at ss -40 C: T2 rises and XMF3 falls to VSD 53 mV,
-  gain -4.0 dB (run opfinal_i02x2; tt +5.15 dB, ff +7.01 dB). The ac bench halves I01 instead.
-- Nominal DC gain is -0.57 dB at ss -40 C (mirror VDS, above).
-- Loop VDS spread is 57.6 mV at ff 85 C (XMC2 diode).
-- IOUT's IC exceeds 0.05 at the fc_low and x2 settings.
-- Not run: Monte Carlo, RC corners (cap_typ only), extraction, the isolated wells' junction capacitance
-  (design review R11; XM3's well sits on N5, XM2's on IIN), a loop-gain (stb) analysis, supply sweeps,
-  noise, PSRR, temperatures other than the corner's own. The four locked ratio rows need the sizer's
-  prediction and were not computed.
+A user sets them so that every translinear device keeps IC <= 0.05 (design review R16). The sizer
+checks IC of XMIN, XM2, XM3 and XMOUT at each setting and corner, and a test holds the ac bench's
+alterparam lines to the design file's settings. The earlier cell ran fc_low at IOUT = 400 nA and x2 at
+IOUT = 200 nA, IC about 0.2 and 0.1.
 
-## Changes since this hand design
+## Results after extraction
 
-- The pin mirrors (gain study, docs/sizer.md): each 1:1 nMOS mirror is now a copy of the
-  input or output side, cascoded by a copy of its shift, so the mirror's lower device sits
-  at its diode's VDS at every corner: MF1D and MF1 copy MOUT, MF1CD and MF1C (1 um / 10 um,
-  isolated wells) copy MSHO, and V(IF1) copies V(N5); MF2D, MF2, MF2CD, MF2C do the same
-  for IIN; MB2 hangs on MF2D's gate. The pMOS mirror is 6 um / 10 um, MC3 14 um / 3 um.
-- M2 and M3 are 8.5 um / 3 um, the least width that keeps IC <= 0.05 at ss -40 degC.
-- `ilogsizer size lowpass1` sets the input/output group and its copies (8.5 um / 3 um),
-  MSH2's width (2 um) and C1 (56.25 um square); report: docs/lowpass1-sizing.md.
+signoff run signoff/lowpass1.toml of 2026-12-23 (commit 6f8b8d8; Magic's netlist with the wells'
+junctions, cap_cmim typical): SIGNOFF PASS.
 
-The sized block after extraction, with the wells' junctions (signoff run of 2026-12-22):
-fc_track 1.016 / 1.011 / 1.092, gain_track -0.02 / -0.30 / +0.25 dB, fc_track_low
-1.006 / 0.998 / 1.085 at tt 27, ss -40 and ff 85 degC: held. gain_track_x2 -0.69 / -0.94 /
--0.10 dB and thd_half_bias -56.0 / -57.6 / -31.8 dB stay open (signoff/pending).
-vds_margin 67.8 / 56.7 / 40.5 mV, gain_iout_span 0.081 / 0.079 / 0.077 dB.
+| row | limit | tt 27 degC | ss -40 degC | ff 85 degC |
+|---|---|---|---|---|
+| fc_track | 0.9 to 1.1 | 1.035 | 1.038 | 1.037 |
+| gain_track | +-0.5 dB | +0.006 | -0.207 | +0.066 |
+| fc_track_low | 0.9 to 1.1 | 1.016 | 1.015 | 1.034 |
+| gain_track_x2 | +-0.5 dB | -0.315 | -0.471 | -0.091 |
+| vds_margin | >= 30 mV | 65.9 | 38.6 | 32.3 |
+| vds_margin_ff_cold (ff -40 degC) | >= 30 mV | | | 44.4 |
+| idd_total | <= 0.96 uA | 0.783 | 0.779 | 0.793 |
+| gain_iout_span | +-0.1 dB | 0.031 | 0.027 | 0.034 |
+| thd_half_bias | <= -40 dB | -53.4 | -52.4 | -47.9 |
 
-## The drawn block
+The earlier cell (single 8.5 um / 3 um devices, signoff run of 2026-12-22) read THD -31.8 dB at
+ff 85 degC and a gain of two -0.69 / -0.94 dB at tt / ss -40 degC, with 0.935 / 0.963 uA at tt / ff.
 
-This section and the next two describe the hand-sized drawing (9 um / 3 um, C1 60 um, the
-plain pin mirrors), from the signoff run before the sizer.
+The supply current fell by 150 nA: the followers' bias is 84 nA (10 : 12 of the IF3 mirror), and XMB2 is
+a quarter of its diode's width, so XMSH2 runs at 12 to 26 nA instead of 136 to 163 nA.
 
-designs/lowpass1.toml holds the circuit above with one change: the seven 0.3 um wide devices
-are drawn 0.4 um wide, the least width of the tool's nMOS generator (one source/drain contact
-clear of the gate pad). They are XMPD1 and XMPDO (0.4/6), and XMB2, XMF1, XMF1D, XMF2, XMF2D
-(0.4/10). The pin mirrors stay 1:1. The schematic-level table above was run at 0.3 um; the
-table below is the drawn block.
+## The gain of two
 
-`make` draws it: 24 MOSFETs and one cap_cmim. `ilogsizer layout lowpass1` prints its
-bounding box, 181.020 um x 105.170 um = 19,037.9 um^2; signoff's lvs figure
-lowpass1.area_um2 reads 19,038 um^2 from the GDS (one point, two counts, equal to rounding). signoff run signoff/lowpass1.toml of 2026-12-22 (signoff 1.6c):
-drc, lvs, pex, lef, lock and rebuilt pass; spec is OPEN on the rows of signoff/pending.
+gain_track_x2 has the least margin, 0.029 dB at ss -40 degC. Its parts, from schematic runs of the same
+netlist (ngspice 45, 2026-12-23) with one element at a time made ideal:
 
-## Figures after extraction
-
-Same benches, on Magic's extracted netlist (capacitance only, cap_cmim typical), from that
-signoff run (build/signoff/lowpass1/spec/*/CORNER/run.log):
-
-| figure | tt 27 C | ss -40 C | ff 85 C |
+| netlist | tt 27 degC | ss -40 degC | ff 85 degC |
 |---|---|---|---|
-| fc_khz | 95.14 | 124.46 | 87.92 |
-| gain_db (expected 0) | -0.135 | -0.674 | +0.385 |
-| fc_low_khz | 24.47 | 32.14 | 20.56 |
-| gain_low_db (expected 12.04) | 9.58 | 9.22 | 10.78 |
-| fc_x2_khz | 48.03 | 63.00 | 42.03 |
-| gain_x2_db (expected 6.02) | 5.00 | 4.49 | 6.13 |
-| gain_iout_span_db | 0.080 | 0.078 | 0.077 |
-| vds_margin_mv | 72.0 | 39.2 | 38.6 |
-| loop_dvds_mv | 41.0 | 39.4 | 57.1 |
-| thd_db (10 kHz, IB/2) | -60.7 | -54.3 | -26.2 |
-| lowest V(G1) (mV) | 90.3 | 192.4 | 2.7 |
+| as drawn | -0.31 | -0.47 | -0.09 |
+| XMF3 an ideal 100 nA source | -0.31 | -0.34 | -0.09 |
+| followers ideal (voltage sources, 250 mV) | -0.20 | -0.30 | -0.37 |
+| both | -0.19 | -0.21 | -0.35 |
+| the sizer's gm/ID part, 20 log(gm/ID of XMOUT at 100 nA over XMIN at 50 nA) | -0.17 | -0.20 | -0.14 |
+
+- gm/ID: at the x2 setting XMOUT runs at twice XMIN's density, and the small-signal gain falls by the
+  ratio of their gm/ID. At IC 0.048 (ss -40 degC) that is -0.20 dB, the floor that the IC limit leaves.
+- XMF3 at ss -40 degC: T2 sits 120 mV under VDD, and the pMOS source gives 1 % less than its diode at
+  450 mV. XMIN's and XMOUT's operating currents move together, so only the ratio I(XM2) / I(XM3) counts.
+  A 20 um pMOS (drawn as 2 x 9 um) halves the error of a 10 um one (-0.54 dB at ss with 6 / 10).
+- Followers: at x2, G4 sits n UT ln 2 above G1, so XMSHO has 17 mV less VDS than XMSH1 and, through
+  drain-induced barrier lowering (about 18 mV/V at 2 / 10), 0.3 mV more VGS: 1.2 % less IOUT.
+- At ff 85 degC the followers' small-signal gains differ in the other direction (their shunts are
+  deep in triode), which is why the drawn cell reads -0.09 dB there.
+
+## Crossings
+
+Each bench ran once outside CI on the extracted netlist at the crossings that the specification's
+ranges allow (`signoff sim` with the corners added in a scratch copy of signoff/lowpass1.toml, the ac
+bench without its post step; 2026-12-23, commit 6f8b8d8). fc ratios are over the sizer's prediction at
+the same process and temperature (ss 85 degC and ff -40 degC from the tables; for sf and fs the
+prediction of the nMOS's own process, ss or ff, because the pole is set by XM3 and C1 alone).
+
+| corner | fc_track | gain_track (dB) | fc_track_low | gain_track_x2 (dB) | vds_margin (mV) | idd_total (uA) | gain_iout_span (dB) | thd_half_bias (dB) | lowest V(G1) (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 | 1.035 | +0.006 | 1.016 | -0.314 | 65.9 | 0.783 | 0.031 | -53.4 | 128.8 |
+| ss -40 | 1.038 | -0.207 | 1.015 | -0.471 | 38.6 | 0.779 | 0.027 | -52.4 | 240.1 |
+| ff 85 | 1.037 | +0.066 | 1.034 | -0.091 | 32.3 | 0.793 | 0.034 | -47.9 | 25.2 |
+| ss 85 | 1.031 | +0.024 | 1.019 | -0.354 | 91.1 | 0.784 | 0.036 | -50.9 | 109.9 |
+| ff -40 | 1.039 | -0.008 | 1.014 | -0.314 | 44.4 | 0.782 | 0.026 | -56.1 | 154.9 |
+| sf -40 | 1.034 | -0.074 | 1.008 | -0.388 | 55.5 | 0.780 | 0.027 | -56.2 | 218.1 |
+| sf 27 | 1.030 | -0.010 | 1.009 | -0.325 | 68.3 | 0.783 | 0.032 | -53.6 | 151.0 |
+| sf 85 | 1.025 | +0.039 | 1.015 | -0.355 | 94.5 | 0.786 | 0.035 | -50.4 | 87.5 |
+| fs -40 | 1.041 | -0.024 | 1.016 | -0.332 | 48.2 | 0.781 | 0.026 | -56.1 | 175.5 |
+| fs 27 | 1.035 | +0.018 | 1.020 | -0.314 | 63.2 | 0.783 | 0.031 | -53.0 | 108.2 |
+| fs 85 | 1.030 | +0.091 | 1.023 | -0.275 | 59.7 | 0.789 | 0.034 | -49.9 | 45.0 |
+
+Every row holds. The first pass (commit 6c6e826, shunts XMPD1 and XMPDO single 0.4 / 10) missed
+vds_margin at ff -40 degC (26.8 mV) and fs -40 degC (29.1 mV): XMSH1's VDS, X1 - G1, is least where
+the nMOS is fast and cold. The shunts became two 6 um segments, which raise X1, and the own row
+vds_margin_ff_cold now holds that case in CI (44.4 mV). fs -40 degC cannot be a row of its own: a corner
+added to the configuration runs every row there, and the ac bench's tracking step needs the sizer's
+prediction, which has no tables at fs.
+
+## Monte Carlo
+
+`signoff sim signoff/lowpass1.toml ac --corner tt --samples N` on the extracted netlist, 2026-12-23:
+sigma of gain_db 0.505 dB over 40 samples and 0.555 dB over 200, against the sizer's 0.578 dB
+(docs/sizer.md, section Mismatch). sigma of gain_x2_db 0.503 and 0.557 dB.
+
+## The schematic study and its attempts
+
+The sizes above came from a schematic study in ngspice (runs of 2026-12-23 in a scratch folder, not in
+the repository): a netlist generator with every size as a parameter, the three benches at the three
+corners, and a random and coordinate search scored on every row with margin. What did not work, in
+the order tried:
+
+1. The stacks in the earlier cell with its sizes: ss -40 degC loses its headroom (gain -4.0 dB with
+   3 x 1 um, -8.6 dB with 4 x 0.75 um, -20 dB with 6 x 0.5 um; XMF3's margin -26 to -65 mV).
+2. Wider shifts and cascodes to give the headroom back: T2 at 1.05 to 1.08 V, every VDS margin above
+   30 mV, but the gain of two at ss -40 degC stayed at -0.45 to -0.50 dB.
+3. A replica of the T2 column to set XMF2's current from XMF3's (the offset at IIN gone): the AC gain
+   did not move, because XMIN's and XMOUT's currents shift together and their gm ratio is unchanged.
+4. XMOUT and XM2 of twice XMIN's area (the loop's area ratio kept at 1), so that the x2 setting runs
+   both at one density: x2 0.00 / -0.15 / -0.04 dB, but at the nominal setting XMOUT runs at half
+   density, and on the sine of half the bias THD fell to -25 dB at ff 85 degC, the output device now
+   as short of VGS as the earlier input device.
+5. Cascoded followers (a cascode with its gate on IIN holds XMSH1's VDS): XMPD1 cannot hold X1 high
+   enough at ss -40 degC (it needs 470 mV) and low enough at ff 85 degC (under 1.05 V) at once.
+6. A level shift in the IF3 diode's drain (an nMOS diode) to bring its VSD towards XMF3's: x2 -0.21 /
+   -0.37 / +0.05 dB at the three corners, but the nominal gain reached +0.91 dB at sf 85 degC, where
+   the pMOS is fast and the nMOS slow.
+7. Shifts of 40 um length, whose threshold moves less over the corners (117 to 132 mV from ss -40 degC to
+   ff 85 degC against 159 to 170 mV at 10 um): their gate capacitance on IIN made the input loop ring
+   (THD -17 to -30 dB at tt and ss), and the models stop at 10 um.
+8. Wide XMC2 and XMC3 (50 / 3 and 42.5 / 3): the T2 node's capacitance made G3 lead IIN near fc,
+   fc_track read 1.106 and fc_track_low 1.147 at ff 85 degC after extraction; 20 / 3 and 17 / 3 put
+   them at 1.037 and 1.034.
+9. fc_track_low at ff 85 degC also needed XMF1C and XMF1CD narrow (0.5 / 10): at 25 nA the IF1 mirror
+   runs with 8 mV on its diode, and the 0.6 mV that the cascodes' VGS differed by gave I01 6 % too much.
 
 ## Isolated wells and what the extraction leaves out
 
-Magic extracts each nMOS in an isolated p-well with its bulk on its source net, as drawn, but
-gives the p-well's junction to the NWell ring and the nBuLay no capacitance (design review
-R11). The kit's isolbox model (its junction part dincaparea: cj = 0.967 fF/um^2,
-cjsw = 0.436 fF/um) gives at zero bias
+Magic extracts each nMOS in an isolated p-well with its bulk on its source net, as drawn, but gives
+the p-well's junction to the NWell ring and the nBuLay no capacitance (design review R11). The kit's
+isolbox model (dincaparea: cj = 0.967 fF/um^2, cjsw = 0.436 fF/um) gives Cj = cj A + cjsw P at zero
+bias, with A and P the hole of the NWell ring. `ilogsizer wells` puts each junction back into Magic's
+netlist at the sizer's tt 27 degC bias (docs/sizer.md); the 13 wells of the stacked cell, read from
+build/gds/lowpass1.gds with a KLayout query (not kept in the project):
 
-    Cj = cj * A + cjsw * P
-
-with A and P the p-well's area and perimeter, the hole of the NWell ring. Hole sizes were read
-from build/gds/lowpass1.gds with a one-off KLayout query (not kept in the project); C to VDD is
-the sum of the extracted netlist's capacitors between the well's net and VDD, all of it wiring.
-
-| well of | net | A (um^2) | P (um) | Cj, isolbox, 0 V (fF) | extracted C to VDD (fF) |
+| well of | net | hole (um) | A (um^2) | P (um) | Cj at 0 V (fF) |
 |---|---|---|---|---|---|
-| XMSH2 | G3 | 19.7 | 28.1 | 31.3 | 1.74 |
-| XMSH1 | G1 | 22.2 | 28.5 | 33.9 | 1.01 |
-| XMSHO | G4 | 22.2 | 28.5 | 33.9 | 1.49 |
-| XMCI | YI | 53.4 | 30.5 | 64.9 | 1.30 |
-| XMCO | YO | 53.4 | 30.5 | 64.9 | 2.09 |
-| XM2 | IIN | 113.5 | 52.5 | 132.7 | 11.73 |
-| XM3 | N5 | 113.5 | 52.5 | 132.7 | 3.25 |
-| XMC2 | Y2 | 113.5 | 52.5 | 132.7 | 2.70 |
-| XMC3 | Y3 | 113.5 | 52.5 | 132.7 | 3.24 |
+| XM2, XM3 | IIN, N5 | 5.82 x 9.28 | 54.01 | 30.20 | 65.4 |
+| XMCI, XMCO, XMC2 | YI, YO, Y2 | 5.46 x 20.78 | 113.46 | 52.48 | 132.6 |
+| XMC3 | Y3 | 5.46 x 17.78 | 97.08 | 46.48 | 114.2 |
+| XMSH1, XMSHO, XMF2C, XMF2CD | G1, G4, F2E, IF2 | 12.46 x 2.78 | 34.64 | 30.48 | 46.8 |
+| XMSH2, XMF1C, XMF1CD | G3, F1E, IF1 | 12.46 x 1.58 | 19.69 | 28.08 | 31.3 |
 
-At the 1 V or so of reverse bias that the wells see, the junction falls to about three
-quarters of its zero-bias value (grading coefficients 0.34 and 0.32, built-in 0.73 V and
-0.70 V). On the cap node N5 the 133 fF at 0 V is 2.5 % of C1's 5.41 pF: fc reads about
-2 % high without it. The stand-in that puts the junction back into the post-layout figures
-comes with the sizer; until then the pending row lowpass1:pex:well_junction stands.
+At the 0.8 V or so of reverse bias that the wells see, the junction falls to about three quarters of
+its zero-bias value. The stand-in holds the tt 27 degC bias at every corner; its change with bias over
+the corners is not modelled (pending row lowpass1:pex:well_junction).
 
 ## Held sources: a study, not taken
 
-The two open rows, thd_half_bias at ff 85 C and gain_track_x2 at tt and ss -40 C, both come
-from the input and output devices' sources on VSS (section Numbers). A schematic-level study
-of 2026-12-22 (ngspice 45, kit models, cap_typ; its runs are not in the repository) held
-each source on its own node above VSS:
+Before the stacks, a schematic study of 2026-12-22 held each of the input and output devices' sources
+on its own node above VSS, each node held by a flipped-voltage-follower regulator of 800 nA. It reached
+THD -46.6 dB at ff 85 degC and a gain of two of -0.36 / -0.48 / -0.38 dB, but tripled the supply
+current (2.75 to 2.84 uA), shared one reference between the two sides (against design review R2), and
+put the devices' bulks on VSS, which the gm/ID tables (bulk on source) do not describe. It was not taken.
 
-    SI = VGS(MRD) - VGS(MFS)       (a long diode against a short follower: the lift follows the process)
+## Not run
 
-each node held by its own flipped-voltage-follower regulator (800 nA, 0.6 pF compensation),
-both regulators' gates on one reference, MIN and MOUT widened to 25.5 um / 3 um with their
-bulks on VSS, the shifts narrowed to 0.7 um / 10 um, the pMOS mirror 24 um / 10 um. Lift:
-51.0 mV at tt 27 C, 12.9 mV at ss -40 C, 76.2 mV at ff 85 C.
-
-| figure (schematic) | tt 27 C | ss -40 C | ff 85 C |
-|---|---|---|---|
-| thd_db, today / held | -66.1 / -60.6 | -65.1 / -64.3 | -31.9 / -46.6 |
-| gain at I02 = 2 I01 minus 6.02 dB, today / held | -0.69 / -0.36 | -0.94 / -0.48 | -0.09 / -0.38 |
-| supply current, today / held | 0.94 to 0.96 uA / 2.75 to 2.84 uA | | |
-
-Every other row held in the study. It is not taken here, for these reasons:
-- The supply current triples, and the area grows by about 6,300 um^2 (estimated, not drawn).
-- The reference node is shared by the two regulators; it carries 82 to 243 uV of signal
-  through the followers' gates, against design review R2's rule (one reference per side is
-  five more devices; not run).
-- The input loop's step overshoot at G1 grows three to four times (35 to 50 %).
-- With MIN's and MOUT's bulks on VSS and their sources lifted, the gm/ID tables (bulk on
-  source) no longer describe them, so the sizer could not check their limits.
-- gain_track_x2 at ss -40 C reads -0.48 dB, 0.02 dB inside the row at schematic level:
-  the regulators' output impedance (about 1.5 kohm needed) limits it.
-
-The next step for both rows is a held source that the sizer can model: the devices in their
-own wells (bulk on the held node) and a lift that is small at ss -40 C.
+- RC corners (cap_cmim typical in every run), supply sweeps, noise and PSRR.
+- The crossings on the sizer's side: the sizer checks its bounds at tt 27, ss -40 and ff 85 degC (and,
+  in the scratch run above, at ss 85, ff -40, tt -40, tt 85, ss 27 and ff 27 degC, where every bound
+  held at the same point); it has no tables at sf or fs.
+- The bias dependence of the wells' junctions over the corners.
