@@ -14,6 +14,9 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | tests | `make test`: cargo test, 19 tests at the time (47 now, with ngspice runs in two of them) | 1.3 s | 2.5 s |
 | signoff lowpass1 | `signoff run signoff/lowpass1.toml`: drc, lvs, pex, lef, spec (ac, op, tran at 3 corners), rebuilt | 5.7 s | 11.6 s |
 | **whole `.ci/run`** | fresh clone, empty HOME and CARGO_HOME, run of 2026-12-22 after the gain study landed (commit "README: every command and document") | 57 s | 101 s |
+| tables, stacked cell | `ilogsizer gmid`: 36 sweeps (18 of them the 3 x 1 um nMOS and 2 x 9 um pMOS stacks), with the wider width tables; as printed by the two runs below | 5.4 s | 6.9 s |
+| signoff lowpass1, stacked cell | spec now also runs op at ff -40 degC (vds_margin_ff_cold); as printed by the 2-core run below: drc 10 s, lvs 5 s, spec 16 s | not timed apart | 31 s of the three |
+| **whole `.ci/run`, stacked cell** | fresh clone, empty HOME and CARGO_HOME, 74 tests; 8 cores: commit 6f8b8d8; 2 cores: commit 990a6ea | 81 s | 122 s |
 
-The whole of `.ci/run` on a fresh clone: 101 s under `taskset -c 0-1` and 57 s on 8 cores, same commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
+The whole of `.ci/run` on a fresh clone: 122 s under `taskset -c 0-1` (commit 990a6ea) and 81 s on 8 cores (commit 6f8b8d8), with the stacked cell; before it, 101 s and 57 s on one commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
 Each issue that adds a group adds its row here, timed the same way.
