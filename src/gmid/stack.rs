@@ -3,7 +3,7 @@
 
 use std::path::Path;
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
 use super::interp::Point;
@@ -186,18 +186,9 @@ pub fn parse(i: &Input, stack: &Stack, dir: &Path) -> Result<(Vec<Raw>, f64)> {
     let mut split_vgs = f64::NEG_INFINITY;
     for (j, &vds) in i.vds.iter().enumerate() {
         let path = dir.join(format!("vds{j}.txt"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
-        let mut rows = 0;
-        for (ln, line) in text.lines().enumerate() {
-            if line.trim().is_empty() {
-                continue;
-            }
-            let v: Vec<f64> = line.split_whitespace().map(|f| f.parse::<f64>()).collect::<std::result::Result<_, _>>()
-                .map_err(|_| anyhow!("{}:{}: not a line of numbers", path.display(), ln + 1))?;
-            if v.len() != ncol {
-                bail!("{}:{}: {} columns where {ncol} are expected", path.display(), ln + 1, v.len());
-            }
-            rows += 1;
+        let lines = super::sweep::read_numbers(&path, ncol)?;
+        let rows = lines.len();
+        for (ln, v) in lines.iter().enumerate() {
             let seg: Vec<Segment> = (0..stack.segments)
                 .map(|k| {
                     let o = 1 + k * nv;

@@ -224,6 +224,25 @@ fn read_widths(i: &Input, lengths: &[f64], s: f64, dir: &Path) -> Result<Vec<Wid
     Ok(out)
 }
 
+/// The non-empty lines of a wrdata file, each `ncol` numbers. A missing file, a word that is
+/// not a number or a line of another length is an error naming the line.
+pub fn read_numbers(path: &Path, ncol: usize) -> Result<Vec<Vec<f64>>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
+    let mut out = Vec::new();
+    for (ln, line) in text.lines().enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let v: Vec<f64> = line.split_whitespace().map(|f| f.parse::<f64>()).collect::<std::result::Result<_, _>>()
+            .map_err(|_| anyhow!("{}:{}: not a line of numbers", path.display(), ln + 1))?;
+        if v.len() != ncol {
+            bail!("{}:{}: {} columns where {ncol} are expected", path.display(), ln + 1, v.len());
+        }
+        out.push(v);
+    }
+    Ok(out)
+}
+
 /// Reads the sweep's wrdata files back into raw points: VGS with its sign for an nMOS and
 /// as VSG for a pMOS (so -0.2 V means 0.2 V below the source either way); currents,
 /// conductances and capacitances as magnitudes.
@@ -235,18 +254,9 @@ pub fn parse(i: &Input, job: &Job, dir: &Path) -> Result<Vec<Raw>> {
     let mut out = Vec::with_capacity(i.points_per_table());
     for (j, &vds) in i.vds.iter().enumerate() {
         let path = dir.join(format!("vds{j}.txt"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
-        let mut rows = 0;
-        for (ln, line) in text.lines().enumerate() {
-            if line.trim().is_empty() {
-                continue;
-            }
-            let v: Vec<f64> = line.split_whitespace().map(|f| f.parse::<f64>()).collect::<std::result::Result<_, _>>()
-                .map_err(|_| anyhow!("{}:{}: not a line of numbers", path.display(), ln + 1))?;
-            if v.len() != ncol {
-                bail!("{}:{}: {} columns where {ncol} are expected", path.display(), ln + 1, v.len());
-            }
-            rows += 1;
+        let lines = read_numbers(&path, ncol)?;
+        let rows = lines.len();
+        for v in &lines {
             for (k, &l) in i.lengths_um.iter().enumerate() {
                 let o = 1 + k * OP_VARS.len();
                 let a = |x: f64| x.abs();
