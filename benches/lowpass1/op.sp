@@ -8,6 +8,8 @@
 * Loop VDS: XMIN and XMOUT from VSS, XM2 from IIN, XM3 from the cap node N5.
 * Supply: idd_total_ua is all the current that VDD gives, the bench's pin currents IIN, IF1 and
 * IF2 (fed from VDD) included; idd_block_ua is that less the three pin currents.
+* The figures are taken at the nominal bias; vds_margin_fc_low_mv and vds_margin_x2_mv repeat the
+* margin at the ac bench's other two settings (IIN, I01, I02 = 100, 25, 25 nA and 50, 50, 100 nA).
 .param vdd=1.2
 .param iin0=100n i01=100n i02=100n vout=0.6
 VDD VDD 0 {vdd}
@@ -20,42 +22,67 @@ IB3 IF3 0 DC {i02}
 xdut VDD VSS IIN IOUT IF1 IF2 IF3 lowpass1
 BUT UT 0 V=8.617333e-5*(temper+273.15)
 .control
-op
-let ut4 = 4*v(ut)
-let d_min = v(xdut.yi)
-let d_m2 = v(xdut.y2) - v(iin)
-let d_m3 = v(xdut.y3) - v(xdut.n5)
-let d_out = v(xdut.yo)
-let d_c3 = v(vdd) - v(xdut.y3)
-let d_co = v(iout) - v(xdut.yo)
-let d_sh1 = v(xdut.x1) - v(xdut.g1)
-let d_sho = v(xdut.xo) - v(xdut.g4)
-let d_sh2 = v(vdd) - v(xdut.g3)
-let d_f1 = v(xdut.n5) - v(xdut.f1e)
-let d_f2 = v(iin) - v(xdut.f2e)
-let d_b2 = v(xdut.g3)
-let d_f3 = v(vdd) - v(xdut.t2)
-let d_pb1 = v(vdd) - v(xdut.x1)
-let d_pbo = v(vdd) - v(xdut.xo)
-compose vsat values $&d_min $&d_m2 $&d_m3 $&d_out $&d_c3 $&d_co $&d_sh1 $&d_sho $&d_sh2 $&d_f1 $&d_f2 $&d_b2 $&d_f3 $&d_pb1 $&d_pbo
-compose vloop values $&d_min $&d_m2 $&d_m3 $&d_out
-let vds_margin_mv = 1000*(vecmin(vsat) - ut4)
-let loop_dvds_mv = 1000*(vecmax(vloop) - vecmin(vloop))
-let vds_in_mv = 1000*d_min
-let vds_m2_mv = 1000*d_m2
-let vds_m3_mv = 1000*d_m3
-let vds_out_mv = 1000*d_out
-let iout_na = -1e9*i(vout)
-let idd_total_ua = -1e6*i(vdd)
-let idd_block_ua = idd_total_ua - 1e6*(@iin[dc] + @ib1[dc] + @ib2[dc])
-print vds_margin_mv
-print loop_dvds_mv
-print vds_in_mv
-print vds_m2_mv
-print vds_m3_mv
-print vds_out_mv
-print iout_na
-print idd_total_ua
-print idd_block_ua
+foreach setting 1 2 3
+  if $setting = 2
+    alterparam iin0=100n
+    alterparam i01=25n
+    alterparam i02=25n
+    reset
+  end
+  if $setting = 3
+    alterparam iin0=50n
+    alterparam i01=50n
+    alterparam i02=100n
+    reset
+  end
+  op
+  let ut4 = 4*v(ut)
+  let d_min = v(xdut.yi)
+  let d_m2 = v(xdut.y2) - v(iin)
+  let d_m3 = v(xdut.y3) - v(xdut.n5)
+  let d_out = v(xdut.yo)
+  let d_c3 = v(vdd) - v(xdut.y3)
+  let d_co = v(iout) - v(xdut.yo)
+  let d_sh1 = v(xdut.x1) - v(xdut.g1)
+  let d_sho = v(xdut.xo) - v(xdut.g4)
+  let d_sh2 = v(vdd) - v(xdut.g3)
+  let d_f1 = v(xdut.n5) - v(xdut.f1e)
+  let d_f2 = v(iin) - v(xdut.f2e)
+  let d_b2 = v(xdut.g3)
+  let d_f3 = v(vdd) - v(xdut.t2)
+  let d_pb1 = v(vdd) - v(xdut.x1)
+  let d_pbo = v(vdd) - v(xdut.xo)
+  compose vsat values $&d_min $&d_m2 $&d_m3 $&d_out $&d_c3 $&d_co $&d_sh1 $&d_sho $&d_sh2 $&d_f1 $&d_f2 $&d_b2 $&d_f3 $&d_pb1 $&d_pbo
+  let margin = 1000*(vecmin(vsat) - ut4)
+  if $setting = 1
+    compose vloop values $&d_min $&d_m2 $&d_m3 $&d_out
+    let vds_margin_mv = margin
+    let loop_dvds_mv = 1000*(vecmax(vloop) - vecmin(vloop))
+    let vds_in_mv = 1000*d_min
+    let vds_m2_mv = 1000*d_m2
+    let vds_m3_mv = 1000*d_m3
+    let vds_out_mv = 1000*d_out
+    let iout_na = -1e9*i(vout)
+    let idd_total_ua = -1e6*i(vdd)
+    let idd_block_ua = idd_total_ua - 1e6*(@iin[dc] + @ib1[dc] + @ib2[dc])
+    print vds_margin_mv
+    print loop_dvds_mv
+    print vds_in_mv
+    print vds_m2_mv
+    print vds_m3_mv
+    print vds_out_mv
+    print iout_na
+    print idd_total_ua
+    print idd_block_ua
+  end
+  if $setting = 2
+    let vds_margin_fc_low_mv = margin
+    print vds_margin_fc_low_mv
+  end
+  if $setting = 3
+    let vds_margin_x2_mv = margin
+    print vds_margin_x2_mv
+  end
+end
 .endc
 .end

@@ -84,7 +84,9 @@ IOUT = 200 nA, IC about 0.2 and 0.1.
 ## Results after extraction
 
 signoff run signoff/lowpass1.toml of 2026-12-23 (commit 6f8b8d8; Magic's netlist with the wells'
-junctions, cap_cmim typical): SIGNOFF PASS.
+junctions, cap_cmim typical): SIGNOFF PASS. The review of the cell then added two own rows, the VDS
+margin at the ac bench's other settings, which the cell misses (section Review of the stacked cell);
+with them the verdict is SIGNOFF OPEN, both on signoff/pending.
 
 | row | limit | tt 27 degC | ss -40 degC | ff 85 degC |
 |---|---|---|---|---|
@@ -94,6 +96,8 @@ junctions, cap_cmim typical): SIGNOFF PASS.
 | gain_track_x2 | +-0.5 dB | -0.315 | -0.471 | -0.091 |
 | vds_margin | >= 30 mV | 65.9 | 38.6 | 32.3 |
 | vds_margin_ff_cold (ff -40 degC) | >= 30 mV | | | 44.4 |
+| vds_margin_fc_low | >= 30 mV | -17.9 | -10.0 | -33.2 |
+| vds_margin_x2 | >= 30 mV | 66.5 | 57.2 | 3.4 |
 | idd_total | <= 0.96 uA | 0.783 | 0.779 | 0.793 |
 | gain_iout_span | +-0.1 dB | 0.031 | 0.027 | 0.034 |
 | thd_half_bias | <= -40 dB | -53.4 | -52.4 | -47.9 |
@@ -192,6 +196,30 @@ the order tried:
    them at 1.037 and 1.034.
 9. fc_track_low at ff 85 degC also needed XMF1C and XMF1CD narrow (0.5 / 10): at 25 nA the IF1 mirror
    runs with 8 mV on its diode, and the 0.6 mV that the cascodes' VGS differed by gave I01 6 % too much.
+
+## Review of the stacked cell
+
+A reviewer who had no part in the change read the plan, the specification and the cell, and ran
+its own ngspice sweeps on the extracted netlist at 15 corners (tt, ss, ff, sf, fs at -40, 27 and
+85 degC). Its findings are S1 to S6 of the review table (doc/design_review.rst). Two of them are
+rules of the plan that no row had covered, and the op bench now prints the margin at the ac bench's
+other settings, with a row for each (on signoff/pending):
+
+| setting | tt 27 degC | ss -40 degC | ff 85 degC | least device |
+|---|---|---|---|---|
+| fc_low (100, 25, 25 nA) | -17.9 mV | -10.0 mV | -33.2 mV | XMSH1 (tt, ss), XM2 (ff) |
+| x2 (50, 50, 100 nA) | 66.5 mV | 57.2 mV | 3.4 mV | XMF2C (ff) |
+
+(`signoff sim signoff/lowpass1.toml op`, extracted, 2026-12-23; VDS - 4 UT, bound 30 mV.)
+
+At fc_low the followers' bias, a mirror of IF3, falls with I02 to 21 nA, and at a quarter of the
+bias XM2's VGS at ff 85 degC is near 0. A schematic study gave the followers and XMSH2 a bias pin of
+their own (a pMOS diode fed by the bench, 100 nA more from VDD): XMSH1's margin at tt 27 degC went to
++66 mV, but XM2 stayed at -24 mV at ff 85 degC, and XMSH2's current is hard to set there (at its bias
+diode's full current T2 reached 1.12 V at ss -40 degC and the gain -1.45 dB). Running fc_low at
+(50, 25, 50 nA) instead mends tt and ss but not ff 85 degC (XMIN -6.8, XMF2C -14.8 mV). The shifts
+are CTAT: margins at a quarter of the bias at ff 85 degC cost the headroom at ss -40 degC that the
+stacks took. This is left for the sizer over its whole input range and lowpass2's codes.
 
 ## Isolated wells and what the extraction leaves out
 
