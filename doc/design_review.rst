@@ -200,8 +200,11 @@ or a margin is missed, no row fails), *note*.
      - the shunts became two 6 um segments (the review ran the cell before that change, when
        XMSH1 read 26.8 mV at ff -40 degC even at rest); the rule is stated for operating points,
        and THD holds at -47.9 dB or better
-     - row vds_margin_ff_cold (44.4 mV at rest); thd_half_bias
-     - mended at rest; the minima over the sine were not re-run after the change
+     - row vds_margin_ff_cold (44.4 mV at rest); thd_half_bias; the review's tran sweep re-run on
+       the extracted netlist of commit bd2394e (15 corners, IOUT at 0.5 and 1.1 V): XMSH1's least
+       over the sine 33.6 mV (ff -40 degC), XMF3's 27.7 mV (ss -40 degC); at ff 85 degC the trough
+       takes XMF2C to 3.2 mV and XMF1C to 7.6 mV, the mechanism of S2
+     - mended for XMSH1; XMF3 at the peak and the trough at ff 85 degC open (as S2)
    * - S4
      - the M2 diode loop is underdamped
      - V(T2) peaks 6 to 7 dB over its low-frequency value at the nominal setting, 9.5 dB at
