@@ -59,7 +59,9 @@ VGS = 0):
 
 Every extra mV at ss -40 degC is paid twice in the tallest node, T2 = VGS(XMIN) + VGS(XMSH1) + VGS(XM2)
 + VGS(XMSH2), under which the pMOS source XMF3 needs 4 UT + 30 mV. Three 1 um segments are the
-shortest that follow the sine (THD -47.9 dB at ff 85 degC after extraction). With four or six segments
+fewest of those tried in the circuit that follow the sine (THD -47.9 dB at ff 85 degC after
+extraction); two 1.5 um segments, not tried in the circuit, sit at 2.6 mV at half the bias at
+ff 85 degC in the probe above. With four or six segments
 T2 reached 1.165 V and 1.185 V at ss -40 degC in the schematic study and the gain fell by 8.6 dB and
 20 dB there. Every device of the loop has the same construction (design review R15), and the sizer
 refuses a loop that mixes stacks and single devices.
@@ -105,7 +107,7 @@ with them the verdict is SIGNOFF OPEN, both on signoff/pending.
 The earlier cell (single 8.5 um / 3 um devices, signoff run of 2026-12-22) read THD -31.8 dB at
 ff 85 degC and a gain of two -0.69 / -0.94 dB at tt / ss -40 degC, with 0.935 / 0.963 uA at tt / ff.
 
-The supply current fell by 150 nA: the followers' bias is 84 nA (10 : 12 of the IF3 mirror), and XMB2 is
+The supply current fell by 150 to 170 nA: the followers' bias is 84 nA (10 : 12 of the IF3 mirror), and XMB2 is
 a quarter of its diode's width, so XMSH2 runs at 12 to 26 nA instead of 136 to 163 nA.
 
 ## The gain of two
