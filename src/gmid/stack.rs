@@ -106,16 +106,7 @@ pub fn deck(i: &Input, stack: &Stack, job: &Job) -> String {
     d.push_str(".control\nset num_threads=1\nset wr_singlescale\noption numdgt=8\n");
     let vecs = segment_vectors(stack);
     let wvecs = width_vectors(i, stack);
-    d.push_str(&format!("save {} {}\n", vecs.join(" "), wvecs.join(" ")));
-    for (j, vds) in i.vds.iter().enumerate() {
-        d.push_str(&format!("alter vd dc = {}\n", fmt_num(s * vds)));
-        d.push_str(&format!("dc vg {} {} {}\n", fmt_num(s * i.vgs_start), fmt_num(s * i.vgs_stop), fmt_num(s * i.vgs_step)));
-        d.push_str(&format!("wrdata vds{j}.txt {}\n", vecs.join(" ")));
-        if (vds - i.width_vds).abs() < 1e-12 {
-            d.push_str(&format!("wrdata width.txt {}\n", wvecs.join(" ")));
-        }
-    }
-    d.push_str(".endc\n.end\n");
+    d.push_str(&super::sweep::sweep_control(i, s, &vecs, &wvecs));
     d
 }
 

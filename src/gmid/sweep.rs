@@ -161,7 +161,14 @@ pub fn deck(i: &Input, job: &Job) -> String {
         }
     }
     let wvecs = width_vectors(i, &job.device);
-    d.push_str(&format!("save {} {}\n", vecs.join(" "), wvecs.join(" ")));
+    d.push_str(&sweep_control(i, s, &vecs, &wvecs));
+    d
+}
+
+/// The deck's sweep, from the save line to .end: the gate swept at every drain voltage
+/// (signs `s`), `vecs` written to vdsJ.txt, and `wvecs` to width.txt at width_vds.
+pub fn sweep_control(i: &Input, s: f64, vecs: &[String], wvecs: &[String]) -> String {
+    let mut d = format!("save {} {}\n", vecs.join(" "), wvecs.join(" "));
     for (j, vds) in i.vds.iter().enumerate() {
         d.push_str(&format!("alter vd dc = {}\n", fmt_num(s * vds)));
         d.push_str(&format!("dc vg {} {} {}\n", fmt_num(s * i.vgs_start), fmt_num(s * i.vgs_stop), fmt_num(s * i.vgs_step)));
