@@ -251,6 +251,8 @@ pub struct CornerFigures {
     pub fc_low_hz: f64,
     /// The parasitic pole at IIN, Hz.
     pub pole_iin_hz: f64,
+    /// What MSH1's gate adds at IIN, bootstrapped, F (design review R13).
+    pub c_in_msh1: f64,
     /// Predicted node voltages, V.
     pub nodes: BTreeMap<&'static str, f64>,
     /// Predicted standard deviation of the DC gain from mismatch, dB.
@@ -435,7 +437,8 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let (a2, p2) = well_hole(sz["M2"])?;
     let jin = j.capacitance(a2, p2, spec.vdd - nodes["IIN"]);
     let gm_in = i * at("MIN", i, vd["MIN"])?.gm_id;
-    let pole_iin_hz = gm_in / (2.0 * PI * (jin + c_follower("MSH1", i_fvf)? + cgg("MCI", i)?));
+    let c_in_msh1 = c_follower("MSH1", i_fvf)?;
+    let pole_iin_hz = gm_in / (2.0 * PI * (jin + c_in_msh1 + cgg("MCI", i)?));
     // Mismatch (design review R7): every loop device's VT error shifts VGS(MOUT), so the
     // relative error of IOUT is gm/ID(MOUT) times their root sum; each loop device's beta
     // error counts as its own relative current error scaled by gm/ID(MOUT) / gm/ID(device);
@@ -478,6 +481,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         fc_hz,
         fc_low_hz,
         pole_iin_hz,
+        c_in_msh1,
         nodes,
         gain_sigma_db,
     })
