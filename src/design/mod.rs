@@ -39,6 +39,10 @@ impl Kind {
 /// within 20 um of its tap (LU.a, LU.b), which at l = 1 um already stops at 15 segments.
 pub const MAX_SEGMENTS: u32 = 16;
 
+/// Most units of one capacitor array. Each unit may hold up to MIM.g (5625 um^2), so 64 units
+/// are far more than the area budget allows; a larger count is a slip.
+pub const MAX_UNITS: u32 = 64;
+
 /// One device as the design file gives it. Sizes in um.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -51,6 +55,9 @@ pub struct Device {
     /// MOS only: segments in series, each w by l (one when not given).
     #[serde(default)]
     pub segments: Option<u32>,
+    /// cap_cmim only: equal units in parallel, each w by l (one when not given).
+    #[serde(default)]
+    pub units: Option<u32>,
     /// What the device does, in words (kept in the netlist as a comment).
     #[serde(default)]
     pub role: String,
@@ -63,6 +70,7 @@ pub struct Device {
 
 impl Device {
     pub fn segments(&self) -> u32 { self.segments.unwrap_or(1) }
+    pub fn units(&self) -> u32 { self.units.unwrap_or(1) }
 
     /// The nets between the segments of a stack, from the drain side: NAME_s1 to
     /// NAME_s(N-1). Empty for a single device.
@@ -131,13 +139,14 @@ impl Design {
 
     pub fn parse(text: &str) -> Result<Design> { Design::parse_with(text, &BTreeMap::new()) }
 
-    /// The names of the sizer variables that the design's devices use for w or l.
+    /// The names of the sizer variables that the design's devices use for w, l, segments
+    /// or units.
     pub fn variables(text: &str) -> Result<BTreeSet<String>> {
         let v: toml::Value = toml::from_str(text).map_err(|e| anyhow!("garbled design file: {e}"))?;
         let mut out = BTreeSet::new();
         if let Some(devs) = v.get("device").and_then(|d| d.as_array()) {
             for d in devs {
-                for k in ["w", "l"] {
+                for k in ["w", "l", "segments", "units"] {
                     if let Some(name) = d.get(k).and_then(|x| x.as_str()) {
                         out.insert(name.to_string());
                     }
@@ -153,10 +162,23 @@ impl Design {
         if let Some(devs) = v.get_mut("device").and_then(|d| d.as_array_mut()) {
             for d in devs {
                 let dev = d.get("name").and_then(|n| n.as_str()).unwrap_or("?").to_string();
+                // Counts given by name take the variable's value, which must be whole.
+                for k in ["segments", "units"] {
+                    let Some(name) = d.get(k).and_then(|x| x.as_str()).map(str::to_string) else { continue };
+                    let val = *vars.get(&name).ok_or_else(|| {
+                        anyhow!("device {dev}: {k} is the sizer variable '{name}', which has no value (run `ilogsizer size`)")
+                    })?;
+                    if val.fract() != 0.0 || !val.is_finite() {
+                        bail!("device {dev}: {k} is the sizer variable '{name}' = {val}, not a whole number");
+                    }
+                    d.as_table_mut().unwrap().insert(k.to_string(), toml::Value::Integer(val as i64));
+                }
                 // Checked here, so that 0, 2.5 or "3" is named as such and not as a type.
-                if let Some(n) = d.get("segments") {
-                    if !n.as_integer().is_some_and(|k| (1..=MAX_SEGMENTS as i64).contains(&k)) {
-                        bail!("device {dev}: segments = {n} is not a whole number from 1 to {MAX_SEGMENTS}");
+                for (k, max) in [("segments", MAX_SEGMENTS), ("units", MAX_UNITS)] {
+                    if let Some(n) = d.get(k) {
+                        if !n.as_integer().is_some_and(|c| (1..=max as i64).contains(&c)) {
+                            bail!("device {dev}: {k} = {n} is not a whole number from 1 to {max}");
+                        }
                     }
                 }
                 for k in ["w", "l"] {
@@ -240,6 +262,15 @@ impl Design {
             }
             if dev.kind == Kind::CapCmim && dev.segments.is_some() {
                 bail!("device {}: a cap_cmim has no segments", dev.name);
+            }
+            if dev.kind != Kind::CapCmim && dev.units.is_some() {
+                bail!("device {}: only a cap_cmim is drawn as units", dev.name);
+            }
+            if dev.kind == Kind::CapCmim && (dev.w * dev.l * 1e6).round() as i128 > crate::kit::rules::MIM_G_NM2 {
+                bail!(
+                    "device {}: one cap_cmim of {} um x {} um exceeds MIM.g ({} um^2 per device); draw it as units",
+                    dev.name, dev.w, dev.l, crate::kit::rules::MIM_G_NM2 / 1_000_000
+                );
             }
             let pins = self.pins(dev)?;
             if dev.kind == Kind::NmosIso && pins.names[2].1 == self.ground {
