@@ -105,13 +105,23 @@ fn one_segment_netlists_as_a_single_device() {
 #[test]
 fn a_garbled_segment_count_fails() {
     let text = std::fs::read_to_string("tests/cases/designs/stack.toml").unwrap();
-    for bad in ["0", "-1", "2.5", "\"3\"", "17", "true"] {
+    for bad in ["0", "-1", "2.5", "17", "true"] {
         let t = text.replacen("segments = 3", &format!("segments = {bad}"), 1);
         let e = format!("{:#}", Design::parse(&t).expect_err(bad));
         assert!(e.contains(&format!("device MN: segments = {bad} is not a whole number from 1 to 16")), "{bad}: {e}");
     }
     assert_eq!(ilogsizer::design::MAX_SEGMENTS, 16);
     assert!(Design::parse(&text.replacen("segments = 3", "segments = 16", 1)).is_ok());
+    // A count given by name: a sizer variable, which must be set and whole.
+    let named = text.replacen("segments = 3", "segments = \"n_seg\"", 1);
+    let e = format!("{:#}", Design::parse(&named).expect_err("no value"));
+    assert!(e.contains("segments is the sizer variable 'n_seg', which has no value"), "{e}");
+    let vars = |v: f64| std::collections::BTreeMap::from([("n_seg".to_string(), v)]);
+    let e = format!("{:#}", Design::parse_with(&named, &vars(2.5)).expect_err("2.5"));
+    assert!(e.contains("'n_seg' = 2.5, not a whole number"), "{e}");
+    assert!(format!("{:#}", Design::parse_with(&named, &vars(17.0)).expect_err("17")).contains("segments = 17 is not a whole number from 1 to 16"));
+    assert_eq!(Design::parse_with(&named, &vars(2.0)).unwrap().devices.iter().find(|d| d.name == "MN").unwrap().segments(), 2);
+    assert_eq!(Design::variables(&named).unwrap().into_iter().collect::<Vec<_>>(), vec!["n_seg".to_string()]);
 }
 
 #[test]
