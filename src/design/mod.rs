@@ -79,6 +79,26 @@ impl Device {
     }
 }
 
+/// A size given by name: "w_in" (the variable's value) or "12*k_i" (a size in um times the
+/// variable, for a device drawn at one unit current and scaled with it).
+fn scaled(given: &str) -> Result<(Option<f64>, &str)> {
+    let Some((a, name)) = given.split_once('*') else { return Ok((None, given.trim())) };
+    let a: f64 = a.trim().parse().map_err(|_| anyhow!("'{given}' is neither a sizer variable nor NUMBER*variable"))?;
+    if !(a.is_finite() && a > 0.0) || name.trim().is_empty() {
+        bail!("'{given}' is neither a sizer variable nor NUMBER*variable");
+    }
+    Ok((Some(a), name.trim()))
+}
+
+/// A scaled size on the kit's grid, rounded up; a MOS width is held at the least width the
+/// device generators draw (MOS_W_MIN), where the device then runs at a higher density.
+pub fn scaled_size(v: f64, mos_width: bool) -> f64 {
+    let step = kit::rules::GRID as f64;
+    let nm = ((v * 1000.0 / step) - 1e-6).ceil() * step;
+    let nm = if mos_width { nm.max(kit::rules::MOS_W_MIN as f64) } else { nm };
+    nm / 1000.0
+}
+
 /// A block's design file.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -148,7 +168,7 @@ impl Design {
             for d in devs {
                 for k in ["w", "l", "segments", "units"] {
                     if let Some(name) = d.get(k).and_then(|x| x.as_str()) {
-                        out.insert(name.to_string());
+                        out.insert(scaled(name)?.1.to_string());
                     }
                 }
             }
@@ -181,12 +201,18 @@ impl Design {
                         }
                     }
                 }
+                let mos = d.get("type").and_then(|t| t.as_str()) != Some("cap_cmim");
                 for k in ["w", "l"] {
-                    let Some(name) = d.get(k).and_then(|x| x.as_str()).map(str::to_string) else { continue };
-                    let val = vars.get(&name).ok_or_else(|| {
+                    let Some(given) = d.get(k).and_then(|x| x.as_str()).map(str::to_string) else { continue };
+                    let (factor, name) = scaled(&given).with_context(|| format!("device {dev}: {k}"))?;
+                    let val = vars.get(name).ok_or_else(|| {
                         anyhow!("device {dev}: {k} is the sizer variable '{name}', which has no value (run `ilogsizer size`)")
                     })?;
-                    d.as_table_mut().unwrap().insert(k.to_string(), toml::Value::Float(*val));
+                    let val = match factor {
+                        None => *val,
+                        Some(f) => scaled_size(f * val, k == "w" && mos),
+                    };
+                    d.as_table_mut().unwrap().insert(k.to_string(), toml::Value::Float(val));
                 }
             }
         }

@@ -20,6 +20,7 @@ use serde::Deserialize;
 use super::fingerprint;
 use super::kitcap::Cmim;
 use super::mismatch::Mismatch;
+use super::budget::BudgetFigures;
 use super::sizing::{Margin, Prediction, Sizing};
 use crate::design::Design;
 use crate::gmid::isolbox::Junction;
@@ -27,39 +28,74 @@ use crate::gmid::stack::StackTable;
 use crate::gmid::table::{file_name, ut, width_file_name, Table, WidthTable};
 use crate::layout::block;
 
+/// The range of pole frequency and unit current that the sizer takes (architecture, section 11).
+pub const FC_RANGE_HZ: (f64, f64) = (25e3, 400e3);
+pub const I_RANGE_A: (f64, f64) = (25e-9, 200e-9);
+
+/// The unit current: a value, or "free" for the sizer to choose.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(untagged)]
+pub enum UnitCurrent {
+    Fixed(f64),
+    Named(String),
+}
+
 /// The specification: the design file's [sizing] table.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Spec {
     /// Target pole at the first corner, Hz.
     pub fc_hz: f64,
-    /// The unit current: I01 = I02 = the DC input bias, A.
-    pub i_unit: f64,
+    /// The unit current I01 = I02 = the DC input bias, A, or "free".
+    pub i_unit: UnitCurrent,
+    /// The unit current at which the design file's fixed sizes (given as "W*k_i") and the
+    /// bias settings are stated, A. At another unit current both scale with it.
+    pub i_drawn: f64,
+    /// Step of the unit currents tried when it is free, A.
+    #[serde(default = "default_i_step")]
+    pub i_step: f64,
     /// Largest inversion coefficient of a translinear or output device.
     pub ic_max: f64,
     /// VDS - 4 UT that every saturated device keeps, V.
     pub vds_margin: f64,
+    /// Least gate voltage of MIN at the least input current of any setting, V.
+    pub gate_min: f64,
     /// Lowest IOUT voltage of the stated range, V.
     pub iout_min: f64,
     pub vdd: f64,
-    /// Area budget, um^2.
+    /// Area budget of the block, um^2.
     pub area_max_um2: f64,
     /// Least ratio of a parasitic pole in the loop to fc.
     pub pole_ratio_min: f64,
-    /// Candidate lengths, um.
-    pub l_in: Vec<f64>,
-    /// Candidate widths of MSH2, the level shift of M2's diode, um (its length is the
-    /// design file's).
-    pub w_sh2: Vec<f64>,
+    /// Candidate constructions of the loop devices, [segments, segment length in um]; when
+    /// not given, every nMOS construction that designs/gmid.toml sweeps.
+    #[serde(default)]
+    pub loops: Option<Vec<(u32, f64)>>,
+    /// Candidate widths of the followers MSH1 and MSHO at i_drawn, um.
+    #[serde(default)]
+    pub w_sh: Option<Vec<f64>>,
+    /// Candidate widths of MSH2, the level shift of M2's diode, at i_drawn, um.
+    #[serde(default)]
+    pub w_sh2: Option<Vec<f64>>,
     /// Widths are rounded up to this, um.
     pub w_step: f64,
     /// (process, temperature) pairs; the first sets fc.
     pub corners: Vec<(String, i32)>,
-    /// The benches' bias settings other than the nominal one; every translinear and output
-    /// device keeps IC <= ic_max at each (design review R16).
+    /// The benches' bias settings other than the nominal one, at i_drawn; every translinear
+    /// and output device keeps IC <= ic_max at each (design review R16).
     #[serde(default, rename = "setting")]
     pub settings: Vec<Setting>,
+    /// The second-order block's budget, reported for the chosen cell.
+    #[serde(default)]
+    pub budget: Option<super::budget::Budget>,
 }
+
+fn default_i_step() -> f64 { 5e-9 }
+
+/// Follower widths tried when the design file gives none, um at i_drawn.
+pub const W_SH_DEFAULT: [f64; 3] = [1.0, 2.0, 4.0];
+/// MSH2 widths tried when the design file gives none, um at i_drawn.
+pub const W_SH2_DEFAULT: [f64; 4] = [0.5, 0.75, 1.0, 1.5];
 
 /// One bias setting of the benches: the input bias and the two bias currents, A.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -81,8 +117,22 @@ impl Spec {
         let v = d.sizing.clone().ok_or_else(|| anyhow!("block {} has no [sizing] table", d.name))?;
         let s: Spec = v.try_into().map_err(|e| anyhow!("garbled [sizing] table: {e}"))?;
         let pos = |x: f64| x.is_finite() && x > 0.0;
-        if !(pos(s.fc_hz) && pos(s.i_unit) && pos(s.ic_max) && pos(s.vdd) && pos(s.area_max_um2) && pos(s.pole_ratio_min) && pos(s.w_step)) {
-            bail!("[sizing]: fc_hz, i_unit, ic_max, vdd, area_max_um2, pole_ratio_min and w_step must be positive");
+        if !(pos(s.fc_hz) && pos(s.i_drawn) && pos(s.i_step) && pos(s.ic_max) && pos(s.vdd) && pos(s.area_max_um2) && pos(s.pole_ratio_min) && pos(s.w_step)) {
+            bail!("[sizing]: fc_hz, i_drawn, i_step, ic_max, vdd, area_max_um2, pole_ratio_min and w_step must be positive");
+        }
+        let (f0, f1) = FC_RANGE_HZ;
+        if !(s.fc_hz >= f0 && s.fc_hz <= f1) {
+            bail!("[sizing]: fc_hz = {} kHz is outside the sizer's range of {} to {} kHz", s.fc_hz / 1e3, f0 / 1e3, f1 / 1e3);
+        }
+        match &s.i_unit {
+            UnitCurrent::Fixed(i) => {
+                let (i0, i1) = I_RANGE_A;
+                if !(*i >= i0 && *i <= i1) {
+                    bail!("[sizing]: i_unit = {} nA is outside the sizer's range of {} to {} nA", i * 1e9, i0 * 1e9, i1 * 1e9);
+                }
+            }
+            UnitCurrent::Named(n) if n == "free" => {}
+            UnitCurrent::Named(n) => bail!("[sizing]: i_unit = '{n}' is neither a current in A nor \"free\""),
         }
         if s.ic_max >= 1.0 {
             bail!("[sizing]: ic_max = {} is not weak inversion; the log-domain equations need it well under 1", s.ic_max);
@@ -90,11 +140,20 @@ impl Spec {
         if s.iout_min >= s.vdd {
             bail!("[sizing]: iout_min = {} V is not under vdd = {} V", s.iout_min, s.vdd);
         }
-        if s.l_in.is_empty() || s.w_sh2.is_empty() || s.corners.is_empty() {
-            bail!("[sizing]: l_in, w_sh2 and corners must each name at least one value");
+        if s.corners.is_empty() {
+            bail!("[sizing]: corners must name at least one (process, temperature)");
         }
-        if !s.l_in.iter().chain(&s.w_sh2).all(|&l| pos(l)) {
-            bail!("[sizing]: lengths must be positive");
+        for (name, list) in [("w_sh", &s.w_sh), ("w_sh2", &s.w_sh2)] {
+            if let Some(l) = list {
+                if l.is_empty() || !l.iter().all(|&w| pos(w)) {
+                    bail!("[sizing]: {name} must list positive widths");
+                }
+            }
+        }
+        if let Some(l) = &s.loops {
+            if l.is_empty() || !l.iter().all(|&(n, len)| (1..=crate::design::MAX_SEGMENTS).contains(&n) && pos(len)) {
+                bail!("[sizing]: loops must list [segments, length] pairs, 1 to {} segments of a positive length", crate::design::MAX_SEGMENTS);
+            }
         }
         for (k, st) in s.settings.iter().enumerate() {
             if st.name.is_empty() || st.name == "nominal" || s.settings[..k].iter().any(|o| o.name == st.name) {
@@ -104,15 +163,56 @@ impl Spec {
                 bail!("[sizing]: setting {}: iin, i01 and i02 must be positive", st.name);
             }
         }
+        if let Some(b) = &s.budget {
+            b.validate()?;
+        }
         Ok(s)
     }
 
-    /// The nominal setting (I01 = I02 = IIN = i_unit), then the others.
+    /// The unit current: the given one, or i_drawn for a free one (before it is chosen).
+    pub fn i(&self) -> f64 {
+        match self.i_unit {
+            UnitCurrent::Fixed(i) => i,
+            UnitCurrent::Named(_) => self.i_drawn,
+        }
+    }
+
+    pub fn is_free(&self) -> bool { matches!(self.i_unit, UnitCurrent::Named(_)) }
+
+    /// The unit currents tried: the given one, or the range in steps of i_step.
+    pub fn currents(&self) -> Vec<f64> {
+        match self.i_unit {
+            UnitCurrent::Fixed(i) => vec![i],
+            UnitCurrent::Named(_) => grid(I_RANGE_A.0, I_RANGE_A.1, self.i_step),
+        }
+    }
+
+    /// The specification at unit current `i`: the settings scaled from i_drawn.
+    pub fn at_unit(&self, i: f64) -> Spec {
+        let k = i / self.i_drawn;
+        let mut s = self.clone();
+        s.i_unit = UnitCurrent::Fixed(i);
+        for st in &mut s.settings {
+            st.iin *= k;
+            st.i01 *= k;
+            st.i02 *= k;
+        }
+        s
+    }
+
+    /// The nominal setting (I01 = I02 = IIN = the unit current), then the others.
     pub fn all_settings(&self) -> Vec<Setting> {
-        let mut v = vec![Setting { name: "nominal".into(), iin: self.i_unit, i01: self.i_unit, i02: self.i_unit }];
+        let i = self.i();
+        let mut v = vec![Setting { name: "nominal".into(), iin: i, i01: i, i02: i }];
         v.extend(self.settings.iter().cloned());
         v
     }
+}
+
+/// lo, lo + step, ... up to hi (within a part in 10^6 of a step).
+pub fn grid(lo: f64, hi: f64, step: f64) -> Vec<f64> {
+    let n = ((hi - lo) / step + 1e-6).floor() as usize;
+    (0..=n).map(|k| lo + k as f64 * step).collect()
 }
 
 /// The devices the equations name, with their sizes in um and currents in A.
@@ -140,6 +240,10 @@ pub struct Kit {
     pub cmim: Cmim,
     /// Stack tables per (device, segments, segment length in nm, process, temperature).
     pub stacks: BTreeMap<(String, u32, i64, String, i32), StackTable>,
+    /// For a specification with a budget: rppd, and the nMOS tables at tt, ss and ff at 27
+    /// degC and the budget's hot temperature.
+    pub rppd: Option<super::budget::Rppd>,
+    pub budget_nmos: BTreeMap<(String, i32), Table>,
 }
 
 /// The devices whose operating points the sizer reads.
@@ -148,17 +252,35 @@ pub const READ: [&str; 18] = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "
 /// A stacked construction that the sizer reads: device, segments, segment length (um).
 pub type StackKind = (String, u32, f64);
 
-/// The stacked constructions among the devices the sizer reads, at each of the
-/// specification's loop lengths.
-pub fn stack_kinds(text: &str, spec: &Spec) -> Result<Vec<StackKind>> {
+/// Placeholder values of the sizer's variables, for reading a design file before sizing.
+pub fn placeholder() -> BTreeMap<String, f64> { VARS.iter().map(|v| (v.to_string(), 1.0)).collect() }
+
+/// The loop constructions the search tries: the specification's list, or every nMOS
+/// construction that designs/gmid.toml sweeps (single devices up to 10 um and each stack).
+pub fn loop_candidates(root: &Path, spec: &Spec) -> Result<Vec<(u32, f64)>> {
+    if let Some(l) = &spec.loops {
+        return Ok(l.clone());
+    }
+    let input = crate::gmid::sweep::Input::load(&root.join("designs/gmid.toml"))?;
+    let mut out: Vec<(u32, f64)> = input.lengths_um.iter().filter(|&&l| l <= 10.0).map(|&l| (1, l)).collect();
+    out.extend(input.stacks.iter().filter(|s| s.device == crate::gmid::stack::NMOS).map(|s| (s.segments as u32, s.l_um)));
+    Ok(out)
+}
+
+/// The stacked constructions among the devices the sizer reads: the fixed ones of the
+/// design file `text` and the loop's candidates.
+pub fn stack_kinds(text: &str, loops: &[(u32, f64)]) -> Result<Vec<StackKind>> {
     let mut out: Vec<StackKind> = Vec::new();
-    for &l in &spec.l_in {
-        let vars: BTreeMap<String, f64> = VARS.iter().map(|v| (v.to_string(), if *v == "l_in" { l } else { 1.0 })).collect();
-        for x in Design::parse_with(text, &vars)?.devices.iter().filter(|x| x.segments() > 1 && READ.contains(&x.name.as_str())) {
-            let k = (x.kind.model().to_string(), x.segments(), x.l);
-            if !out.contains(&k) {
-                out.push(k);
-            }
+    for x in Design::parse_with(text, &placeholder())?.devices.iter().filter(|x| x.segments() > 1 && READ.contains(&x.name.as_str())) {
+        let k = (x.kind.model().to_string(), x.segments(), x.l);
+        if !out.contains(&k) {
+            out.push(k);
+        }
+    }
+    for &(n, l) in loops.iter().filter(|(n, _)| *n > 1) {
+        let k = ("sg13_lv_nmos".to_string(), n, l);
+        if !out.contains(&k) {
+            out.push(k);
         }
     }
     Ok(out)
@@ -184,7 +306,7 @@ impl Kit {
     /// stacked construction of the design file `text`), tables/isolbox.csv, and cap_cmim at
     /// cap_typ from the kit's model files.
     pub fn load(root: &Path, text: &str, spec: &Spec, models: &Path) -> Result<Kit> {
-        let kinds = stack_kinds(text, spec)?;
+        let kinds = stack_kinds(text, &loop_candidates(root, spec)?)?;
         let mut nmos = BTreeMap::new();
         let mut pmos = BTreeMap::new();
         let mut nmos_w = BTreeMap::new();
@@ -222,7 +344,22 @@ impl Kit {
                 stacks.insert((device.clone(), *segments, length_key(*l), p.clone(), *t), st);
             }
         }
-        Ok(Kit { nmos, pmos, nmos_w, pmos_w, mm_n, mm_p, files, junction, cmim, stacks })
+        let mut budget_nmos = BTreeMap::new();
+        let mut rppd = None;
+        if let Some(b) = &spec.budget {
+            rppd = Some(super::budget::read_rppd(models)?);
+            for p in ["tt", "ss", "ff"] {
+                for t in [27, b.temp_hot] {
+                    let rel = format!("tables/{}", file_name("sg13_lv_nmos", p, t));
+                    let path = root.join(&rel);
+                    budget_nmos.insert((p.to_string(), t), Table::read(&path)?);
+                    if !files.iter().any(|(f, _)| *f == rel) {
+                        files.push((rel, fingerprint(&std::fs::read(&path)?)));
+                    }
+                }
+            }
+        }
+        Ok(Kit { nmos, pmos, nmos_w, pmos_w, mm_n, mm_p, files, junction, cmim, stacks, rppd, budget_nmos })
     }
 }
 
@@ -253,6 +390,11 @@ pub struct CornerFigures {
     pub pole_iin_hz: f64,
     /// What MSH1's gate adds at IIN, bootstrapped, F (design review R13).
     pub c_in_msh1: f64,
+    /// The followers' bias and MSH2's current, A.
+    pub i_fvf: f64,
+    pub i_sh2: f64,
+    /// MIN's gate voltage at the least input current of any setting, V.
+    pub gate_low: f64,
     /// Predicted node voltages, V.
     pub nodes: BTreeMap<&'static str, f64>,
     /// Predicted standard deviation of the DC gain from mismatch, dB.
@@ -277,7 +419,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let tn = kit.nmos.get(&key).ok_or_else(|| anyhow!("no nMOS table at {process} {temp_c} degC"))?;
     let tp = kit.pmos.get(&key).ok_or_else(|| anyhow!("no pMOS table at {process} {temp_c} degC"))?;
     let tw = kit.nmos_w.get(&key).ok_or_else(|| anyhow!("no nMOS width table at {process} {temp_c} degC"))?;
-    let i = spec.i_unit;
+    let i = spec.i();
     let u = ut(temp_c as f64);
     let names = READ;
     let mut sz = BTreeMap::new();
@@ -340,12 +482,13 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     // Five passes: drain voltages guessed at 0.3 V, then taken from the pass before.
     let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
     let mut nodes = BTreeMap::new();
+    let mut i_sh2 = 0.0;
     for _ in 0..5 {
         // The pin diodes MF1D and MF2D sit at VDS = VGS. MB2, on MF2D's gate but saturated
         // at VDS = G3, sinks what its own size draws there, and MSH2 carries that.
         let f1m = diode("MF1D", i)?;
         let f2m = diode("MF2D", i)?;
-        let i_sh2 = current_at("MB2", f2m, vd["MB2"])?;
+        i_sh2 = current_at("MB2", f2m, vd["MB2"])?;
         let g1 = vgs("MIN", i, vd["MIN"])?;
         let iin = g1 + vgs("MSH1", i_fvf, vd["MSH1"])?;
         let yi = iin - diode("MCI", i)?;
@@ -373,6 +516,8 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
             ("F1M", f1m), ("F1E", f1m), ("IF1", n5), ("F2M", f2m), ("F2E", f2m), ("IF2", iin),
         ]);
     }
+    let iin_least = spec.all_settings().iter().map(|st| st.iin).fold(f64::MAX, f64::min);
+    let gate_low = vgs("MIN", iin_least, vd["MIN"])?;
     let ic = |n: &str, id: f64| -> Result<f64> {
         let x = sz[n];
         Ok(match stack_of(x)? {
@@ -419,7 +564,7 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let gain_err_vds_db = 20.0 * ((f("M3")? * f("MOUT")?) / (f("MIN")? * f("M2")?)).log10();
     // The state node: C1, M3's well junction at VR = VDD - V(N5), and the gates on N5.
     let c1 = d.devices.iter().find(|x| x.name == "C1").ok_or_else(|| anyhow!("lowpass1's sizer needs the capacitor C1"))?;
-    let c_mim = kit.cmim.capacitance(c1.w, c1.l);
+    let c_mim = kit.cmim.capacitance(c1.w, c1.l) * c1.units() as f64;
     let j = kit.junction.get(process).ok_or_else(|| anyhow!("tables/isolbox.csv has no corner {process}"))?;
     let (a, p) = well_hole(sz["M3"])?;
     let c_junction = j.capacitance(a, p, spec.vdd - nodes["N5"]);
@@ -482,6 +627,9 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         fc_low_hz,
         pole_iin_hz,
         c_in_msh1,
+        i_fvf,
+        i_sh2,
+        gate_low,
         nodes,
         gain_sigma_db,
     })
@@ -563,8 +711,10 @@ pub fn bench_settings(deck: &str) -> Result<Vec<[f64; 3]>> {
     Ok(out)
 }
 
-/// The variables the first-order sizer sets.
-pub const VARS: [&str; 4] = ["w_in", "l_in", "w_sh2", "c_side"];
+/// The variables the first-order sizer sets: the loop's width, segment length and segment
+/// count, the followers' and MSH2's widths, C1's side and unit count, and the unit current
+/// over i_drawn (k_i), by which every size given as "W*k_i" scales.
+pub const VARS: [&str; 8] = ["w_in", "l_in", "n_in", "w_sh", "w_sh2", "c_side", "n_c", "k_i"];
 
 /// The candidate of least area; of equal areas, the first. None for no candidate.
 pub fn pick_min<T>(cands: Vec<(f64, T)>) -> Option<(f64, T)> {
@@ -593,7 +743,7 @@ fn width_for(spec: &Spec, kit: &Kit, segments: u32, l: f64) -> Result<f64> {
         };
         w = w.max(id / (spec.ic_max * per_um));
     }
-    Ok(((w / spec.w_step) - 1e-9).ceil() * spec.w_step)
+    Ok((((w / spec.w_step) - 1e-9).ceil() * spec.w_step).max(crate::kit::rules::MOS_W_MIN as f64 / 1000.0))
 }
 
 /// A candidate checked: its variables, area, figures per corner and every margin.
@@ -603,12 +753,19 @@ pub struct Checked {
     pub area_um2: f64,
     pub corners: Vec<CornerFigures>,
     pub margins: Vec<Margin>,
+    /// The budget of the second-order block, when the specification has one.
+    pub budget: Option<BudgetFigures>,
 }
 
 impl Checked {
     /// Bounds not met; a margin that is not a number (a figure that could not be
     /// predicted) counts as not met.
     pub fn failed(&self) -> Vec<&Margin> { self.margins.iter().filter(|m| !(m.margin >= 0.0)).collect() }
+
+    /// A candidate that could not be drawn or predicted: one failed bound naming why.
+    fn refused(vars: BTreeMap<String, f64>, why: String) -> Checked {
+        Checked { vars, area_um2: f64::NAN, corners: vec![], margins: vec![margin(&why, "all", f64::NAN, f64::NAN, true, "")], budget: None }
+    }
 }
 
 fn margin(bound: &str, corner: &str, value: f64, limit: f64, upper: bool, unit: &str) -> Margin {
@@ -622,7 +779,8 @@ fn margin(bound: &str, corner: &str, value: f64, limit: f64, upper: bool, unit: 
     }
 }
 
-/// Builds and checks one candidate.
+/// Builds and checks one candidate: the block's own bounds, then the budget's figures. In a
+/// specification with a free unit current the budget's supply and sigma are bounds too.
 pub fn check(text: &str, spec: &Spec, kit: &Kit, vars: &BTreeMap<String, f64>) -> Result<Checked> {
     let d = Design::parse_with(text, vars)?;
     let area = block::build(&d)?.area_um2();
@@ -638,13 +796,158 @@ pub fn check(text: &str, spec: &Spec, kit: &Kit, vars: &BTreeMap<String, f64>) -
             }
         }
         margins.push(margin(&format!("vds margin ({})", f.vds_margin.1), &c, f.vds_margin.0 * 1e3, 0.0, false, "mV"));
+        margins.push(margin("gate of MIN at the least IIN", &c, f.gate_low * 1e3, spec.gate_min * 1e3, false, "mV"));
         margins.push(margin("pole at IIN / fc", &c, f.pole_iin_hz / f.fc_hz, spec.pole_ratio_min, false, ""));
         corners.push(f);
     }
-    Ok(Checked { vars: vars.clone(), area_um2: area, corners, margins })
+    let budget = match &spec.budget {
+        Some(b) => {
+            let bf = super::budget::figures(b, spec, kit, area, &corners)?;
+            if spec.is_free() {
+                margins.push(margin(&format!("{} supply", b.block), "hot", bf.supply_a * 1e6, b.supply_max * 1e6, true, "uA"));
+                margins.push(margin(&format!("{} gain sigma", b.block), "tt", bf.sigma_db, b.sigma_max_db, true, "dB"));
+            }
+            Some(bf)
+        }
+        None => None,
+    };
+    Ok(Checked { vars: vars.clone(), area_um2: area, corners, margins, budget })
 }
 
-/// Sizes the block: the least-area candidate that meets every bound.
+/// One point of the search: unit current, loop construction, and the shifts' widths at
+/// i_drawn.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Choice {
+    pub i_unit: f64,
+    pub segments: u32,
+    pub l_in: f64,
+    pub w_sh: f64,
+    pub w_sh2: f64,
+}
+
+/// The least cap_cmim the tiler draws, F.
+fn c_least(kit: &Kit) -> f64 {
+    let s = crate::kit::rules::CMIM_MIN_SIDE as f64 / 1000.0;
+    kit.cmim.capacitance(s, s)
+}
+
+/// Units and side (um) of the least array of equal squares, each within MIM.g, that holds
+/// `c` (F); None past MAX_UNITS.
+pub fn mim_units(kit: &Kit, c: f64) -> Option<(u32, f64)> {
+    let most = crate::kit::rules::MIM_G_NM2 as f64 * 1e-6;
+    (1..=crate::design::MAX_UNITS).map(|n| (n, kit.cmim.side_for(c / n as f64))).find(|(_, s)| s * s <= most + 1e-9)
+}
+
+/// Completes a choice (w_in from IC; C1's side and units from the pole at the first corner,
+/// three rounds as the node's parasitics follow the sizes) and checks it. A choice that can't
+/// be drawn or predicted comes back refused, with the reason as its failed bound.
+pub fn candidate(text: &str, spec: &Spec, kit: &Kit, ch: Choice) -> Checked {
+    let s = spec.at_unit(ch.i_unit);
+    let k = ch.i_unit / spec.i_drawn;
+    let mut vars = BTreeMap::from([
+        ("k_i".to_string(), k),
+        ("n_in".to_string(), ch.segments as f64),
+        ("l_in".to_string(), ch.l_in),
+        ("w_sh".to_string(), crate::design::scaled_size(ch.w_sh * k, true)),
+        ("w_sh2".to_string(), crate::design::scaled_size(ch.w_sh2 * k, true)),
+        ("c_side".to_string(), 10.0),
+        ("n_c".to_string(), 1.0),
+    ]);
+    let run = |vars: &mut BTreeMap<String, f64>| -> Result<Option<Checked>> {
+        vars.insert("w_in".into(), width_for(&s, kit, ch.segments, ch.l_in)?);
+        let (p0, t0) = s.corners[0].clone();
+        for _ in 0..3 {
+            let d = Design::parse_with(text, vars)?;
+            let f = figures(&d, &s, kit, &p0, t0)?;
+            let c_need = s.i() / (2.0 * PI * s.fc_hz * f.nut);
+            let c1 = d.devices.iter().find(|x| x.name == "C1").ok_or_else(|| anyhow!("the sizer needs the capacitor C1"))?;
+            let c_mim = c_need - (f.c_node - kit.cmim.capacitance(c1.w, c1.l) * c1.units() as f64);
+            if c_mim < c_least(kit) {
+                let m = margin("C1 over the state node's parasitics (pF)", &format!("{p0} {t0} degC"), c_mim * 1e12, c_least(kit) * 1e12, false, "pF");
+                return Ok(Some(Checked { vars: vars.clone(), area_um2: f64::NAN, corners: vec![], margins: vec![m], budget: None }));
+            }
+            let Some((n, side)) = mim_units(kit, c_mim) else {
+                bail!("C1 of {:.1} pF needs more than {} units", c_mim * 1e12, crate::design::MAX_UNITS);
+            };
+            vars.insert("n_c".into(), n as f64);
+            vars.insert("c_side".into(), side);
+        }
+        Ok(None)
+    };
+    match run(&mut vars) {
+        Ok(Some(c)) => c,
+        Ok(None) => check(text, &s, kit, &vars).unwrap_or_else(|e| Checked::refused(vars, format!("not drawn or predicted: {e:#}"))),
+        Err(e) => Checked::refused(vars, format!("not drawn or predicted: {e:#}")),
+    }
+}
+
+/// The candidates of the search at one unit current.
+fn choices(spec: &Spec, loops: &[(u32, f64)], i: f64) -> Vec<Choice> {
+    let w_sh = spec.w_sh.clone().unwrap_or_else(|| W_SH_DEFAULT.to_vec());
+    let w_sh2 = spec.w_sh2.clone().unwrap_or_else(|| W_SH2_DEFAULT.to_vec());
+    let mut out = Vec::new();
+    for &(segments, l_in) in loops {
+        for &a in &w_sh {
+            for &b in &w_sh2 {
+                out.push(Choice { i_unit: i, segments, l_in, w_sh: a, w_sh2: b });
+            }
+        }
+    }
+    out
+}
+
+/// The feasible candidate of least area among `checked`.
+fn best_of(checked: &[Checked]) -> Option<Checked> {
+    pick_min(checked.iter().filter(|c| c.failed().is_empty()).map(|c| (c.area_um2, c.clone())).collect()).map(|(_, c)| c)
+}
+
+/// The bounds that the candidate with the fewest failures misses.
+fn nearest_miss(checked: &[Checked]) -> String {
+    let Some(c) = checked.iter().min_by_key(|c| c.failed().len()) else { return "no candidate was tried".into() };
+    c.failed().iter().map(|m| format!("{} at {}: {:.4} against {}", m.bound, m.corner, m.value, m.limit)).collect::<Vec<_>>().join("; ")
+}
+
+/// One row of the window of unit current: the chosen construction re-sized at `i_unit`.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize, PartialEq)]
+pub struct WindowRow {
+    pub i_unit: f64,
+    pub supply_a: f64,
+    pub sigma_db: f64,
+    /// Least ratio of the pole at IIN to fc over the corners.
+    pub pole_ratio: f64,
+    pub area_um2: f64,
+    /// The budget bounds missed (supply, sigma, pole); empty inside the window.
+    pub misses: Vec<String>,
+}
+
+/// The window: at each unit current of the range, the chosen construction and shifts
+/// re-sized, and which of supply, sigma and the pole rule it misses.
+pub fn window(text: &str, spec: &Spec, kit: &Kit, ch: Choice) -> Vec<WindowRow> {
+    let Some(b) = &spec.budget else { return vec![] };
+    let mut rows = Vec::new();
+    for i in grid(I_RANGE_A.0, I_RANGE_A.1, spec.i_step) {
+        let c = candidate(text, spec, kit, Choice { i_unit: i, ..ch });
+        let pole = c.corners.iter().map(|f| f.pole_iin_hz / f.fc_hz).fold(f64::NAN, f64::min);
+        let (supply, sigma) = c.budget.as_ref().map_or((f64::NAN, f64::NAN), |bf| (bf.supply_a, bf.sigma_db));
+        let mut misses = Vec::new();
+        if !(supply <= b.supply_max) {
+            misses.push("supply".to_string());
+        }
+        if !(sigma <= b.sigma_max_db) {
+            misses.push("sigma".to_string());
+        }
+        if !(pole >= spec.pole_ratio_min) {
+            misses.push("pole".to_string());
+        }
+        rows.push(WindowRow { i_unit: i, supply_a: supply, sigma_db: sigma, pole_ratio: pole, area_um2: c.area_um2, misses });
+    }
+    rows
+}
+
+/// Sizes the block: the least-area candidate that meets every bound. A free unit current is
+/// the least of the range (in steps of i_step) at which some candidate meets every bound and
+/// the budget's supply and sigma, found on a 25 nA grid and then refined; the cell's area
+/// grows with the unit current (C1 and every width scale with it), so that is the least area.
 pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)> {
     let (path, text) = Design::text(root, block)?;
     let used = Design::variables(&text)?;
@@ -652,40 +955,52 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
     if used != want {
         bail!("{}: the first-order sizer sets {:?}; the design uses {:?}", path.display(), want, used);
     }
-    let placeholder: BTreeMap<String, f64> = VARS.iter().map(|v| (v.to_string(), 1.0)).collect();
-    let d0 = Design::parse_with(&text, &placeholder).with_context(|| format!("in {}", path.display()))?;
+    let d0 = Design::parse_with(&text, &placeholder()).with_context(|| format!("in {}", path.display()))?;
     let spec = Spec::from_design(&d0)?;
-    let segments = loop_segments(&d0)?;
+    loop_segments(&d0)?;
+    let loops = loop_candidates(root, &spec)?;
     let kit = Kit::load(root, &text, &spec, models)?;
-    let (p0, t0) = spec.corners[0].clone();
-    let mut checked = Vec::new();
-    for (&l_in, &w_sh2) in spec.l_in.iter().flat_map(|l| spec.w_sh2.iter().map(move |w| (l, w))) {
-        let mut vars = BTreeMap::from([
-            ("l_in".to_string(), l_in),
-            ("w_in".to_string(), width_for(&spec, &kit, segments, l_in)?),
-            ("w_sh2".to_string(), w_sh2),
-        ]);
-        // C1 from the pole at the first corner: three rounds, as the node's parasitics
-        // are known only once a size is chosen.
-        let mut side = 10.0;
-        for _ in 0..3 {
-            vars.insert("c_side".into(), side);
-            let d = Design::parse_with(&text, &vars)?;
-            let f = figures(&d, &spec, &kit, &p0, t0)?;
-            let c_need = spec.i_unit / (2.0 * PI * spec.fc_hz * f.nut);
-            let c_mim = c_need - (f.c_node - kit.cmim.capacitance(side, side));
-            side = kit.cmim.side_for(c_mim);
+    let at = |i: f64| -> Vec<Checked> { choices(&spec, &loops, i).into_iter().map(|ch| candidate(&text, &spec, &kit, ch)).collect() };
+    let mut tried = 0;
+    let best = if !spec.is_free() {
+        let checked = at(spec.i());
+        tried += checked.len();
+        best_of(&checked).ok_or_else(|| anyhow!("no candidate meets every bound; the nearest misses {}", nearest_miss(&checked)))?
+    } else {
+        let coarse = 25e-9;
+        let mut found = None;
+        let mut last = Vec::new();
+        for i in grid(I_RANGE_A.0, I_RANGE_A.1, coarse) {
+            let checked = at(i);
+            tried += checked.len();
+            if let Some(b) = best_of(&checked) {
+                found = Some((i, b));
+                break;
+            }
+            last = checked;
         }
-        vars.insert("c_side".into(), side);
-        checked.push(check(&text, &spec, &kit, &vars)?);
-    }
-    let feasible: Vec<(f64, Checked)> = checked.iter().filter(|c| c.failed().is_empty()).map(|c| (c.area_um2, c.clone())).collect();
-    let Some((_, best)) = pick_min(feasible) else {
-        // Name the bounds that failed in the candidate that failed the fewest.
-        let c = checked.iter().min_by_key(|c| c.failed().len()).unwrap();
-        let f: Vec<String> = c.failed().iter().map(|m| format!("{} at {}: {:.4} against {}", m.bound, m.corner, m.value, m.limit)).collect();
-        bail!("no candidate meets every bound; the nearest misses {}", f.join("; "));
+        let Some((i_c, mut best)) = found else {
+            bail!("no unit current from 25 to 200 nA meets every bound; at 200 nA the nearest misses {}", nearest_miss(&last));
+        };
+        for i in grid(i_c - coarse + spec.i_step, i_c - spec.i_step / 2.0, spec.i_step).into_iter().filter(|&i| i >= I_RANGE_A.0 && i < i_c) {
+            let checked = at(i);
+            tried += checked.len();
+            if let Some(b) = best_of(&checked) {
+                best = b;
+                break;
+            }
+        }
+        best
     };
+    let i_unit = best.vars["k_i"] * spec.i_drawn;
+    let chosen = Choice {
+        i_unit,
+        segments: best.vars["n_in"] as u32,
+        l_in: best.vars["l_in"],
+        w_sh: best.vars["w_sh"] / best.vars["k_i"],
+        w_sh2: best.vars["w_sh2"] / best.vars["k_i"],
+    };
+    let window_rows = window(&text, &spec, &kit, chosen);
     let mut predictions = Vec::new();
     let mut figs = Vec::new();
     for f in &best.corners {
@@ -705,6 +1020,8 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
             ("loop VDS spread (mV)", (f.vds_loop.iter().cloned().fold(f64::MIN, f64::max) - f.vds_loop.iter().cloned().fold(f64::MAX, f64::min)) * 1e3),
             ("gain error from loop VDS (dB)", f.gain_err_vds_db),
             ("pole at IIN (MHz)", f.pole_iin_hz / 1e6),
+            ("MSH1's input capacitance, bootstrapped (fF)", f.c_in_msh1 * 1e15),
+            ("gate of MIN at the least IIN (mV)", f.gate_low * 1e3),
             ("sigma of the DC gain from mismatch (dB)", f.gain_sigma_db),
         ] {
             figs.push((c.clone(), k.to_string(), v));
@@ -712,7 +1029,6 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
         for (setting, e) in &f.gain_err_gmid_db {
             figs.push((c.clone(), format!("gain error from gm/ID of MOUT over MIN, {setting} (dB)"), *e));
         }
-
     }
     let sizing = Sizing {
         block: block.into(),
@@ -724,23 +1040,32 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
         predictions,
         figures: figs,
         nodes: best.corners.iter().flat_map(|f| f.nodes.iter().map(move |(k, v)| (f.process.clone(), f.temp_c, k.to_string(), *v))).collect(),
+        i_unit,
+        candidates: tried,
+        budget: best.budget.clone(),
+        window: window_rows,
     };
     Ok((sizing, best))
 }
 
 /// The sizing report (docs/BLOCK-sizing.md): the chosen point, each margin, the predicted
-/// figures at each corner. Generated; it says so.
+/// figures at each corner, the budget and the window of unit current. Generated; it says so.
 pub fn report(s: &Sizing, spec: &Spec) -> String {
     let mut r = String::new();
     r.push_str(&format!("# {}: the sizer's design point\n\n", s.block));
     r.push_str(&format!("Generated by `ilogsizer size {}` from designs/{}.toml and the gm/ID tables; do not edit by hand.\n", s.block, s.block));
     r.push_str("The equations are in docs/sizer.md. Figures here are the sizer's predictions from the tables, not simulations.\n\n");
-    r.push_str(&format!("Specification: fc = {:.1} kHz at {} {} degC, unit current {:.0} nA, IC <= {}, VDS >= 4 UT + {:.0} mV, \
-        parasitic pole at IIN >= {} fc, area <= {:.0} um^2.\n\n",
-        spec.fc_hz / 1e3, spec.corners[0].0, spec.corners[0].1, spec.i_unit * 1e9, spec.ic_max, spec.vds_margin * 1e3, spec.pole_ratio_min, spec.area_max_um2));
+    let unit = if spec.is_free() { format!("unit current free, chosen {:.0} nA", s.i_unit * 1e9) } else { format!("unit current {:.0} nA", s.i_unit * 1e9) };
+    r.push_str(&format!("Specification: fc = {:.1} kHz at {} {} degC, {unit}, IC <= {}, VDS >= 4 UT + {:.0} mV, \
+        MIN's gate >= {:.0} mV at the least IIN, parasitic pole at IIN >= {} fc, area <= {:.0} um^2. {} candidates were checked.\n\n",
+        spec.fc_hz / 1e3, spec.corners[0].0, spec.corners[0].1, spec.ic_max, spec.vds_margin * 1e3, spec.gate_min * 1e3, spec.pole_ratio_min, spec.area_max_um2, s.candidates));
     r.push_str("## The point\n\n| variable | value |\n|---|---|\n");
     for (k, v) in &s.vars {
-        r.push_str(&format!("| {k} | {v} um |\n"));
+        let unit = match k.as_str() {
+            "n_in" | "n_c" | "k_i" => "",
+            _ => " um",
+        };
+        r.push_str(&format!("| {k} | {v}{unit} |\n"));
     }
     r.push_str(&format!("\nArea of the drawn block (the tiler's bounding box): {:.0} um^2.\n\n", s.area_um2));
     r.push_str("## Margins\n\n| bound | corner | value | limit | margin | unit |\n|---|---|---|---|---|---|\n");
@@ -754,6 +1079,41 @@ pub fn report(s: &Sizing, spec: &Spec) -> String {
     r.push_str("\n| corner | figure | value |\n|---|---|---|\n");
     for (c, k, v) in &s.figures {
         r.push_str(&format!("| {c} degC | {k} | {v:.4} |\n"));
+    }
+    if let (Some(b), Some(bs)) = (&s.budget, &spec.budget) {
+        r.push_str(&format!("\n## Budget of {}\n\n", b.block));
+        r.push_str(&format!(
+            "{} as this cell would set it: {} sections, a PTAT reference (K = {}, R = {:.0} kohm, {:.0} squares of rppd at 27 degC typical) and the mirror arrays. \
+            The PTAT current at {} degC with rppd low is {:.3} times its value at 27 degC typical.\n\n",
+            b.block, bs.sections, bs.k_ratio, b.r_ohm / 1e3, b.squares, bs.temp_hot, b.hot_factor
+        ));
+        r.push_str("| row | predicted | limit | margin |\n|---|---|---|---|\n");
+        r.push_str(&format!("| supply at {} degC, rppd low (uA) | {:.3} | {} | {:.3} |\n", bs.temp_hot, b.supply_a * 1e6, bs.supply_max * 1e6, (bs.supply_max - b.supply_a) * 1e6));
+        r.push_str(&format!("| area (um^2) | {:.0} | {:.0} | {:.0} |\n", b.area_um2, bs.area_max_um2, bs.area_max_um2 - b.area_um2));
+        r.push_str(&format!("| DC gain sigma (dB) | {:.3} | {} | {:.3} |\n", b.sigma_db, bs.sigma_max_db, bs.sigma_max_db - b.sigma_db));
+        r.push_str("\n| part | value |\n|---|---|\n");
+        for (k, v) in &b.supply_parts {
+            r.push_str(&format!("| supply: {k} | {:.3} uA |\n", v * 1e6));
+        }
+        for (k, v) in &b.area_parts {
+            r.push_str(&format!("| area: {k} | {v:.0} um^2 |\n"));
+        }
+        for (k, v) in &b.sigma_parts {
+            r.push_str(&format!("| sigma: {k} | {v:.3} dB |\n"));
+        }
+        r.push_str("\n## Window of unit current\n\n");
+        let inside: Vec<&WindowRow> = s.window.iter().filter(|w| w.misses.is_empty()).collect();
+        match (inside.first(), inside.last()) {
+            (Some(a), Some(z)) => r.push_str(&format!(
+                "Supply, sigma and the pole rule hold together from {:.0} to {:.0} nA ({} of {} steps) with the chosen construction re-sized at each current.\n\n",
+                a.i_unit * 1e9, z.i_unit * 1e9, inside.len(), s.window.len()
+            )),
+            _ => r.push_str("No unit current of the range meets supply, sigma and the pole rule together with the chosen construction re-sized at each current.\n\n"),
+        }
+        r.push_str("| unit current (nA) | supply (uA) | sigma (dB) | pole at IIN / fc, least | area of the cell (um^2) | misses |\n|---|---|---|---|---|---|\n");
+        for w in &s.window {
+            r.push_str(&format!("| {:.0} | {:.3} | {:.3} | {:.1} | {:.0} | {} |\n", w.i_unit * 1e9, w.supply_a * 1e6, w.sigma_db, w.pole_ratio, w.area_um2, if w.misses.is_empty() { "none".to_string() } else { w.misses.join(", ") }));
+        }
     }
     r
 }

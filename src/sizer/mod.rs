@@ -1,6 +1,7 @@
 //! The equation sizer: a filter's specification in, a design point out (bias, capacitor,
 //! device sizes), with its predicted figures at every corner.
 
+pub mod budget;
 pub mod first_order;
 pub mod kitcap;
 pub mod mismatch;

@@ -45,6 +45,14 @@ pub struct Sizing {
     /// Predicted node voltages per corner: (process, temperature, node, V).
     #[serde(default)]
     pub nodes: Vec<(String, i32, String, f64)>,
+    /// The unit current of the point, A, and the candidates tried.
+    pub i_unit: f64,
+    pub candidates: usize,
+    /// The second-order block's budget at the point, and the window of unit current.
+    #[serde(default)]
+    pub budget: Option<super::budget::BudgetFigures>,
+    #[serde(default)]
+    pub window: Vec<super::first_order::WindowRow>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
