@@ -5,7 +5,7 @@
 
 use anyhow::{bail, Result};
 
-use super::table::{Row, Table, WidthTable};
+use super::table::{Index, Row, Table, WidthTable};
 
 /// A device's figures at one operating point.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -48,9 +48,10 @@ impl Point {
     }
 }
 
-/// The two grid values around `x` and the weight of the upper one; `x` on a grid value
-/// gives that value with weight 0. Outside the grid is an error naming `what`.
-pub(crate) fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(f64, f64, f64)> {
+/// The grid numbers of the two grid values around `x` and the weight of the upper one;
+/// `x` on a grid value gives that value with weight 0. Outside the grid is an error naming
+/// `what`. The grid must ascend strictly, as the tables' sorted grids do.
+pub(crate) fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(usize, usize, f64)> {
     let (lo, hi) = (grid[0], grid[grid.len() - 1]);
     if grid.len() == 1 && x != lo {
         bail!("{what} = {x}: the table holds {what} = {lo} only");
@@ -58,67 +59,70 @@ pub(crate) fn bracket(grid: &[f64], x: f64, what: &str, log: bool) -> Result<(f6
     if !(x >= lo && x <= hi) {
         bail!("{what} = {x} is outside the table's range {lo} to {hi}");
     }
-    if let Some(&g) = grid.iter().find(|&&g| g == x) {
-        return Ok((g, g, 0.0));
+    let k = grid.partition_point(|&g| g < x);
+    if grid[k] == x {
+        return Ok((k, k, 0.0));
     }
-    let k = grid.iter().position(|&g| g > x).unwrap();
     let (a, b) = (grid[k - 1], grid[k]);
     let t = if log { (x.ln() - a.ln()) / (b.ln() - a.ln()) } else { (x - a) / (b - a) };
-    Ok((a, b, t))
+    Ok((k - 1, k, t))
+}
+
+/// Where the part of a curve (by VGS) that lookups may use begins. See `Table::valid_curve`.
+pub(super) fn valid_start(c: &[&Row], temp_c: f64) -> usize {
+    let limit = 1.0 / super::table::ut(temp_c);
+    let mut k = c.len();
+    while k > 0 {
+        let r = c[k - 1];
+        let falls = k == c.len() || r.id_w < c[k].id_w;
+        if !(falls && r.gm_s > 0.0 && r.id_w > 0.0 && r.gm_id <= limit) {
+            break;
+        }
+        k -= 1;
+    }
+    k
 }
 
 impl Table {
-    /// The part of a curve that lookups may use: from the highest VGS down, while the
-    /// current keeps falling, gm stays positive and gm/ID stays under 1/UT (n >= 1). Below
-    /// that, leakage, not the channel, sets the current.
-    pub fn valid_curve(&self, l_um: f64, vds_v: f64) -> Vec<&Row> {
-        let c = self.curve(l_um, vds_v);
-        let limit = 1.0 / super::table::ut(self.temp_c);
-        let mut k = c.len();
-        while k > 0 {
-            let r = c[k - 1];
-            let falls = k == c.len() || r.id_w < c[k].id_w;
-            if !(falls && r.gm_s > 0.0 && r.id_w > 0.0 && r.gm_id <= limit) {
-                break;
-            }
-            k -= 1;
-        }
-        c[k..].to_vec()
-    }
-
-    /// The point of one curve (a length and a drain voltage of the grid) at a current density.
-    fn on_curve(&self, l_um: f64, vds_v: f64, id_w: f64) -> Result<Point> {
-        let c = self.valid_curve(l_um, vds_v);
+    /// The point of one curve (grid numbers of a length and a drain voltage) at a current
+    /// density.
+    fn on_curve(&self, index: &Index, i: usize, j: usize, id_w: f64) -> Result<Point> {
+        let (l_um, vds_v) = (index.lengths[i], index.vds[j]);
+        let c = index.valid_curve(i, j);
         if c.len() < 2 {
             bail!("the table has no curve at L = {l_um} um, VDS = {vds_v} V");
         }
-        if let Some(r) = c.iter().find(|r| r.id_w == id_w) {
-            return Ok(Point::from_row(r));
+        let row = |k: usize| &self.rows[c[k]];
+
+        // ID/W rises strictly along the valid part, so the first point at or above id_w is
+        // the stored point itself or the upper end of the pair around it.
+        let k = c.partition_point(|&r| self.rows[r].id_w < id_w);
+        if k < c.len() && row(k).id_w == id_w {
+            return Ok(Point::from_row(row(k)));
         }
-        for w in c.windows(2) {
-            let (a, b) = (w[0], w[1]);
-            if a.id_w < id_w && id_w < b.id_w {
-                let t = (id_w.ln() - a.id_w.ln()) / (b.id_w.ln() - a.id_w.ln());
-                let mut p = Point::mix(&Point::from_row(a), &Point::from_row(b), t);
-                p.id_w = id_w;
-                return Ok(p);
-            }
+        if k > 0 && k < c.len() {
+            let (a, b) = (row(k - 1), row(k));
+            let t = (id_w.ln() - a.id_w.ln()) / (b.id_w.ln() - a.id_w.ln());
+            let mut p = Point::mix(&Point::from_row(a), &Point::from_row(b), t);
+            p.id_w = id_w;
+            return Ok(p);
         }
-        let lo = c.iter().map(|r| r.id_w).fold(f64::MAX, f64::min);
-        let hi = c.iter().map(|r| r.id_w).fold(f64::MIN, f64::max);
+        let lo = c.iter().map(|&r| self.rows[r].id_w).fold(f64::MAX, f64::min);
+        let hi = c.iter().map(|&r| self.rows[r].id_w).fold(f64::MIN, f64::max);
         bail!("ID/W = {id_w:e} A/um is outside the curve at L = {l_um} um, VDS = {vds_v} V ({lo:e} to {hi:e} A/um)")
     }
 
     /// The device at current density `id_w` (A/um), length `l_um` and drain voltage `vds_v`.
     pub fn at_density(&self, l_um: f64, vds_v: f64, id_w: f64) -> Result<Point> {
-        let (l0, l1, tl) = bracket(&self.lengths(), l_um, "L (um)", true)?;
-        let (v0, v1, tv) = bracket(&self.vds_values(), vds_v, "VDS (V)", false)?;
-        let at_l = |l: f64| -> Result<Point> {
-            let a = self.on_curve(l, v0, id_w)?;
+        let index = self.index();
+        let (l0, l1, tl) = bracket(&index.lengths, l_um, "L (um)", true)?;
+        let (v0, v1, tv) = bracket(&index.vds, vds_v, "VDS (V)", false)?;
+        let at_l = |l: usize| -> Result<Point> {
+            let a = self.on_curve(&index, l, v0, id_w)?;
             if tv == 0.0 {
                 return Ok(a);
             }
-            Ok(Point::mix(&a, &self.on_curve(l, v1, id_w)?, tv))
+            Ok(Point::mix(&a, &self.on_curve(&index, l, v1, id_w)?, tv))
         };
         let a = at_l(l0)?;
         if tl == 0.0 {
@@ -134,8 +138,9 @@ impl Table {
     pub fn ispec(&self, l_um: f64) -> Result<f64> { self.per_length(l_um, |r| r.ispec_a) }
 
     fn per_length(&self, l_um: f64, f: impl Fn(&Row) -> f64) -> Result<f64> {
-        let (l0, l1, t) = bracket(&self.lengths(), l_um, "L (um)", true)?;
-        let at = |l: f64| self.rows.iter().find(|r| r.l_um == l).map(&f).unwrap();
+        let index = self.index();
+        let (l0, l1, t) = bracket(&index.lengths, l_um, "L (um)", true)?;
+        let at = |l: usize| f(&self.rows[index.first[l]]);
         Ok(if t == 0.0 { at(l0) } else { at(l0) + t * (at(l1) - at(l0)) })
     }
 }
@@ -160,5 +165,34 @@ impl Table {
         let (a, b) = ((p.vgs_v - h).max(lo), (p.vgs_v + h).min(hi));
         p.gm_id += (widths.ratio(l_um, w_um, b)?.ln() - widths.ratio(l_um, w_um, a)?.ln()) / (b - a);
         Ok(p)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::Path;
+
+    use super::{Point, Row, Table};
+
+    // One grid curve by filtering and sorting the rows, as the lookups once did
+    fn scanned(t: &Table, l_um: f64, vds_v: f64, id_w: f64) -> Point {
+        let mut c: Vec<&Row> = t.rows.iter().filter(|r| r.l_um == l_um && r.vds_v == vds_v).collect();
+        c.sort_by(|a, b| a.vgs_v.partial_cmp(&b.vgs_v).unwrap());
+        let k = c.iter().position(|r| r.id_w > id_w).unwrap();
+        let (a, b) = (c[k - 1], c[k]);
+        let mut p = Point::mix(&Point::from_row(a), &Point::from_row(b), (id_w.ln() - a.id_w.ln()) / (b.id_w.ln() - a.id_w.ln()));
+        p.id_w = id_w;
+        p
+    }
+
+    #[test]
+    fn a_lookup_off_the_grid_equals_a_plain_scan() {
+        let t = Table::read(Path::new("tests/cases/gmid/good/sg13_lv_nmos_tt_27.csv")).unwrap();
+        let (l_um, vds_v, id_w) = (2.0f64, 0.4, 1e-8);
+        let tl = (l_um.ln() - 1f64.ln()) / (5f64.ln() - 1f64.ln());
+        let tv = (vds_v - 0.2) / (0.6 - 0.2);
+        let at_l = |l: f64| Point::mix(&scanned(&t, l, 0.2, id_w), &scanned(&t, l, 0.6, id_w), tv);
+        let expected = Point::mix(&at_l(1.0), &at_l(5.0), tl);
+        assert_eq!(t.at_density(l_um, vds_v, id_w).unwrap(), expected);
     }
 }

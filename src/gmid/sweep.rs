@@ -385,8 +385,8 @@ pub fn run_one(i: &Input, job: &Job, dir: &Path, pdk_root: &Path, header: &[Stri
     }
     let wrows = parse_widths(i, job, dir)?;
     Ok((
-        Table { device: job.name(), corner: job.corner.clone(), temp_c: job.temp_c as f64, header: h, rows },
-        WidthTable { header: hw, rows: wrows },
+        Table::new(job.name(), job.corner.clone(), job.temp_c as f64, h, rows),
+        WidthTable::new(hw, wrows),
     ))
 }
 

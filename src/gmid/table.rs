@@ -6,7 +6,9 @@
 //! 2/(1 + sqrt 5) of its plateau (IC = 1 in gm/ID = 1/(n UT) * 2/(1 + sqrt(1 + 4 IC)));
 //! so the inversion coefficient of every point, IC = ID / (Ispec W/L).
 
+use std::borrow::Cow;
 use std::path::Path;
+use std::sync::OnceLock;
 
 use anyhow::{anyhow, bail, Context, Result};
 
@@ -80,7 +82,62 @@ pub struct Table {
     /// Header lines, without their leading '#'.
     pub header: Vec<String>,
     pub rows: Vec<Row>,
+    index: OnceLock<Index>,
 }
+
+/// The grids and curves of a table, built on its first lookup.
+#[derive(Debug, Clone)]
+pub(super) struct Index {
+    rows: usize,
+    temp_c: f64,
+    pub(super) lengths: Vec<f64>,
+    pub(super) vds: Vec<f64>,
+    /// Row numbers of each (length, VDS) by VGS, at length * vds.len() + vds
+    curves: Vec<Vec<usize>>,
+    /// Start of the part of each curve that lookups may use
+    valid_from: Vec<usize>,
+    /// First row of each length
+    pub(super) first: Vec<usize>,
+}
+
+impl Index {
+    fn new(table: &Table) -> Index {
+        let lengths = sorted_unique(table.rows.iter().map(|r| r.l_um));
+        let vds = sorted_unique(table.rows.iter().map(|r| r.vds_v));
+        let mut curves = vec![Vec::new(); lengths.len() * vds.len()];
+        let mut first = vec![usize::MAX; lengths.len()];
+        for (k, r) in table.rows.iter().enumerate() {
+            let i = position(&lengths, r.l_um).unwrap();
+            let j = position(&vds, r.vds_v).unwrap();
+            curves[i * vds.len() + j].push(k);
+            first[i] = first[i].min(k);
+        }
+        for c in &mut curves {
+            c.sort_by(|&a, &b| table.rows[a].vgs_v.partial_cmp(&table.rows[b].vgs_v).unwrap());
+        }
+        let valid_from = curves
+            .iter()
+            .map(|c| {
+                let rows: Vec<&Row> = c.iter().map(|&k| &table.rows[k]).collect();
+                super::interp::valid_start(&rows, table.temp_c)
+            })
+            .collect();
+        Index { rows: table.rows.len(), temp_c: table.temp_c, lengths, vds, curves, valid_from, first }
+    }
+
+    /// The grid numbers of a length and a drain voltage that the table holds.
+    fn at(&self, l_um: f64, vds_v: f64) -> Option<(usize, usize)> { Some((position(&self.lengths, l_um)?, position(&self.vds, vds_v)?)) }
+
+    fn curve(&self, i: usize, j: usize) -> &[usize] { &self.curves[i * self.vds.len() + j] }
+
+    pub(super) fn valid_curve(&self, i: usize, j: usize) -> &[usize] {
+        let k = i * self.vds.len() + j;
+        &self.curves[k][self.valid_from[k]..]
+    }
+}
+
+/// Where `x` stands in a grid, by exact equality.
+fn position(grid: &[f64], x: f64) -> Option<usize> { grid.iter().position(|&g| g == x) }
 
 /// The file name of a table: tables/DEVICE_CORNER_TEMP.csv, -40 written m40.
 pub fn file_name(device: &str, corner: &str, temp_c: i32) -> String {
@@ -240,20 +297,49 @@ impl Table {
         if rows.is_empty() {
             bail!("{}: no data", path.display());
         }
-        Ok(Table { device: parts[2].to_string(), corner: parts[1].to_string(), temp_c, header, rows })
+        Ok(Table::new(parts[2].to_string(), parts[1].to_string(), temp_c, header, rows))
+    }
+
+    pub fn new(device: String, corner: String, temp_c: f64, header: Vec<String>, rows: Vec<Row>) -> Table {
+        Table { device, corner, temp_c, header, rows, index: OnceLock::new() }
+    }
+
+    /// The table's index. Rows and temp_c are public and can change after the first lookup
+    /// (a test adds a leakage row), so we check them against the index and build a new
+    /// one per call when they differ. Rows edited in place are not seen.
+    pub(super) fn index(&self) -> Cow<'_, Index> {
+        let index = self.index.get_or_init(|| Index::new(self));
+        if index.rows == self.rows.len() && index.temp_c == self.temp_c {
+            Cow::Borrowed(index)
+        } else {
+            Cow::Owned(Index::new(self))
+        }
     }
 
     /// The lengths of the table, ascending.
-    pub fn lengths(&self) -> Vec<f64> { sorted_unique(self.rows.iter().map(|r| r.l_um)) }
+    pub fn lengths(&self) -> Vec<f64> { self.index().lengths.clone() }
 
     /// The drain voltages of the table, ascending.
-    pub fn vds_values(&self) -> Vec<f64> { sorted_unique(self.rows.iter().map(|r| r.vds_v)) }
+    pub fn vds_values(&self) -> Vec<f64> { self.index().vds.clone() }
 
     /// The points at one length and drain voltage, by VGS.
     pub fn curve(&self, l_um: f64, vds_v: f64) -> Vec<&Row> {
-        let mut c: Vec<&Row> = self.rows.iter().filter(|r| r.l_um == l_um && r.vds_v == vds_v).collect();
-        c.sort_by(|a, b| a.vgs_v.partial_cmp(&b.vgs_v).unwrap());
-        c
+        let index = self.index();
+        match index.at(l_um, vds_v) {
+            Some((i, j)) => index.curve(i, j).iter().map(|&k| &self.rows[k]).collect(),
+            None => Vec::new(),
+        }
+    }
+
+    /// The part of a curve that lookups may use: from the highest VGS down, while the
+    /// current keeps falling, gm stays positive and gm/ID stays under 1/UT (n >= 1). Below
+    /// that, leakage, not the channel, sets the current.
+    pub fn valid_curve(&self, l_um: f64, vds_v: f64) -> Vec<&Row> {
+        let index = self.index();
+        match index.at(l_um, vds_v) {
+            Some((i, j)) => index.valid_curve(i, j).iter().map(|&k| &self.rows[k]).collect(),
+            None => Vec::new(),
+        }
     }
 }
 
@@ -284,6 +370,37 @@ pub struct WidthRow {
 pub struct WidthTable {
     pub header: Vec<String>,
     pub rows: Vec<WidthRow>,
+    index: OnceLock<WidthIndex>,
+}
+
+/// The grids of a width table and its ratio at every grid point, built on its first lookup.
+#[derive(Debug, Clone)]
+struct WidthIndex {
+    rows: usize,
+    lengths: Vec<f64>,
+    widths: Vec<f64>,
+    vgs: Vec<f64>,
+    /// The first row's ratio, at (length * widths.len() + width) * vgs.len() + vgs
+    ratios: Vec<Option<f64>>,
+}
+
+impl WidthIndex {
+    fn new(table: &WidthTable) -> WidthIndex {
+        let lengths = sorted_unique(table.rows.iter().map(|r| r.l_um));
+        let widths = sorted_unique(table.rows.iter().map(|r| r.w_um));
+        let vgs = sorted_unique(table.rows.iter().map(|r| r.vgs_v));
+        let mut ratios = vec![None; lengths.len() * widths.len() * vgs.len()];
+        for r in &table.rows {
+            let i = position(&lengths, r.l_um).unwrap();
+            let j = position(&widths, r.w_um).unwrap();
+            let k = position(&vgs, r.vgs_v).unwrap();
+            let slot = &mut ratios[(i * widths.len() + j) * vgs.len() + k];
+            if slot.is_none() {
+                *slot = Some(r.ratio);
+            }
+        }
+        WidthIndex { rows: table.rows.len(), lengths, widths, vgs, ratios }
+    }
 }
 
 impl WidthTable {
@@ -324,38 +441,50 @@ impl WidthTable {
         if rows.is_empty() {
             bail!("{}: no data", path.display());
         }
-        Ok(WidthTable { header, rows })
+        Ok(WidthTable::new(header, rows))
     }
 
-    /// The factor at a length, width and VGS: linear in ln L and ln W between grid values,
-    /// linear in VGS. Outside the table is an error.
+    pub fn new(header: Vec<String>, rows: Vec<WidthRow>) -> WidthTable { WidthTable { header, rows, index: OnceLock::new() } }
+
+    /// The table's index, rebuilt per call when the rows have changed since the first
+    /// lookup, as `Table::index`.
+    fn index(&self) -> Cow<'_, WidthIndex> {
+        let index = self.index.get_or_init(|| WidthIndex::new(self));
+        if index.rows == self.rows.len() {
+            Cow::Borrowed(index)
+        } else {
+            Cow::Owned(WidthIndex::new(self))
+        }
+    }
+
     /// The lowest and highest VGS of the table.
     pub fn vgs_range(&self) -> (f64, f64) {
-        let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
+        let vs = &self.index().vgs;
         (vs[0], vs[vs.len() - 1])
     }
 
     /// The VGS grid step.
     pub fn vgs_step(&self) -> f64 {
-        let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
+        let vs = &self.index().vgs;
         vs[1] - vs[0]
     }
 
+    /// The factor at a length, width and VGS: linear in ln L and ln W between grid values,
+    /// linear in VGS. Outside the table is an error.
     pub fn ratio(&self, l_um: f64, w_um: f64, vgs_v: f64) -> Result<f64> {
-        let ls = sorted_unique(self.rows.iter().map(|r| r.l_um));
-        let ws = sorted_unique(self.rows.iter().map(|r| r.w_um));
-        let vs = sorted_unique(self.rows.iter().map(|r| r.vgs_v));
+        let index = self.index();
+        let (ls, ws, vs) = (&index.lengths, &index.widths, &index.vgs);
         let br = super::interp::bracket;
-        let (l0, l1, tl) = br(&ls, l_um, "L (um)", true)?;
-        let (w0, w1, tw) = br(&ws, w_um, "W (um)", true)?;
-        let (v0, v1, tv) = br(&vs, vgs_v, "VGS (V)", false)?;
-        let at = |l: f64, w: f64, v: f64| -> Result<f64> {
-            self.rows.iter().find(|r| r.l_um == l && r.w_um == w && r.vgs_v == v).map(|r| r.ratio)
-                .ok_or_else(|| anyhow!("the width table has no point at L = {l}, W = {w}, VGS = {v}"))
+        let (l0, l1, tl) = br(ls, l_um, "L (um)", true)?;
+        let (w0, w1, tw) = br(ws, w_um, "W (um)", true)?;
+        let (v0, v1, tv) = br(vs, vgs_v, "VGS (V)", false)?;
+        let at = |l: usize, w: usize, v: usize| -> Result<f64> {
+            index.ratios[(l * ws.len() + w) * vs.len() + v]
+                .ok_or_else(|| anyhow!("the width table has no point at L = {}, W = {}, VGS = {}", ls[l], ws[w], vs[v]))
         };
         let lin = |a: f64, b: f64, t: f64| if t == 0.0 { a } else { a + t * (b - a) };
-        let at_lw = |l: f64, w: f64| -> Result<f64> { Ok(lin(at(l, w, v0)?, if tv == 0.0 { 0.0 } else { at(l, w, v1)? }, tv)) };
-        let at_l = |l: f64| -> Result<f64> { Ok(lin(at_lw(l, w0)?, if tw == 0.0 { 0.0 } else { at_lw(l, w1)? }, tw)) };
+        let at_lw = |l: usize, w: usize| -> Result<f64> { Ok(lin(at(l, w, v0)?, if tv == 0.0 { 0.0 } else { at(l, w, v1)? }, tv)) };
+        let at_l = |l: usize| -> Result<f64> { Ok(lin(at_lw(l, w0)?, if tw == 0.0 { 0.0 } else { at_lw(l, w1)? }, tw)) };
         Ok(lin(at_l(l0)?, if tl == 0.0 { 0.0 } else { at_l(l1)? }, tl))
     }
 }
