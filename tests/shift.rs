@@ -1,0 +1,54 @@
+//! MSH1's bootstrapped input capacitance against an AC run of the input level shift.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use ilogsizer::design::Design;
+use ilogsizer::sizer::first_order::{check, Kit, Spec};
+use ilogsizer::sizer::track;
+
+fn pdk() -> PathBuf { PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the check needs the kit")) }
+
+fn sized_point() -> ilogsizer::sizer::first_order::Checked {
+    let text = std::fs::read_to_string("designs/lowpass1.toml").unwrap();
+    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 1.0), ("w_sh2".into(), 0.5), ("c_side".into(), 55.665)]);
+    let spec = Spec::from_design(&Design::parse_with(&text, &vars).unwrap()).unwrap();
+    let kit = Kit::load(Path::new("."), &text, &spec, &pdk().join("ihp-sg13g2/libs.tech/ngspice/models")).unwrap();
+    check(&text, &spec, &kit, &vars).unwrap()
+}
+
+#[test]
+fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
+    // tests/cases/sizer/shift_admittance.sp: the FVF of XMSH1 at tt 27 degC, IIN driven at
+    // the sizer's 0.3587 V. Ran 2026-12-23: C_in = 3.40 fF at 10 kHz, 3.33 fF at 100 kHz
+    // and -3.42 fF at 1 MHz; XMSH1 at 84.2 nA and VGS 0.210 V with Cgg 82.5 fF, Cgs 61.4 fF,
+    // Cgd 0.029 fF, Cgb 21.1 fF (PSP's intrinsic values, with 1.2 fF of overlap at source
+    // and drain on top). The sizer's Cgg - Cgs was 19.4 fF, so this check fails until the
+    // model changes.
+    // 30 % holds a good model and rejects a factor of 2.
+    let dir = std::env::temp_dir().join(format!("ilogsizer-shift-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::copy(pdk().join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
+    std::fs::copy("tests/cases/sizer/shift_admittance.sp", dir.join("shift_admittance.sp")).unwrap();
+    let out = std::process::Command::new("ngspice").args(["-b", "shift_admittance.sp"]).current_dir(&dir).env("PDK", "ihp-sg13g2").output().expect("ngspice must run");
+    assert!(out.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&out.stderr));
+    let log = String::from_utf8_lossy(&out.stdout).into_owned();
+    let deck = track::printed(&log, "cin_100k_ff").unwrap();
+    let cgg = track::printed(&log, "cgg_ff").unwrap();
+    std::fs::remove_dir_all(&dir).ok();
+
+    let c = sized_point();
+    let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
+    let sizer = f.c_in_msh1 * 1e15;
+    eprintln!("MSH1 input capacitance at tt 27 degC: deck {deck:.3} fF (Cgg {cgg:.2} fF), sizer {sizer:.3} fF");
+    assert!(deck > 0.0 && deck < 0.5 * cgg, "deck {deck} fF against Cgg {cgg} fF");
+    assert!((sizer - deck).abs() <= 0.3 * deck, "deck {deck} fF, sizer {sizer} fF");
+}
+
+#[test]
+fn a_log_without_the_capacitance_fails() {
+    let log = "cin_10k_ff = 3.40163800e+00\ncgg_ff = 8.25464124e+01\n";
+    assert!(track::printed(log, "cin_100k_ff").is_err());
+    assert!(track::printed("cin_100k_ff = nan\n", "cin_100k_ff").is_err());
+    assert_eq!(track::printed(log, "cin_10k_ff").unwrap(), 3.401638);
+}
