@@ -309,8 +309,9 @@ fn a_garbled_or_missing_stack_table_fails_to_load() {
 #[test]
 fn the_stack_entries_of_the_input_are_checked() {
     let i = Input::parse(&input()).unwrap();
-    assert_eq!(i.stacks, vec![Stack::new(NMOS, 3, 1.0), Stack::new("sg13_lv_pmos", 2, 9.0)]);
-    assert_eq!(i.stacks[0].name(), "sg13_lv_nmos_s3x1");
+    let want = vec![Stack::new(NMOS, 2, 1.0), Stack::new(NMOS, 3, 1.0), Stack::new(NMOS, 4, 1.0), Stack::new(NMOS, 2, 2.0), Stack::new("sg13_lv_pmos", 2, 9.0)];
+    assert_eq!(i.stacks, want);
+    assert_eq!(i.stacks[1].name(), "sg13_lv_nmos_s3x1");
     assert_eq!(Stack::new(NMOS, 6, 0.5).name(), "sg13_lv_nmos_s6x0p5");
     let list = input().lines().skip_while(|l| !l.starts_with("stacks = [")).take_while(|l| *l != "]").collect::<Vec<_>>().join("\n") + "\n]";
     let with = |entry: &str| input().replace(&list, entry);

@@ -11,7 +11,16 @@ fn pdk() -> PathBuf { PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT m
 
 fn sized_point() -> ilogsizer::sizer::first_order::Checked {
     let text = std::fs::read_to_string("designs/lowpass1.toml").unwrap();
-    let vars = BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 1.0), ("w_sh2".into(), 0.5), ("c_side".into(), 55.665)]);
+    let vars = BTreeMap::from([
+        ("w_in".into(), 8.5),
+        ("l_in".into(), 1.0),
+        ("n_in".into(), 3.0),
+        ("w_sh".into(), 2.0),
+        ("w_sh2".into(), 0.5),
+        ("c_side".into(), 55.615),
+        ("n_c".into(), 1.0),
+        ("k_i".into(), 1.0),
+    ]);
     let spec = Spec::from_design(&Design::parse_with(&text, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &text, &spec, &pdk().join("ihp-sg13g2/libs.tech/ngspice/models")).unwrap();
     check(&text, &spec, &kit, &vars).unwrap()
@@ -23,9 +32,9 @@ fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
     // the sizer's 0.3587 V. Ran 2026-12-23: C_in = 3.40 fF at 10 kHz, 3.33 fF at 100 kHz
     // and -3.42 fF at 1 MHz; XMSH1 at 84.2 nA and VGS 0.210 V with Cgg 82.5 fF, Cgs 61.4 fF,
     // Cgd 0.029 fF, Cgb 21.1 fF (PSP's intrinsic values, with 1.2 fF of overlap at source
-    // and drain on top). The sizer's Cgg - Cgs was 19.4 fF, so this check fails until the
-    // model changes.
-    // 30 % holds a good model and rejects a factor of 2.
+    // and drain on top). The sizer, which counts Cgd and the drain overlap whole and the rest
+    // of Cgg with the source overlap by gds / (gm + gds), gives 3.15 fF; its first model,
+    // Cgg - Cgs, gave 19.4 fF. 30 % holds a good model and rejects a factor of 2.
     let dir = std::env::temp_dir().join(format!("ilogsizer-shift-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     std::fs::copy(pdk().join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
@@ -35,6 +44,7 @@ fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
     let log = String::from_utf8_lossy(&out.stdout).into_owned();
     let deck = track::printed(&log, "cin_100k_ff").unwrap();
     let cgg = track::printed(&log, "cgg_ff").unwrap();
+    let overlap = track::printed(&log, "cgdol_ff").unwrap() / 2.0;
     std::fs::remove_dir_all(&dir).ok();
 
     let c = sized_point();
@@ -43,6 +53,9 @@ fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
     eprintln!("MSH1 input capacitance at tt 27 degC: deck {deck:.3} fF (Cgg {cgg:.2} fF), sizer {sizer:.3} fF");
     assert!(deck > 0.0 && deck < 0.5 * cgg, "deck {deck} fF against Cgg {cgg} fF");
     assert!((sizer - deck).abs() <= 0.3 * deck, "deck {deck} fF, sizer {sizer} fF");
+    // The sizer's overlap per um of width, against PSP's Cgdol of the 2 um follower.
+    let own = ilogsizer::sizer::first_order::OVERLAP_F_PER_UM * 1e15;
+    assert!((own - overlap).abs() <= 0.1 * overlap, "overlap: deck {overlap} fF/um, sizer {own} fF/um");
 }
 
 #[test]

@@ -18,7 +18,16 @@ fn models() -> PathBuf {
 fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
 
 fn point() -> BTreeMap<String, f64> {
-    BTreeMap::from([("w_in".into(), 8.5), ("l_in".into(), 1.0), ("w_sh2".into(), 0.5), ("c_side".into(), 55.665)])
+    BTreeMap::from([
+        ("w_in".into(), 8.5),
+        ("l_in".into(), 1.0),
+        ("n_in".into(), 3.0),
+        ("w_sh".into(), 2.0),
+        ("w_sh2".into(), 0.5),
+        ("c_side".into(), 55.615),
+        ("n_c".into(), 1.0),
+        ("k_i".into(), 1.0),
+    ])
 }
 
 fn spec_of(t: &str) -> anyhow::Result<Spec> { Spec::from_design(&Design::parse_with(t, &point())?) }
@@ -44,7 +53,11 @@ fn a_garbled_or_contradictory_specification_fails() {
     assert!(err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
     assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
-    assert!(err(spec_of(&text().replace("l_in = [1.0]", "l_in = []"))).contains("at least one value"));
+    assert!(err(spec_of(&text().replace("loops = [[3, 1.0], [4, 1.0]]", "loops = []"))).contains("loops must list"));
+    assert!(err(spec_of(&text().replace("loops = [[3, 1.0], [4, 1.0]]", "loops = [[0, 1.0]]"))).contains("loops must list"));
+    assert!(err(spec_of(&text().replace("w_sh = [1.0, 2.0, 4.0]", "w_sh = [-1.0]"))).contains("w_sh must list positive widths"));
+    assert!(err(spec_of(&text().replace("i_unit = 100e-9", "i_unit = \"loose\""))).contains("neither a current in A nor \"free\""));
+    assert!(err(spec_of(&text().replace("k_ratio = 8.0", "k_ratio = 1.0"))).contains("k_ratio above 1"));
     // Bias settings: a repeated or reserved name, a current that is not positive, an unknown key.
     assert!(err(spec_of(&text().replace("name = \"x2\"", "name = \"fc_low\""))).contains("repeated"));
     assert!(err(spec_of(&text().replace("name = \"x2\"", "name = \"nominal\""))).contains("named nominal"));
@@ -98,6 +111,13 @@ fn each_bound_fails_just_past_its_limit() {
         let mut s = spec.clone();
         s.vds_margin += extra;
         assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "vds margin +{extra}");
+    }
+    // MIN's gate at the least IIN: the bound 0.1 mV over and under the least predicted one.
+    let gate = base.margins.iter().filter(|m| m.bound.starts_with("gate")).map(|m| m.value).fold(f64::MAX, f64::min) * 1e-3;
+    for (limit, ok) in [(gate + 1e-4, false), (gate - 1e-4, true)] {
+        let mut s = spec.clone();
+        s.gate_min = limit;
+        assert_eq!(check(&t, &s, &kit, &point()).unwrap().failed().is_empty(), ok, "gate_min {limit}");
     }
     // The parasitic pole: the ratio 0.1 % over and under the least one.
     let r = base.margins.iter().filter(|m| m.bound.starts_with("pole")).map(|m| m.value).fold(f64::MAX, f64::min);
@@ -159,15 +179,15 @@ fn sized_point() -> (Kit, ilogsizer::sizer::first_order::Checked) {
 #[test]
 fn the_sized_point_agrees_with_the_hand_calculation() {
     // docs/sizer.md, "Hand calculation at one point": n UT = 32.970 mV, Cj = 50.36 fF,
-    // C = 4.8275 pF, fc = 99.99 kHz at tt 27 degC for w_in 8.5 um, three 1 um segments,
-    // w_sh2 0.5 um, C1 55.665 um.
+    // C = 4.8272 pF, fc = 99.99 kHz at tt 27 degC for w_in 8.5 um, three 1 um segments,
+    // w_sh2 0.5 um, C1 55.615 um.
     let (kit, c) = sized_point();
     let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();
     let near = |a: f64, b: f64| (a - b).abs() <= 0.01 * b;
-    assert!(near(f.c_node, 4.8275e-12), "C {}", f.c_node);
+    assert!(near(f.c_node, 4.8272e-12), "C {}", f.c_node);
     assert!(near(f.nut, 32.970e-3), "n UT {}", f.nut);
     assert!(near(f.fc_hz, 99.99e3), "fc {}", f.fc_hz);
-    assert!(near(kit.cmim.capacitance(55.665, 55.665), 4.6568e-12));
+    assert!(near(kit.cmim.capacitance(55.615, 55.615), 4.6484e-12));
     assert!(near(f.c_junction, 50.36e-15), "junction {}", f.c_junction);
 }
 
@@ -188,7 +208,7 @@ fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
 fn a_loop_of_mixed_construction_is_refused() {
     // Design review R15: stacked MIN and MOUT with single M2 and M3.
     let t = text();
-    let mixed = t.replacen("name = \"M2\"\ntype = \"nmos_iso\"\nsegments = 3\n", "name = \"M2\"\ntype = \"nmos_iso\"\n", 1);
+    let mixed = t.replacen("name = \"M2\"\ntype = \"nmos_iso\"\nsegments = \"n_in\"\n", "name = \"M2\"\ntype = \"nmos_iso\"\n", 1);
     assert_ne!(mixed, t);
     let d = Design::parse_with(&mixed, &point()).unwrap();
     assert!(err(ilogsizer::sizer::first_order::loop_segments(&d)).contains("same construction"));
@@ -223,6 +243,7 @@ fn a_figure_that_could_not_be_predicted_fails_its_bound() {
         area_um2: 1.0,
         corners: vec![],
         margins: vec![m(0.0), m(f64::NAN), m(-1e-9), m(1.0)],
+        budget: None,
     };
     assert_eq!(c.failed().len(), 2);
 }

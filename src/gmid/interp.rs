@@ -17,6 +17,8 @@ pub struct Point {
     pub cgg_w: f64,
     /// Gate-source capacitance per um of width, F/um.
     pub cgs_w: f64,
+    /// Gate-drain capacitance per um of width, F/um.
+    pub cgd_w: f64,
     /// Output conductance over drain current, 1/V.
     pub gds_id: f64,
     pub ic: f64,
@@ -25,7 +27,7 @@ pub struct Point {
 
 impl Point {
     fn from_row(r: &Row) -> Point {
-        Point { vgs_v: r.vgs_v, gm_id: r.gm_id, id_w: r.id_w, cgg_w: r.cgg_f / r.w_um, cgs_w: r.cgs_f / r.w_um, gds_id: r.gds_s / r.id_a, ic: r.ic, n: r.n }
+        Point { vgs_v: r.vgs_v, gm_id: r.gm_id, id_w: r.id_w, cgg_w: r.cgg_f / r.w_um, cgs_w: r.cgs_f / r.w_um, cgd_w: r.cgd_f / r.w_um, gds_id: r.gds_s / r.id_a, ic: r.ic, n: r.n }
     }
     fn mix(a: &Point, b: &Point, t: f64) -> Point {
         if t == 0.0 {
@@ -41,6 +43,7 @@ impl Point {
             id_w: m(a.id_w, b.id_w),
             cgg_w: m(a.cgg_w, b.cgg_w),
             cgs_w: m(a.cgs_w, b.cgs_w),
+            cgd_w: m(a.cgd_w, b.cgd_w),
             gds_id: m(a.gds_id, b.gds_id),
             ic: m(a.ic, b.ic),
             n: m(a.n, b.n),

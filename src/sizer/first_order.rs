@@ -246,6 +246,11 @@ pub struct Kit {
     pub budget_nmos: BTreeMap<(String, i32), Table>,
 }
 
+/// Gate overlap of sg13_lv_nmos per um of width at each of source and drain, F/um: PSP's
+/// Cgdol of XMSH1 (1.22 fF at W = 2 um, tt 27 degC) in tests/cases/sizer/shift_admittance.sp.
+/// The gm/ID tables hold the intrinsic capacitances only.
+pub const OVERLAP_F_PER_UM: f64 = 0.61e-15;
+
 /// The devices whose operating points the sizer reads.
 pub const READ: [&str; 18] = ["MIN", "MCI", "MSH1", "M2", "MC2", "MSH2", "M3", "MC3", "MSHO", "MCO", "MOUT", "MF3", "MF3D", "MPB1", "MF1", "MF1D", "MF2D", "MB2"];
 
@@ -479,6 +484,13 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         }
         (0.5 * (lo + hi)).exp()
     };
+    // A shunt's VGS: a stack read as one device of its whole length (the tables hold no
+    // stack of its segments), at its drain voltage.
+    let shunt_vgs = |n: &str, id: f64, vds: f64| -> Result<f64> {
+        let x = d.devices.iter().find(|x| x.name == n).ok_or_else(|| anyhow!("lowpass1's sizer needs a device {n}"))?;
+        let l = x.l * x.segments() as f64;
+        Ok(tn.at_device(tw, l, x.w, clamp_vds(tn, vds), id).with_context(|| format!("{n} at {process} {temp_c} degC"))?.vgs_v)
+    };
     // Five passes: drain voltages guessed at 0.3 V, then taken from the pass before.
     let mut vd: BTreeMap<&str, f64> = names.iter().map(|n| (*n, 0.3)).collect();
     let mut nodes = BTreeMap::new();
@@ -509,6 +521,11 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         vd.insert("MCO", spec.iout_min - yo);
         vd.insert("MSH2", spec.vdd - g3);
         vd.insert("MB2", g3);
+        // The followers' drains: X1 and XO sit at the shunts' VGS at the followers' bias.
+        let x1 = shunt_vgs("MPD1", i_fvf, g1)?;
+        let xo = shunt_vgs("MPDO", i_fvf, g4)?;
+        vd.insert("MSH1", x1 - g1);
+        vd.insert("MSHO", xo - g4);
         // The pin mirrors' inner nodes: their diodes' VGS; the cascodes hold F1E and F2E
         // there, and IF1 and IF2 copy N5 and IIN.
         nodes = BTreeMap::from([
@@ -569,11 +586,21 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let (a, p) = well_hole(sz["M3"])?;
     let c_junction = j.capacitance(a, p, spec.vdd - nodes["N5"]);
     let cgg = |n: &str, id: f64| -> Result<f64> { Ok(at(n, id, vd[n])?.cgg_w * sz[n].w) };
-    // A follower's source follows its gate, so its gate-source capacitance carries no
-    // current (design review R13): MSHO and MSH1 load their gates with Cgg - Cgs. MCO's
-    // source does not follow N5 (its VGS moves with IOUT), so all of its Cgg counts.
-    let c_follower = |n: &str, id: f64| -> Result<f64> { let p = at(n, id, vd[n])?; Ok((p.cgg_w - p.cgs_w) * sz[n].w) };
-    let c_node = c_mim + c_junction + c_follower("MSHO", i_fvf)? + cgg("MCO", i)?;
+    // A follower in its FVF (design review R13): its drain X1 stays put, so Cgd and the
+    // drain overlap count whole; its source and bulk follow the gate but for the share
+    // gds / (gm + gds) that its finite output resistance leaves, and the rest of Cgg with the
+    // source overlap counts by that share. The tables hold PSP's intrinsic capacitances, so
+    // the overlaps are added here. MCO's source does not follow N5 (its VGS moves with IOUT),
+    // so all of its Cgg and both overlaps count.
+    // The follower is read at its VDS but not under the table's 0.2 V: between 0.1 and 0.2 V
+    // the linear interpolation carries the triode tail of gds and Cgd, which at the
+    // followers' 160 to 200 mV is long gone (exp(-VDS/UT) under 0.2 %).
+    let c_follower = |n: &str, id: f64| -> Result<f64> {
+        let p = at(n, id, vd[n].max(0.2))?;
+        let lag = p.gds_id / (p.gm_id + p.gds_id);
+        Ok(((p.cgd_w + OVERLAP_F_PER_UM) + (p.cgg_w - p.cgd_w + OVERLAP_F_PER_UM) * lag) * sz[n].w)
+    };
+    let c_node = c_mim + c_junction + c_follower("MSHO", i_fvf)? + cgg("MCO", i)? + 2.0 * OVERLAP_F_PER_UM * sz["MCO"].w;
     let gm_id_m3 = |id: f64| -> Result<f64> { Ok(at("M3", id, vd["M3"])?.gm_id) };
     let nut = 1.0 / gm_id_m3(i)?;
     let fc_hz = i / (2.0 * PI * c_node * nut);
@@ -583,7 +610,8 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
     let jin = j.capacitance(a2, p2, spec.vdd - nodes["IIN"]);
     let gm_in = i * at("MIN", i, vd["MIN"])?.gm_id;
     let c_in_msh1 = c_follower("MSH1", i_fvf)?;
-    let pole_iin_hz = gm_in / (2.0 * PI * (jin + c_in_msh1 + cgg("MCI", i)?));
+    // MCI is a diode: its gate-drain overlap is shorted, its gate-source one counts.
+    let pole_iin_hz = gm_in / (2.0 * PI * (jin + c_in_msh1 + cgg("MCI", i)? + OVERLAP_F_PER_UM * sz["MCI"].w));
     // Mismatch (design review R7): every loop device's VT error shifts VGS(MOUT), so the
     // relative error of IOUT is gm/ID(MOUT) times their root sum; each loop device's beta
     // error counts as its own relative current error scaled by gm/ID(MOUT) / gm/ID(device);
