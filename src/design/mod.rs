@@ -91,7 +91,7 @@ fn scaled(given: &str) -> Result<(Option<f64>, &str)> {
 }
 
 /// A scaled size on the kit's grid, rounded up; a MOS width is held at the least width the
-/// device generators draw (MOS_W_MIN), where the device then runs at a higher density.
+/// device generators draw (MOS_W_MIN), and parse_with then lengthens the device.
 pub fn scaled_size(v: f64, mos_width: bool) -> f64 {
     let step = kit::rules::GRID as f64;
     let nm = ((v * 1000.0 / step) - 1e-6).ceil() * step;
@@ -212,6 +212,14 @@ impl Design {
                         None => *val,
                         Some(f) => scaled_size(f * val, k == "w" && mos),
                     };
+                    // A scaled width held at the least width: the length grows instead, so
+                    // that the device keeps its W/L.
+                    if let (Some(f), true) = (factor, k == "w" && mos) {
+                        if let Some(l) = d.get("l").and_then(|x| x.as_float()).filter(|_| val > f * vars[name] + 1e-9) {
+                            let longer = scaled_size(l * val / (f * vars[name]), false);
+                            d.as_table_mut().unwrap().insert("l".to_string(), toml::Value::Float(longer));
+                        }
+                    }
                     d.as_table_mut().unwrap().insert(k.to_string(), toml::Value::Float(val));
                 }
             }

@@ -77,6 +77,10 @@ pub struct Spec {
     /// Candidate widths of MSH2, the level shift of M2's diode, at i_drawn, um.
     #[serde(default)]
     pub w_sh2: Option<Vec<f64>>,
+    /// Candidate widths of MB2, MSH2's bias sink (a mirror of the 12 um IF2 diode), at
+    /// i_drawn, um.
+    #[serde(default)]
+    pub w_b2: Option<Vec<f64>>,
     /// Widths are rounded up to this, um.
     pub w_step: f64,
     /// (process, temperature) pairs; the first sets fc.
@@ -96,6 +100,9 @@ fn default_i_step() -> f64 { 5e-9 }
 pub const W_SH_DEFAULT: [f64; 3] = [1.0, 2.0, 4.0];
 /// MSH2 widths tried when the design file gives none, um at i_drawn.
 pub const W_SH2_DEFAULT: [f64; 4] = [0.5, 0.75, 1.0, 1.5];
+/// MB2 widths tried when the design file gives none, um at i_drawn: MSH2's current a
+/// quarter, a half or the whole of I02.
+pub const W_B2_DEFAULT: [f64; 3] = [3.0, 6.0, 12.0];
 
 /// One bias setting of the benches: the input bias and the two bias currents, A.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -143,7 +150,7 @@ impl Spec {
         if s.corners.is_empty() {
             bail!("[sizing]: corners must name at least one (process, temperature)");
         }
-        for (name, list) in [("w_sh", &s.w_sh), ("w_sh2", &s.w_sh2)] {
+        for (name, list) in [("w_sh", &s.w_sh), ("w_sh2", &s.w_sh2), ("w_b2", &s.w_b2)] {
             if let Some(l) = list {
                 if l.is_empty() || !l.iter().all(|&w| pos(w)) {
                     bail!("[sizing]: {name} must list positive widths");
@@ -554,13 +561,13 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         gain_err_gmid_db.push((st.name.clone(), 20.0 * (g_out / g_in).log10()));
     }
     // Saturation: VDS >= 4 UT + margin for the loop devices, the cascodes that are not
-    // diodes, and the pMOS source XMF3 under T2.
+    // diodes, the followers, and the pMOS source XMF3 under T2.
     let need = 4.0 * u + spec.vds_margin;
     let mut worst = (f64::MAX, String::new());
     // The pin mirrors' cascodes: MF1C from N5 down to F1E, MF2C from IIN down to F2E.
     vd.insert("MF1C", nodes["N5"] - nodes["F1E"]);
     vd.insert("MF2C", nodes["IIN"] - nodes["F2E"]);
-    for n in ["MIN", "M2", "M3", "MOUT", "MC3", "MCO", "MF1C", "MF2C"] {
+    for n in ["MIN", "M2", "M3", "MOUT", "MC3", "MCO", "MF1C", "MF2C", "MSH1", "MSHO"] {
         let m = vd[n] - need;
         if m < worst.0 {
             worst = (m, n.to_string());
@@ -742,7 +749,7 @@ pub fn bench_settings(deck: &str) -> Result<Vec<[f64; 3]>> {
 /// The variables the first-order sizer sets: the loop's width, segment length and segment
 /// count, the followers' and MSH2's widths, C1's side and unit count, and the unit current
 /// over i_drawn (k_i), by which every size given as "W*k_i" scales.
-pub const VARS: [&str; 8] = ["w_in", "l_in", "n_in", "w_sh", "w_sh2", "c_side", "n_c", "k_i"];
+pub const VARS: [&str; 9] = ["w_in", "l_in", "n_in", "w_sh", "w_sh2", "w_b2", "c_side", "n_c", "k_i"];
 
 /// The candidate of least area; of equal areas, the first. None for no candidate.
 pub fn pick_min<T>(cands: Vec<(f64, T)>) -> Option<(f64, T)> {
@@ -771,7 +778,9 @@ fn width_for(spec: &Spec, kit: &Kit, segments: u32, l: f64) -> Result<f64> {
         };
         w = w.max(id / (spec.ic_max * per_um));
     }
-    Ok((((w / spec.w_step) - 1e-9).ceil() * spec.w_step).max(crate::kit::rules::MOS_W_MIN as f64 / 1000.0))
+    // The step scales with the unit current, so that a narrow loop keeps its density.
+    let step = crate::design::scaled_size(spec.w_step * spec.i() / spec.i_drawn, false);
+    Ok((((w / step) - 1e-9).ceil() * step).max(crate::kit::rules::MOS_W_MIN as f64 / 1000.0))
 }
 
 /// A candidate checked: its variables, area, figures per corner and every margin.
@@ -851,6 +860,7 @@ pub struct Choice {
     pub l_in: f64,
     pub w_sh: f64,
     pub w_sh2: f64,
+    pub w_b2: f64,
 }
 
 /// The least cap_cmim the tiler draws, F.
@@ -878,6 +888,7 @@ pub fn candidate(text: &str, spec: &Spec, kit: &Kit, ch: Choice) -> Checked {
         ("l_in".to_string(), ch.l_in),
         ("w_sh".to_string(), crate::design::scaled_size(ch.w_sh * k, true)),
         ("w_sh2".to_string(), crate::design::scaled_size(ch.w_sh2 * k, true)),
+        ("w_b2".to_string(), crate::design::scaled_size(ch.w_b2 * k, true)),
         ("c_side".to_string(), 10.0),
         ("n_c".to_string(), 1.0),
     ]);
@@ -913,11 +924,14 @@ pub fn candidate(text: &str, spec: &Spec, kit: &Kit, ch: Choice) -> Checked {
 fn choices(spec: &Spec, loops: &[(u32, f64)], i: f64) -> Vec<Choice> {
     let w_sh = spec.w_sh.clone().unwrap_or_else(|| W_SH_DEFAULT.to_vec());
     let w_sh2 = spec.w_sh2.clone().unwrap_or_else(|| W_SH2_DEFAULT.to_vec());
+    let w_b2 = spec.w_b2.clone().unwrap_or_else(|| W_B2_DEFAULT.to_vec());
     let mut out = Vec::new();
     for &(segments, l_in) in loops {
         for &a in &w_sh {
             for &b in &w_sh2 {
-                out.push(Choice { i_unit: i, segments, l_in, w_sh: a, w_sh2: b });
+                for &c in &w_b2 {
+                    out.push(Choice { i_unit: i, segments, l_in, w_sh: a, w_sh2: b, w_b2: c });
+                }
             }
         }
     }
@@ -929,9 +943,10 @@ fn best_of(checked: &[Checked]) -> Option<Checked> {
     pick_min(checked.iter().filter(|c| c.failed().is_empty()).map(|c| (c.area_um2, c.clone())).collect()).map(|(_, c)| c)
 }
 
-/// The bounds that the candidate with the fewest failures misses.
+/// The bounds that the candidate with the fewest failures misses; a candidate that was drawn
+/// and predicted goes before one that could not be.
 fn nearest_miss(checked: &[Checked]) -> String {
-    let Some(c) = checked.iter().min_by_key(|c| c.failed().len()) else { return "no candidate was tried".into() };
+    let Some(c) = checked.iter().min_by_key(|c| (c.corners.is_empty(), c.failed().len())) else { return "no candidate was tried".into() };
     c.failed().iter().map(|m| format!("{} at {}: {:.4} against {}", m.bound, m.corner, m.value, m.limit)).collect::<Vec<_>>().join("; ")
 }
 
@@ -1027,6 +1042,7 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
         l_in: best.vars["l_in"],
         w_sh: best.vars["w_sh"] / best.vars["k_i"],
         w_sh2: best.vars["w_sh2"] / best.vars["k_i"],
+        w_b2: best.vars["w_b2"] / best.vars["k_i"],
     };
     let window_rows = window(&text, &spec, &kit, chosen);
     let mut predictions = Vec::new();
