@@ -277,6 +277,22 @@ impl Design {
                 bail!("device {}: an isolated-well nMOS with its source on {} needs no isolated well; make it nmos", dev.name, self.ground);
             }
         }
+        // A stack or an array is netlisted as X{NAME}_1 to X{NAME}_N, and SPICE does not
+        // tell case, so these names must not meet another device's.
+        let mut instances: BTreeMap<String, &str> = BTreeMap::new();
+        for dev in &self.devices {
+            let count = dev.segments().max(dev.units());
+            let names: Vec<String> = if count == 1 {
+                vec![dev.name.clone()]
+            } else {
+                (1..=count).map(|k| format!("{}_{k}", dev.name)).collect()
+            };
+            for n in names {
+                if let Some(other) = instances.insert(n.to_ascii_lowercase(), &dev.name) {
+                    bail!("device {}: its instance X{n} has the name of an instance of device {other}", dev.name);
+                }
+            }
+        }
         // Every net reaches at least two terminals, or one terminal and a port.
         let mut count: BTreeMap<String, usize> = BTreeMap::new();
         for dev in &self.devices {

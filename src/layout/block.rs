@@ -44,7 +44,7 @@ pub fn draw_device(d: &Device) -> Result<Cell> {
         Kind::Nmos => devices::nmos(&d.name, w, l, d.segments()),
         Kind::NmosIso => devices::nmos_iso(&d.name, w, l, d.segments()),
         Kind::Pmos => devices::pmos(&d.name, w, l, d.segments()),
-        Kind::CapCmim => devices::cap_cmim(&d.name, w, l),
+        Kind::CapCmim => devices::cap_cmim_array(&d.name, w, l, d.units()),
     }
 }
 

@@ -18,7 +18,7 @@ use anyhow::{bail, Result};
 
 use super::geom::{Cell, Rect, Terminal};
 use crate::kit::layers;
-use crate::design::MAX_SEGMENTS;
+use crate::design::{MAX_SEGMENTS, MAX_UNITS};
 use crate::kit::rules::*;
 
 
@@ -268,25 +268,18 @@ pub fn pmos(name: &str, w: i64, l: i64, segments: u32) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// cap_cmim of a w x l MIM (nm): Metal5 bottom plate (MIM.c around the MIM), Vmim
-/// array as the kit's cmim PCell draws it (TV1.a squares, VMIM_SPACE apart, MIM.d
-/// inside), TopMetal1 plate (TV1.d around the Vmim). Above the plate, two via stacks
-/// (Via4 to Via1, pads of TERM_PAD) land on Metal1: minus from a Metal5 tongue of the
-/// bottom plate, plus from a Metal5 island under a TopVia1 that a TopMetal1 strap
-/// joins to the top plate. Terminals plus (top plate) and minus (bottom plate).
-pub fn cap_cmim(name: &str, w: i64, l: i64) -> Result<Cell> {
+fn check_cmim(name: &str, w: i64, l: i64) -> Result<()> {
     check_range("w", name, w, CMIM_MIN_SIDE, "CMIM_MIN_SIDE: two Vmim columns, so the TopMetal1 plate meets TM1.a", CMIM_MAX_SIDE, "MIM.g: max MIM area per device")?;
     check_range("l", name, l, CMIM_MIN_SIDE, "CMIM_MIN_SIDE: two Vmim rows, so the TopMetal1 plate meets TM1.a", CMIM_MAX_SIDE, "MIM.g: max MIM area per device")?;
     if (w as i128) * (l as i128) > MIM_G_NM2 {
         bail!("{name}: MIM area {} um^2 is above 5625 um^2 (MIM.g)", (w as i128 * l as i128) / 1_000_000);
     }
-    let mut cell = Cell::new(name);
-    let mim = Rect::new(0, 0, w, l);
-    cell.add(layers::MIM, mim);
-    let m5 = mim.grow(MIM_C);
-    cell.add(layers::METAL5, m5);
+    Ok(())
+}
 
-    // Vmim array, as the kit's PCell: count, then centre on the grid.
+/// The Vmim array of a w x l MIM with its lower-left corner at the origin, as the kit's
+/// cmim PCell counts it and centred on the grid, and the TopMetal1 plate (TV1.d) around it.
+fn cmim_vias(w: i64, l: i64) -> (Vec<Rect>, Rect) {
     let pitch = TV1_A + VMIM_SPACE;
     let nx = (w - 2 * MIM_D + VMIM_SPACE) / pitch;
     let ny = (l - 2 * MIM_D + VMIM_SPACE) / pitch;
@@ -294,16 +287,36 @@ pub fn cap_cmim(name: &str, w: i64, l: i64) -> Result<Cell> {
     let span_y = ny * pitch - VMIM_SPACE;
     let ox = floor_grid((w - span_x) / 2);
     let oy = floor_grid((l - span_y) / 2);
+    let mut vias = Vec::new();
     for i in 0..nx {
         for j in 0..ny {
             let x = ox + i * pitch;
             let y = oy + j * pitch;
-            cell.add(layers::VMIM, Rect::new(x, y, x + TV1_A, y + TV1_A));
+            vias.push(Rect::new(x, y, x + TV1_A, y + TV1_A));
         }
     }
-    let tm = Rect::new(ox, oy, ox + span_x, oy + span_y).grow(TV1_D);
-    cell.add(layers::TOPMETAL1, tm);
+    (vias, Rect::new(ox, oy, ox + span_x, oy + span_y).grow(TV1_D))
+}
 
+/// One MIM unit with its lower-left corner at (x, y): MIM, Metal5 bottom plate (MIM.c),
+/// Vmim array and TopMetal1 plate. Returns the two plates.
+fn cmim_unit(cell: &mut Cell, w: i64, l: i64, x: i64, y: i64) -> (Rect, Rect) {
+    let mim = Rect::new(x, y, x + w, y + l);
+    cell.add(layers::MIM, mim);
+    let m5 = mim.grow(MIM_C);
+    cell.add(layers::METAL5, m5);
+    let (vias, tm) = cmim_vias(w, l);
+    for v in vias {
+        cell.add(layers::VMIM, v.shift(x, y));
+    }
+    let tm = tm.shift(x, y);
+    cell.add(layers::TOPMETAL1, tm);
+    (m5, tm)
+}
+
+/// The two via stacks above a unit's bottom plate `m5`, the plus one joined to its top
+/// plate `tm`. Adds the terminals minus and plus.
+fn cmim_terminals(cell: &mut Cell, m5: Rect, tm: Rect) {
     // Stacks above the bottom plate: the plus island Mn.e above the plate.
     let half_island = (TV1_A + 2 * TV1_C) / 2;
     let ys = m5.y1 + MN_E + half_island + 10;
@@ -330,6 +343,87 @@ pub fn cap_cmim(name: &str, w: i64, l: i64) -> Result<Cell> {
         }
         cell.terminals.push(Terminal { name: tname.into(), metal1: pad(x, ys), landing: (x, ys) });
     }
+}
+
+/// cap_cmim of a w x l MIM (nm): Metal5 bottom plate (MIM.c around the MIM), Vmim
+/// array as the kit's cmim PCell draws it (TV1.a squares, VMIM_SPACE apart, MIM.d
+/// inside), TopMetal1 plate (TV1.d around the Vmim). Above the plate, two via stacks
+/// (Via4 to Via1, pads of TERM_PAD) land on Metal1: minus from a Metal5 tongue of the
+/// bottom plate, plus from a Metal5 island under a TopVia1 that a TopMetal1 strap
+/// joins to the top plate. Terminals plus (top plate) and minus (bottom plate).
+pub fn cap_cmim(name: &str, w: i64, l: i64) -> Result<Cell> {
+    check_cmim(name, w, l)?;
+    let mut cell = Cell::new(name);
+    let (m5, tm) = cmim_unit(&mut cell, w, l, 0, 0);
+    cmim_terminals(&mut cell, m5, tm);
+    Ok(finish(cell))
+}
+
+/// Columns and rows of an array of `units`: ceil(sqrt(units)) columns, as many rows as
+/// they need. Only the top row may be short.
+pub fn cmim_grid(units: u32) -> (u32, u32) {
+    let mut cols = 1;
+    while cols * cols < units {
+        cols += 1;
+    }
+    (cols, units.div_ceil(cols))
+}
+
+/// Least MIM pitch (x, y) of an array of w x l units. The gap between two MIMs keeps
+/// MIM.b, each TopMetal1 plate keeps MIM.e from the other MIM, and the two plates keep
+/// TM1.b, which binds when the plates stand less than 0.52 um inside their MIMs. Metal5
+/// space does not enter, because the bottom plates are joined into one sheet.
+pub fn cmim_pitch(w: i64, l: i64) -> (i64, i64) {
+    let (_, tm) = cmim_vias(w, l);
+    let gap = |low: i64, high: i64| MIM_B.max(TM1_B - low - high).max(MIM_E - low).max(MIM_E - high);
+    (w + gap(tm.x0, w - tm.x1), l + gap(tm.y0, l - tm.y1))
+}
+
+/// cap_cmim as `units` equal w x l units in parallel: each unit drawn as `cap_cmim`
+/// draws its MIM and plates, on a near-square grid at `cmim_pitch`, unit k in column
+/// k mod cols and row k / cols from the bottom left. The Metal5 plates are filled into
+/// one sheet, the TopMetal1 plates are joined by TM1.a bars (along each row, and up the
+/// first column), and the one pair of via stacks stands over the last unit. Terminals
+/// plus and minus, as for one unit; one unit gives exactly `cap_cmim`'s cell.
+pub fn cap_cmim_array(name: &str, w: i64, l: i64, units: u32) -> Result<Cell> {
+    check_cmim(name, w, l)?;
+    if !(1..=MAX_UNITS).contains(&units) {
+        bail!("{name}: {units} units, where 1 to {MAX_UNITS} are drawn");
+    }
+    let (cols, _) = cmim_grid(units);
+    let (px, py) = cmim_pitch(w, l);
+    let mut cell = Cell::new(name);
+    let plates: Vec<(Rect, Rect)> = (0..units)
+        .map(|k| cmim_unit(&mut cell, w, l, (k % cols) as i64 * px, (k / cols) as i64 * py))
+        .collect();
+
+    // Joins: Metal5 where the MIM.c borders of two neighbours leave a gap, TopMetal1 bars
+    let half = TM1_A / 2;
+    for k in 1..units as usize {
+        let (m5, tm) = plates[k];
+        let col = k % cols as usize;
+        if col > 0 {
+            let (left_m5, left_tm) = plates[k - 1];
+            if m5.x0 > left_m5.x1 {
+                cell.add(layers::METAL5, Rect::new(left_m5.x1, m5.y0, m5.x0, m5.y1));
+            }
+            let cy = floor_grid(tm.cy());
+            cell.add(layers::TOPMETAL1, Rect::new(left_tm.x1, cy - half, tm.x0, cy + half));
+        } else {
+            // First unit of a row. The row under it is at least as long, so the fill
+            // under the whole of this row lands on plates.
+            let (low_m5, low_tm) = plates[k - cols as usize];
+            let last = plates[(k + cols as usize - 1).min(units as usize - 1)].0;
+            if m5.y0 > low_m5.y1 {
+                cell.add(layers::METAL5, Rect::new(m5.x0, low_m5.y1, last.x1, m5.y0));
+            }
+            let cx = floor_grid(tm.cx());
+            cell.add(layers::TOPMETAL1, Rect::new(cx - half, low_tm.y1, cx + half, tm.y0));
+        }
+    }
+
+    let (m5, tm) = plates[units as usize - 1];
+    cmim_terminals(&mut cell, m5, tm);
     Ok(finish(cell))
 }
 
@@ -542,6 +636,8 @@ mod tests {
             (layers::METAL3, MN_B),
             (layers::METAL4, MN_B),
             (layers::METAL5, MN_B),
+            (layers::TOPMETAL1, TM1_B),
+            (layers::MIM, MIM_B),
             (layers::PSD, PSD_A),
         ] {
             let rs: Vec<&Rect> = c.on(layer).collect();
@@ -580,6 +676,20 @@ mod tests {
                 check_terminals(&c, &["minus", "plus"]);
             }
         }
+    }
+
+    #[test]
+    fn an_array_keeps_spacing_and_lands_as_one_unit() {
+        for (w, l) in [(2400, 2400), (20_000, 20_000), (20_040, 5005), (30_000, 30_000)] {
+            for units in [2, 3, 4, 5, 9] {
+                let c = roundtrip(&cap_cmim_array(&format!("a_{w}_{l}_{units}"), w, l, units).unwrap());
+                check_spacing(&c);
+                check_terminals(&c, &["minus", "plus"]);
+                assert_eq!(c.on(layers::MIM).count(), units as usize);
+            }
+        }
+        let e = cap_cmim_array("a", 20_000, 20_000, MAX_UNITS + 1).unwrap_err().to_string();
+        assert!(e.contains("units"), "{e}");
     }
 
     #[test]

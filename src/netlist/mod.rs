@@ -35,7 +35,13 @@ pub fn subckt(d: &Design, command: &str) -> Result<String> {
             writeln!(out, "* {}: {}", dev.name, dev.role)?;
         }
         match dev.kind {
-            Kind::CapCmim => writeln!(out, "X{} {} {} {} w={} l={}", dev.name, nets[0], nets[1], dev.kind.model(), um(dev.w), um(dev.l))?,
+            Kind::CapCmim if dev.units() == 1 => writeln!(out, "X{} {} {} {} w={} l={}", dev.name, nets[0], nets[1], dev.kind.model(), um(dev.w), um(dev.l))?,
+            // Equal units in parallel: X{NAME}_1 to X{NAME}_N.
+            Kind::CapCmim => {
+                for k in 1..=dev.units() {
+                    writeln!(out, "X{}_{k} {} {} {} w={} l={}", dev.name, nets[0], nets[1], dev.kind.model(), um(dev.w), um(dev.l))?;
+                }
+            }
             _ if dev.segments() == 1 => writeln!(out, "X{} {} {} {} {} {} w={} l={} ng=1 m=1", dev.name, nets[0], nets[1], nets[2], nets[3], dev.kind.model(), um(dev.w), um(dev.l))?,
             // A stack: X{NAME}_1 to X{NAME}_N from drain to source, on the inner nets
             // NAME_s1 to NAME_s(N-1) (the design refuses a net of its own by those names).

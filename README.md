@@ -65,6 +65,39 @@ gate fingers, 0.18 um apart (Gat.b), joined by a GatPoly strap above the strip, 
 contacts only at the two ends. The strip must end within 20 um of its tap (LU.a, LU.b),
 and an isolated well is drawn around the whole stack.
 
+## Capacitor arrays
+
+A cap_cmim larger than MIM.g (5625 um^2 for one device) is drawn as equal units in
+parallel. `units` gives the count (1 to 64, default 1), and `w` and `l` are the size of
+each unit, which must itself stay within MIM.g:
+
+    [[device]]
+    name = "C1"
+    type = "cap_cmim"
+    units = 4
+    w = 30.0
+    l = 30.0
+    plus = "N5"
+    minus = "VSS"
+
+The netlist then holds XC1_1 to XC1_4, each on the device's two nets. A device named
+like one of those instances (in any case) is refused. The tiler draws the units as one
+cell on a near-square grid, ceil(sqrt(N)) columns wide, and the cell has the same two
+terminals as a single cap_cmim. Each unit is drawn exactly as the single device draws
+its MIM, Vmim and plates. The bottom plates are joined into one Metal5 sheet, the top
+plates by TopMetal1 bars along each row and up the first column, and the via stacks
+stand over the last unit only.
+
+The gap between two MIMs is the least that MIM.b, MIM.e and TM1.b allow. How far the
+top plate stands inside its MIM depends on how the Vmim array fills the side, so the
+rule that binds changes with the size:
+
+| Unit side | Plate inside the MIM | MIM gap | Binding rule |
+|-----------|----------------------|---------|--------------|
+| 20 um     | 0.55 um              | 0.60 um | MIM.b        |
+| 30 um     | 0.51 um              | 0.62 um | TM1.b        |
+| 20.04 um  | 0.06 um past it      | 1.76 um | TM1.b        |
+
 ## Commands
 
     ilogsizer gmid [--input designs/gmid.toml] [--out DIR] [--workers N]
