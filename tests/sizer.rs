@@ -24,6 +24,7 @@ fn point() -> BTreeMap<String, f64> {
         ("n_in".into(), 3.0),
         ("w_sh".into(), 2.0),
         ("w_sh2".into(), 0.5),
+        ("w_b2".into(), 3.0),
         ("c_side".into(), 55.615),
         ("n_c".into(), 1.0),
         ("k_i".into(), 1.0),

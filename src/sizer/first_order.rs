@@ -92,6 +92,9 @@ pub struct Spec {
     /// The second-order block's budget, reported for the chosen cell.
     #[serde(default)]
     pub budget: Option<super::budget::Budget>,
+    /// The budget's supply and sigma are bounds: set where the unit current was free.
+    #[serde(skip)]
+    pub budget_binds: bool,
 }
 
 fn default_i_step() -> f64 { 5e-9 }
@@ -198,6 +201,7 @@ impl Spec {
     pub fn at_unit(&self, i: f64) -> Spec {
         let k = i / self.i_drawn;
         let mut s = self.clone();
+        s.budget_binds = self.budget_binds || self.is_free();
         s.i_unit = UnitCurrent::Fixed(i);
         for st in &mut s.settings {
             st.iin *= k;
@@ -840,7 +844,7 @@ pub fn check(text: &str, spec: &Spec, kit: &Kit, vars: &BTreeMap<String, f64>) -
     let budget = match &spec.budget {
         Some(b) => {
             let bf = super::budget::figures(b, spec, kit, area, &corners)?;
-            if spec.is_free() {
+            if spec.is_free() || spec.budget_binds {
                 margins.push(margin(&format!("{} supply", b.block), "hot", bf.supply_a * 1e6, b.supply_max * 1e6, true, "uA"));
                 margins.push(margin(&format!("{} gain sigma", b.block), "tt", bf.sigma_db, b.sigma_max_db, true, "dB"));
             }
@@ -954,13 +958,20 @@ fn nearest_miss(checked: &[Checked]) -> String {
 #[derive(Debug, Clone, serde::Serialize, serde::Deserialize, PartialEq)]
 pub struct WindowRow {
     pub i_unit: f64,
-    pub supply_a: f64,
-    pub sigma_db: f64,
+    /// None where the point could not be drawn or predicted.
+    pub supply_a: Option<f64>,
+    pub sigma_db: Option<f64>,
     /// Least ratio of the pole at IIN to fc over the corners.
-    pub pole_ratio: f64,
-    pub area_um2: f64,
-    /// The budget bounds missed (supply, sigma, pole); empty inside the window.
+    pub pole_ratio: Option<f64>,
+    pub area_um2: Option<f64>,
+    /// The budget bounds missed (supply, sigma, pole), then the first of the cell's own
+    /// bounds that the point misses; inside the window neither of the first three.
     pub misses: Vec<String>,
+}
+
+impl WindowRow {
+    /// Supply, sigma and the pole rule hold here.
+    pub fn inside(&self) -> bool { self.supply_a.is_some() && !self.misses.iter().any(|m| ["supply", "sigma", "pole"].contains(&m.as_str())) }
 }
 
 /// The window: at each unit current of the range, the chosen construction and shifts
@@ -982,15 +993,22 @@ pub fn window(text: &str, spec: &Spec, kit: &Kit, ch: Choice) -> Vec<WindowRow> 
         if !(pole >= spec.pole_ratio_min) {
             misses.push("pole".to_string());
         }
-        rows.push(WindowRow { i_unit: i, supply_a: supply, sigma_db: sigma, pole_ratio: pole, area_um2: c.area_um2, misses });
+        if c.corners.is_empty() {
+            misses = c.failed().iter().map(|m| m.bound.clone()).collect();
+        } else if let Some(m) = c.failed().iter().find(|m| !m.bound.starts_with("pole") && !m.bound.starts_with(&b.block)) {
+            // The cell's own bounds are not the window's, but a row that misses one says so.
+            misses.push(format!("cell: {} at {}", m.bound, m.corner));
+        }
+        let known = |x: f64| Some(x).filter(|x| x.is_finite());
+        rows.push(WindowRow { i_unit: i, supply_a: known(supply), sigma_db: known(sigma), pole_ratio: known(pole), area_um2: known(c.area_um2), misses });
     }
     rows
 }
 
 /// Sizes the block: the least-area candidate that meets every bound. A free unit current is
 /// the least of the range (in steps of i_step) at which some candidate meets every bound and
-/// the budget's supply and sigma, found on a 25 nA grid and then refined; the cell's area
-/// grows with the unit current (C1 and every width scale with it), so that is the least area.
+/// the budget's supply and sigma; the cell's area grows with the unit current (C1 and every
+/// width scale with it), so that is the least area.
 pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)> {
     let (path, text) = Design::text(root, block)?;
     let used = Design::variables(&text)?;
@@ -1010,30 +1028,20 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
         tried += checked.len();
         best_of(&checked).ok_or_else(|| anyhow!("no candidate meets every bound; the nearest misses {}", nearest_miss(&checked)))?
     } else {
-        let coarse = 25e-9;
+        // Ascending in steps of i_step: the supply closes the window from above, so a
+        // coarser scan could step over it.
         let mut found = None;
-        let mut last = Vec::new();
-        for i in grid(I_RANGE_A.0, I_RANGE_A.1, coarse) {
+        let mut all = Vec::new();
+        for i in spec.currents() {
             let checked = at(i);
             tried += checked.len();
             if let Some(b) = best_of(&checked) {
-                found = Some((i, b));
+                found = Some(b);
                 break;
             }
-            last = checked;
+            all.extend(checked);
         }
-        let Some((i_c, mut best)) = found else {
-            bail!("no unit current from 25 to 200 nA meets every bound; at 200 nA the nearest misses {}", nearest_miss(&last));
-        };
-        for i in grid(i_c - coarse + spec.i_step, i_c - spec.i_step / 2.0, spec.i_step).into_iter().filter(|&i| i >= I_RANGE_A.0 && i < i_c) {
-            let checked = at(i);
-            tried += checked.len();
-            if let Some(b) = best_of(&checked) {
-                best = b;
-                break;
-            }
-        }
-        best
+        found.ok_or_else(|| anyhow!("no unit current from 25 to 200 nA meets every bound; the nearest misses {}", nearest_miss(&all)))?
     };
     let i_unit = best.vars["k_i"] * spec.i_drawn;
     let chosen = Choice {
@@ -1065,6 +1073,8 @@ pub fn size(root: &Path, block: &str, models: &Path) -> Result<(Sizing, Checked)
             ("gain error from loop VDS (dB)", f.gain_err_vds_db),
             ("pole at IIN (MHz)", f.pole_iin_hz / 1e6),
             ("MSH1's input capacitance, bootstrapped (fF)", f.c_in_msh1 * 1e15),
+            ("the followers' bias (nA)", f.i_fvf * 1e9),
+            ("MSH2's current (nA)", f.i_sh2 * 1e9),
             ("gate of MIN at the least IIN (mV)", f.gate_low * 1e3),
             ("sigma of the DC gain from mismatch (dB)", f.gain_sigma_db),
         ] {
@@ -1146,7 +1156,7 @@ pub fn report(s: &Sizing, spec: &Spec) -> String {
             r.push_str(&format!("| sigma: {k} | {v:.3} dB |\n"));
         }
         r.push_str("\n## Window of unit current\n\n");
-        let inside: Vec<&WindowRow> = s.window.iter().filter(|w| w.misses.is_empty()).collect();
+        let inside: Vec<&WindowRow> = s.window.iter().filter(|w| w.inside()).collect();
         match (inside.first(), inside.last()) {
             (Some(a), Some(z)) => r.push_str(&format!(
                 "Supply, sigma and the pole rule hold together from {:.0} to {:.0} nA ({} of {} steps) with the chosen construction re-sized at each current.\n\n",
@@ -1155,8 +1165,17 @@ pub fn report(s: &Sizing, spec: &Spec) -> String {
             _ => r.push_str("No unit current of the range meets supply, sigma and the pole rule together with the chosen construction re-sized at each current.\n\n"),
         }
         r.push_str("| unit current (nA) | supply (uA) | sigma (dB) | pole at IIN / fc, least | area of the cell (um^2) | misses |\n|---|---|---|---|---|---|\n");
+        let show = |x: Option<f64>, scale: f64, digits: usize| x.map_or("-".to_string(), |v| format!("{:.*}", digits, v * scale));
         for w in &s.window {
-            r.push_str(&format!("| {:.0} | {:.3} | {:.3} | {:.1} | {:.0} | {} |\n", w.i_unit * 1e9, w.supply_a * 1e6, w.sigma_db, w.pole_ratio, w.area_um2, if w.misses.is_empty() { "none".to_string() } else { w.misses.join(", ") }));
+            r.push_str(&format!(
+                "| {:.0} | {} | {} | {} | {} | {} |\n",
+                w.i_unit * 1e9,
+                show(w.supply_a, 1e6, 3),
+                show(w.sigma_db, 1.0, 3),
+                show(w.pole_ratio, 1.0, 1),
+                show(w.area_um2, 1.0, 0),
+                if w.misses.is_empty() { "none".to_string() } else { w.misses.join(", ") }
+            ));
         }
     }
     r
