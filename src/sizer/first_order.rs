@@ -538,10 +538,13 @@ pub fn figures(d: &Design, spec: &Spec, kit: &Kit, process: &str, temp_c: i32) -
         vd.insert("MSH1", x1 - g1);
         vd.insert("MSHO", xo - g4);
         // The pin mirrors' inner nodes: their diodes' VGS; the cascodes hold F1E and F2E
-        // there, and IF1 and IF2 copy N5 and IIN.
+        // there. The pins sit one upper diode (MF1CD, MF2CD) over F1M and F2M.
+        let upper = |n: &str, id: f64| -> Result<f64> { let v = shunt_vgs(n, id, 0.3)?; shunt_vgs(n, id, v) };
+        let if1 = f1m + upper("MF1CD", i)?;
+        let if2 = f2m + upper("MF2CD", i)?;
         nodes = BTreeMap::from([
             ("G1", g1), ("IIN", iin), ("YI", yi), ("G3", g3), ("T2", t2), ("Y2", y2), ("N5", n5), ("Y3", y3), ("G4", g4), ("YO", yo),
-            ("F1M", f1m), ("F1E", f1m), ("IF1", n5), ("F2M", f2m), ("F2E", f2m), ("IF2", iin),
+            ("F1M", f1m), ("F1E", f1m), ("IF1", if1), ("F2M", f2m), ("F2E", f2m), ("IF2", if2),
         ]);
     }
     let iin_least = spec.all_settings().iter().map(|st| st.iin).fold(f64::MAX, f64::min);
