@@ -29,11 +29,15 @@ so IOUT = IIN I02 / I01, w0 = I01 / (C n UT) and the DC gain is I02 / I01.
 | XMF1, XMF1D; XMF1C, XMF1CD | 12 / 3; 0.5 / 10 | I01 sink from N5 and the IF1 pin diode, cascoded at the diode's VDS |
 | XMF2, XMF2D; XMF2C, XMF2CD | 12 / 3; 2 / 10 | I02 sink from IIN and the IF2 pin diode, cascoded likewise |
 | XMF3, XMF3D | pMOS 2 x (12 / 9) | I02 source into T2 and the IF3 pin diode |
-| XC1 | cap_cmim 55.665 um square, 4.66 pF | the state capacitor |
+| XC1 | cap_cmim 55.615 um square, 4.65 pF | the state capacitor |
 
-The sizer sets XMIN, XMOUT, XM2 and XM3 (w_in, l_in), XMSH2 (w_sh2) and XC1 (c_side), see
-docs/sizer.md and the report docs/lowpass1-sizing.md. The other sizes come from the schematic study
-below. No device is longer than 10 um: the models' range (architecture, section 1) is met by stacking
+The sizer sets XMIN, XMOUT, XM2 and XM3 (w_in, l_in and the segment count n_in), XMSH1 and XMSHO
+(w_sh), XMSH2 and XMB2 (w_sh2, w_b2) and XC1 (c_side and its unit count n_c), see docs/sizer.md and
+the report docs/lowpass1-sizing.md. The other sizes come from the schematic study below; the
+design file gives them at 100 nA as "W*k_i", so they scale with the unit current. From the loop
+constructions it is offered (three and four 1 um segments) the sizer takes three; two segments
+were sized and signed off too, with gain_track_x2 at -0.493 dB at ss -40 degC, and are no longer
+offered (docs/sizer.md, attempt 6). No device is longer than 10 um: the models' range (architecture, section 1) is met by stacking
 segments, and the pMOS stacks stop at 2 x 9 um so that the strip ends within 20 um of its tap (LU.a).
 
 Pins at the nominal setting: IIN takes 100 nA DC into the pin plus the signal; IF1 and IF2 take 100 nA
@@ -85,16 +89,17 @@ IOUT = 200 nA, IC about 0.2 and 0.1.
 
 ## Results after extraction
 
-signoff run signoff/lowpass1.toml of 2026-12-23 (commit 6f8b8d8; Magic's netlist with the wells'
-junctions, cap_cmim typical): SIGNOFF PASS. The review of the cell then added two own rows, the VDS
-margin at the ac bench's other settings, which the cell misses (section Review of the stacked cell);
-with them the verdict is SIGNOFF OPEN, both on signoff/pending.
+signoff run signoff/lowpass1.toml of 2026-12-23, on the point of the sizer over its range (C1
+55.615 um; Magic's netlist with the wells' junctions, cap_cmim typical): SIGNOFF OPEN, the two own
+rows at the ac bench's other settings open and on signoff/pending (section Review of the stacked
+cell), every other row met. The point before it (C1 55.665 um, commit 6f8b8d8) read the same to
+0.003 in each fc ratio.
 
 | row | limit | tt 27 degC | ss -40 degC | ff 85 degC |
 |---|---|---|---|---|
-| fc_track | 0.9 to 1.1 | 1.035 | 1.038 | 1.037 |
+| fc_track | 0.9 to 1.1 | 1.036 | 1.040 | 1.038 |
 | gain_track | +-0.5 dB | +0.006 | -0.207 | +0.066 |
-| fc_track_low | 0.9 to 1.1 | 1.016 | 1.015 | 1.034 |
+| fc_track_low | 0.9 to 1.1 | 1.018 | 1.017 | 1.036 |
 | gain_track_x2 | +-0.5 dB | -0.315 | -0.471 | -0.091 |
 | vds_margin | >= 30 mV | 65.9 | 38.6 | 32.3 |
 | vds_margin_ff_cold (ff -40 degC) | >= 30 mV | | | 44.4 |
@@ -221,7 +226,9 @@ their own (a pMOS diode fed by the bench, 100 nA more from VDD): XMSH1's margin 
 diode's full current T2 reached 1.12 V at ss -40 degC and the gain -1.45 dB). Running fc_low at
 (50, 25, 50 nA) instead mends tt and ss but not ff 85 degC (XMIN -6.8, XMF2C -14.8 mV). The shifts
 are CTAT: margins at a quarter of the bias at ff 85 degC cost the headroom at ss -40 degC that the
-stacks took. This is left for the sizer over its whole input range and lowpass2's codes.
+stacks took. The sizer over its whole input range checks IC at fc_low but holds VDS only at the
+nominal setting, so it does not mend this; lowpass2's codes (design review R8) are where it is
+taken up.
 
 ## Isolated wells and what the extraction leaves out
 
