@@ -74,7 +74,8 @@ or a margin is missed, no row fails), *note*.
      - the sizer predicts the DC gain's sigma; mismatch area into the bias mirrors
      - tests/sizer.rs holds the prediction (0.578 dB at tt) within 15 % of the 200-sample run
        (0.555 dB; 0.505 dB over 40, runs of 2026-12-23)
-     - open for lowpass2: lowpass1 alone is at 0.5 dB (S6)
+     - open for lowpass2: lowpass1 alone is at 0.5 dB (S6); the budget of two cells and the gain
+       mirror predicts 0.819 dB (docs/sizer.md)
    * - R8
      - the fc code leaves the sized region
      - a 4x code step gives 3.1 to 3.45x in fc; the low code drops VGS by n UT ln 4
@@ -116,9 +117,13 @@ or a margin is missed, no row fails), *note*.
      - the followers' gate capacitance counted whole
      - the 15 fc pole rule then needs 104 to 146 nA where supply allows 87
      - margin
-     - the sizer counts Cgg - Cgs for the followers MSH1 and MSHO
-     - docs/sizer.md; the AC input-admittance check is not run
-     - partly: the unit-current window is lowpass2's budget (issue of the sizer's range)
+     - the sizer counts a follower's Cgd and drain overlap whole and the rest of its Cgg, with the
+       source overlap, by gds / (gm + gds); the report gives lowpass2's budget and the window of
+       unit current that supply, sigma and the pole rule leave
+     - tests/shift.rs: the AC input-admittance run of XMSH1's FVF (3.33 fF at 100 kHz) against the
+       sizer's 3.15 fF, within 30 %; docs/lowpass1-sizing.md (window, generated in CI)
+     - met for the model; the window of lowpass1's cell is empty: sigma needs 268 nA, the supply
+       allows 100 nA (docs/sizer.md)
    * - R14
      - the reference's own errors go into fc_formula and fc_drift
      - a start-up device raises I R by 9.2 % at ff 85 degC
@@ -149,8 +154,10 @@ or a margin is missed, no row fails), *note*.
      - lowpass1 used 18,819 um^2 outside its MIM for one state
      - blocks
      - a floorplan per state before lowpass2 is drawn
-     - not covered: the floorplan issue; lowpass1 is now 23,296 um^2
-     - not built
+     - the budget report's area line: two sections, the reference and the arrays at the tiler's
+       packing, 57,493 um^2 (docs/sizer.md, lowpass1's point, 23,284 um^2 a section); the floorplan
+       issue
+     - open: the budget misses 30,000 um^2 by 27,493 um^2
    * - Case 1
      - the input device clips at ff 85 degC
      - THD -31.8 dB on a sine of half the bias, the gate at 3.1 mV (signoff run of 2026-12-22)

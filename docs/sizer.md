@@ -312,13 +312,14 @@ sim` on a copy of the configuration without the `extracted` line), against the s
 
 ## Against the AC bench (second simulation)
 
-signoff run of 2026-12-23 (commit 6f8b8d8), with the junctions:
+signoff run of 2026-12-23 on the point of the sizer over its range, with the junctions (the ac
+bench's -3 dB points are the ratios times the predictions):
 
 | corner | predicted pole | ac bench, -3 dB | ratio | fc_low predicted | ac bench | ratio |
 |---|---|---|---|---|---|---|
-| tt 27 degC | 99.99 kHz | 103.45 kHz | 1.035 | 25.73 kHz | 26.15 kHz | 1.016 |
-| ss -40 degC | 128.47 kHz | 133.35 kHz | 1.038 | 33.27 kHz | 33.78 kHz | 1.015 |
-| ff 85 degC | 83.51 kHz | 86.58 kHz | 1.037 | 21.41 kHz | 22.15 kHz | 1.034 |
+| tt 27 degC | 99.99 kHz | 103.64 kHz | 1.036 | 25.73 kHz | 26.20 kHz | 1.018 |
+| ss -40 degC | 128.43 kHz | 133.60 kHz | 1.040 | 33.26 kHz | 33.84 kHz | 1.017 |
+| ff 85 degC | 83.54 kHz | 86.74 kHz | 1.038 | 21.42 kHz | 22.19 kHz | 1.036 |
 
 The pole itself is predicted closer than this: in a schematic run of the cell with wide XMC2 and
 XMC3, the N5-over-G3 response (the pole alone) lay within 1 % of the prediction at tt 27 and
