@@ -65,6 +65,21 @@ gate fingers, 0.18 um apart (Gat.b), joined by a GatPoly strap above the strip, 
 contacts only at the two ends. The strip must end within 20 um of its tap (LU.a, LU.b),
 and an isolated well is drawn around the whole stack.
 
+## Sizes given by name
+
+A size or count in a design file may name a sizer variable (`w = "w_in"`, `segments =
+"n_in"`, `units = "n_c"`), which `ilogsizer size` sets in build/BLOCK/sizing.json. A width
+written as `"12.0*k_i"` is 12 um at the unit current the design file is drawn for
+(`i_drawn` in [sizing]) and scales with the unit current the sizer takes, rounded up to the
+5 nm grid. A scaled width under 0.4 um, the least the generators draw, is held there and the
+device is lengthened instead, up to 10 um (about 18 um of gate in a stack).
+
+The [sizing] table takes fc_hz from 25 to 400 kHz and i_unit from 25 to 200 nA, or
+`i_unit = "free"`; the candidate lists (`loops`, `w_sh`, `w_sh2`, `w_b2`) may be left out, and
+the sizer then searches its own (docs/sizer.md). A [sizing.budget] table makes the report give
+the second-order block's supply, area and sigma as the chosen cell would set them, and the
+window of unit current.
+
 ## Capacitor arrays
 
 A cap_cmim larger than MIM.g (5625 um^2 for one device) is drawn as equal units in
@@ -119,7 +134,7 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
 
     docs/lowpass1.md          lowpass1: the stacked cell, its runs, crossings and attempts
     docs/gmid.md              the gm/ID tables, their second simulation and plots
-    docs/sizer.md             the sizer's equations, hand calculation, runs and attempts
+    docs/sizer.md             the sizer's equations, search, lowpass2's budget, hand calculations, runs and attempts
     docs/lowpass1-sizing.md   the sizer's report (generated)
     docs/ci-budget.md         CI's wall time per group
     doc/design_review.rst     the review table: R1 to R17, the second review's cases and the stacked cell's review
