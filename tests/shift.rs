@@ -46,6 +46,7 @@ fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
     let deck = track::printed(&log, "cin_100k_ff").unwrap();
     let cgg = track::printed(&log, "cgg_ff").unwrap();
     let overlap = track::printed(&log, "cgdol_ff").unwrap() / 2.0;
+    let id = track::printed(&log, "id_msh1_na").unwrap();
     std::fs::remove_dir_all(&dir).ok();
 
     let c = sized_point();
@@ -54,6 +55,8 @@ fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
     eprintln!("MSH1 input capacitance at tt 27 degC: deck {deck:.3} fF (Cgg {cgg:.2} fF), sizer {sizer:.3} fF");
     assert!(deck > 0.0 && deck < 0.5 * cgg, "deck {deck} fF against Cgg {cgg} fF");
     assert!((sizer - deck).abs() <= 0.3 * deck, "deck {deck} fF, sizer {sizer} fF");
+    // The followers' bias: XMPB1 mirrors the IF3 diode, 84.2 nA in the run.
+    assert!((f.i_fvf * 1e9 - id).abs() <= 0.05 * id, "followers' bias: deck {id} nA, sizer {} nA", f.i_fvf * 1e9);
     // The sizer's overlap per um of width, against PSP's Cgdol of the 2 um follower.
     let own = ilogsizer::sizer::first_order::OVERLAP_F_PER_UM * 1e15;
     assert!((own - overlap).abs() <= 0.1 * overlap, "overlap: deck {overlap} fF/um, sizer {own} fF/um");

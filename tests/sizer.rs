@@ -206,6 +206,16 @@ fn the_predicted_gain_sigma_agrees_with_the_monte_carlo_run() {
 }
 
 #[test]
+fn the_gate_at_the_least_input_agrees_with_the_tran_bench() {
+    // docs/lowpass1.md, Crossings: the lowest V(G1) over the sine of half the bias (IIN down to
+    // 50 nA) was 25.2 mV at ff 85 degC on the extracted netlist (runs of 2026-12-23). The sizer
+    // reads MIN at the least IIN of any setting, 50 nA; 15 % holds the two, a factor of 2 not.
+    let (_, c) = sized_point();
+    let f = c.corners.iter().find(|f| f.process == "ff" && f.temp_c == 85).unwrap();
+    assert!((f.gate_low * 1e3 - 25.2).abs() <= 0.15 * 25.2, "gate {} mV", f.gate_low * 1e3);
+}
+
+#[test]
 fn a_loop_of_mixed_construction_is_refused() {
     // Design review R15: stacked MIN and MOUT with single M2 and M3.
     let t = text();

@@ -223,6 +223,19 @@ fn the_budget_agrees_with_the_hand_calculation() {
 }
 
 #[test]
+fn a_budget_without_its_hot_corner_or_with_a_garbled_entry_fails() {
+    let t = text();
+    let e = err(spec_of(&with(&t, "unit_segments = 2", "unit_segments = 2\nunit_pitch = 3.0")));
+    assert!(e.contains("garbled [sizing] table"), "{e}");
+    // The cell's corners without 85 degC: the budget's supply has no corner to read.
+    let cold = with(&t, "corners = [[\"tt\", 27], [\"ss\", -40], [\"ff\", 85]]", "corners = [[\"tt\", 27], [\"ss\", -40]]");
+    let spec = spec_of(&cold).unwrap();
+    let kit = Kit::load(Path::new("."), &cold, &spec, &models()).unwrap();
+    let e = err(check(&cold, &spec, &kit, &point(1.0, 55.615)));
+    assert!(e.contains("needs the cell's figures at 85 degC"), "{e}");
+}
+
+#[test]
 fn the_rppd_model_is_read_and_a_missing_one_fails() {
     let r = ilogsizer::sizer::budget::read_rppd(&models()).unwrap();
     assert_eq!((r.rsh_typ, r.rsh_bcs, r.tc1, r.tc2), (260.0, 234.0, 170e-6, 0.4e-6));

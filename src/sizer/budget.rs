@@ -162,6 +162,14 @@ pub struct BudgetFigures {
     pub sigma_parts: Vec<(String, f64)>,
 }
 
+/// The greatest of `values`; a value that is not a number is an error, not a loser.
+fn highest(values: &[f64]) -> Result<f64> {
+    if values.is_empty() || values.iter().any(|v| !v.is_finite()) {
+        bail!("no greatest of {values:?}");
+    }
+    Ok(values.iter().cloned().fold(f64::MIN, f64::max))
+}
+
 fn box_um2(cell: &crate::layout::geom::Cell) -> f64 { cell.bbox().map_or(0.0, |b| b.area_nm2() as f64 * 1e-6) }
 
 /// An array of `units` cells of `unit_um2`, near square, with a ring of dummies.
@@ -186,10 +194,7 @@ pub fn figures(b: &Budget, spec: &Spec, kit: &Kit, cell_um2: f64, corners: &[Cor
 
     // PTAT current: I = n UT ln K / R, highest at temp_hot with rppd low
     let n27 = n_at("tt", 27)?;
-    let mut n_hot: f64 = 0.0;
-    for p in ["tt", "ss", "ff"] {
-        n_hot = n_hot.max(n_at(p, b.temp_hot)?);
-    }
+    let n_hot = highest(&[n_at("tt", b.temp_hot)?, n_at("ss", b.temp_hot)?, n_at("ff", b.temp_hot)?])?;
     let hot_factor = (ut(b.temp_hot as f64) / ut(27.0)) * (n_hot / n27) / rppd.low_hot_ratio(b.temp_hot);
     let r_ohm = n27 * ut(27.0) * b.k_ratio.ln() / i;
     let squares = r_ohm / rppd.rsh_typ;
@@ -260,6 +265,14 @@ mod tests {
         // 7 units: 3 x 3 with the ring 5 x 5
         assert_eq!(array_um2(7, 1.0), 25.0);
         assert_eq!(array_um2(1, 2.0), 18.0);
+    }
+
+    #[test]
+    fn the_highest_slope_factor_is_taken_in_either_order() {
+        assert_eq!(highest(&[1.2218, 1.2195, 1.2224]).unwrap(), 1.2224);
+        assert_eq!(highest(&[1.2224, 1.2195, 1.2218]).unwrap(), 1.2224);
+        assert!(highest(&[1.2, f64::NAN]).is_err());
+        assert!(highest(&[]).is_err());
     }
 
     #[test]

@@ -1195,6 +1195,22 @@ pub fn predict_csv(s: &Sizing) -> String {
 
 #[cfg(test)]
 mod tests {
+    fn checked(fails: usize) -> super::Checked {
+        let margins = (0..fails).map(|k| super::margin(&format!("bound {k} of {fails}"), "c", -1.0, 0.0, false, "")).collect();
+        super::Checked { vars: Default::default(), area_um2: 1.0, corners: vec![], margins, budget: None }
+    }
+
+    #[test]
+    fn the_nearest_miss_is_the_candidate_with_the_fewest_failures_in_either_order() {
+        let one = checked(1);
+        let two = checked(2);
+        let a = super::nearest_miss(&[one.clone(), two.clone()]);
+        let b = super::nearest_miss(&[two, one]);
+        assert_eq!(a, b);
+        assert_eq!(a, "bound 0 of 1 at c: -1.0000 against 0");
+        assert_eq!(super::nearest_miss(&[]), "no candidate was tried");
+    }
+
     /// The hole of the tiler's isolated well, against the GDS of lowpass1 read with
     /// KLayout (docs/lowpass1.md): 5.46 um x 20.78 um for W/L = 20/3, 5.46 um x 9.78 um for
     /// W/L = 9/3.
