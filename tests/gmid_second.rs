@@ -1,7 +1,7 @@
 //! The second simulation of the gm/ID tables: separate two-point DC decks run in ngspice
 //! against the committed tables (tests/cases/gmid/two_point.sp, sg13_lv_nmos W/L = 5u/5u at
 //! 2.5 nA and 25 nA; tests/cases/gmid/stack_two_point.sp, the 3 x 1 um stack at W = 5 um,
-//! 4 nA and 40 nA; tests/cases/gmid/pstack_two_point.sp, the 2 x 9 um pMOS stack at
+//! 4 nA and 40 nA, and likewise stack2x1, stack4x1 and stack2x2_two_point.sp; tests/cases/gmid/pstack_two_point.sp, the 2 x 9 um pMOS stack at
 //! W = 5 um, 0.2 nA and 2 nA; VDS = 0.6 V, tt 27 degC, about IC 0.003 to 0.04). VGS at each
 //! current and the two-point n must agree within 2 %: tight enough to catch a factor of 2 in
 //! a current or UT in place of n UT. Needs ngspice and PDK_ROOT; a missing tool or kit fails.
@@ -60,22 +60,32 @@ fn the_two_point_deck_agrees_with_the_table() {
     assert!(n_plateau <= n && n <= 1.05 * n_plateau, "plateau n {n_plateau}, two-point n {n}");
 }
 
-#[test]
-fn the_stack_two_point_deck_agrees_with_the_stack_table() {
-    let log = run_deck("stack_two_point.sp");
+fn stack_check(deck: &str, segments: usize, l: f64) {
+    let log = run_deck(deck);
     let (vgs1, vgs2, n) = (value(&log, "vgs1"), value(&log, "vgs2"), value(&log, "n"));
 
-    let s = StackTable::load(Path::new("tables"), 3, 1.0, "tt", 27).unwrap();
+    let s = StackTable::load(Path::new("tables"), segments, l, "tt", 27).unwrap();
     let p1 = s.at_device(5.0, 0.6, 4e-9).unwrap();
     let p2 = s.at_device(5.0, 0.6, 40e-9).unwrap();
     let n_table = (p2.vgs_v - p1.vgs_v) / (ut(27.0) * 10f64.ln());
-    eprintln!("deck: VGS {vgs1:.5} V, {vgs2:.5} V, n {n:.4}; stack table: VGS {:.5} V, {:.5} V, n {n_table:.4}, plateau n {:.4}",
+    eprintln!("{deck}: VGS {vgs1:.5} V, {vgs2:.5} V, n {n:.4}; stack table: VGS {:.5} V, {:.5} V, n {n_table:.4}, plateau n {:.4}",
         p1.vgs_v, p2.vgs_v, s.n());
     let close = |a: f64, b: f64| (a - b).abs() <= 0.02 * b.abs();
-    assert!(close(p1.vgs_v, vgs1), "VGS at 4 nA: table {} V, deck {vgs1} V", p1.vgs_v);
-    assert!(close(p2.vgs_v, vgs2), "VGS at 40 nA: table {} V, deck {vgs2} V", p2.vgs_v);
-    assert!(close(n_table, n), "two-point n: table {n_table}, deck {n}");
-    assert!(s.n() <= n && n <= 1.05 * s.n(), "plateau n {}, two-point n {n}", s.n());
+    assert!(close(p1.vgs_v, vgs1), "{deck}: VGS at 4 nA: table {} V, deck {vgs1} V", p1.vgs_v);
+    assert!(close(p2.vgs_v, vgs2), "{deck}: VGS at 40 nA: table {} V, deck {vgs2} V", p2.vgs_v);
+    assert!(close(n_table, n), "{deck}: two-point n: table {n_table}, deck {n}");
+    assert!(s.n() <= n && n <= 1.05 * s.n(), "{deck}: plateau n {}, two-point n {n}", s.n());
+}
+
+#[test]
+fn the_stack_two_point_deck_agrees_with_the_stack_table() { stack_check("stack_two_point.sp", 3, 1.0) }
+
+#[test]
+fn the_other_stacks_agree_with_their_tables() {
+    // The loop's other candidates in designs/gmid.toml, each by its own deck.
+    stack_check("stack2x1_two_point.sp", 2, 1.0);
+    stack_check("stack4x1_two_point.sp", 4, 1.0);
+    stack_check("stack2x2_two_point.sp", 2, 2.0);
 }
 
 #[test]

@@ -124,9 +124,15 @@ must end within 20 um of its tap (LU.a) (section pMOS stacks).
 designs/gmid.toml lists the stacks:
 
     stacks = [
+        { segments = 2, l_um = 1.0 },
         { segments = 3, l_um = 1.0 },
+        { segments = 4, l_um = 1.0 },
+        { segments = 2, l_um = 2.0 },
         { device = "sg13_lv_pmos", segments = 2, l_um = 9.0 },
     ]
+
+The nMOS stacks besides 3 x 1 um are the loop's other candidates in the sizer's search
+(docs/sizer.md, section Search over the input range).
 
 device is sg13_lv_nmos when it is left out, and any name other than sg13_lv_nmos and sg13_lv_pmos
 fails the input. segments must be at least 2, and l_um must lie within the kit's 0.13 to 10 um. Any other
@@ -192,7 +198,7 @@ The stack's current density depends strongly on W (at 100 nA, VGS is 178.0 mV at
 ngspice and at 8.5 um 0.9 mV under; the grid now holds 8 and 12 um as well (and 50 um for the wide
 cascodes), and at the grid widths the lookups agree within 0.05 mV.
 
-The second simulation covers one stack point. The deck tests/cases/gmid/stack_two_point.sp sets the
+The second simulation covers one point of each nMOS stack. The deck tests/cases/gmid/stack_two_point.sp sets the
 3 x 1 um stack at W = 5 um, VDS = 0.6 V, mos_tt, 27 degC, and finds VGS at I1 = 4 nA and I2 = 40 nA
 (IC 0.0028 and 0.028) as two_point.sp does. tests/gmid_second.rs holds it to the committed table within
 2 %:
@@ -202,6 +208,16 @@ The second simulation covers one stack point. The deck tests/cases/gmid/stack_tw
 | VGS1 at 4 nA | 73.801 mV | 73.803 mV | +0.002 mV |
 | VGS2 at 40 nA | 147.709 mV | 147.745 mV | +0.036 mV |
 | n | 1.2410 | 1.2416 (plateau 1.2349) | +0.05 % |
+
+stack2x1_two_point.sp, stack4x1_two_point.sp and stack2x2_two_point.sp do the same for the 2 x 1,
+4 x 1 and 2 x 2 um stacks, at the same currents, and the same test holds each within 2 %
+(run of 2026-12-23):
+
+| stack | VGS1 deck / table | VGS2 deck / table | n deck / table (plateau) |
+|---|---|---|---|
+| 2 x 1 um | 58.11 / 58.11 mV | 131.73 / 131.75 mV | 1.2361 / 1.2364 (1.2333) |
+| 4 x 1 um | 84.28 / 84.29 mV | 158.46 / 158.47 mV | 1.2455 / 1.2456 (1.2357) |
+| 2 x 2 um | 59.73 / 59.73 mV | 133.18 / 133.22 mV | 1.2332 / 1.2339 (1.2242) |
 
 Mismatch was measured outside the tables with the kit's mos_tt_mismatch section, which draws w, l,
 delvto and factuo of every instance by agauss (sg13g2_moslv_mismatch.lib). One deck held the 3 x 1 um
@@ -367,4 +383,6 @@ table's 30 more devices per sweep (same run day): 1.8 s with 4 workers on 8 core
 stack's 9 sweeps (27 in all, run of 2026-12-23 while other jobs loaded the machine to a load average of
 8 to 14): 2.6 to 3.8 s with 4 workers, against 2.2 to 2.5 s for the same build without stacks; 9.6 s with
 1 worker and 2.5 s with 8. With the two 2 x 10 um stacks' 18 more sweeps (45 in all, run of 2026-12-23
-at a load average of 1.2 to 1.6): 3.1 and 4.3 s in two runs with 4 workers.
+at a load average of 1.2 to 1.6): 3.1 and 4.3 s in two runs with 4 workers. With the three more nMOS
+stacks (63 tables, 45 of them stacks, 2026-12-23): 5.6 s with 4 workers on 8 cores, 10.0 s under
+`taskset -c 0-1` in the CI run of docs/ci-budget.md.
