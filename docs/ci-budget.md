@@ -17,10 +17,9 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | tables, stacked cell | `ilogsizer gmid`: 36 sweeps (18 of them the 3 x 1 um nMOS and 2 x 9 um pMOS stacks), with the wider width tables; as printed by the two runs below | 5.4 s | 6.9 s |
 | signoff lowpass1, stacked cell | spec now also runs op at ff -40 degC (vds_margin_ff_cold); as printed by the 2-core run below: drc 10 s, lvs 5 s, spec 16 s | not timed apart | 31 s of the three |
 | **whole `.ci/run`, stacked cell** | fresh clone, empty HOME and CARGO_HOME, 74 tests; 8 cores: commit 6f8b8d8; 2 cores: commit 990a6ea | 81 s | 122 s |
-
 | tables, the sizer's stacks | `ilogsizer gmid`: 63 tables, 45 of them stacks (three more nMOS stacks for the loop's search), as printed by the two runs below | 5.6 s | 10.0 s |
-| sizer over its range | `cargo test` of tests/sizer_range.rs: the grid of nine points, the free unit current, the budget (about 1,000 candidates) | 22 s | 38 s |
-| **whole `.ci/run`, sizer over its range** | fresh clone, empty HOME and CARGO_HOME, 101 tests; 8 cores: 97 tests at commit "README: sizes given by name"; 2 cores: the commit after it | 54 s | 141 s |
+| sizer over its range | `cargo test` of tests/sizer_range.rs: the grid of nine points, the free unit current, the budget (about 4,600 candidates) | 22 s | 38 s |
+| **whole `.ci/run`, sizer over its range** | fresh clone, empty HOME and CARGO_HOME, 101 tests; 8 cores: 97 tests at commit "README: sizes given by name"; 2 cores: 101 tests at the commit after it ("Tests: the nearest miss in either order") | 54 s | 141 s |
 
 The whole of `.ci/run` on a fresh clone: 141 s under `taskset -c 0-1` and 54 s on 8 cores with the sizer over its range (2026-12-23); 122 s (commit 990a6ea) and 81 s (commit 6f8b8d8) with the stacked cell; before it, 101 s and 57 s on one commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
 Each issue that adds a group adds its row here, timed the same way.
