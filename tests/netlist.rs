@@ -134,3 +134,32 @@ fn an_inner_net_that_clashes_with_a_net_fails() {
     let e = err("stack_clash");
     assert!(e.contains("device MN: the inner net MN_s2 of its stack clashes with the net mn_S2"), "{e}");
 }
+
+#[test]
+fn a_width_scaled_with_the_unit_current_keeps_its_w_over_l() {
+    let text = std::fs::read_to_string("tests/cases/designs/small.toml").unwrap();
+    let scaled = text.replacen("w = 2.0\nl = 5.0\nrole = \"mirror input, diode\"", "w = \"2.0*k_i\"\nl = 5.0\nrole = \"mirror input, diode\"", 1);
+    assert_ne!(scaled, text);
+    let at = |k: f64| {
+        let d = Design::parse_with(&scaled, &std::collections::BTreeMap::from([("k_i".to_string(), k)])).unwrap();
+        let m = d.devices.iter().find(|x| x.name == "MREF").unwrap().clone();
+        (m.w, m.l)
+    };
+    // Scaled on the 5 nm grid, rounded up.
+    assert_eq!(at(1.0), (2.0, 5.0));
+    assert_eq!(at(0.5), (1.0, 5.0));
+    assert_eq!(at(0.3333), (0.67, 5.0));
+    // Under the least width (0.4 um) the width holds and the length grows: 0.1 um at 5 um
+    // becomes 0.4 um at 20 um, held at 10 um (the generators' longest single device).
+    assert_eq!(at(0.1), (0.4, 10.0));
+    assert_eq!(at(0.16), (0.4, 6.25));
+    assert_eq!(Design::variables(&scaled).unwrap().into_iter().collect::<Vec<_>>(), vec!["k_i".to_string()]);
+    // A garbled factor or a missing variable fails.
+    for bad in ["\"x*k_i\"", "\"-1*k_i\"", "\"2.0*\""] {
+        let t = scaled.replacen("\"2.0*k_i\"", bad, 1);
+        let e = format!("{:#}", Design::parse_with(&t, &std::collections::BTreeMap::from([("k_i".to_string(), 1.0)])).expect_err(bad));
+        assert!(e.contains("neither a sizer variable nor NUMBER*variable"), "{bad}: {e}");
+    }
+    let e = format!("{:#}", Design::parse(&scaled).expect_err("no k_i"));
+    assert!(e.contains("'k_i', which has no value"), "{e}");
+}

@@ -217,7 +217,8 @@ impl Design {
                     // for one device; about 18 um of gate in a stack, whose Activ must end
                     // within LU.b of its tap).
                     if let (Some(f), true) = (factor, k == "w" && mos) {
-                        if let Some(l) = d.get("l").and_then(|x| x.as_float()).filter(|_| val > f * vars[name] + 1e-9) {
+                        let least = kit::rules::MOS_W_MIN as f64 / 1000.0;
+                        if let Some(l) = d.get("l").and_then(|x| x.as_float()).filter(|_| f * vars[name] < least - 1e-9) {
                             let n = d.get("segments").and_then(|x| x.as_integer()).unwrap_or(1).max(1) as f64;
                             let most = if n > 1.0 { 18.0 / n } else { kit::rules::MOS_L_MAX as f64 / 1000.0 };
                             let longer = scaled_size(l * val / (f * vars[name]), false).min(most.max(l));
