@@ -1,6 +1,7 @@
 //! MSH1's bootstrapped input capacitance against an AC run of the input level shift.
 
-use std::collections::BTreeMap;
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use ilogsizer::design::Design;
@@ -11,17 +12,7 @@ fn pdk() -> PathBuf { PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT m
 
 fn sized_point() -> ilogsizer::sizer::first_order::Checked {
     let text = std::fs::read_to_string("designs/lowpass1.toml").unwrap();
-    let vars = BTreeMap::from([
-        ("w_in".into(), 8.5),
-        ("l_in".into(), 1.0),
-        ("n_in".into(), 3.0),
-        ("w_sh".into(), 2.0),
-        ("w_sh2".into(), 0.5),
-        ("w_b2".into(), 3.0),
-        ("c_side".into(), 55.615),
-        ("n_c".into(), 1.0),
-        ("k_i".into(), 1.0),
-    ]);
+    let vars = common::lowpass1_point(1.0, 55.615);
     let spec = Spec::from_design(&Design::parse_with(&text, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &text, &spec, &pdk().join("ihp-sg13g2/libs.tech/ngspice/models")).unwrap();
     check(&text, &spec, &kit, &vars).unwrap()

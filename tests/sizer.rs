@@ -4,6 +4,8 @@
 //! bench's tracking step reads its figures and refuses a missing or stale prediction.
 //! Needs the committed tables and PDK_ROOT (cap_cmim's model).
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -17,19 +19,7 @@ fn models() -> PathBuf {
 
 fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
 
-fn point() -> BTreeMap<String, f64> {
-    BTreeMap::from([
-        ("w_in".into(), 8.5),
-        ("l_in".into(), 1.0),
-        ("n_in".into(), 3.0),
-        ("w_sh".into(), 2.0),
-        ("w_sh2".into(), 0.5),
-        ("w_b2".into(), 3.0),
-        ("c_side".into(), 55.615),
-        ("n_c".into(), 1.0),
-        ("k_i".into(), 1.0),
-    ])
-}
+fn point() -> BTreeMap<String, f64> { common::lowpass1_point(1.0, 55.615) }
 
 fn spec_of(t: &str) -> anyhow::Result<Spec> { Spec::from_design(&Design::parse_with(t, &point())?) }
 

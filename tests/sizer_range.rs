@@ -2,6 +2,8 @@
 //! C1 as MIM units, a free unit current, and lowpass2's budget against the hand calculation
 //! in docs/sizer.md. Needs the committed tables and PDK_ROOT.
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -100,38 +102,28 @@ fn spec_of(t: &str) -> anyhow::Result<Spec> {
 #[test]
 fn a_specification_just_past_each_end_of_the_range_fails() {
     let t = text();
-    for (fc, ok) in [("24.9e3", false), ("25e3", true), ("400e3", true), ("400.1e3", false)] {
-        let r = spec_of(&with(&t, "fc_hz = 100e3", &format!("fc_hz = {fc}")));
+    let cases = [
+        ("fc_hz = 100e3", "fc_hz = 24.9e3", false, "is outside the sizer's range of 25 to 400 kHz"),
+        ("fc_hz = 100e3", "fc_hz = 25e3", true, ""),
+        ("fc_hz = 100e3", "fc_hz = 400e3", true, ""),
+        ("fc_hz = 100e3", "fc_hz = 400.1e3", false, "is outside the sizer's range of 25 to 400 kHz"),
+        ("i_unit = 100e-9", "i_unit = 24.9e-9", false, "is outside the sizer's range of 25 to 200 nA"),
+        ("i_unit = 100e-9", "i_unit = 25e-9", true, ""),
+        ("i_unit = 100e-9", "i_unit = 200e-9", true, ""),
+        ("i_unit = 100e-9", "i_unit = 200.1e-9", false, "is outside the sizer's range of 25 to 200 nA"),
+    ];
+    for (old, new, ok, message) in cases {
+        let r = spec_of(&with(&t, old, new));
         if ok {
-            assert!(r.is_ok(), "fc {fc}: {:?}", r.err());
+            assert!(r.is_ok(), "{new}: {:?}", r.err());
         } else {
-            assert!(err(r).contains("is outside the sizer's range of 25 to 400 kHz"), "fc {fc}");
-        }
-    }
-    for (i, ok) in [("24.9e-9", false), ("25e-9", true), ("200e-9", true), ("200.1e-9", false)] {
-        let r = spec_of(&with(&t, "i_unit = 100e-9", &format!("i_unit = {i}")));
-        if ok {
-            assert!(r.is_ok(), "i_unit {i}: {:?}", r.err());
-        } else {
-            assert!(err(r).contains("is outside the sizer's range of 25 to 200 nA"), "i_unit {i}");
+            assert!(err(r).contains(message), "{new}");
         }
     }
     assert!(spec_of(&with(&t, "i_unit = 100e-9", "i_unit = \"free\"")).unwrap().is_free());
 }
 
-fn point(n_c: f64, side: f64) -> BTreeMap<String, f64> {
-    BTreeMap::from([
-        ("w_in".into(), 8.5),
-        ("l_in".into(), 1.0),
-        ("n_in".into(), 3.0),
-        ("w_sh".into(), 2.0),
-        ("w_sh2".into(), 0.5),
-        ("w_b2".into(), 3.0),
-        ("c_side".into(), side),
-        ("n_c".into(), n_c),
-        ("k_i".into(), 1.0),
-    ])
-}
+fn point(n_c: f64, side: f64) -> BTreeMap<String, f64> { common::lowpass1_point(n_c, side) }
 
 #[test]
 fn one_mim_unit_holds_up_to_mim_g_and_an_array_beyond() {
