@@ -6,6 +6,9 @@ pub const VIA: i64 = 190;
 /// Pad around a via on Metal2 and Metal3: 50 nm each side, which meets the endcap
 /// enclosure Mn.c1 / Vn.c1 (50 nm) in both directions.
 pub const VIA_PAD: i64 = VIA + 2 * 50;
+/// Length of the Metal2 and Metal3 pads of a via stack that lifts a landing to Metal4:
+/// Mn.d (0.144 um^2) at VIA_PAD wide needs 497 nm.
+pub const STACK_PAD_LEN: i64 = 500;
 /// Metal2 column width: above Mn.a (200 nm) and as wide as a via pad.
 pub const COLUMN_W: i64 = 300;
 /// Least distance between two Metal2 column centres: COLUMN_W plus Mn.b (210 nm), rounded up.

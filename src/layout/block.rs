@@ -1,7 +1,8 @@
-//! A block drawn from its design file: devices in a row under a routing channel, the
-//! capacitors in a row over it. Each terminal goes in a Metal2 column from its Via1
-//! landing to its net's Metal3 track, one track per net; ports are labelled on their
-//! tracks.
+//! A block drawn from its design file: devices in four rows around one routing channel,
+//! the capacitors over the devices. A terminal of the two rows beside the channel goes in
+//! a Metal2 column from its Via1 landing to its net's Metal3 track; one of the outer rows or
+//! a capacitor goes in a Metal4 line over the inner rows. One track per net; ports are
+//! labelled on their tracks.
 
 use std::collections::BTreeMap;
 
@@ -57,15 +58,86 @@ struct Column {
     owner: usize,
 }
 
-/// Draws the block.
+/// Rows of devices from the bottom. Rows 1 and 2 face the channel and reach it by Metal2
+/// columns; rows 0 and 3 lie beyond them and reach it by Metal4 lines drawn over rows 1
+/// and 2, which hold no Metal4.
+const ROWS: usize = 4;
+
+/// A Metal4 line from a landing beyond the channel's rows to its net's track.
+#[derive(Clone)]
+struct Line {
+    net: String,
+    x: i64,
+    y: i64,
+    /// A device's landing is lifted to Metal4 by a via stack; a capacitor's stack stops at
+    /// Metal4 already.
+    stack: bool,
+}
+
+/// Layers of a capacitor's via stacks under Metal4: dropped when it is placed over the
+/// devices, whose own shapes lie there.
+const UNDER_METAL4: [Layer; 6] = [layers::VIA3, layers::METAL3, layers::VIA2, layers::METAL2, layers::VIA1, layers::METAL1];
+
+/// Track order constraints of two facing sets of risers (columns or lines): where one from
+/// below (net A) and one from above (net B) stand closer than the pitch, A's track must lie
+/// under B's. False where two such risers of one net stand apart yet closer than the pitch.
+fn facing(below: &[(String, i64)], above: &[(String, i64)], index: &dyn Fn(&str) -> usize, before: &mut [Vec<usize>]) -> bool {
+    for (an, ax) in below {
+        for (bn, bx) in above {
+            let dx = (ax - bx).abs();
+            if dx >= COLUMN_PITCH || (an == bn && dx == 0) {
+                continue;
+            }
+            if an == bn {
+                return false;
+            }
+            before[index(bn)].push(index(an));
+        }
+    }
+    true
+}
+
+/// Cut points 0 = c0 <= c1 <= c2 <= c3 <= c4 = n of a sequence of cells into ROWS rows,
+/// each cut where `cuttable` allows, that give the least box: the widest row times the sum
+/// of the rows' heights and `fixed`. Of equal boxes, the first found.
+fn best_cuts(widths: &[i64], heights: &[i64], cuttable: &[bool], fixed: i64) -> Vec<usize> {
+    let n = widths.len();
+    let row = |a: usize, b: usize| -> (i64, i64) { (widths[a..b].iter().sum(), heights[a..b].iter().copied().max().unwrap_or(0)) };
+    let mut best: Option<(i128, Vec<usize>)> = None;
+    let ok: Vec<usize> = (0..=n).filter(|&k| cuttable[k]).collect();
+    for &c1 in &ok {
+        for &c2 in ok.iter().filter(|&&c| c >= c1) {
+            for &c3 in ok.iter().filter(|&&c| c >= c2 && c <= n) {
+                let cuts = vec![0, c1, c2, c3, n];
+                let parts: Vec<(i64, i64)> = cuts.windows(2).map(|p| row(p[0], p[1])).collect();
+                let w = parts.iter().map(|p| p.0).max().unwrap_or(0);
+                let h: i64 = parts.iter().map(|p| p.1).sum::<i64>() + fixed;
+                let area = w as i128 * h as i128;
+                if best.as_ref().map_or(true, |(a, _)| area < *a) {
+                    best = Some((area, cuts));
+                }
+            }
+        }
+    }
+    best.map(|b| b.1).unwrap_or_else(|| vec![0, n, n, n, n])
+}
+
+/// Two risers of one side closer than the pitch, named; None when all keep it.
+fn crowded_xs(xs: &[(String, i64)]) -> Option<String> {
+    let cols: Vec<Column> = xs.iter().map(|(n, x)| Column { net: n.clone(), x: *x, y: 0, owner: 0 }).collect();
+    crowded(&cols)
+}
+
+/// Draws the block: the devices in four rows around one routing channel, the capacitors
+/// over them.
 pub fn build(design: &Design) -> Result<Block> {
     // Terminal name -> net, per device, with the well ring on the supply.
     let mut placed: Vec<Cell> = Vec::new();
     let mut nets_of: Vec<BTreeMap<String, String>> = Vec::new();
-    let mut lower: Vec<usize> = Vec::new();
-    let mut upper: Vec<usize> = Vec::new();
+    let mut mos: Vec<usize> = Vec::new();
+    let mut caps: Vec<usize> = Vec::new();
     for dev in &design.devices {
-        let cell = draw_device(dev)?;
+        let mut cell = draw_device(dev)?;
         let mut map: BTreeMap<String, String> = design.pins(dev)?.names.into_iter().map(|(t, n)| (t.to_string(), n)).collect();
         map.insert("ring".into(), design.supply.clone());
         for t in &cell.terminals {
@@ -73,46 +145,69 @@ pub fn build(design: &Design) -> Result<Block> {
                 bail!("device {}: its cell has a terminal {} that the design does not wire", dev.name, t.name);
             }
         }
-        if dev.kind == Kind::CapCmim { upper.push(placed.len()) } else { lower.push(placed.len()) }
+        if cell.bbox().is_none() {
+            bail!("device {} drew nothing", dev.name);
+        }
+        if dev.kind == Kind::CapCmim {
+            cell.shapes.retain(|s| !UNDER_METAL4.contains(&s.layer));
+            caps.push(placed.len());
+        } else {
+            mos.push(placed.len());
+        }
         placed.push(cell);
         nets_of.push(map);
     }
-    // Rows: the capacitors and the later devices over the channel (mirrored, so that
-    // their landings look down at it), the first devices under it, split so that the
-    // two rows are about as wide. Within a row, the design's order from left to right.
-    let width = |i: usize| placed[i].bbox().map(|b| b.width() + rules::CELL_GAP).unwrap_or(0);
-    let total: i64 = (0..placed.len()).map(width).sum();
-    let mut lower_w = 0;
-    let mut moved = Vec::new();
-    for &i in &lower {
-        if lower_w >= total / 2 {
-            moved.push(i);
-        } else {
-            lower_w += width(i);
+
+    // Rows in the design's order, cut where the box (widest row by the rows' heights and
+    // the channel) comes out least. A cut never falls between two devices of one kind and
+    // size, so that matched devices stand side by side. Rows 2 and 3 are mirrored to face
+    // the channel.
+    let width = |c: &Cell| c.bbox().map(|b| b.width() + rules::CELL_GAP).unwrap_or(0);
+    let same_size = |x: &Device, y: &Device| x.kind == y.kind && x.w == y.w && x.l == y.l && x.segments() == y.segments();
+    // Runs of matched devices, tallest first (a stable sort keeps the design's order
+    // among equals), so that the tall cells share rows.
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    for &i in &mos {
+        match groups.last_mut() {
+            Some(g) if same_size(&design.devices[g[0]], &design.devices[i]) => g.push(i),
+            _ => groups.push(vec![i]),
         }
     }
-    lower.retain(|i| !moved.contains(i));
-    upper.splice(0..0, moved);
-    for &i in &upper {
+    let tallest = |g: &Vec<usize>| g.iter().map(|&i| placed[i].bbox().unwrap().height()).max().unwrap_or(0);
+    groups.sort_by_key(|g| std::cmp::Reverse(tallest(g)));
+    let mos: Vec<usize> = groups.concat();
+    let widths: Vec<i64> = mos.iter().map(|&i| width(&placed[i])).collect();
+    let heights: Vec<i64> = mos.iter().map(|&i| placed[i].bbox().unwrap().height()).collect();
+    let same = |a: usize, b: usize| same_size(&design.devices[mos[a]], &design.devices[mos[b]]);
+    let cuttable: Vec<bool> = (0..=mos.len()).map(|k| k == 0 || k == mos.len() || !same(k - 1, k)).collect();
+    let fixed = (design.nets()?.len() as i64 - 1) * TRACK_PITCH + TRACK_W + 2 * CHANNEL_GAP + 2 * rules::CELL_GAP;
+    let cuts = best_cuts(&widths, &heights, &cuttable, fixed);
+    let mut rows: Vec<Vec<usize>> = vec![Vec::new(); ROWS];
+    let fill = [1usize, 0, 2, 3];
+    for (r, pair) in cuts.windows(2).enumerate() {
+        rows[fill[r]] = mos[pair[0]..pair[1]].to_vec();
+    }
+    for &i in rows[2].iter().chain(&rows[3]) {
         placed[i] = placed[i].mirrored_y();
     }
-    for i in 0..placed.len() {
-        if placed[i].bbox().is_none() {
-            bail!("device {} drew nothing", design.devices[i].name);
+    // A row's cells side by side from x = 0, bottoms at `y`; returns the row's height.
+    let lay_row = |placed: &mut Vec<Cell>, row: &[usize], y: i64| -> i64 {
+        let mut x = 0;
+        let mut h = 0;
+        for &i in row {
+            let bb = placed[i].bbox().unwrap();
+            placed[i] = placed[i].shifted(x - bb.x0, y - bb.y0);
+            x += bb.width() + rules::CELL_GAP;
+            h = h.max(bb.height());
         }
-    }
-    // Lower row, bottoms at y = 0.
-    let mut x = 0;
-    let mut row_top = 0;
-    for &i in &lower {
-        let bb = placed[i].bbox().unwrap();
-        placed[i] = placed[i].shifted(x - bb.x0, -bb.y0);
-        x += bb.width() + rules::CELL_GAP;
-        row_top = row_top.max(bb.height());
-    }
+        h
+    };
+    let h0 = lay_row(&mut placed, &rows[0], 0);
+    let y1 = if rows[0].is_empty() { 0 } else { h0 + rules::CELL_GAP };
+    let h1 = lay_row(&mut placed, &rows[1], y1);
     let nets = design.nets()?;
     let n_tracks = nets.len() as i64;
-    let ch0 = row_top + CHANNEL_GAP;
+    let ch0 = y1 + h1 + CHANNEL_GAP;
     let track_y = |k: usize| ch0 + TRACK_W / 2 + k as i64 * TRACK_PITCH;
     let ch1 = ch0 + (n_tracks - 1) * TRACK_PITCH + TRACK_W;
     let columns_of = |cells: &[usize], placed: &[Cell]| -> Vec<Column> {
@@ -124,62 +219,98 @@ pub fn build(design: &Design) -> Result<Block> {
         }
         out
     };
-    let lower_cols = columns_of(&lower, &placed);
-    // Within one row every column reaches into the channel, so any two must keep the pitch.
-    if let Some(e) = crowded(&lower_cols) {
-        bail!("{e}");
+    let lines_of = |cells: &[usize], placed: &[Cell], stack: bool| -> Vec<Line> {
+        columns_of(cells, placed).into_iter().map(|c| Line { net: c.net, x: c.x, y: c.y, stack }).collect()
+    };
+    let lower_cols = columns_of(&rows[1], &placed);
+    let below_lines = lines_of(&rows[0], &placed, true);
+    // Within one row every riser reaches into the channel, so any two must keep the pitch.
+    for set in [&lower_cols, &columns_of(&rows[0], &placed)] {
+        if let Some(e) = crowded(set) {
+            bail!("{e}");
+        }
     }
-    // Upper row, bottoms above the channel, moved right in steps of UPPER_STEP until the
-    // tracks can be ordered: where a lower column (net A) and an upper column (net B)
-    // stand closer than the pitch, A's track must lie under B's, so the two columns
-    // never share a height. The first offset whose constraints have an order wins.
-    let upper_base: Vec<Cell> = {
-        let mut x = 0;
-        upper.iter().map(|&i| {
-            let bb = placed[i].bbox().unwrap();
-            let c = placed[i].shifted(x - bb.x0, ch1 + CHANNEL_GAP - bb.y0);
-            x += bb.width() + rules::CELL_GAP;
-            c
-        }).collect()
+    // The upper rows, moved right together in steps of UPPER_STEP until the tracks can be
+    // ordered; then the capacitors, moved right in the same steps over the whole block.
+    let y2 = ch1 + CHANNEL_GAP;
+    let base: Vec<(usize, Cell)> = {
+        let mut p = placed.clone();
+        let h2 = lay_row(&mut p, &rows[2], y2);
+        lay_row(&mut p, &rows[3], y2 + h2 + rules::CELL_GAP);
+        rows[2].iter().chain(&rows[3]).map(|&i| (i, p[i].clone())).collect()
     };
     let index = |n: &str| nets.iter().position(|m| m == n).unwrap();
-    let mut found: Option<(Vec<usize>, Vec<Column>)> = None;
-    for k in 0..UPPER_TRIES {
-        for (j, &i) in upper.iter().enumerate() {
-            placed[i] = upper_base[j].shifted(k * UPPER_STEP, 0);
-        }
-        let upper_cols = columns_of(&upper, &placed);
+    let xs = |v: &[Column]| -> Vec<(String, i64)> { v.iter().map(|c| (c.net.clone(), c.x)).collect() };
+    let lxs = |v: &[Line]| -> Vec<(String, i64)> { v.iter().map(|c| (c.net.clone(), c.x)).collect() };
+    let order_of = |upper: &[Column], above: &[Line], below: &[Line]| -> Option<Vec<usize>> {
         let mut before: Vec<Vec<usize>> = vec![Vec::new(); nets.len()];
-        let mut ok = true;
-        for a in &lower_cols {
-            for b in &upper_cols {
-                let dx = (a.x - b.x).abs();
-                if dx >= COLUMN_PITCH || (a.net == b.net && dx == 0) {
-                    continue;
-                }
-                if a.net == b.net {
-                    ok = false;
-                    break;
-                }
-                before[index(&b.net)].push(index(&a.net));
-            }
+        if !facing(&xs(&lower_cols), &xs(upper), &index, &mut before) || !facing(&lxs(below), &lxs(above), &index, &mut before) {
+            return None;
         }
-        if !ok {
+        track_order(&before)
+    };
+    let mut found: Option<(Vec<Column>, Vec<Line>)> = None;
+    for k in 0..UPPER_TRIES {
+        for (i, c) in &base {
+            placed[*i] = c.shifted(k * UPPER_STEP, 0);
+        }
+        let upper = columns_of(&rows[2], &placed);
+        let above = lines_of(&rows[3], &placed, true);
+        if crowded(&upper).is_some() || crowded_xs(&lxs(&above)).is_some() {
             continue;
         }
-        if let Some(order) = track_order(&before) {
-            let mut cols = lower_cols.clone();
-            cols.extend(upper_cols);
-            found = Some((order, cols));
+        if order_of(&upper, &above, &below_lines).is_some() {
+            found = Some((upper, above));
             break;
         }
     }
-    let Some((order, columns)) = found else {
-        if let Some(e) = crowded(&columns_of(&upper, &placed)) {
-            bail!("{e}");
-        }
-        bail!("no offset of the upper row within {} steps lets the tracks be ordered", UPPER_TRIES);
+    let Some((upper_cols, above_rows)) = found else {
+        bail!("no offset of the upper rows within {} steps lets the tracks be ordered", UPPER_TRIES);
     };
+    // The capacitors over the devices, from the lower-left corner: a capacitor's terminal
+    // over the channel's top joins the lines from above, one under it those from below.
+    let mut block_box = mos.iter().map(|&i| placed[i].bbox().unwrap()).reduce(|a, b| a.union(&b)).unwrap();
+    let mut above = above_rows.clone();
+    let mut below = below_lines.clone();
+    let mut x_cap = block_box.x0;
+    for &i in &caps {
+        let bb = placed[i].bbox().unwrap();
+        // Bottom-aligned, else top-aligned, else with its terminals just over the channel.
+        let clear = |dy: i64| placed[i].terminals.iter().all(|t| t.landing.1 + dy < ch0 - VIA_PAD || t.landing.1 + dy > ch1 + VIA_PAD);
+        let lowest = placed[i].terminals.iter().map(|t| t.landing.1).min().unwrap_or(bb.y0);
+        let dy = [block_box.y0 - bb.y0, block_box.y1 - bb.y1].into_iter().find(|&dy| clear(dy)).unwrap_or(ch1 + CHANNEL_GAP - lowest);
+        let base_cap = placed[i].shifted(x_cap - bb.x0, dy);
+        let mut ok = false;
+        for k in 0..UPPER_TRIES {
+            let c = base_cap.shifted(k * UPPER_STEP, 0);
+            let mut a = above.clone();
+            let mut b = below.clone();
+            for t in &c.terminals {
+                let l = Line { net: nets_of[i][&t.name].clone(), x: t.landing.0, y: t.landing.1, stack: false };
+                if l.y > ch1 { a.push(l) } else if l.y < ch0 { b.push(l) } else { bail!("capacitor {}: its terminal lands in the channel", design.devices[i].name) }
+            }
+            if crowded_xs(&lxs(&a)).is_some() || crowded_xs(&lxs(&b)).is_some() || order_of(&upper_cols, &a, &b).is_none() {
+                continue;
+            }
+            placed[i] = c;
+            above = a;
+            below = b;
+            ok = true;
+            break;
+        }
+        if !ok {
+            bail!("capacitor {}: no offset within {} steps keeps its Metal4 lines clear", design.devices[i].name, UPPER_TRIES);
+        }
+        let cb = placed[i].bbox().unwrap();
+        x_cap = cb.x1 + rules::MIM_B;
+        block_box = block_box.union(&cb);
+    }
+    let order = order_of(&upper_cols, &above, &below).expect("the order was found above");
+    let mut columns = lower_cols.clone();
+    columns.extend(upper_cols);
+    let mut lines = below;
+    lines.extend(above);
+
     // order[k] is the net on track k.
     let mut track_of = vec![0usize; nets.len()];
     for (k, &n) in order.iter().enumerate() {
@@ -210,11 +341,29 @@ pub fn build(design: &Design) -> Result<Block> {
         top.add(layers::VIA2, Rect::centred(c.x, ty, VIA, VIA));
         top.add(layers::METAL3, Rect::centred(c.x, ty, VIA_PAD, VIA_PAD));
     }
-    // Tracks: each from its leftmost to its rightmost column.
+    // Metal4 lines: a device's landing lifted by Via1 to Via3, the line, Via3 onto the track.
+    for l in &lines {
+        let ty = ty_of(&l.net);
+        if l.stack {
+            // The pads reach toward the channel, long enough for Mn.d.
+            let half = VIA_PAD / 2;
+            let pad = if ty > l.y { Rect::new(l.x - half, l.y - half, l.x + half, l.y - half + STACK_PAD_LEN) } else { Rect::new(l.x - half, l.y + half - STACK_PAD_LEN, l.x + half, l.y + half) };
+            top.add(layers::VIA1, Rect::centred(l.x, l.y, VIA, VIA));
+            for (via, metal) in [(layers::VIA2, layers::METAL2), (layers::VIA3, layers::METAL3)] {
+                top.add(metal, pad);
+                top.add(via, Rect::centred(l.x, l.y, VIA, VIA));
+            }
+        }
+        let ext = VIA_PAD / 2;
+        top.add(layers::METAL4, Rect::new(l.x - COLUMN_W / 2, l.y.min(ty) - ext, l.x + COLUMN_W / 2, l.y.max(ty) + ext));
+        top.add(layers::VIA3, Rect::centred(l.x, ty, VIA, VIA));
+        top.add(layers::METAL3, Rect::centred(l.x, ty, VIA_PAD, VIA_PAD));
+    }
+    // Tracks: each from its leftmost to its rightmost riser.
     let mut pins = Vec::new();
     for (n, net) in nets.iter().enumerate() {
         let k = track_of[n];
-        let xs: Vec<i64> = columns.iter().filter(|c| &c.net == net).map(|c| c.x).collect();
+        let xs: Vec<i64> = columns.iter().filter(|c| &c.net == net).map(|c| c.x).chain(lines.iter().filter(|l| &l.net == net).map(|l| l.x)).collect();
         if xs.is_empty() {
             bail!("net {net} reaches no terminal that the cells draw");
         }

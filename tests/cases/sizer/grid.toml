@@ -13,14 +13,14 @@ reason = "at a quarter of the drawn current the shunts, cascodes and MSH2 held a
 [[point]]
 fc_hz = 25e3
 i_unit = 100e-9
-expect = "area at all"
-reason = "C1 of 19 pF is three MIM units on a near-square array; the row tiler's box grows to 48,234 um^2"
+expect = "sized"
+reason = "three 1 um segments, C1 as three MIM units of 65.15 um over the devices, 18,211 um^2"
 
 [[point]]
 fc_hz = 25e3
 i_unit = 200e-9
 expect = "area at all"
-reason = "C1 of 39 pF alone takes 26,000 um^2 of MIM"
+reason = "C1 of 39 pF alone takes 26,000 um^2 of MIM; its near-square array over the devices makes a 32,066 um^2 box"
 
 [[point]]
 fc_hz = 100e3
@@ -32,13 +32,13 @@ reason = "as at 25 kHz: the FVF shunts at the least width set X1 and XO low, and
 fc_hz = 100e3
 i_unit = 100e-9
 expect = "sized"
-reason = "two 1 um segments, 22,809 um^2"
+reason = "two 1 um segments, 8,281 um^2"
 
 [[point]]
 fc_hz = 100e3
 i_unit = 200e-9
-expect = "vds margin (MCO) at ss -40 degC"
-reason = "the points that hold every voltage bound need C1 as two MIM units, and the near-square array puts the row tiler's box over 30,000 um^2; the nearest miss named is another candidate's"
+expect = "sized"
+reason = "single 1 um devices, C1 as two MIM units of 55.86 um over the devices, 12,528 um^2"
 
 [[point]]
 fc_hz = 400e3
