@@ -192,6 +192,13 @@ pub const ISO_RING_W: i64 = 2000;
 /// nmosi.c it gives 1.39 um > nmosi.b around the Activ.
 pub const ISO_NBL_PAST_HOLE: i64 = 1000;
 
+/// Two isolated wells side by side share one ring wall: the second cell's prBoundary starts
+/// this far inside the first's, so that the walls coincide and the two nBuLays, each
+/// ISO_NBL_PAST_HOLE under the wall, meet at its middle. Every ring is on the supply, so
+/// the rules between NWells or nBuLays on different nets (NW.b1, NBL.c) do not apply, and
+/// the joined wall keeps NW.a and the joined nBuLay NBL.a.
+pub const ISO_WALL_OVERLAP: i64 = ISO_RING_W + 2 * CELL_MARGIN;
+
 /// Space between neighbouring gates of a stack over their shared Activ: Gat.b. Gat.b1
 /// (0.25 um) is for unrelated 3.3 V gates, and the gates of a stack are one net.
 pub const STACK_GATE_SPACE: i64 = GAT_B;

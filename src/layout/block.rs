@@ -99,10 +99,14 @@ fn facing(below: &[(String, i64)], above: &[(String, i64)], index: &dyn Fn(&str)
 
 /// Cut points 0 = c0 <= c1 <= c2 <= c3 <= c4 = n of a sequence of cells into ROWS rows,
 /// each cut where `cuttable` allows, that give the least box: the widest row times the sum
-/// of the rows' heights and `fixed`. Of equal boxes, the first found.
-fn best_cuts(widths: &[i64], heights: &[i64], cuttable: &[bool], fixed: i64) -> Vec<usize> {
+/// of the rows' heights and `fixed`. A cell's `shared` width is taken off its row unless it
+/// starts the row. Of equal boxes, the first found.
+fn best_cuts(widths: &[i64], shared: &[i64], heights: &[i64], cuttable: &[bool], fixed: i64) -> Vec<usize> {
     let n = widths.len();
-    let row = |a: usize, b: usize| -> (i64, i64) { (widths[a..b].iter().sum(), heights[a..b].iter().copied().max().unwrap_or(0)) };
+    let row = |a: usize, b: usize| -> (i64, i64) {
+        let w = widths[a..b].iter().sum::<i64>() - shared.get(a + 1..b).map_or(0, |s| s.iter().sum());
+        (w, heights[a..b].iter().copied().max().unwrap_or(0))
+    };
     let mut best: Option<(i128, Vec<usize>)> = None;
     let ok: Vec<usize> = (0..=n).filter(|&k| cuttable[k]).collect();
     for &c1 in &ok {
@@ -158,6 +162,7 @@ pub fn build(design: &Design) -> Result<Block> {
         nets_of.push(map);
     }
 
+    let iso = |i: usize| design.devices[i].kind == Kind::NmosIso;
     // Rows in the design's order, cut where the box (widest row by the rows' heights and
     // the channel) comes out least. A cut never falls between two devices of one kind and
     // size, so that matched devices stand side by side. Rows 2 and 3 are mirrored to face
@@ -181,7 +186,9 @@ pub fn build(design: &Design) -> Result<Block> {
     let same = |a: usize, b: usize| same_size(&design.devices[mos[a]], &design.devices[mos[b]]);
     let cuttable: Vec<bool> = (0..=mos.len()).map(|k| k == 0 || k == mos.len() || !same(k - 1, k)).collect();
     let fixed = (design.nets()?.len() as i64 - 1) * TRACK_PITCH + TRACK_W + 2 * CHANNEL_GAP + 2 * rules::CELL_GAP;
-    let cuts = best_cuts(&widths, &heights, &cuttable, fixed);
+    // A cell's width less what it shares with an isolated well before it in the row.
+    let shared: Vec<i64> = (0..mos.len()).map(|k| if k > 0 && iso(mos[k - 1]) && iso(mos[k]) { rules::CELL_GAP + rules::ISO_WALL_OVERLAP } else { 0 }).collect();
+    let cuts = best_cuts(&widths, &shared, &heights, &cuttable, fixed);
     let mut rows: Vec<Vec<usize>> = vec![Vec::new(); ROWS];
     let fill = [1usize, 0, 2, 3];
     for (r, pair) in cuts.windows(2).enumerate() {
@@ -190,15 +197,21 @@ pub fn build(design: &Design) -> Result<Block> {
     for &i in rows[2].iter().chain(&rows[3]) {
         placed[i] = placed[i].mirrored_y();
     }
-    // A row's cells side by side from x = 0, bottoms at `y`; returns the row's height.
+    // A row's cells side by side from x = 0, bottoms at `y`; returns the row's height. Two
+    // isolated wells next to each other share one ring wall.
     let lay_row = |placed: &mut Vec<Cell>, row: &[usize], y: i64| -> i64 {
         let mut x = 0;
         let mut h = 0;
+        let mut last: Option<usize> = None;
         for &i in row {
             let bb = placed[i].bbox().unwrap();
+            if last.is_some_and(|j| iso(j) && iso(i)) {
+                x -= rules::CELL_GAP + rules::ISO_WALL_OVERLAP;
+            }
             placed[i] = placed[i].shifted(x - bb.x0, y - bb.y0);
             x += bb.width() + rules::CELL_GAP;
             h = h.max(bb.height());
+            last = Some(i);
         }
         h
     };
@@ -435,8 +448,69 @@ fn track_order(before: &[Vec<usize>]) -> Option<Vec<usize>> {
 
 #[cfg(test)]
 mod tests {
-    use super::{crowded, track_order, Column};
-    use crate::kit::route::COLUMN_PITCH;
+    use super::{best_cuts, crowded, facing, track_order, Column};
+    use crate::kit::layers;
+    use crate::kit::route::{COLUMN_PITCH, STACK_PAD_LEN, VIA_PAD};
+    use crate::kit::rules::{GRID, ISO_NBL_PAST_HOLE, ISO_RING_W, ISO_WALL_OVERLAP, MN_D_NM2};
+    use crate::layout::devices;
+
+    #[test]
+    fn the_least_box_is_cut_in_either_order() {
+        // Two tall cells and six short ones: the tall pair shares a row.
+        let w = [10, 10, 10, 10, 10, 10, 10, 10];
+        let h = [30, 30, 5, 5, 5, 5, 5, 5];
+        let cut = best_cuts(&w, &[0; 8], &h, &[true; 9], 0);
+        assert_eq!(cut, vec![0, 2, 4, 6, 8]);
+        let (rw, rh): (Vec<i64>, Vec<i64>) = (w.iter().rev().copied().collect(), h.iter().rev().copied().collect());
+        assert_eq!(best_cuts(&rw, &[0; 8], &rh, &[true; 9], 0), vec![0, 2, 4, 6, 8]);
+        // A cut that may not fall between the tall cells moves the pair into one row.
+        let mut ok = [true; 9];
+        ok[2] = false;
+        let cut = best_cuts(&w, &[0; 8], &h, &ok, 0);
+        assert!(!cut.contains(&2), "{cut:?}");
+        // Width shared with the cell before it comes off its row.
+        let shared = [0, 5, 0, 0, 0, 0, 0, 0];
+        assert_eq!(best_cuts(&w, &shared, &h, &[true; 9], 0), vec![0, 2, 4, 6, 8]);
+    }
+
+    #[test]
+    fn facing_risers_one_nm_inside_the_pitch_order_their_tracks() {
+        let index = |n: &str| ["A", "B"].iter().position(|m| *m == n).unwrap();
+        let r = |n: &str, x: i64| (n.to_string(), x);
+        let mut before = vec![Vec::new(); 2];
+        assert!(facing(&[r("A", 0)], &[r("B", COLUMN_PITCH)], &index, &mut before));
+        assert!(before.iter().all(|b| b.is_empty()));
+        assert!(facing(&[r("A", 0)], &[r("B", COLUMN_PITCH - 1)], &index, &mut before));
+        assert_eq!(before[1], vec![0]);
+        // One net: the same x joins, a near miss cannot be drawn.
+        assert!(facing(&[r("A", 0)], &[r("A", 0)], &index, &mut vec![Vec::new(); 2]));
+        assert!(!facing(&[r("A", 0)], &[r("A", 1)], &index, &mut vec![Vec::new(); 2]));
+    }
+
+    #[test]
+    fn a_stack_pad_holds_mn_d_and_five_nm_less_does_not() {
+        assert!(VIA_PAD * STACK_PAD_LEN >= MN_D_NM2);
+        assert!(VIA_PAD * (STACK_PAD_LEN - GRID) < MN_D_NM2);
+    }
+
+    #[test]
+    fn two_isolated_wells_share_one_wall_and_one_grid_step_less_leaves_a_gap() {
+        let a = devices::nmos_iso("a", 2000, 3000, 1).unwrap();
+        let b = devices::nmos_iso("b", 2000, 3000, 1).unwrap();
+        let (ba, bb) = (a.bbox().unwrap(), b.bbox().unwrap());
+        assert_eq!(2 * ISO_NBL_PAST_HOLE, ISO_RING_W);
+        let nbl = |c: &crate::layout::geom::Cell| *c.on(layers::NBULAY).next().unwrap();
+        let wall = |c: &crate::layout::geom::Cell| c.on(layers::NWELL).map(|r| (r.x0, r.x1)).fold((i64::MAX, i64::MIN), |m, r| (m.0.min(r.0), m.1.max(r.1)));
+        for (overlap, touch) in [(ISO_WALL_OVERLAP, true), (ISO_WALL_OVERLAP - GRID, false)] {
+            let b2 = b.shifted(ba.x1 - overlap - bb.x0, 0);
+            let (wa, wb) = (wall(&a), wall(&b2));
+            assert_eq!(wb.0 == wa.1 - ISO_RING_W, touch, "walls at overlap {overlap}");
+            assert_eq!(nbl(&b2).x0 == nbl(&a).x1, touch, "nBuLays at overlap {overlap}");
+            if !touch {
+                assert_eq!(nbl(&b2).x0 - nbl(&a).x1, GRID);
+            }
+        }
+    }
 
     fn col(net: &str, x: i64) -> Column { Column { net: net.into(), x, y: 0, owner: 0 } }
 

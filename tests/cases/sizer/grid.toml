@@ -14,7 +14,7 @@ reason = "at a quarter of the drawn current the shunts, cascodes and MSH2 held a
 fc_hz = 25e3
 i_unit = 100e-9
 expect = "sized"
-reason = "three 1 um segments, C1 as three MIM units of 65.15 um over the devices, 18,211 um^2"
+reason = "three 1 um segments, C1 as three MIM units of 65.15 um over the devices, 17,967 um^2"
 
 [[point]]
 fc_hz = 25e3
@@ -32,7 +32,7 @@ reason = "as at 25 kHz: the FVF shunts at the least width set X1 and XO low, and
 fc_hz = 100e3
 i_unit = 100e-9
 expect = "sized"
-reason = "two 1 um segments, 8,281 um^2"
+reason = "three 1 um segments (w_sh2 1.5 um, w_b2 6 um), 6,931 um^2"
 
 [[point]]
 fc_hz = 100e3
