@@ -154,10 +154,11 @@ or a margin is missed, no row fails), *note*.
      - lowpass1 used 18,819 um^2 outside its MIM for one state
      - blocks
      - a floorplan per state before lowpass2 is drawn
-     - the budget report's area line: two sections, the reference and the arrays at the tiler's
-       packing, 57,493 um^2 (docs/sizer.md, lowpass1's point, 23,284 um^2 a section); the floorplan
-       issue
-     - open: the budget misses 30,000 um^2 by 27,493 um^2
+     - the floorplan of docs/lowpass1.md (four rows around one channel, the capacitor over the
+       devices, shared ring walls): lowpass1 drawn in 7,319 um^2; the budget report's area line,
+       two sections, the reference and the arrays at the tiler's packing, 25,563 um^2
+       (docs/sizer.md)
+     - met in the budget (4,437 um^2 to spare); lowpass2 is not drawn
    * - Case 1
      - the input device clips at ff 85 degC
      - THD -31.8 dB on a sine of half the bias, the gate at 3.1 mV (signoff run of 2026-12-22)

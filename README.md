@@ -132,7 +132,8 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
 
 ## Documents
 
-    docs/lowpass1.md          lowpass1: the stacked cell, its runs, crossings and attempts
+    docs/lowpass1.md          lowpass1: the stacked cell, its floorplan, runs, crossings and attempts
+    docs/floorplan_plot.py    draws docs/lowpass1/floorplan.png from build/gds/lowpass1.gds (KLayout)
     docs/gmid.md              the gm/ID tables, their second simulation and plots
     docs/sizer.md             the sizer's equations, search, lowpass2's budget, hand calculations, runs and attempts
     docs/lowpass1-sizing.md   the sizer's report (generated)

@@ -19,13 +19,13 @@ Specification: fc = 100.0 kHz at tt 27 degC, unit current 100 nA, IC <= 0.05, VD
 | w_sh | 2 um |
 | w_sh2 | 0.5 um |
 
-Area of the drawn block (the tiler's bounding box): 8349 um^2.
+Area of the drawn block (the tiler's bounding box): 7319 um^2.
 
 ## Margins
 
 | bound | corner | value | limit | margin | unit |
 |---|---|---|---|---|---|
-| area | all | 8348.8590 | 30000 | 21651.1410 | um2 |
+| area | all | 7319.2410 | 30000 | 22680.7590 | um2 |
 | ic MIN | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
 | ic M2 | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
 | ic M3 | tt 27 degC | 0.0396 | 0.05 | 0.0104 |  |
@@ -132,7 +132,7 @@ lowpass2 as this cell would set it: 2 sections, a PTAT reference (K = 8, R = 654
 | row | predicted | limit | margin |
 |---|---|---|---|
 | supply at 85 degC, rppd low (uA) | 2.494 | 2.5 | 0.006 |
-| area (um^2) | 27622 | 30000 | 2378 |
+| area (um^2) | 25563 | 30000 | 4437 |
 | DC gain sigma (dB) | 0.819 | 0.5 | -0.319 |
 
 | part | value |
@@ -140,7 +140,7 @@ lowpass2 as this cell would set it: 2 sections, a PTAT reference (K = 8, R = 654
 | supply: 2 sections: XMF3, XMF3D, XMC3, the followers' bias, XMSH2 | 1.307 uA |
 | supply: mirror outputs feeding the sections (3 each) | 0.791 uA |
 | supply: reference branches (3) | 0.396 uA |
-| area: 2 sections at the tiler's box, capacitors included | 16698 um^2 |
+| area: 2 sections at the tiler's box, capacitors included | 14638 um^2 |
 | area: rppd, 63 segments of 20 um | 1095 um^2 |
 | area: reference pair, 9 units of 12.5 um / 5 um, with dummies | 5694 um^2 |
 | area: pMOS mirror array, 9 units, with dummies | 2569 um^2 |
@@ -154,38 +154,38 @@ No unit current of the range meets supply, sigma and the pole rule together with
 
 | unit current (nA) | supply (uA) | sigma (dB) | pole at IIN / fc, least | area of the cell (um^2) | misses |
 |---|---|---|---|---|---|
-| 25 | 0.634 | 1.630 | 23.4 | 5438 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 30 | 0.757 | 1.487 | 24.2 | 5674 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 35 | 0.880 | 1.377 | 24.7 | 5909 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 40 | 1.005 | 1.289 | 25.2 | 5909 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 45 | 1.129 | 1.216 | 25.6 | 6709 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 50 | 1.252 | 1.155 | 25.9 | 6905 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 55 | 1.376 | 1.102 | 26.2 | 7113 | sigma, cell: vds margin (MSHO) at tt 27 degC |
-| 60 | 1.499 | 1.055 | 26.4 | 7086 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 65 | 1.623 | 1.015 | 26.7 | 7283 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 70 | 1.747 | 0.978 | 26.8 | 7371 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 75 | 1.871 | 0.945 | 27.0 | 7414 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 80 | 1.995 | 0.915 | 27.1 | 7588 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 85 | 2.120 | 0.888 | 27.3 | 7778 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 90 | 2.244 | 0.863 | 27.4 | 7968 | sigma, cell: vds margin (MF3) at ss -40 degC |
-| 95 | 2.369 | 0.840 | 27.5 | 8159 | sigma |
-| 100 | 2.494 | 0.819 | 27.6 | 8349 | sigma |
-| 105 | 2.620 | 0.799 | 27.7 | 8539 | supply, sigma |
-| 110 | 2.746 | 0.781 | 27.8 | 8729 | supply, sigma |
-| 115 | 2.872 | 0.764 | 27.9 | 9492 | supply, sigma |
-| 120 | 2.998 | 0.748 | 28.0 | 8997 | supply, sigma, cell: gate of MIN at the least IIN at ff 85 degC |
-| 125 | 3.123 | 0.734 | 28.0 | 9184 | supply, sigma, cell: gate of MIN at the least IIN at ff 85 degC |
-| 130 | 3.248 | 0.720 | 28.1 | 9372 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 135 | 3.373 | 0.706 | 28.2 | 9560 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 140 | 3.497 | 0.694 | 28.2 | 9748 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 145 | 3.622 | 0.682 | 28.3 | 9936 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 150 | 3.747 | 0.671 | 28.3 | 10124 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 155 | 3.872 | 0.660 | 28.3 | 10312 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 160 | 3.997 | 0.650 | 28.4 | 10500 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 165 | 4.121 | 0.640 | 28.4 | 10311 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 170 | 4.259 | 0.630 | 28.5 | 10516 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 175 | 4.404 | 0.621 | 28.5 | 10720 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
-| 180 | 4.551 | 0.612 | 28.5 | 10925 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 25 | 0.634 | 1.630 | 23.4 | 5208 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 30 | 0.757 | 1.487 | 24.2 | 5392 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 35 | 0.880 | 1.377 | 24.7 | 5576 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 40 | 1.005 | 1.289 | 25.2 | 5351 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 45 | 1.129 | 1.216 | 25.6 | 5197 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 50 | 1.252 | 1.155 | 25.9 | 6032 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 55 | 1.376 | 1.102 | 26.2 | 6257 | sigma, cell: vds margin (MSHO) at tt 27 degC |
+| 60 | 1.499 | 1.055 | 26.4 | 6392 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 65 | 1.623 | 1.015 | 26.7 | 7649 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 70 | 1.747 | 0.978 | 26.8 | 7885 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 75 | 1.871 | 0.945 | 27.0 | 8122 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 80 | 1.995 | 0.915 | 27.1 | 7425 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 85 | 2.120 | 0.888 | 27.3 | 8613 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 90 | 2.244 | 0.863 | 27.4 | 7177 | sigma, cell: vds margin (MF3) at ss -40 degC |
+| 95 | 2.369 | 0.840 | 27.5 | 7246 | sigma |
+| 100 | 2.494 | 0.819 | 27.6 | 7319 | sigma |
+| 105 | 2.620 | 0.799 | 27.7 | 7486 | supply, sigma |
+| 110 | 2.746 | 0.781 | 27.8 | 7653 | supply, sigma |
+| 115 | 2.872 | 0.764 | 27.9 | 7778 | supply, sigma |
+| 120 | 2.998 | 0.748 | 28.0 | 8304 | supply, sigma, cell: gate of MIN at the least IIN at ff 85 degC |
+| 125 | 3.123 | 0.734 | 28.0 | 8502 | supply, sigma, cell: gate of MIN at the least IIN at ff 85 degC |
+| 130 | 3.248 | 0.720 | 28.1 | 8699 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 135 | 3.373 | 0.706 | 28.2 | 8897 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 140 | 3.497 | 0.694 | 28.2 | 9094 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 145 | 3.622 | 0.682 | 28.3 | 9292 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 150 | 3.747 | 0.671 | 28.3 | 9371 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 155 | 3.872 | 0.660 | 28.3 | 9529 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 160 | 3.997 | 0.650 | 28.4 | 9687 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 165 | 4.121 | 0.640 | 28.4 | 9405 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 170 | 4.259 | 0.630 | 28.5 | 9591 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 175 | 4.404 | 0.621 | 28.5 | 9778 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
+| 180 | 4.551 | 0.612 | 28.5 | 9964 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
 | 185 | 4.699 | 0.604 | 28.5 | 12312 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
 | 190 | 4.849 | 0.596 | 28.6 | 12765 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |
 | 195 | 5.001 | 0.589 | 28.6 | 13078 | supply, sigma, cell: vds margin (MF2C) at ff 85 degC |

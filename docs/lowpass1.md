@@ -90,16 +90,17 @@ IOUT = 200 nA, IC about 0.2 and 0.1.
 ## Results after extraction
 
 signoff run signoff/lowpass1.toml of 2026-12-23, on the point of the sizer over its range (C1
-55.615 um; Magic's netlist with the wells' junctions, cap_cmim typical): SIGNOFF OPEN, the two own
-rows at the ac bench's other settings open and on signoff/pending (section Review of the stacked
-cell), every other row met. The point before it (C1 55.665 um, commit 6f8b8d8) read the same to
-0.003 in each fc ratio.
+55.615 um) drawn with the floorplan below (Magic's netlist with the wells' junctions, cap_cmim
+typical): SIGNOFF OPEN, the two own rows at the ac bench's other settings open and on
+signoff/pending (section Review of the stacked cell), every other row met. The same point in the
+two rows before the floorplan read fc_track 1.036 / 1.040 / 1.038 and THD -53.4 / -52.4 / -47.9 dB,
+and every other row within 0.002 of the table.
 
 | row | limit | tt 27 degC | ss -40 degC | ff 85 degC |
 |---|---|---|---|---|
-| fc_track | 0.9 to 1.1 | 1.036 | 1.040 | 1.038 |
+| fc_track | 0.9 to 1.1 | 1.039 | 1.044 | 1.051 |
 | gain_track | +-0.5 dB | +0.006 | -0.207 | +0.066 |
-| fc_track_low | 0.9 to 1.1 | 1.018 | 1.017 | 1.036 |
+| fc_track_low | 0.9 to 1.1 | 1.017 | 1.017 | 1.036 |
 | gain_track_x2 | +-0.5 dB | -0.315 | -0.471 | -0.091 |
 | vds_margin | >= 30 mV | 65.9 | 38.6 | 32.3 |
 | vds_margin_ff_cold (ff -40 degC) | >= 30 mV | | | 44.4 |
@@ -107,7 +108,7 @@ cell), every other row met. The point before it (C1 55.665 um, commit 6f8b8d8) r
 | vds_margin_x2 | >= 30 mV | 66.5 | 57.2 | 3.4 |
 | idd_total | <= 0.96 uA | 0.783 | 0.779 | 0.793 |
 | gain_iout_span | +-0.1 dB | 0.031 | 0.027 | 0.034 |
-| thd_half_bias | <= -40 dB | -53.4 | -52.4 | -47.9 |
+| thd_half_bias | <= -40 dB | -52.9 | -52.2 | -47.9 |
 
 The earlier cell (single 8.5 um / 3 um devices, signoff run of 2026-12-22) read THD -31.8 dB at
 ff 85 degC and a gain of two -0.69 / -0.94 dB at tt / ss -40 degC, with 0.935 / 0.963 uA at tt / ff.
@@ -229,6 +230,54 @@ are CTAT: margins at a quarter of the bias at ff 85 degC cost the headroom at ss
 stacks took. The sizer over its whole input range checks IC at fc_low but holds VDS only at the
 nominal setting, so it does not mend this; lowpass2's codes (design review R8) are where it is
 taken up.
+
+## Floorplan
+
+The block is drawn in 7,319 um^2 (98.10 um x 74.61 um), against 23,284 um^2 in the two device rows
+with the capacitor beside them that came before it (21,983 um^2 for the first cell). Of the
+7,319 um^2, 3,093 um^2 is MIM, lying over the devices.
+
+![floorplan](lowpass1/floorplan.png)
+
+docs/lowpass1/floorplan.png is generated from build/gds/lowpass1.gds by docs/floorplan_plot.py
+(KLayout's Python module): nBuLay, NWell, Activ, GatPoly, the Metal3 tracks, the Metal4 lines and
+the MIM's outline.
+
+The devices stand in four rows around one routing channel of Metal3 tracks, one per net. The two
+rows beside the channel reach it by Metal2 columns, as before. The two outer rows reach it by Metal4
+lines: each terminal is lifted from its Via1 landing to Metal4 by a via stack (its Metal2 and Metal3
+pads 0.5 um long for Mn.d), and the line runs over the inner row, which holds no Metal4, to a Via3 on
+its track. Lines from below and from above that stand closer than the column pitch order their
+tracks as the columns do. The capacitor lies over the devices and the channel: no rule of the kit's
+deck keeps MIM off Activ or the lower metals, and its terminal stacks stop at Metal4, whose lines reach
+the N5 and VSS tracks like any other. Isolated wells side by side share one NWell ring wall: the
+second cell starts ISO_WALL_OVERLAP (3 um) inside the first, the walls coincide and the two nBuLays
+meet in the wall's middle. Every ring is on VDD, so the rules between wells on different nets do not
+apply.
+
+The rows keep the design's order within runs of matched devices (a run is never cut), the runs
+sorted tallest first, and the cuts between rows are those of the least box: the widest row times
+the rows' heights and the channel. The sizer draws every candidate with the same tiler, so its area
+is the drawn box (7,319 um^2 for lowpass1, 0 % apart), and lowpass2's budget takes its two sections
+from it (docs/sizer.md).
+
+| attempt | what changed | drawn box |
+|---|---|---|
+| before | two rows around the channel, the capacitor in the upper row | 23,284 um^2 (223.9 x 104.0 um) |
+| 1 | four rows in the design's order, each a quarter of the width; capacitor over the devices | 10,346 um^2 |
+| 2 | the cuts of the least box, matched runs kept whole | 10,253 um^2 |
+| 3 | runs sorted tallest first, so that the four 25.8 um cells share a row | 8,349 um^2 |
+| 4 | isolated wells share their ring walls | 7,319 um^2 |
+
+Attempt 1 first failed drc on Mn.d: the stacks' Metal2 and Metal3 pads were 0.29 um squares
+(0.084 um^2). With the pads mended, attempts 1, 3 and 4 passed signoff's drc and lvs; attempt 2 was
+drawn and measured only. The rows of the table above are those of attempt 4.
+
+What the floorplan changes on the nets, from Magic's netlist (wiring capacitance, every coupling
+of the net summed): N5 107 fF (110 fF before), IIN 84 fF (77), G1 64 fF (54), G3 59 fF (47), VSS
+257 fF (171). The MIM's bottom plate is VSS, so the devices and tracks under it couple to VSS, and
+Magic's netlist holds that coupling. The -3 dB point rose by 1.3 % at ff 85 degC against the
+prediction (fc_track 1.051); the sizer counts no wiring.
 
 ## Isolated wells and what the extraction leaves out
 

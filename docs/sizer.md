@@ -16,7 +16,8 @@ unit current itself (`i_unit = "free"`). A specification outside the range is re
 the range named.
 
 The point of the signoff run of 2026-12-23 (this issue's last run): three 1 um segments 8.5 um
-wide, w_sh 2 um, w_sh2 0.5 um, w_b2 3 um, C1 one unit of 55.615 um; 23,284 um^2 drawn. After
+wide, w_sh 2 um, w_sh2 0.5 um, w_b2 3 um, C1 one unit of 55.615 um; 7,319 um^2 drawn with the
+floorplan of docs/lowpass1.md (23,284 um^2 in the two rows before it). After
 extraction, with the wells' junctions, every locked row of lowpass1 holds at tt 27, ss -40 and
 ff 85 degC (docs/lowpass1.md).
 
@@ -176,19 +177,21 @@ constructions. tests/sizer_range.rs holds each point to its listed outcome. Runs
 
 | fc \ unit current | 25 nA | 100 nA | 200 nA |
 |---|---|---|---|
-| 25 kHz | miss: vds margin (M2) at ff 85 degC | miss: area (48,234 um^2) | miss: area (C1 39 pF) |
-| 100 kHz | miss: vds margin (MSHO) at tt 27 degC | sized: 2 x 1 um, 22,809 um^2 | miss: vds margin (MCO) named; area stops the rest |
+| 25 kHz | miss: vds margin (M2) at ff 85 degC | sized: 3 x 1 um, C1 three units, 17,967 um^2 | miss: area (32,066 um^2, C1 39 pF) |
+| 100 kHz | miss: vds margin (MSHO) at tt 27 degC | sized: 3 x 1 um, 6,931 um^2 | sized: single 1 um devices, C1 two units, 12,528 um^2 |
 | 400 kHz | miss: pole at IIN 2.6 fc | miss: pole at IIN 8.2 fc | miss: pole at IIN 9.4 fc |
 
-One point of nine is sized. The misses have three causes:
+Three points of nine are sized, with the floorplan of docs/lowpass1.md (the capacitor over the
+devices). With the two rows and the capacitor beside them that came before it, only 100 kHz at
+100 nA was sized, and 25 kHz at 100 nA and 100 kHz at 200 nA missed the area. The misses have
+three causes:
 
 - At 25 nA the cell drawn for 100 nA does not scale down: the FVF shunts, the cascode MF1C and
   MSH2 sit at or near the least width, so they run denser than drawn, X1 and XO fall and the
   followers (or M2 at ff 85 degC) leave saturation. A cell for low currents needs its own shunt
   bias, not a scaled copy.
-- At 25 kHz and at 200 nA the capacitor grows to two or more MIM units, and the tiler's rows
-  place the near-square array over the devices' row: the box passes 30,000 um^2. The floorplan
-  (the next issue) is where this is packed.
+- At 25 kHz and 200 nA the capacitor alone, 39 pF in four MIM units, passes the area bound with
+  the devices under it.
 - At 400 kHz the pole at IIN stays under 15 fc: gm of MIN over M2's well junction and MCI's gate
   gives 2.9 MHz at 100 nA, where 6 MHz is asked. Shorter loop devices help (8.2 fc with single
   1 um devices) but not enough.
@@ -261,11 +264,12 @@ tests/sizer_range.rs holds the sizer's figures to these within 1 %. Against the 
 | row | predicted | limit | margin |
 |---|---|---|---|
 | supply at 85 degC, rppd low | 2.494 uA | 2.5 uA | 0.006 uA |
-| area | 57,493 um^2 | 30,000 um^2 | -27,493 um^2 |
+| area | 25,563 um^2 | 30,000 um^2 | 4,437 um^2 |
 | DC gain sigma | 0.819 dB | 0.5 dB | -0.319 dB |
 
-Two lowpass1 cells already take 46,568 um^2, and their loops' sigma alone is 0.82 dB. The supply
-is met with 0.2 % to spare.
+Two lowpass1 cells take 14,638 um^2 with the floorplan of docs/lowpass1.md (46,568 um^2 in the
+two rows before it), the reference pair 5,694 um^2, the arrays 4,135 um^2 and the resistor
+1,095 um^2. The loops' sigma alone is 0.82 dB. The supply is met with 0.2 % to spare.
 
 ### The window of unit current
 
