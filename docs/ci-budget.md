@@ -20,6 +20,7 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | tables, the sizer's stacks | `ilogsizer gmid`: 63 tables, 45 of them stacks (three more nMOS stacks for the loop's search), as printed by the two runs below | 5.6 s | 10.0 s |
 | sizer over its range | `cargo test` of tests/sizer_range.rs: the grid of nine points, the free unit current, the budget (about 4,600 candidates) | 22 s | 38 s |
 | **whole `.ci/run`, sizer over its range** | fresh clone, empty HOME and CARGO_HOME, 101 tests; 8 cores: 97 tests at commit "README: sizes given by name"; 2 cores: 101 tests at the commit after it ("Tests: the nearest miss in either order") | 54 s | 141 s |
+| **whole `.ci/run`, floorplan** | fresh clone, empty HOME and CARGO_HOME, 107 tests, commit e4ed661 (the four-row floorplan) | 62 s | 125 s |
 
-The whole of `.ci/run` on a fresh clone: 141 s under `taskset -c 0-1` and 54 s on 8 cores with the sizer over its range (2026-12-23); 122 s (commit 990a6ea) and 81 s (commit 6f8b8d8) with the stacked cell; before it, 101 s and 57 s on one commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
+The whole of `.ci/run` on a fresh clone: 125 s under `taskset -c 0-1` and 62 s on 8 cores with the floorplan (commit e4ed661); 141 s and 54 s with the sizer over its range (2026-12-23); 122 s (commit 990a6ea) and 81 s (commit 6f8b8d8) with the stacked cell; before it, 101 s and 57 s on one commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
 Each issue that adds a group adds its row here, timed the same way.
