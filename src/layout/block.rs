@@ -69,14 +69,9 @@ struct Line {
     net: String,
     x: i64,
     y: i64,
-    /// A device's landing is lifted to Metal4 by a via stack; a capacitor's stack stops at
-    /// Metal4 already.
+    /// A device's landing is lifted to Metal4 by a via stack; a capacitor's lands on Metal4.
     stack: bool,
 }
-
-/// Layers of a capacitor's via stacks under Metal4: dropped when it is placed over the
-/// devices, whose own shapes lie there.
-const UNDER_METAL4: [Layer; 6] = [layers::VIA3, layers::METAL3, layers::VIA2, layers::METAL2, layers::VIA1, layers::METAL1];
 
 /// Track order constraints of two facing sets of risers (columns or lines): where one from
 /// below (net A) and one from above (net B) stand closer than the pitch, A's track must lie
@@ -111,7 +106,7 @@ fn best_cuts(widths: &[i64], shared: &[i64], heights: &[i64], cuttable: &[bool],
     let ok: Vec<usize> = (0..=n).filter(|&k| cuttable[k]).collect();
     for &c1 in &ok {
         for &c2 in ok.iter().filter(|&&c| c >= c1) {
-            for &c3 in ok.iter().filter(|&&c| c >= c2 && c <= n) {
+            for &c3 in ok.iter().filter(|&&c| c >= c2) {
                 let cuts = vec![0, c1, c2, c3, n];
                 let parts: Vec<(i64, i64)> = cuts.windows(2).map(|p| row(p[0], p[1])).collect();
                 let w = parts.iter().map(|p| p.0).max().unwrap_or(0);
@@ -141,7 +136,7 @@ pub fn build(design: &Design) -> Result<Block> {
     let mut mos: Vec<usize> = Vec::new();
     let mut caps: Vec<usize> = Vec::new();
     for dev in &design.devices {
-        let mut cell = draw_device(dev)?;
+        let cell = draw_device(dev)?;
         let mut map: BTreeMap<String, String> = design.pins(dev)?.names.into_iter().map(|(t, n)| (t.to_string(), n)).collect();
         map.insert("ring".into(), design.supply.clone());
         for t in &cell.terminals {
@@ -153,7 +148,6 @@ pub fn build(design: &Design) -> Result<Block> {
             bail!("device {} drew nothing", dev.name);
         }
         if dev.kind == Kind::CapCmim {
-            cell.shapes.retain(|s| !UNDER_METAL4.contains(&s.layer));
             caps.push(placed.len());
         } else {
             mos.push(placed.len());

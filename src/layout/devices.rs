@@ -314,8 +314,8 @@ fn cmim_unit(cell: &mut Cell, w: i64, l: i64, x: i64, y: i64) -> (Rect, Rect) {
     (m5, tm)
 }
 
-/// The two via stacks above a unit's bottom plate `m5`, the plus one joined to its top
-/// plate `tm`. Adds the terminals minus and plus.
+/// The two via stacks above a unit's bottom plate `m5`, down to Metal4, the plus one joined
+/// to its top plate `tm`. Adds the terminals minus and plus, landing on Metal4.
 fn cmim_terminals(cell: &mut Cell, m5: Rect, tm: Rect) {
     // Stacks above the bottom plate: the plus island Mn.e above the plate.
     let half_island = (TV1_A + 2 * TV1_C) / 2;
@@ -329,18 +329,11 @@ fn cmim_terminals(cell: &mut Cell, m5: Rect, tm: Rect) {
     cell.add(layers::METAL5, Rect::centred(xp, ys, 2 * half_island, 2 * half_island));
     // Minus: Metal5 tongue of the bottom plate.
     cell.add(layers::METAL5, Rect::new(xm - half_island, m5.y1 - half_island, xm + half_island, ys + half_island));
+    // Each stack stops at Metal4: the block lays the capacitor over its devices and reaches
+    // the landing by a Metal4 line.
     for (x, tname) in [(xm, "minus"), (xp, "plus")] {
-        for (via, metal) in [
-            (layers::VIA4, Some(layers::METAL4)),
-            (layers::VIA3, Some(layers::METAL3)),
-            (layers::VIA2, Some(layers::METAL2)),
-            (layers::VIA1, Some(layers::METAL1)),
-        ] {
-            cell.add(via, Rect::centred(x, ys, V1_A, V1_A));
-            if let Some(m) = metal {
-                cell.add(m, pad(x, ys));
-            }
-        }
+        cell.add(layers::VIA4, Rect::centred(x, ys, V1_A, V1_A));
+        cell.add(layers::METAL4, pad(x, ys));
         cell.terminals.push(Terminal { name: tname.into(), metal1: pad(x, ys), landing: (x, ys) });
     }
 }
@@ -475,8 +468,10 @@ mod tests {
         let top = c.bbox().unwrap().y1;
         for t in &c.terminals {
             let via = Rect::centred(t.landing.0, t.landing.1, V1_A, V1_A);
-            assert!(enclosure(&t.metal1, &via) >= V1_C1, "{}: {} pad holds no Via1", c.name, t.name);
-            assert!(c.on(layers::METAL1).any(|r| r.contains(&t.metal1)), "{}: {} pad not drawn", c.name, t.name);
+            // A capacitor's terminal lands on Metal4, a MOS device's on Metal1.
+            let pad_layer = if ["plus", "minus"].contains(&t.name.as_str()) { layers::METAL4 } else { layers::METAL1 };
+            assert!(enclosure(&t.metal1, &via) >= V1_C1, "{}: {} pad holds no via", c.name, t.name);
+            assert!(c.on(pad_layer).any(|r| r.contains(&t.metal1)), "{}: {} pad not drawn", c.name, t.name);
             // The column up to the top edge holds no Metal2 but the landing's own pad.
             let col = Rect::new(t.landing.0 - 300, t.landing.1, t.landing.0 + 300, top);
             for m2 in c.on(layers::METAL2) {

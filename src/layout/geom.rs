@@ -63,9 +63,10 @@ pub struct Label {
 pub struct Terminal {
     /// Terminal name: d, g, s, b (MOS), plus, minus (capacitor), ring, tap.
     pub name: String,
-    /// The Metal1 rectangle that belongs to this terminal and holds a whole Via1 landing.
+    /// The pad that belongs to this terminal and holds a whole via at the landing: Metal1
+    /// under a Via1 for a MOS device, Metal4 under the Via4 of a capacitor's stack.
     pub metal1: Rect,
-    /// Centre of the Via1 landing, inside `metal1` with the rule enclosures.
+    /// Centre of the landing, inside `metal1` with the rule enclosures.
     pub landing: (i64, i64),
 }
 

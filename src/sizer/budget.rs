@@ -202,8 +202,7 @@ pub fn figures(b: &Budget, spec: &Spec, kit: &Kit, cell_um2: f64, corners: &[Cor
     // Supply at the hottest corner of the cell's figures
     let hot = corners
         .iter()
-        .filter(|f| f.temp_c == b.temp_hot)
-        .next()
+        .find(|f| f.temp_c == b.temp_hot)
         .ok_or_else(|| anyhow!("the budget needs the cell's figures at {} degC: add a corner at that temperature", b.temp_hot))?;
     let s = b.sections as f64;
     let i_hot = i * hot_factor;
