@@ -1,5 +1,6 @@
 //! ilogsizer: sizes current-mode log-domain filters and their bias, and draws them.
 
+pub mod array;
 pub mod design;
 pub mod gmid;
 pub mod kit;
