@@ -1,5 +1,6 @@
 //! The tiler: device generators, placement, routing, GDS and LEF.
 
+pub mod array;
 pub mod block;
 pub mod devices;
 pub mod gds;

@@ -7,6 +7,7 @@ pub mod kitcap;
 pub mod mismatch;
 pub mod sizing;
 pub mod track;
+pub mod unit;
 
 /// FNV-1a, 64 bits, as hex: a fingerprint of a design file or a table, so that a sizing
 /// or a prediction built from other inputs is found stale.
