@@ -6,13 +6,16 @@
 #   make views    copies the built tables, netlists, LEF and sizing report over the committed views
 #   make check    cargo test, then `signoff run` whole on each block, then the pending list
 
-BLOCKS   := lowpass1
+BLOCKS   := lowpass1 mirrors
+# Blocks drawn by `ilogsizer array` from an array description: the mirror arrays.
+ARRAYS   := mirrors
 CARGO    ?= cargo
 BIN      := target/release/ilogsizer
 SIGNOFF  ?= signoff
 SHELL    := /bin/bash
 
 NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice)
+PLACES   := $(ARRAYS:%=build/views/placement/%.txt)
 TABLES   := build/views/tables/isolbox.csv
 LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
 GDS      := $(BLOCKS:%=build/gds/%.gds)
@@ -26,7 +29,7 @@ SIZED    := lowpass1
 SIZINGS  := $(SIZED:%=build/%/sizing.json)
 WELLS    := $(SIZED:%=build/extracted/%_wells.spice)
 
-all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS)
+all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS) $(PLACES)
 
 # Magic's extraction (through signoff) with the isolated wells' junctions put back: the
 # netlist that signoff's spec check simulates for these blocks (design review R11).
@@ -48,6 +51,11 @@ $(BIN): FORCE
 build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml $(BIN) $(wildcard tables/*.csv tables/widths/*.csv)
 	$(BIN) size $* --out build/views
 
+# An array block's views in one run; the sizer reads the committed tables for its units.
+$(foreach a,$(ARRAYS),build/views/netlist/$(a).spice build/gds/$(a).gds build/views/lef/$(a).lef build/views/placement/$(a).txt build/views/docs/$(a)-sizing.md) &: \
+		$(ARRAYS:%=designs/%.toml) $(BIN) $(wildcard tables/*.csv tables/widths/*.csv)
+	for a in $(ARRAYS); do $(BIN) array $$a --out build/views; done
+
 build/views/netlist/%.spice: designs/%.toml $(BIN) $(SIZINGS)
 	$(BIN) netlist $* --out build/views
 
@@ -57,6 +65,7 @@ build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(SIZINGS)
 views: all
 	mkdir -p netlist lef
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
+	mkdir -p placement && for a in $(ARRAYS); do cp build/views/placement/$$a.txt placement/; cp build/views/docs/$$a-sizing.md docs/; done
 	mkdir -p tables/widths && cp build/views/tables/*.csv tables/ && cp build/views/tables/widths/*.csv tables/widths/
 	for b in $(SIZED); do cp build/views/docs/$$b-sizing.md docs/; done
 

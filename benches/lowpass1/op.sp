@@ -52,12 +52,28 @@ foreach setting 1 2 3
   let d_f3 = v(vdd) - v(xdut.t2)
   let d_pb1 = v(vdd) - v(xdut.x1)
   let d_pbo = v(vdd) - v(xdut.xo)
-  compose vsat values $&d_min $&d_m2 $&d_m3 $&d_out $&d_c3 $&d_co $&d_sh1 $&d_sho $&d_sh2 $&d_f1 $&d_f2 $&d_b2 $&d_f3 $&d_pb1 $&d_pbo
-  let margin = 1000*(vecmin(vsat) - ut4)
+* least and greatest by name: compose reads "0.3 -0.05" as one difference, which would hide a
+* negative VDS behind the value before it
+  let vmin = d_min
+  foreach d d_m2 d_m3 d_out d_c3 d_co d_sh1 d_sho d_sh2 d_f1 d_f2 d_b2 d_f3 d_pb1 d_pbo
+    if $d < vmin
+      let vmin = $d
+    end
+  end
+  let margin = 1000*(vmin - ut4)
   if $setting = 1
-    compose vloop values $&d_min $&d_m2 $&d_m3 $&d_out
+    let lo = d_min
+    let hi = d_min
+    foreach d d_m2 d_m3 d_out
+      if $d < lo
+        let lo = $d
+      end
+      if $d > hi
+        let hi = $d
+      end
+    end
     let vds_margin_mv = margin
-    let loop_dvds_mv = 1000*(vecmax(vloop) - vecmin(vloop))
+    let loop_dvds_mv = 1000*(hi - lo)
     let vds_in_mv = 1000*d_min
     let vds_m2_mv = 1000*d_m2
     let vds_m3_mv = 1000*d_m3

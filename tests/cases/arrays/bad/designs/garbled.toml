@@ -1,0 +1,7 @@
+name = "garbled"
+kit = "ihp-sg13g2"
+supply = "VDD"
+ground = "VSS"
+
+[[array]
+name = "m"

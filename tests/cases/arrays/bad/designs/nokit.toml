@@ -1,0 +1,11 @@
+name = "nokit"
+kit = "nokit"
+supply = "VDD"
+ground = "VSS"
+
+[[array]]
+name = "m"
+device = "sg13_lv_nmos"
+ratio = "1 : 1 : 2"
+ports = ["IN", "A", "B"]
+unit = { w = 8.0, l = 4.0 }

@@ -1,0 +1,11 @@
+name = "railport"
+kit = "ihp-sg13g2"
+supply = "VDD"
+ground = "VSS"
+
+[[array]]
+name = "m"
+device = "sg13_lv_nmos"
+ratio = "1 : 1"
+ports = ["IN", "VSS"]
+unit = { w = 8.0, l = 4.0 }

@@ -1,0 +1,11 @@
+name = "toomany"
+kit = "ihp-sg13g2"
+supply = "VDD"
+ground = "VSS"
+
+[[array]]
+name = "m"
+device = "sg13_lv_nmos"
+ratio = "1 : 64"
+ports = ["IN", "A"]
+unit = { w = 8.0, l = 4.0 }
