@@ -19,7 +19,7 @@ fn text() -> String { std::fs::read_to_string("designs/mirrors.toml").unwrap() }
 
 fn sizing_of(t: &str) -> anyhow::Result<Sizing> {
     let v: toml::Value = toml::from_str(t)?;
-    Sizing::from_value(v.get("sizing"))
+    Sizing::from_value(v.get("sizing"))?.with_currents(Path::new("tables"), &models())
 }
 
 fn sizing() -> Sizing { sizing_of(&text()).unwrap() }
@@ -77,7 +77,7 @@ fn ic_just_past_its_limit_fails_and_just_inside_holds() {
     assert_eq!(at, "ss 85 degC");
     s.ic_max = worst * (1.0 - 1e-4);
     let m = misses(&f, &s);
-    assert!(m.len() == 1 && m[0].bound == "IC at 131.9 nA, ss 85 degC", "{m:?}");
+    assert!(m.len() == 1 && m[0].bound == "IC at 131.6 nA, ss 85 degC", "{m:?}");
     s.ic_max = worst * (1.0 + 1e-4);
     assert!(misses(&f, &s).is_empty());
 }
@@ -145,7 +145,8 @@ fn a_missing_or_garbled_sizing_table_fails() {
         ("i_unit = 100e-9", "i_unit = -100e-9", "not a positive current"),
         ("sigma_max_pct = 1.3", "sigma_max_pct = 0.0", "must be a positive percentage"),
         ("ic_max = 0.05", "ic_max = 1.5", "between 0 and 1"),
-        ("hot_factor = 1.3189", "hot_factor = 0.8", "at least 1"),
+        ("ref_l_um = 5.0", "ref_l_um = -5.0", "positive length"),
+        ("ref_l_um = 5.0", "ref_l_um = 12.0", "at most 10 um"),
         ("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"sf\"]", "corner sf"),
         ("temps = [-40, 27, 85]", "temps = []", "at least one value"),
         ("finger_w_step_um = 0.1", "finger_w_step_um = 0.102", "5 nm grid"),
@@ -165,7 +166,7 @@ fn a_missing_or_garbled_sizing_table_fails() {
 #[test]
 fn missing_tables_fail() {
     let e = err(size(Path::new("tests/cases"), &models(), &text()));
-    assert!(e.contains("tests/cases/designs/gmid.toml"), "{e}");
+    assert!(e.contains("tests/cases/tables/sg13_lv_nmos_tt_27.csv"), "{e}");
     let s = sizing();
     let e = err(DeviceTables::load(Path::new("tests/cases"), &models(), Polarity::Nmos, &s, &[]).map(|_| ()));
     assert!(e.contains("sg13_lv_nmos_tt_m40.csv"), "{e}");
@@ -203,11 +204,9 @@ fn the_predicted_sigma_agrees_with_a_monte_carlo() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
-/// Listed miss: under the hot current at every corner the pMOS array has no unit. Sigma
-/// needs about 55 um^2 and IC at ss -40 degC a W/L near 40, so fingers over 20 um, where
-/// the kit's pMOS loses its density. The nearest is W = 40 um, L = 1 um at 1.54 %.
+/// Both arrays of designs/mirrors.toml have a unit. Under the hot current at every corner
+/// (the first rule) the pMOS array had none: IC at ss -40 degC asked a W/L near 40.
 #[test]
-#[ignore = "listed miss: mirp has no unit under the committed [sizing]"]
 fn the_committed_description_sizes_both_arrays() {
     let r = size(Path::new("."), &models(), &text()).unwrap();
     assert_eq!(r.units.len(), 2);

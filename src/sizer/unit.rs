@@ -10,7 +10,7 @@ use super::mismatch::{self, Mismatch};
 use crate::array::{Array, Description, Polarity, Unit};
 use crate::gmid::interp::Point;
 use crate::gmid::stack::StackTable;
-use crate::gmid::table::{file_name, width_file_name, Table, WidthTable};
+use crate::gmid::table::{file_name, ut, width_file_name, Table, WidthTable};
 use crate::kit::rules::{GRID, MOS_L_MAX, MOS_W_MAX, MOS_W_MIN};
 use crate::layout::devices;
 
@@ -27,8 +27,9 @@ pub struct UnitReport {
 pub struct Sizing {
     /// Unit current at 27 degC typical, A.
     pub i_unit: f64,
-    /// The PTAT current at its hottest corner over i_unit.
-    pub hot_factor: f64,
+    /// Length of the reference pair's devices, um: the slope factor n of the PTAT current is
+    /// read there.
+    pub ref_l_um: f64,
     pub ic_max: f64,
     /// Bound on the predicted sigma of a 1:1 output at tt 27 degC, %.
     pub sigma_max_pct: f64,
@@ -43,6 +44,9 @@ pub struct Sizing {
     /// Finger width step, um, and the most steps tried.
     pub finger_w_step_um: f64,
     pub finger_w_steps: u32,
+    /// The unit current per (process, temperature), from `with_currents`.
+    #[serde(skip)]
+    pub currents: BTreeMap<(String, i32), f64>,
 }
 
 /// Most finger width steps: far past any unit the generator draws.
@@ -61,8 +65,8 @@ impl Sizing {
         if !pos(s.i_unit) {
             bail!("[sizing]: i_unit = {} A is not a positive current", s.i_unit);
         }
-        if !(s.hot_factor.is_finite() && s.hot_factor >= 1.0) {
-            bail!("[sizing]: hot_factor = {} must be at least 1 (the hot current over the typical one)", s.hot_factor);
+        if !(pos(s.ref_l_um) && nm(s.ref_l_um) <= MOS_L_MAX) {
+            bail!("[sizing]: ref_l_um = {} um must be a positive length of at most {} um", s.ref_l_um, MOS_L_MAX as f64 / 1000.0);
         }
         if !(pos(s.ic_max) && s.ic_max < 1.0) {
             bail!("[sizing]: ic_max = {} must lie between 0 and 1 (weak inversion)", s.ic_max);
@@ -100,7 +104,31 @@ impl Sizing {
         Ok(s)
     }
 
-    pub fn i_hot(&self) -> f64 { self.i_unit * self.hot_factor }
+    /// The reference's current at each corner of the IC bound, with rppd at its low corner
+    /// (the highest current at every temperature): I = n UT ln K / R, so I over i_unit is
+    /// UT(T)/UT(27) times n(T)/n(tt, 27) over R(T)/R(typ, 27). n is the nMOS tables' plateau
+    /// at ref_l_um; rppd's sheet resistance and its tc1, tc2 come from the kit's models.
+    pub fn with_currents(mut self, tables: &Path, models: &Path) -> Result<Sizing> {
+        let rppd = crate::sizer::budget::read_rppd(models)?;
+        let n_at = |p: &str, t: i32| -> Result<f64> { Table::read(&tables.join(file_name("sg13_lv_nmos", p, t)))?.n(self.ref_l_um) };
+        let n27 = n_at(TYPICAL.0, TYPICAL.1)?;
+        for (p, t) in self.corner_list() {
+            let factor = (ut(t as f64) / ut(27.0)) * (n_at(&p, t)? / n27) / rppd.low_hot_ratio(t);
+            if !(factor.is_finite() && factor > 0.0) {
+                bail!("the reference's current at {p} {t} degC reads {factor} of i_unit");
+            }
+            self.currents.insert((p, t), self.i_unit * factor);
+        }
+        Ok(self)
+    }
+
+    /// The unit current at a corner of the IC bound.
+    pub fn current(&self, process: &str, temp_c: i32) -> Result<f64> {
+        self.currents
+            .get(&(process.to_string(), temp_c))
+            .copied()
+            .ok_or_else(|| anyhow!("no reference current at {process} {temp_c} degC: the sizing was read without with_currents"))
+    }
 
     /// Every (process, temperature) of the IC bound.
     pub fn corner_list(&self) -> Vec<(String, i32)> {
@@ -246,7 +274,7 @@ pub fn figures(kit: &DeviceTables, s: &Sizing, unit: Unit) -> Result<Figures> {
     let (sigma, vt, beta) = pair_sigma(&kit.mismatch, &unit, typ.gm_id);
     let mut ic = Vec::new();
     for (p, t) in s.corner_list() {
-        ic.push((p.clone(), t, kit.finger(&unit, &p, t, s.vds, s.i_hot())?.1));
+        ic.push((p.clone(), t, kit.finger(&unit, &p, t, s.vds, s.current(&p, t)?)?.1));
     }
     Ok(Figures { unit, area_um2, gm_id: typ.gm_id, ic_typ, sigma_pct: 100.0 * sigma, vt_pct: 100.0 * vt, beta_pct: 100.0 * beta, ic })
 }
@@ -279,7 +307,8 @@ pub fn misses(f: &Figures, s: &Sizing) -> Vec<Miss> {
     }
     for (p, t, ic) in &f.ic {
         if !(*ic <= s.ic_max) {
-            out.push(Miss { bound: format!("IC at {:.1} nA, {p} {t} degC", s.i_hot() * 1e9), value: *ic, limit: s.ic_max });
+            let at = s.current(p, *t).map_or(String::new(), |i| format!(" at {:.1} nA", i * 1e9));
+            out.push(Miss { bound: format!("IC{at}, {p} {t} degC"), value: *ic, limit: s.ic_max });
         }
     }
     out
@@ -429,7 +458,7 @@ pub fn size(root: &Path, models: &Path, text: &str) -> Result<UnitReport> {
     if sized.is_empty() {
         return Ok(UnitReport::default());
     }
-    let s = Sizing::from_value(d.sizing.as_ref())?;
+    let s = Sizing::from_value(d.sizing.as_ref())?.with_currents(&root.join("tables"), models)?;
     let mut kits: BTreeMap<&str, (DeviceTables, Vec<Construction>)> = BTreeMap::new();
     let mut out = Vec::new();
     let mut failed = Vec::new();
@@ -462,18 +491,16 @@ pub fn report(block: &str, s: &Sizing, kits: &[(Polarity, Mismatch)], arrays: &[
     ));
     r.push_str(&format!(
         "Each unit is two fingers of W/2 in parallel. A unit must keep the predicted sigma of a 1:1 output (one unit against one unit) \
-        at or under {} % at tt 27 degC and {:.0} nA, and its IC at or under {} at {:.1} nA ({:.0} nA times hot_factor {}) \
-        at every corner ({} at {} degC). The tables are read at VDS = {} V, each finger at its own width and half the unit's current. \
+        at or under {} % at tt 27 degC and {:.0} nA, and its IC at or under {} at every corner ({} at {} degC), \
+        each at the current that the reference gives there with rppd at its low corner (the table below; n read at L = {} um). The tables are read at VDS = {} V, each finger at its own width and half the unit's current. \
         Of the units that meet both, the least drawn area wins (the device generator's box of both fingers). \
         Single devices at lengths between the swept ones are interpolated in the tables.\n\n",
         s.sigma_max_pct,
         s.i_unit * 1e9,
         s.ic_max,
-        s.i_hot() * 1e9,
-        s.i_unit * 1e9,
-        s.hot_factor,
         s.corners.join(", "),
         s.temps.iter().map(|t| t.to_string()).collect::<Vec<_>>().join(", "),
+        s.ref_l_um,
         s.vds
     ));
     r.push_str("| device | delvto (mV um) | factuo (% um) |\n|---|---|---|\n");
@@ -501,9 +528,10 @@ pub fn report(block: &str, s: &Sizing, kits: &[(Polarity, Mismatch)], arrays: &[
         r.push_str(&format!("| sigma of a 1:1 output, VT part (%) | {:.4} | |\n", f.vt_pct));
         r.push_str(&format!("| sigma of a 1:1 output, beta part (%) | {:.4} | |\n", f.beta_pct));
         r.push_str(&format!("| sigma of a 1:1 output (%) | {:.4} | {} |\n\n", f.sigma_pct, s.sigma_max_pct));
-        r.push_str(&format!("| corner | IC at {:.1} nA | margin to {} |\n|---|---|---|\n", s.i_hot() * 1e9, s.ic_max));
+        r.push_str(&format!("| corner | current (nA) | IC | margin to {} |\n|---|---|---|---|\n", s.ic_max));
         for (p, t, ic) in &f.ic {
-            r.push_str(&format!("| {p} {t} degC | {ic:.4} | {:.4} |\n", s.ic_max - ic));
+            let i = s.current(p, *t).map_or(f64::NAN, |i| i * 1e9);
+            r.push_str(&format!("| {p} {t} degC | {i:.1} | {ic:.4} | {:.4} |\n", s.ic_max - ic));
         }
         let (w, at) = f.worst_ic();
         r.push_str(&format!("\nThe highest IC is {w:.4}, at {at}. {} candidates were checked.\n\n", z.tried));

@@ -10,10 +10,15 @@ gm/ID tables and the kit's mismatch parameters. The unit must meet two bounds:
 | bound | limit | condition |
 |---|---|---|
 | predicted sigma of a 1:1 output (one unit against one unit) | 1.3 % | tt 27 degC, 100 nA |
-| IC of the unit | 0.05 | 131.9 nA, every process (tt, ss, ff) at -40, 27 and 85 degC |
+| IC of the unit | 0.05 | the reference's current with rppd low, every process (tt, ss, ff) at -40, 27 and 85 degC |
 
-The 1.3 % leaves room under ratio_sigma's 2 % for the scatter of a 40-sample sigma. The
-131.9 nA is the PTAT current at 85 degC with rppd low (lowpass2's budget). Among the units
+The 1.3 % leaves room under ratio_sigma's 2 % for the scatter of a 40-sample sigma. The IC
+bound follows the reference. Its current is I = n UT ln K / R, so at each corner it is the
+unit current times UT(T)/UT(27 degC), times the pair's n there over n at tt 27 degC (read from
+the nMOS tables at the pair's 5 um), over rppd's sheet resistance at its low corner and T
+against the typical one at 27 degC (the kit's 234 and 260 ohm/sq, tc1 and tc2). With rppd low
+that is the highest current at every temperature: 87.4, 111.1 and 131.8 nA at -40, 27 and 85
+degC at tt, within 0.3 nA at ss and ff. Among the units
 that meet both, the sizer takes the least drawn area, measured as the device generator's box
 of the two fingers. It tries single devices from 1 to 10 um in 1 um steps (the tables are
 interpolated in ln L between their swept lengths) and every stack the tables hold for the
@@ -63,14 +68,14 @@ area is 169.6 um^2, whose square root is 13.02 um.
 | beta part of a 1:1 output, sqrt(2) x 0.5 % um / 13.02 um (%) | 0.054 | 0.054 |
 | sigma of a 1:1 output (%) | 1.302 | 1.300 |
 
-For IC at tt 85 degC we take the hot current, 131.9 nA, so a finger carries 65.94 nA, or 6.221
-nA/um. The width ratio at VGS between 35 and 48 mV is 1.548, so the 5 um table sees 4.019
+For IC at tt 85 degC the reference gives 131.8 nA, so a finger carries 65.9 nA, or 6.217
+nA/um. The width ratio at VGS between 35 and 48 mV is 1.548, so the 5 um table sees 4.016
 nA/um. Ispec per square is 0.8065 uA at 5 um and 0.8153 uA at 10 um, and 0.8124 uA at 8 um.
 
 | figure | hand | sizer |
 |---|---|---|
-| IC at 131.9 nA, tt 85 degC (4.019 nA/um x 8 um / 0.8124 uA) | 0.0396 | 0.0397 |
-| highest IC over the nine corners | | 0.0403 (ss 85 degC) |
+| IC at 131.8 nA, tt 85 degC (4.016 nA/um x 8 um / 0.8124 uA) | 0.0395 | 0.0397 |
+| highest IC over the nine corners | | 0.0402 (ss 85 degC) |
 
 The kit also spreads each instance's W and L (4 nm and 2 nm). On fingers of 10.6 um by 8 um
 that adds 0.05 % to a 1:1 output, under 0.001 % of the total, and is left out.
@@ -96,17 +101,16 @@ how far ratio_sigma's own 40 samples can land from the prediction.
 
 ### The pMOS unit
 
-No pMOS unit meets both bounds. Sigma needs about 55 um^2 of gate (gm/ID near 31 1/V with
-delvto 2.2 mV um), and the IC bound at ss -40 degC with the hot current needs a W/L near 40.
-At L = 1 um, W = 40 um reaches IC 0.045 but only 1.54 % of sigma, the nearest candidate.
-Longer units would need fingers wider than 20 um, where the kit's pMOS loses its current in
-weak inversion. An ngspice operating point at L = 2 um, VSG = 0.2 V and VSD = 0.3 V gives 0.58,
-0.55, 0.40, 0.067 and 0.0074 nA/um at W = 5, 10, 20, 30 and 50 um. The width table steps from
-20 to 50 um and cannot follow that drop, so the search stops at fingers of 20 um.
+For mirp the sizer picks W = 27.6 um (two fingers of 13.8 um), L = 2 um and one segment: 55.2
+um^2 of gate, 163.2 um^2 drawn, 1.299 % predicted, and its highest IC 0.0468 at ss -40 degC,
+where the pMOS's Ispec is lowest (about 150 nA per square) while the reference still gives
+87 nA. Longer units fail IC there, and L = 1 um would need fingers over 20 um for sigma.
 
-The IC bound holds the hot current at -40 and 27 degC too, where the PTAT current is lower. If
-the bound took the PTAT current at each temperature with rppd low, estimated from UT and
-rppd's corner and temperature coefficients alone (0.87, 1.11 and 1.319 times 100 nA at -40,
-27 and 85 degC), the pMOS unit would be W = 27.6 um and L = 2 um (55.2 um^2 of gate, 163 um^2
-drawn) at 1.299 %, with its highest IC 0.0466 at ss -40 degC. That changes the bound, so it is
-not done here.
+The first rule held the current of 85 degC (131.9 nA) at -40 and 27 degC too. Under it no pMOS
+unit met both bounds: IC at ss -40 degC asked a W/L near 40, and sigma about 55 um^2, so
+fingers wider than 20 um. The nearest was W = 40 um, L = 1 um at 1.54 %.
+
+The search stops at fingers of 20 um, because the kit's pMOS loses its current in weak
+inversion beyond that. An ngspice operating point at L = 2 um, VSG = 0.2 V and VSD = 0.3 V
+gives 0.58, 0.55, 0.40, 0.067 and 0.0074 nA/um at W = 5, 10, 20, 30 and 50 um. The width
+table steps from 20 to 50 um and cannot follow that drop.
