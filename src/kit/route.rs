@@ -29,3 +29,12 @@ pub const METAL_SPACE: i64 = 210;
 /// columns (a bound by count: 400 steps of 130 nm, 52 um at most).
 pub const UPPER_STEP: i64 = 130;
 pub const UPPER_TRIES: i64 = 400;
+
+/// Metal3 track of a mirror array, one per group in a row of fingers: as wide as a Metal2
+/// column, so it holds a via pad; 0.3 um keeps it under the 0.39 um of Mn.e.
+pub const ARRAY_TRACK_W: i64 = COLUMN_W;
+/// Pitch of an array's tracks: ARRAY_TRACK_W plus Mn.b (210 nm), rounded up.
+pub const ARRAY_TRACK_PITCH: i64 = COLUMN_PITCH;
+/// Least rise of a drain stub from its Via1 to its Via2: a stub COLUMN_W wide and
+/// VIA_PAD + 200 nm long holds Mn.d (0.147 um^2), and the two vias do not stack.
+pub const STUB_MIN_RISE: i64 = 200;

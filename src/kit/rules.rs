@@ -218,3 +218,11 @@ pub const MOS_L_MAX: i64 = 10_000;
 pub const CMIM_MIN_SIDE: i64 = 2 * MIM_D + 2 * TV1_A + VMIM_SPACE;
 /// Max side of a cap_cmim: MIM.g (75 um x 75 um = 5625 um^2).
 pub const CMIM_MAX_SIDE: i64 = 75_000;
+/// Width of a mirror array's guard ring (its Activ and Metal1, and the rail bus over its
+/// bottom side): a Cont row keeps Cnt.c with 0.12 um to spare, and a Via1 has 0.105 um of
+/// Metal1 and Metal2 on each side (V1.c1, Mn.c1).
+pub const RING_W: i64 = 400;
+/// Space between the bounding boxes of two arrays side by side. The pMOS array's NWell then
+/// stands 1.03 um from an nMOS array's ptap ring (NW.f 0.24 um, NW.d 0.31 um to its N+
+/// fingers further in), and every metal keeps Mn.e.
+pub const ARRAY_SPACE: i64 = 1000;
