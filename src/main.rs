@@ -109,7 +109,7 @@ fn run(cli: Cli) -> Result<()> {
             };
             let l = out.unwrap_or_else(|| cli.root.clone()).join("lef").join(format!("{name}.lef"));
             gds::write(&b.cell, &g)?;
-            lef::write(&b, &d.supply, &d.ground, &l)?;
+            lef::write(&b, &d.supply, &d.ground, &l, &format!("ilogsizer layout {name}"))?;
             let bb = b.bbox();
             println!(
                 "wrote {} and {}: {:.3} um x {:.3} um, {:.1} um^2",
@@ -221,7 +221,7 @@ fn run(cli: Cli) -> Result<()> {
             }
             let l = out.join("lef").join(format!("{name}.lef"));
             gds::write(&b.cell, &g)?;
-            lef::write(&b, &d.supply, &d.ground, &l)?;
+            lef::write(&b, &d.supply, &d.ground, &l, &command)?;
             let bb = b.bbox();
             println!(
                 "wrote {}, {}, {} and {}: {:.3} um x {:.3} um, {:.1} um^2",
