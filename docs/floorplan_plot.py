@@ -1,13 +1,15 @@
-# Generates docs/lowpass1/floorplan.png from build/gds/lowpass1.gds (`make`), with KLayout's
-# Python module: run from the repository root as `$PYTHON_EXE docs/floorplan_plot.py`.
+# Generates docs/BLOCK/floorplan.png from build/gds/BLOCK.gds (`make`), with KLayout's Python
+# module: run from the repository root as `$PYTHON_EXE docs/floorplan_plot.py [BLOCK]`
+# (lowpass1 when no block is named).
 # The PNG is generated: do not edit it by hand; rerun this script after the layout changes.
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/gds/lowpass1.gds"
-PNG = "docs/lowpass1/floorplan.png"
+BLOCK = sys.argv[1] if len(sys.argv) > 1 else "lowpass1"
+GDS = f"build/gds/{BLOCK}.gds"
+PNG = f"docs/{BLOCK}/floorplan.png"
 
 # layer, datatype, name, fill colour, outline only
 LAYERS = [

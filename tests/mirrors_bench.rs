@@ -34,6 +34,21 @@ fn run(dut: &str, tag: &str) -> Option<String> {
     (out.status.success() && !log.to_lowercase().contains("error")).then_some(log)
 }
 
+#[test]
+fn the_pins_setting_moves_the_drains_to_their_pins() {
+    // 225 Mohm from NC4 to VSS: 1.33 nA at the input's 0.3 V (0.33 % of 400 nA), 4 nA at the
+    // pin's 0.9 V (1 %); and 3 Gohm from VDD to PI03: 0.1 % at the stand-in's v(PIN) of 0.9 V,
+    // 0.27 % at 0.4 V
+    let dut = stand_in([1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 2.0, 4.0], PORTS).replace(".ends", "RNC4 NC4 VSS 225Meg\nRPI03 VDD PI03 3000Meg\n.ends");
+    let log = run(&dut, "pins").expect("the bench runs on the stand-in");
+    let matched = printed(&log, "ratio_err_pct").unwrap();
+    let pins = printed(&log, "ratio_err_pins_pct").unwrap();
+    assert!(near(matched, 100.0 / 300.0), "{matched}");
+    assert!(near(pins, 1.0), "{pins}");
+    assert!(near(printed(&log, "pins_pi01").unwrap(), 0.0));
+    assert!(near(printed(&log, "e_pi03").unwrap(), 0.1));
+}
+
 fn figures(gains: [f64; 10], tag: &str) -> (f64, f64, f64) {
     let log = run(&stand_in(gains, PORTS), tag).expect("the bench runs on the stand-in");
     (printed(&log, "ratio_err_pct").unwrap(), printed(&log, "unit_err_pct").unwrap(), printed(&log, "unit_err_n_pct").unwrap())
