@@ -58,7 +58,8 @@ or a margin is missed, no row fails), *note*.
      - no array can be shown clean on it
      - blocks
      - a 'tool:' row and an own run_lvs.py step on each array
-     - not covered: comes with the array compiler (pending ilogsizer:arrays)
+     - not covered: the array compiler draws mirrors (docs/mirrors.md), whose lvs is signoff's
+       Magic and netgen; the own KLayout step is not built (pending ilogsizer:array_check)
      - not built
    * - R6
      - a bent rppd extracts long
@@ -75,7 +76,9 @@ or a margin is missed, no row fails), *note*.
      - tests/sizer.rs holds the prediction (0.578 dB at tt) within 15 % of the 200-sample run
        (0.555 dB; 0.505 dB over 40, runs of 2026-12-23)
      - open for lowpass2: lowpass1 alone is at 0.5 dB (S6); the budget of two cells and the gain
-       mirror predicts 0.819 dB (docs/sizer.md)
+       mirror predicts 0.819 dB (docs/sizer.md). The arrays' units are sized for 1.3 % on a 1:1
+       output: mirrors' ratio_sigma read 1.369 % (pMOS) and 1.220 % (nMOS) over 40 samples
+       against 1.299 % and 1.300 % predicted (signoff run of 2026-12-23, docs/mirrors.md)
    * - R8
      - the fc code leaves the sized region
      - a 4x code step gives 3.1 to 3.45x in fc; the low code drops VGS by n UT ln 4

@@ -1,5 +1,77 @@
 # mirrors
 
+mirrors is lowpass2's bias distribution: one pMOS array that feeds every bias current from
+VDD and one nMOS array that sinks the states' IF3 currents and the fc code's. Each array is
+a ratioed current mirror whose input is a diode, drawn by `ilogsizer array mirrors` from
+designs/mirrors.toml. In lowpass2 the reference's current leaves PIN, and PNREF feeds NIN.
+
+| port | array | units | direction | role in lowpass2 |
+|---|---|---|---|---|
+| VDD, VSS | | | | supply and ground |
+| PIN | mirp | 1 | out of the pin (diode) | the reference's current |
+| PI01 | mirp | 1 | into the block it feeds | I01, the first state's pole (the 1:1 output of ratio_sigma) |
+| PI03 | mirp | 1 | into the block it feeds | I03, the second state's pole |
+| PID | mirp | 1 | into the block it feeds | Id, the damping current (Id = I01 = I03 with C2 = C1 / 2) |
+| PIG | mirp | 1 | into the block it feeds | I02, the gain current |
+| PIB | mirp | 1 | into the block it feeds | IB, the DC input bias |
+| PNREF | mirp | 1 | into NIN | the nMOS array's input |
+| NIN | mirn | 1 | into the pin (diode) | from PNREF |
+| NF3A, NF3B | mirn | 1 each | out of the block it sinks | IF3 of each state (NF3A is the nMOS 1:1 output) |
+| NC2, NC4 | mirn | 2, 4 | out of the block it sinks | the fc code's currents (its top code runs the pole at four times the unit) |
+
+## Placement
+
+Every unit is two fingers of W/2, and the two fingers of a unit stand point symmetric about
+the grid's centre. Each group's centroid is then the centre in both axes, whatever the
+ratio, so a linear gradient of VT or beta in x or y moves no ratio to first order. The pairs
+of places are dealt from the centre outwards, each to the group furthest behind its share,
+which interdigitates the groups and keeps the input and the one-unit outputs in the middle.
+The grid is the least box with its ring of dummies, and of equal boxes the one nearest
+square. When the grid has an odd number of places its centre is left to a dummy.
+
+placement/mirrors.txt is the committed view of where each finger stands (generated, one
+letter a group, `.` a dummy). For mirn it reads:
+
+    . . . . . . . .
+    . E E C B E E .
+    . D D A A D D .
+    . E E B C E E .
+    . . . . . . . .
+
+with A the input NIN, B NF3A, C NF3B, D NC2 and E NC4. A count that is not a whole number, a
+count of zero or less and more than 64 units in one array are refused.
+
+## Layout
+
+The tiler (src/layout/array.rs) puts the device generator's finger cell on the grid at its
+own pitch, so every finger and dummy sees the same surroundings. A dummy is the same cell
+with its drain and gate tied to its source in Metal1. A closed guard ring of tap Activ, 0.4
+um wide, lies around each array: ptap on VSS for mirn, ntap on VDD for mirp, where one NWell
+covers the fingers and the ring.
+
+Each column has a Metal2 line for the sources, one for the taps and one for the gates, with
+one Via1 on every finger (on the gate line, active fingers only). The source and tap lines
+end on a Metal2 rail bus over the ring's lower side, and the gate lines on a gate bus over
+its upper side, so every unit has the same wiring to its rail and to its gate. Each active
+drain rises in Metal2 to its group's Metal3 track over its row, and Metal4 lines over the
+right-hand dummy column join one group's tracks. The input's Metal4 line reaches the gate
+bus, which makes the diode. Ports are labelled on their Metal3 tracks and the rails on
+their buses.
+
+![mirrors as drawn: mirp left, mirn right (Activ green, GatPoly red, NWell olive, Metal3 blue, Metal4 orange)](mirrors/floorplan.png)
+
+| array | grid with dummies | unit | drawn, ring included |
+|---|---|---|---|
+| mirp | 5 x 7: 14 fingers, 21 dummies | 27.6 um / 2 um | 37.9 um x 79.3 um (its NWell) |
+| mirn | 5 x 8: 18 fingers, 22 dummies | 21.2 um / 8 um | 87.0 um x 62.2 um (its ring) |
+| mirrors | both, 1 um apart | | 126.0 um x 79.3 um, 9,988.5 um^2 |
+
+The sizes are read from build/gds/mirrors.gds of the signoff run below. Dummies take 43 of the
+75 fingers: the ring of dummies costs most in a small array, and lowpass2's area row will feel
+it. The budget of docs/sizer.md (section Budget of lowpass2) counts 4,135 um^2 for the arrays,
+with a smaller pMOS unit and three nMOS units. With this block's 9,988.5 um^2 in its place the
+budget reads 31,416 um^2, over lowpass2's 30,000.
+
 ## The unit
 
 Each array is built from one unit: two fingers of W/2 in parallel, placed point-symmetric
@@ -114,3 +186,60 @@ The search stops at fingers of 20 um, because the kit's pMOS loses its current i
 inversion beyond that. An ngspice operating point at L = 2 um, VSG = 0.2 V and VSD = 0.3 V
 gives 0.58, 0.55, 0.40, 0.067 and 0.0074 nA/um at W = 5, 10, 20, 30 and 50 um. The width
 table steps from 20 to 50 um and cannot follow that drop.
+
+## Benches
+
+benches/mirrors/dc.sp drives PIN with 100 nA out of the pin and NIN with 100 nA into it, and
+holds every output at a voltage through a 0 V source that reads its current. Each output's
+error is its current over its drawn ratio times the input's, minus one. The deck prints:
+
+| figure | what |
+|---|---|
+| dc.ratio_err_pct | the output furthest from its ratio, with its sign, over both arrays, every output at its input's voltage |
+| dc.unit_err_pct | PI01 against PIN (one unit against one unit) |
+| dc.unit_err_n_pct | NF3A against NIN |
+| dc.ratio_err_pins_pct | as ratio_err_pct with the pMOS outputs at 0.4 V and the nMOS outputs at 0.9 V, where they stand on lowpass1's pins (IF1, IF2 and IIN at 0.32 to 0.40 V and IF3 one pMOS diode under VDD, at tt 27 degC) |
+
+The worst is picked by name in a loop. ngspice's `compose` reads a list such as "0.5 -1.0" as
+one difference, and so it cannot be used on signed values. lowpass1's op bench used `compose`
+for its least VDS, where a negative VDS would have been merged into the value before it. That
+bench now picks its least by name as well. tests/mirrors_bench.rs runs the deck on stand-in
+arrays of controlled sources and checks the worst in either order, the pins setting and a
+missing port. tests/op_bench.rs does the same for lowpass1's least VDS.
+
+## Results
+
+`signoff run signoff/mirrors.toml` on the extracted netlist (run of 2026-12-23, commit f1bb35f):
+drc, lvs, pex, lef and rebuilt pass, and the spec rows read:
+
+| row | tt 27 degC | ss -40 degC | ff 85 degC | limit |
+|---|---|---|---|---|
+| ratio_err (%) | -0.017 | -0.005 | -0.053 | -1 to 1 |
+| ratio_sigma, PI01, 40 samples (%) | 1.369 | | | at most 2 |
+| ratio_sigma_n, NF3A, 40 samples (own row, %) | 1.220 | | | at most 2 |
+| ratio_err_pins (own row, %) | +47.7 | +42.9 | +141.7 | -1 to 1, missed |
+
+| figure | tt 27 degC | ss -40 degC | ff 85 degC |
+|---|---|---|---|
+| PIN's VSG (mV) | 260.1 | 363.7 | 151.7 |
+| NIN's VGS (mV) | 98.1 | 189.7 | 29.6 |
+| PI01 at 0.4 V (%) | +0.88 | +0.79 | +1.64 |
+| NF3A at 0.9 V (%) | +47.7 | +42.9 | +141.7 |
+
+The sizer predicted 1.299 % for the pMOS and 1.300 % for the nMOS 1:1 output. The 40 samples
+read 1.369 % and 1.220 %, within the scatter of a 40-sample sigma (about 11 %).
+
+## Copying into other drain voltages
+
+The locked rows hold every drain at the input's voltage. On lowpass2's pins the drains stand
+elsewhere, and the nMOS array then copies badly: NF3A at 0.9 V carries 48 % more than its
+input at tt 27 degC and 142 % more at ff 85 degC. Two effects add. In weak inversion the 8 um
+nMOS carries much more current at a higher VDS (design review R12 measured 1.52 times from 0.2
+to 1.1 V at L = 5 um). At ff 85 degC NIN's diode also sits at 30 mV, about one UT, so the input
+device is far from saturation (4 UT is 124 mV there). The pMOS array copies within 1.7 %,
+because its input sits at 152 to 364 mV and its short 2 um channel changes less with VSD.
+
+The own row ratio_err_pins records this and stays on signoff/pending. lowpass2 needs its
+nMOS outputs cascoded, or held at the diode's VDS, as lowpass1's pin mirrors are (XMF1 under
+XMF1C with the stacked diodes XMF1D and XMF1CD). The same holds for any pMOS output that must
+copy within 1 % at ff 85 degC.
