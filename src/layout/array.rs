@@ -38,7 +38,6 @@ struct Finger {
     d: (i64, i64),
 }
 
-fn floor_grid(v: i64) -> i64 { v.div_euclid(GRID) * GRID }
 
 /// The gates of a cell: Activ AND GatPoly.
 pub fn gates(c: &Cell) -> Vec<Rect> {
@@ -100,23 +99,6 @@ fn tie_off(f: &Cell) -> Result<Cell> {
     out.add(layers::METAL1, Rect::new(s_strip.x0, s_strip.y0, s_strip.x1, g_pad.y1));
     out.add(layers::METAL1, Rect::new(s_strip.x0, g_pad.y0, g_pad.cx(), g_pad.y1));
     Ok(out)
-}
-
-/// A line of Conts along the middle of a band, from `from` to `to` along it, centred.
-fn cont_line(cell: &mut Cell, band: Rect, along_x: bool, from: i64, to: i64) {
-    let pitch = CNT_A + CNT_B;
-    let n = ((to - from + CNT_B) / pitch).max(1);
-    let used = n * pitch - CNT_B;
-    let start = from + floor_grid((to - from - used) / 2);
-    for i in 0..n {
-        let p = start + i * pitch;
-        let r = if along_x {
-            Rect::new(p, band.cy() - CNT_A / 2, p + CNT_A, band.cy() + CNT_A / 2)
-        } else {
-            Rect::new(band.cx() - CNT_A / 2, p, band.cx() + CNT_A / 2, p + CNT_A)
-        };
-        cell.add(layers::CONT, r);
-    }
 }
 
 fn via(cell: &mut Cell, layer: Layer, (x, y): (i64, i64)) { cell.add(layer, Rect::centred(x, y, VIA, VIA)); }
@@ -187,10 +169,10 @@ fn draw_array(d: &Description, a: &Array, p: &Placement) -> Result<Drawn> {
         top.add(layers::METAL1, *b);
     }
     for b in &bands[..2] {
-        cont_line(&mut top, *b, true, outer.x0 + CNT_C, outer.x1 - CNT_C);
+        devices::cont_line(&mut top, true, b.cy(), outer.x0 + CNT_C, outer.x1 - CNT_C);
     }
     for b in &bands[2..] {
-        cont_line(&mut top, *b, false, inner.y0 + CNT_C, inner.y1 - CNT_C);
+        devices::cont_line(&mut top, false, b.cx(), inner.y0 + CNT_C, inner.y1 - CNT_C);
     }
     match a.polarity {
         Polarity::Nmos => {

@@ -65,14 +65,23 @@ fn check_mos(name: &str, w: i64, l: i64, segments: u32) -> Result<()> {
 
 /// A column of square Conts of pitch Cnt.a + Cnt.b filling [y0, y1] at x centre `cx`,
 /// centred in the span. Returns (lowest Cont's bottom, highest Cont's top).
-fn cont_column(cell: &mut Cell, cx: i64, y0: i64, y1: i64) -> (i64, i64) {
+fn cont_column(cell: &mut Cell, cx: i64, y0: i64, y1: i64) -> (i64, i64) { cont_line(cell, false, cx, y0, y1) }
+
+/// Square Conts of pitch Cnt.a + Cnt.b filling [from, to] along x (`along_x`) or y, centred
+/// on the line through `centre` across it. Returns the first Cont's start and the last one's end.
+pub(crate) fn cont_line(cell: &mut Cell, along_x: bool, centre: i64, from: i64, to: i64) -> (i64, i64) {
     let pitch = CNT_A + CNT_B;
-    let n = ((y1 - y0 + CNT_B) / pitch).max(1);
+    let n = ((to - from + CNT_B) / pitch).max(1);
     let used = n * pitch - CNT_B;
-    let start = y0 + floor_grid((y1 - y0 - used) / 2);
+    let start = from + floor_grid((to - from - used) / 2);
     for i in 0..n {
-        let y = start + i * pitch;
-        cell.add(layers::CONT, Rect::new(cx - CNT_A / 2, y, cx + CNT_A / 2, y + CNT_A));
+        let p = start + i * pitch;
+        let r = if along_x {
+            Rect::new(p, centre - CNT_A / 2, p + CNT_A, centre + CNT_A / 2)
+        } else {
+            Rect::new(centre - CNT_A / 2, p, centre + CNT_A / 2, p + CNT_A)
+        };
+        cell.add(layers::CONT, r);
     }
     (start, start + used)
 }
