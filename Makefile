@@ -4,7 +4,8 @@
 #   make          gm/ID tables, sizing, netlists, GDS and LEF of every block, and the
 #                 extracted netlists with the wells' junctions, into build/
 #   make views    copies the built tables, netlists, LEF and sizing report over the committed views
-#   make check    cargo test, then `signoff run` whole on each block, then the pending list
+#   make klvs     the kit's KLayout LVS deck on each array block against its netlist
+#   make check    cargo test, `signoff run` whole on each block, `make klvs`, then the pending list
 
 BLOCKS   := lowpass1 mirrors
 # Blocks drawn by `ilogsizer array` from an array description: the mirror arrays.
@@ -13,14 +14,17 @@ CARGO    ?= cargo
 BIN      := target/release/ilogsizer
 SIGNOFF  ?= signoff
 SHELL    := /bin/bash
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+KIT_LVS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice)
 PLACES   := $(ARRAYS:%=build/views/placement/%.txt)
+CDLS     := $(ARRAYS:%=build/views/netlist/%.cdl)
 TABLES   := build/views/tables/isolbox.csv
 LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all views test check signoff pending clean FORCE
+.PHONY: all views test check signoff klvs pending clean FORCE
 .DELETE_ON_ERROR:
 
 # Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
@@ -29,7 +33,7 @@ SIZED    := lowpass1
 SIZINGS  := $(SIZED:%=build/%/sizing.json)
 WELLS    := $(SIZED:%=build/extracted/%_wells.spice)
 
-all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS) $(PLACES)
+all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS) $(PLACES) $(CDLS)
 
 # Magic's extraction (through signoff) with the isolated wells' junctions put back: the
 # netlist that signoff's spec check simulates for these blocks (design review R11).
@@ -56,6 +60,11 @@ $(foreach a,$(ARRAYS),build/views/netlist/$(a).spice build/gds/$(a).gds build/vi
 		$(ARRAYS:%=designs/%.toml) $(BIN) $(wildcard tables/*.csv tables/widths/*.csv)
 	for a in $(ARRAYS); do $(BIN) array $$a --out build/views; done
 
+# The kit's KLayout LVS deck reads the kit's devices as M and C elements only, so the
+# arrays' netlists are also written in that form (scripts/klvs.py, docs/klvs.md).
+build/views/netlist/%.cdl: build/views/netlist/%.spice scripts/klvs.py
+	$(PYTHON) scripts/klvs.py cdl $< $@
+
 build/views/netlist/%.spice: designs/%.toml $(BIN) $(SIZINGS)
 	$(BIN) netlist $* --out build/views
 
@@ -65,7 +74,7 @@ build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(SIZINGS)
 views: all
 	mkdir -p netlist lef
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
-	mkdir -p placement && for a in $(ARRAYS); do cp build/views/placement/$$a.txt placement/; cp build/views/docs/$$a-sizing.md docs/; done
+	mkdir -p placement && for a in $(ARRAYS); do cp build/views/placement/$$a.txt placement/; cp build/views/netlist/$$a.cdl netlist/; cp build/views/docs/$$a-sizing.md docs/; done
 	mkdir -p tables/widths && cp build/views/tables/*.csv tables/ && cp build/views/tables/widths/*.csv tables/widths/
 	for b in $(SIZED); do cp build/views/docs/$$b-sizing.md docs/; done
 
@@ -80,11 +89,19 @@ signoff: all
 	  $(SIGNOFF) run signoff/$$b.toml; \
 	done
 
+# run_lvs.py exits 0 on a mismatch: scripts/klvs.py reads the deck's log and database and
+# fails on a mismatch, on a run that did not finish and on a report it cannot read.
+klvs: $(CDLS) $(ARRAYS:%=build/gds/%.gds)
+	@fail=0; for a in $(ARRAYS); do \
+	  echo "== klvs $$a: run_lvs.py on build/gds/$$a.gds against build/views/netlist/$$a.cdl"; \
+	  $(PYTHON) scripts/klvs.py run --deck $(KIT_LVS) build/gds/$$a.gds build/views/netlist/$$a.cdl build/klvs/$$a || fail=1; \
+	done; exit $$fail
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test signoff klvs pending
 
 clean:
 	rm -rf build
