@@ -29,7 +29,8 @@ fn script_with_path(args: &[&str], path: Option<&str>) -> (bool, String) {
 }
 
 fn scratch(tag: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("ilogsizer-klvs-{tag}-{}", std::process::id()));
+    // under target/, and written over by the next run
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("klvs-{tag}"));
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     dir
