@@ -21,7 +21,7 @@ KLayout LVS step fails.
 
 ## What it needs
 
-- Rust (cargo), GNU make, python3.
+- Rust (cargo), GNU make, python3, and a Python with KLayout's module (`$PYTHON_EXE`, else python3).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command of this workplace. The project does not write, wrap or
   test what it checks. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
