@@ -4,7 +4,8 @@
 #   make          gm/ID tables, sizing, netlists, GDS and LEF of every block, and the
 #                 extracted netlists with the wells' junctions, into build/
 #   make views    copies the built tables, netlists, LEF and sizing report over the committed views
-#   make check    cargo test, then `signoff run` whole on each block, then the pending list
+#   make check    cargo test, the array check on each array block, then `signoff run` whole
+#                 on each block, then the pending list
 
 BLOCKS   := lowpass1 mirrors
 # Blocks drawn by `ilogsizer array` from an array description: the mirror arrays.
@@ -20,7 +21,7 @@ TABLES   := build/views/tables/isolbox.csv
 LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all views test check signoff pending clean FORCE
+.PHONY: all views test check check-array signoff pending clean FORCE
 .DELETE_ON_ERROR:
 
 # Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
@@ -74,6 +75,13 @@ test:
 	set -o pipefail; $(CARGO) test --release --locked 2>&1 | tee build/test.log
 	@awk '/^test result:/ { p += $$4; f += $$6 } END { printf "tests: %d passed, %d failed\n", p, f }' build/test.log | tee build/test-summary.txt
 
+# Every array block is checked, and the target fails at the end if any of them failed.
+check-array: $(ARRAYS:%=build/gds/%.gds) $(BIN)
+	@fail=0; for a in $(ARRAYS); do \
+	  echo "== ilogsizer check-array $$a"; \
+	  $(BIN) check-array $$a || fail=1; \
+	done; exit $$fail
+
 signoff: all
 	@set -e; for b in $(BLOCKS); do \
 	  echo "== signoff run signoff/$$b.toml"; \
@@ -84,7 +92,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test check-array signoff pending
 
 clean:
 	rm -rf build

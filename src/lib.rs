@@ -1,6 +1,7 @@
 //! ilogsizer: sizes current-mode log-domain filters and their bias, and draws them.
 
 pub mod array;
+pub mod checks;
 pub mod design;
 pub mod gmid;
 pub mod kit;

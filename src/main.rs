@@ -84,6 +84,15 @@ enum Cmd {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// Checks the arrays of a GDS against designs/NAME.toml, placed as `ilogsizer array`
+    /// places them: every dummy in its slot with its gate, source and drain on the array's
+    /// rail, and a closed guard ring of tap Activ with its implant on that rail.
+    CheckArray {
+        name: String,
+        /// The GDS to check (default: build/gds/NAME.gds under the root).
+        #[arg(long)]
+        gds: Option<PathBuf>,
+    },
     /// Checks the kit name given (only ihp-sg13g2 is known).
     Kit { name: String },
 }
@@ -234,6 +243,22 @@ fn run(cli: Cli) -> Result<()> {
                 b.area_um2()
             );
         }
+        Cmd::CheckArray { name, gds } => {
+            let (d, _) = ilogsizer::array::load(&cli.root, &name)?;
+            let placements = ilogsizer::layout::array::place_all(&d)?;
+            let drawing = ilogsizer::layout::array::draw(&d, &placements)?;
+            let path = gds.unwrap_or_else(|| cli.root.join("build").join("gds").join(format!("{name}.gds")));
+            anyhow::ensure!(path.is_file(), "no GDS at {}: build it with `ilogsizer array {name}`", path.display());
+            let cell = gds::read(&path, &d.name)?;
+            let outcomes = ilogsizer::checks::array::check(&cell, &d, &placements, &drawing.frames)?;
+            for o in &outcomes {
+                for line in o.lines() {
+                    println!("{line}");
+                }
+            }
+            let failed: Vec<&str> = outcomes.iter().filter(|o| !o.passed()).map(|o| o.array.as_str()).collect();
+            anyhow::ensure!(failed.is_empty(), "{}: the array check fails on {}", path.display(), failed.join(" and "));
+        }
         Cmd::Kit { name } => {
             ilogsizer::kit::check_kit(&name)?;
             println!("{name}: known");
@@ -247,22 +272,8 @@ fn build_arrays(
     root: &std::path::Path,
     name: &str,
 ) -> Result<(ilogsizer::array::Description, Vec<ilogsizer::array::place::Placement>, ilogsizer::sizer::unit::UnitReport, block::Block)> {
-    use anyhow::Context;
-    let path = ilogsizer::array::Description::path(root, name)?;
-    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let report = if text.contains("\"sized\"") {
-        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow::anyhow!("PDK_ROOT is not set"))?);
-        ilogsizer::sizer::unit::size(root, &pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models"), &text)?
-    } else {
-        ilogsizer::sizer::unit::UnitReport::default()
-    };
-    let d = ilogsizer::array::Description::parse_with(&text, &|a| report.units.get(a).copied()).with_context(|| format!("in {}", path.display()))?;
-    anyhow::ensure!(d.name == name, "{} names the block '{}', not '{name}'", path.display(), d.name);
-    let mut placements = Vec::new();
-    for a in &d.arrays {
-        let bb = ilogsizer::layout::array::finger_cell(a)?.bbox().ok_or_else(|| anyhow::anyhow!("array {}: an empty finger", a.name))?;
-        placements.push(ilogsizer::array::place::place(a, bb.width() as f64, bb.height() as f64)?);
-    }
+    let (d, report) = ilogsizer::array::load(root, name)?;
+    let placements = ilogsizer::layout::array::place_all(&d)?;
     let b = ilogsizer::layout::array::build(&d, &placements)?;
     Ok((d, placements, report, b))
 }

@@ -7,8 +7,10 @@ use anyhow::Result;
 use ilogsizer::array::netlist::{count_mos, subckt};
 use ilogsizer::array::place::{place, Placement, Slot};
 use ilogsizer::array::Description;
-use ilogsizer::kit::layers::{self, Layer};
-use ilogsizer::layout::array::{build, finger_cell, gates};
+use ilogsizer::kit::layers;
+use ilogsizer::checks::array::check;
+use ilogsizer::checks::nets::Nets;
+use ilogsizer::layout::array::{build, draw, finger_cell, gates};
 use ilogsizer::layout::block::Block;
 use ilogsizer::layout::geom::{Cell, Rect};
 use ilogsizer::layout::{gds, lef};
@@ -55,96 +57,6 @@ fn drawn(d: &Description, tag: &str) -> (Vec<Placement>, Block, Cell) {
     (p, b, back)
 }
 
-fn touch(a: &Rect, b: &Rect) -> bool { a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1 }
-
-/// Metal1 to Metal4 joined where they touch and through Via1 to Via3.
-struct Nets {
-    shapes: Vec<(Layer, Rect)>,
-    parent: Vec<usize>,
-}
-
-impl Nets {
-    const METALS: [Layer; 4] = [layers::METAL1, layers::METAL2, layers::METAL3, layers::METAL4];
-
-    fn of(c: &Cell) -> Nets {
-        let shapes: Vec<(Layer, Rect)> = Self::METALS.iter().flat_map(|&l| c.on(l).map(move |r| (l, *r))).collect();
-        let mut n = Nets { parent: (0..shapes.len()).collect(), shapes };
-        for i in 0..n.shapes.len() {
-            for j in i + 1..n.shapes.len() {
-                if n.shapes[i].0 == n.shapes[j].0 && touch(&n.shapes[i].1, &n.shapes[j].1) {
-                    n.join(i, j);
-                }
-            }
-        }
-        for (k, via) in [layers::VIA1, layers::VIA2, layers::VIA3].iter().enumerate() {
-            for v in c.on(*via) {
-                let ends: Vec<usize> = (0..n.shapes.len())
-                    .filter(|&i| (n.shapes[i].0 == Self::METALS[k] || n.shapes[i].0 == Self::METALS[k + 1]) && n.shapes[i].1.contains(v))
-                    .collect();
-                assert!(ends.len() >= 2, "a {} at {:?} joins nothing", via.name, v);
-                for w in ends.windows(2) {
-                    n.join(w[0], w[1]);
-                }
-            }
-        }
-        n
-    }
-    fn root(&mut self, i: usize) -> usize {
-        let mut i = i;
-        while self.parent[i] != i {
-            self.parent[i] = self.parent[self.parent[i]];
-            i = self.parent[i];
-        }
-        i
-    }
-    fn join(&mut self, a: usize, b: usize) {
-        let (ra, rb) = (self.root(a), self.root(b));
-        self.parent[ra] = rb;
-    }
-    /// The net of the metal on `layer` that contains `r`.
-    fn at(&mut self, layer: Layer, r: &Rect) -> Option<usize> {
-        let i = (0..self.shapes.len()).find(|&i| self.shapes[i].0 == layer && self.shapes[i].1.contains(r))?;
-        Some(self.root(i))
-    }
-    /// The net of a port's label.
-    fn port(&mut self, c: &Cell, name: &str) -> usize {
-        let l = c.labels.iter().find(|l| l.text == name && (l.layer == layers::METAL2_PIN || l.layer == layers::METAL3_PIN)).expect(name);
-        let metal = if l.layer == layers::METAL2_PIN { layers::METAL2 } else { layers::METAL3 };
-        self.at(metal, &Rect::new(l.x, l.y, l.x, l.y)).unwrap_or_else(|| panic!("label {name} on no metal"))
-    }
-}
-
-/// A finger read off the GDS: its gates and the nets of its drain, source and gate.
-struct Finger {
-    gates: Vec<Rect>,
-    drain: usize,
-    source: usize,
-    gate: usize,
-}
-
-fn fingers(c: &Cell, nets: &mut Nets) -> Vec<Finger> {
-    let all = gates(c);
-    let mut out = Vec::new();
-    for a in c.on(layers::ACTIV) {
-        let gs: Vec<Rect> = all.iter().filter(|g| a.contains(g)).copied().collect();
-        if gs.is_empty() {
-            continue;
-        }
-        let (first, last) = (gs.iter().map(|g| g.x0).min().unwrap(), gs.iter().map(|g| g.x1).max().unwrap());
-        let net_of = |nets: &mut Nets, pick: &dyn Fn(&Rect) -> bool| {
-            let k = c.on(layers::CONT).find(|k| pick(k)).expect("a Cont");
-            nets.at(layers::METAL1, k).expect("a Cont under no Metal1")
-        };
-        let drain = net_of(nets, &|k| a.contains(k) && k.x0 >= last);
-        let source = net_of(nets, &|k| a.contains(k) && k.x1 <= first);
-        // The gate Cont: on a poly head or on the strap across a stack's heads.
-        let poly: Vec<&Rect> = c.on(layers::GATPOLY).filter(|p| p.overlaps(a)).collect();
-        let gate = net_of(nets, &|k| !a.overlaps(k) && c.on(layers::GATPOLY).any(|p| p.contains(k) && poly.iter().any(|q| touch(p, q))));
-        out.push(Finger { gates: gs, drain, source, gate });
-    }
-    out
-}
-
 #[test]
 fn the_gds_holds_the_netlists_devices() {
     for name in ["mirp", "mirn", "mirfixed", "mirstack"] {
@@ -166,8 +78,11 @@ fn centroid_misses(d: &Description, p: &[Placement]) -> Vec<String> {
     std::fs::remove_file(&path).ok();
     let a = &d.arrays[0];
     let mut nets = Nets::of(&back);
-    let rail = nets.port(&back, a.rail(&d.supply, &d.ground));
-    let groups: Vec<usize> = a.groups.iter().map(|g| nets.port(&back, &g.port)).collect();
+    if let Some((layer, r)) = nets.loose_cuts().first() {
+        return vec![format!("a {} at {r:?} joins nothing", layer.name)];
+    }
+    let rail = nets.port(a.rail(&d.supply, &d.ground)).expect("the rail's net");
+    let groups: Vec<usize> = a.groups.iter().map(|g| nets.port(&g.port).expect(&g.port)).collect();
     // The centre: the middle of every gate, the dummies' included, in half nm.
     let all = gates(&back);
     let bb = all.iter().skip(1).fold(all[0], |acc, r| acc.union(r));
@@ -175,22 +90,26 @@ fn centroid_misses(d: &Description, p: &[Placement]) -> Vec<String> {
     let mut misses = Vec::new();
     let mut sums = vec![(0i64, 0i64, 0i64); groups.len()];
     let mut dummies = 0;
-    for f in fingers(&back, &mut nets) {
-        if f.source != rail {
+    for f in nets.devices(&back) {
+        let (Some(source), Some(drain), Some(gate)) = (f.source, f.drain, f.gate) else {
+            misses.push(format!("a device at {:?} with a terminal missing", f.gates[0]));
+            continue;
+        };
+        if source != rail {
             misses.push(format!("a source at {:?} off the rail", f.gates[0]));
         }
-        if f.drain == rail {
-            if f.gate != rail {
+        if drain == rail {
+            if gate != rail {
                 misses.push(format!("a dummy's gate at {:?} off the rail", f.gates[0]));
             }
             dummies += 1;
             continue;
         }
-        let Some(g) = groups.iter().position(|&n| n == f.drain) else {
+        let Some(g) = groups.iter().position(|&n| n == drain) else {
             misses.push(format!("a drain at {:?} on no port", f.gates[0]));
             continue;
         };
-        if f.gate != groups[0] {
+        if gate != groups[0] {
             misses.push(format!("a gate at {:?} off the input", f.gates[0]));
         }
         for r in &f.gates {
@@ -240,56 +159,29 @@ fn a_finger_swapped_off_the_centroid_is_caught() {
     assert!(misses.iter().any(|m| m.contains("group 0's centroid")) && misses.iter().any(|m| m.contains("group 3's centroid")), "{misses:?}");
 }
 
-/// Whether the tap Activ (Activ with no gate) that holds the lower-left corner of all Activ
-/// is one piece covering the four edges of that box, so a closed loop around every gate.
-fn closed_ring(c: &Cell) -> bool {
-    let gs = gates(c);
-    let taps: Vec<Rect> = c.on(layers::ACTIV).filter(|a| !gs.iter().any(|g| a.contains(g))).copied().collect();
-    let bb = c.on(layers::ACTIV).fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |x| x.union(r)))).unwrap();
-    let Some(start) = taps.iter().position(|t| t.x0 == bb.x0 && t.y0 == bb.y0) else { return false };
-    let mut piece = vec![start];
-    let mut k = 0;
-    while k < piece.len() {
-        for j in 0..taps.len() {
-            if !piece.contains(&j) && touch(&taps[piece[k]], &taps[j]) {
-                piece.push(j);
-            }
-        }
-        k += 1;
-    }
-    let covered = |spans: Vec<(i64, i64)>, from: i64, to: i64| {
-        let mut spans = spans;
-        spans.sort_unstable();
-        let mut reach = from;
-        for (a, b) in spans {
-            if a > reach {
-                return false;
-            }
-            reach = reach.max(b);
-        }
-        reach >= to
-    };
-    let rs: Vec<Rect> = piece.iter().map(|&i| taps[i]).collect();
-    covered(rs.iter().filter(|r| r.y0 == bb.y0).map(|r| (r.x0, r.x1)).collect(), bb.x0, bb.x1)
-        && covered(rs.iter().filter(|r| r.y1 == bb.y1).map(|r| (r.x0, r.x1)).collect(), bb.x0, bb.x1)
-        && covered(rs.iter().filter(|r| r.x0 == bb.x0).map(|r| (r.y0, r.y1)).collect(), bb.y0, bb.y1)
-        && covered(rs.iter().filter(|r| r.x1 == bb.x1).map(|r| (r.y0, r.y1)).collect(), bb.y0, bb.y1)
+/// Whether the array check finds fault with the guard ring.
+fn closed_ring(d: &Description, c: &Cell) -> bool {
+    let p = placed(d).unwrap();
+    let frames = draw(d, &p).unwrap().frames;
+    let out = check(c, d, &p, &frames).unwrap();
+    out.iter().all(|o| !o.failures.iter().any(|f| f.contains("guard ring")))
 }
 
 #[test]
 fn the_ring_is_one_closed_loop_and_a_cut_one_is_not() {
     for name in ["mirp", "mirn", "mirstack"] {
-        let (_, _, back) = drawn(&case(name), name);
-        assert!(closed_ring(&back), "{name}");
+        let d = case(name);
+        let (_, _, back) = drawn(&d, name);
+        assert!(closed_ring(&d, &back), "{name}");
         // The ring's right side cut 5 nm short of its top band: the loop is open.
         let right = back.on(layers::ACTIV).map(|r| r.x1).max().unwrap();
         let mut cut = back.clone();
         let side = cut.shapes.iter_mut().find(|s| s.layer == layers::ACTIV && s.rect.x1 == right && s.rect.x0 > 0).unwrap();
         side.rect.y1 -= 5;
-        assert!(!closed_ring(&cut), "{name}: a cut ring passes");
+        assert!(!closed_ring(&d, &cut), "{name}: a cut ring passes");
         let mut gone = back.clone();
         gone.shapes.retain(|s| !(s.layer == layers::ACTIV && s.rect.x1 == right));
-        assert!(!closed_ring(&gone), "{name}: a ring without its right side passes");
+        assert!(!closed_ring(&d, &gone), "{name}: a ring without its right side passes");
     }
 }
 

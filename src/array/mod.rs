@@ -222,6 +222,24 @@ impl Description {
     }
 }
 
+/// Reads designs/NAME.toml under `root`, with the units left to the sizer sized from the
+/// committed tables and the kit's models under $PDK_ROOT.
+pub fn load(root: &Path, name: &str) -> Result<(Description, crate::sizer::unit::UnitReport)> {
+    let path = Description::path(root, name)?;
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let report = if text.contains("\"sized\"") {
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?);
+        crate::sizer::unit::size(root, &pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models"), &text)?
+    } else {
+        crate::sizer::unit::UnitReport::default()
+    };
+    let d = Description::parse_with(&text, &|a| report.units.get(a).copied()).with_context(|| format!("in {}", path.display()))?;
+    if d.name != name {
+        bail!("{} names the block '{}', not '{name}'", path.display(), d.name);
+    }
+    Ok((d, report))
+}
+
 fn check_unit(name: &str, u: &Unit) -> Result<()> {
     use crate::kit::rules::{GRID, MOS_W_MAX, MOS_W_MIN};
     let nm = |v: f64| (v * 1000.0).round() as i64;

@@ -110,6 +110,9 @@ struct Drawn {
     rail: String,
     /// The rail bus over the ring's bottom side.
     bus: Rect,
+    pitch: (i64, i64),
+    /// A finger's gates, relative to its slot.
+    gates: Vec<Rect>,
 }
 
 fn label(cell: &mut Cell, pins: &mut Vec<(String, Layer, Rect)>, net: &str, metal: Layer, r: Rect) {
@@ -287,23 +290,73 @@ fn draw_array(d: &Description, a: &Array, p: &Placement) -> Result<Drawn> {
         }
         label(&mut top, &mut pins, &grp.port, layers::METAL3, ts[0]);
     }
-    Ok(Drawn { cell: top, pins, rail, bus })
+    Ok(Drawn { cell: top, pins, rail, bus, pitch: (pw, ph), gates: gates(&f.active) })
+}
+
+/// Where one array's grid lies in the drawn block: the slots at the finger's pitch from
+/// `origin`, row 0 at the bottom, and the gates of one finger relative to its slot.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Frame {
+    pub name: String,
+    pub rows: usize,
+    pub cols: usize,
+    pub pitch: (i64, i64),
+    pub origin: (i64, i64),
+    pub gates: Vec<Rect>,
+}
+
+impl Frame {
+    pub fn slot(&self, row: usize, col: usize) -> Rect {
+        let (x, y) = (self.origin.0 + col as i64 * self.pitch.0, self.origin.1 + row as i64 * self.pitch.1);
+        Rect::new(x, y, x + self.pitch.0, y + self.pitch.1)
+    }
+    /// The gates a finger or dummy at this slot must have.
+    pub fn gates_at(&self, row: usize, col: usize) -> Vec<Rect> {
+        let s = self.slot(row, col);
+        self.gates.iter().map(|g| g.shift(s.x0, s.y0)).collect()
+    }
+    /// Every slot, the dummy ring included.
+    pub fn grid(&self) -> Rect { self.slot(0, 0).union(&self.slot(self.rows - 1, self.cols - 1)) }
+    /// The outer edge of the guard ring.
+    pub fn ring(&self) -> Rect { self.grid().grow(RING_W) }
+}
+
+/// The drawn block and where each array's grid lies in it.
+pub struct Drawing {
+    pub block: Block,
+    pub frames: Vec<Frame>,
 }
 
 /// The description's arrays side by side in one cell, bottoms aligned, left to right in
 /// the description's order.
-pub fn build(d: &Description, placements: &[Placement]) -> Result<Block> {
+pub fn build(d: &Description, placements: &[Placement]) -> Result<Block> { draw(d, placements).map(|x| x.block) }
+
+/// Places every array of a description at its finger cell's pitch.
+pub fn place_all(d: &Description) -> Result<Vec<Placement>> {
+    d.arrays
+        .iter()
+        .map(|a| {
+            let bb = finger_cell(a)?.bbox().ok_or_else(|| anyhow!("array {}: an empty finger", a.name))?;
+            crate::array::place::place(a, bb.width() as f64, bb.height() as f64)
+        })
+        .collect()
+}
+
+/// As `build`, with the frames.
+pub fn draw(d: &Description, placements: &[Placement]) -> Result<Drawing> {
     if placements.len() != d.arrays.len() {
         bail!("{}: {} placements for {} arrays", d.name, placements.len(), d.arrays.len());
     }
     let mut top = Cell::new(&d.name);
     let mut pins = Vec::new();
     let mut buses: Vec<(String, Rect)> = Vec::new();
+    let mut frames = Vec::new();
     let mut x = 0;
     for (a, p) in d.arrays.iter().zip(placements) {
         let drawn = draw_array(d, a, p)?;
         let bb = drawn.cell.bbox().expect("an array has shapes");
         let (dx, dy) = (x - bb.x0, -bb.y0);
+        frames.push(Frame { name: a.name.clone(), rows: p.rows, cols: p.cols, pitch: drawn.pitch, origin: (dx, dy), gates: drawn.gates });
         let moved = drawn.cell.shifted(dx, dy);
         top.shapes.extend(moved.shapes);
         top.labels.extend(moved.labels);
@@ -348,5 +401,8 @@ pub fn build(d: &Description, placements: &[Placement]) -> Result<Block> {
     let outline = top.bbox().unwrap();
     top.add(layers::PR_BOUNDARY, outline);
     let pins = pins.into_iter().map(|(n, l, r)| (n, l, r.shift(-bb.x0, -bb.y0))).collect();
-    Ok(Block { cell: top, pins })
+    for f in &mut frames {
+        f.origin = (f.origin.0 - bb.x0, f.origin.1 - bb.y0);
+    }
+    Ok(Drawing { block: Block { cell: top, pins }, frames })
 }

@@ -64,7 +64,11 @@ pub fn write(cell: &Cell, path: &Path) -> Result<()> {
 /// Every rectangle and label of the named structure of a GDS file, for tests and
 /// the array check. A boundary that is not an axis-aligned rectangle is an error.
 pub fn read(path: &Path, cell: &str) -> Result<Cell> {
-    let lib = GdsLibrary::load(path).map_err(|e| anyhow!("reading {}: {e:?}", path.display()))?;
+    let lib = GdsLibrary::load(path).map_err(|e| anyhow!("reading {}: not a GDS library that gds21 reads ({e:?})", path.display()))?;
+    let unit = lib.units.db_unit();
+    if (unit - 1e-9).abs() > 1e-15 {
+        bail!("{}: a database unit of {unit:e} m, where 1 nm is read", path.display());
+    }
     let st = lib
         .structs
         .iter()

@@ -1,0 +1,4 @@
+//! The project's own layout checks.
+
+pub mod array;
+pub mod nets;

@@ -39,6 +39,7 @@ CI runs `.ci/run`, which installs what it uses, runs both, and fails when sign-o
     src/kit/                 SG13G2 layers and rules, each with its rule name
     src/array/               array descriptions, common-centroid placement, the arrays' netlist
     src/layout/              device generators, block router, array tiler, GDS and LEF, isolated wells
+    src/checks/              the array check and the net tracer it runs on
     src/gmid/                ngspice sweeps, table reader and interpolator
     src/sizer/               the equation sizer, kit cap and mismatch readers, tracking step
     docs/                    hand analysis, review table, CI budget
@@ -153,6 +154,9 @@ docs/NAME-sizing.md.
     ilogsizer layout BLOCK [--out DIR]    # build/gds/BLOCK.gds and DIR/lef/BLOCK.lef
     ilogsizer array NAME [--out DIR]      # mirror arrays: DIR/netlist/NAME.spice, DIR/placement/NAME.txt,
                                           # build/gds/NAME.gds, DIR/lef/NAME.lef, DIR/docs/NAME-sizing.md
+    ilogsizer check-array NAME [--gds PATH]
+                                          # the arrays of build/gds/NAME.gds against designs/NAME.toml: every
+                                          # dummy in place and on the rail, a closed guard ring on the rail
     ilogsizer wells BLOCK --extracted IN --out OUT
                                           # Magic's netlist with the isolated wells' junctions added
     ilogsizer track BLOCK                 # an ac bench's post step: measured over predicted figures
