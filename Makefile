@@ -5,7 +5,8 @@
 #                 extracted netlists with the wells' junctions, into build/
 #   make views    copies the built tables, netlists, LEF and sizing report over the committed views
 #   make klvs     the kit's KLayout LVS deck on each array block against its netlist
-#   make check    cargo test, `signoff run` whole on each block, `make klvs`, then the pending list
+#   make check    cargo test, the array check on each array block, `signoff run` whole on
+#                 each block, `make klvs`, then the pending list
 
 BLOCKS   := lowpass1 mirrors
 # Blocks drawn by `ilogsizer array` from an array description: the mirror arrays.
@@ -24,7 +25,7 @@ TABLES   := build/views/tables/isolbox.csv
 LEFS     := $(BLOCKS:%=build/views/lef/%.lef)
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all views test check signoff klvs pending clean FORCE
+.PHONY: all views test check check-array signoff klvs pending clean FORCE
 .DELETE_ON_ERROR:
 
 # Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
@@ -83,6 +84,13 @@ test:
 	set -o pipefail; $(CARGO) test --release --locked 2>&1 | tee build/test.log
 	@awk '/^test result:/ { p += $$4; f += $$6 } END { printf "tests: %d passed, %d failed\n", p, f }' build/test.log | tee build/test-summary.txt
 
+# Every array block is checked, and the target fails at the end if any of them failed.
+check-array: $(ARRAYS:%=build/gds/%.gds) $(BIN)
+	@fail=0; for a in $(ARRAYS); do \
+	  echo "== ilogsizer check-array $$a"; \
+	  $(BIN) check-array $$a || fail=1; \
+	done; exit $$fail
+
 signoff: all
 	@set -e; for b in $(BLOCKS); do \
 	  echo "== signoff run signoff/$$b.toml"; \
@@ -101,7 +109,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: test signoff klvs pending
+check: test check-array signoff klvs pending
 
 clean:
 	rm -rf build
