@@ -58,9 +58,10 @@ or a margin is missed, no row fails), *note*.
      - no array can be shown clean on it
      - blocks
      - a 'tool:' row and an own run_lvs.py step on each array
-     - not covered: the array compiler draws mirrors (docs/mirrors.md), whose lvs is signoff's
-       Magic and netgen; the own KLayout step is not built (pending ilogsizer:array_check)
-     - not built
+     - ``make klvs`` in make check runs the kit's run_lvs.py on mirrors against its netlist (CDL form,
+       dummies left out because the deck purges shorted devices); tests/klvs.rs shows a netlist
+       with one finger or one unit missing fails it (docs/klvs.md)
+     - built; pending ilogsizer:klayout_lvs (tool:)
    * - R6
      - a bent rppd extracts long
      - 137 bends put R 10 % high, tt_rchigh f3db 69.8 kHz

@@ -173,11 +173,13 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
 ## Documents
 
     docs/lowpass1.md          lowpass1: the stacked cell, its floorplan, runs, crossings and attempts
-    docs/floorplan_plot.py    draws docs/lowpass1/floorplan.png from build/gds/lowpass1.gds (KLayout)
+    docs/floorplan_plot.py    draws docs/BLOCK/floorplan.png from build/gds/BLOCK.gds (KLayout)
     docs/gmid.md              the gm/ID tables, their second simulation and plots
     docs/sizer.md             the sizer's equations, search, lowpass2's budget, hand calculations, runs and attempts
     docs/lowpass1-sizing.md   the sizer's report (generated)
     docs/mirrors.md           mirrors: the arrays, their unit, placement and runs
     docs/mirrors-sizing.md    the unit sizer's report (generated)
+    docs/array-check.md       the array check: dummies, guard ring and their ties, traced in the GDS
+    docs/klvs.md              the kit's KLayout LVS deck on each array block
     docs/ci-budget.md         CI's wall time per group
     doc/design_review.rst     the review table: R1 to R17, the second review's cases and the stacked cell's review

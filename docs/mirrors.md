@@ -229,6 +229,29 @@ drc, lvs, pex, lef and rebuilt pass, and the spec rows read:
 The sizer predicted 1.299 % for the pMOS and 1.300 % for the nMOS 1:1 output. The 40 samples
 read 1.369 % and 1.220 %, within the scatter of a 40-sample sigma (about 11 %).
 
+## Checks beyond signoff
+
+Two own steps run in `make check` on every array block. The array check (docs/array-check.md)
+traces the GDS and fails when a dummy is missing or not on its rail, or when the guard ring
+is missing, open or not tied. The kit's KLayout LVS deck (docs/klvs.md) compares the GDS with
+the netlist, as the specification asks, because signoff's lvs is Magic and netgen. On
+mirrors both pass:
+
+    mirp: 21 dummies tied to VDD, ring closed on VDD
+    mirn: 22 dummies tied to VSS, ring closed on VSS
+    klvs mirrors: 12 devices, 14 nets and 14 pins matched (the fingers of a port merged)
+
+## Faults
+
+signoff/mirrors.toml plants three faults, each a patch of the tiler in tests/faults/ that
+`signoff run` applies to a copy of the project before it rebuilds the GDS there.
+
+| fault | what the patch draws | caught by | run of 2026-12-23 |
+|---|---|---|---|
+| spacing_cut | the columns from the middle of each array on, 0.95 um closer: two fingers of mirn 0.15 um apart in Activ | drc (Act.b, pSD.d, M1.b, M2.b) | caught |
+| dummy_removed | no dummy at the left end of the middle row | the array check: "missing, no gate in its slot" | caught |
+| ring_removed | no tap ring around either array | the array check: "no guard ring" | caught |
+
 ## Copying into other drain voltages
 
 The locked rows hold every drain at the input's voltage. On lowpass2's pins the drains stand
