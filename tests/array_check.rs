@@ -432,7 +432,6 @@ fn ilogsizer(root: &Path, args: &[&str]) -> (bool, String, String) {
         .arg("--root")
         .arg(root)
         .args(args)
-        .env("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()))
         .output()
         .unwrap();
     (out.status.success(), String::from_utf8_lossy(&out.stdout).into_owned(), String::from_utf8_lossy(&out.stderr).into_owned())

@@ -16,7 +16,7 @@ fn scratch(tag: &str) -> PathBuf {
 }
 
 fn run(root: &Path, args: &[&str]) -> (bool, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_ilogsizer")).arg("--root").arg(root).args(args).env("PDK_ROOT", std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())).output().unwrap();
+    let out = Command::new(env!("CARGO_BIN_EXE_ilogsizer")).arg("--root").arg(root).args(args).output().unwrap();
     (out.status.success(), String::from_utf8_lossy(&out.stderr).into_owned())
 }
 

@@ -8,10 +8,9 @@ fn python() -> String {
     std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into())
 }
 
-fn deck() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    Path::new(&root).join("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
-}
+fn pdk_root() -> PathBuf { PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the step needs the kit's deck")) }
+
+fn deck() -> PathBuf { pdk_root().join("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py") }
 
 fn script(args: &[&str]) -> (bool, String) {
     script_with_path(args, None)
@@ -160,9 +159,9 @@ fn a_missing_deck_tool_or_input_fails() {
     std::fs::write(&spice, good_spice()).unwrap();
     assert!(script(&["cdl", s(&spice), s(&cdl)]).0);
 
-    let nokit = Path::new("/opt/pdk/nokit/libs.tech/klayout/tech/lvs/run_lvs.py");
+    let nokit = pdk_root().join("nokit/libs.tech/klayout/tech/lvs/run_lvs.py");
     let cases: [(&str, &Path, PathBuf, PathBuf, &str); 3] = [
-        ("nokit", nokit, gds(), cdl.clone(), "missing"),
+        ("nokit", &nokit, gds(), cdl.clone(), "missing"),
         ("no gds", &deck(), dir.join("absent.gds"), cdl.clone(), "missing"),
         ("no cdl", &deck(), gds(), dir.join("absent.cdl"), "missing"),
     ];
@@ -304,7 +303,8 @@ fn a_netlist_the_cdl_view_cannot_take_fails() {
         assert!(!ok, "{tag} passed: {out}");
         assert!(out.contains(why), "{tag}: {out}");
     }
-    let (ok, out) = script(&["cdl", "/nonexistent/mirrors.spice", "/tmp/never.cdl"]);
+    let never = std::env::temp_dir().join("ilogsizer-klvs-never.cdl");
+    let (ok, out) = script(&["cdl", "/nonexistent/mirrors.spice", s(&never)]);
     assert!(!ok && out.contains("No such file"), "{out}");
 }
 
