@@ -21,6 +21,9 @@ pub enum Kind {
     Pmos,
     /// cap_cmim, top plate `plus`, bottom plate `minus`.
     CapCmim,
+    /// rppd, straight segments in series from `plus` to `minus`, on the substrate, so its
+    /// bulk is the ground net.
+    Rppd,
 }
 
 impl Kind {
@@ -29,15 +32,20 @@ impl Kind {
             Kind::Nmos | Kind::NmosIso => "sg13_lv_nmos",
             Kind::Pmos => "sg13_lv_pmos",
             Kind::CapCmim => "cap_cmim",
+            Kind::Rppd => "rppd",
         }
     }
-    pub fn is_mos(&self) -> bool { !matches!(self, Kind::CapCmim) }
+    pub fn is_mos(&self) -> bool { matches!(self, Kind::Nmos | Kind::NmosIso | Kind::Pmos) }
 }
 
 /// Most segments in one stack. A larger count is more likely a slip in the design file
 /// (a length typed as a count, say) than a design. The tiler also holds the stack's strip
 /// within 20 um of its tap (LU.a, LU.b), which at l = 1 um already stops at 15 segments.
 pub const MAX_SEGMENTS: u32 = 16;
+
+/// Most segments of one rppd. lowpass2's reference needs about 63 of 20 um at 0.5 um, and
+/// twice that is more likely a slip than a design.
+pub const MAX_RPPD_SEGMENTS: u32 = 128;
 
 /// Most units of one capacitor array. Each unit may hold up to MIM.g (5625 um^2), so 64 units
 /// are far more than the area budget allows; a larger count is a slip.
@@ -52,7 +60,7 @@ pub struct Device {
     pub kind: Kind,
     pub w: f64,
     pub l: f64,
-    /// MOS only: segments in series, each w by l (one when not given).
+    /// MOS and rppd: segments in series, each w by l (one when not given).
     #[serde(default)]
     pub segments: Option<u32>,
     /// cap_cmim only: equal units in parallel, each w by l (one when not given).
@@ -97,6 +105,25 @@ pub fn scaled_size(v: f64, mos_width: bool) -> f64 {
     let nm = ((v * 1000.0 / step) - 1e-6).ceil() * step;
     let nm = if mos_width { nm.max(kit::rules::MOS_W_MIN as f64) } else { nm };
     nm / 1000.0
+}
+
+/// An rppd's width and segment length on the grid and within Rppd.a and Rppd.e (both
+/// 0.5 um), and at most the kit's 1 mm.
+fn check_rppd(dev: &Device) -> Result<()> {
+    use kit::rules::{GRID, RPPD_A, RPPD_E, RPPD_MAX};
+    for (k, v, least, rule) in [("w", dev.w, RPPD_A, "Rppd.a, min GatPoly width"), ("l", dev.l, RPPD_E, "Rppd.e, min SalBlock length")] {
+        let nm = (v * 1000.0).round();
+        if (v * 1000.0 - nm).abs() > 1e-6 || nm as i64 % GRID != 0 {
+            bail!("device {}: rppd {k} = {v} um is off the kit's {GRID} nm grid", dev.name);
+        }
+        if (nm as i64) < least {
+            bail!("device {}: rppd {k} = {v} um is below {} um ({rule})", dev.name, least as f64 / 1000.0);
+        }
+        if nm as i64 > RPPD_MAX {
+            bail!("device {}: rppd {k} = {v} um is above {} um (the kit's rppd limit)", dev.name, RPPD_MAX / 1000);
+        }
+    }
+    Ok(())
 }
 
 /// A block's design file.
@@ -194,14 +221,16 @@ impl Design {
                     d.as_table_mut().unwrap().insert(k.to_string(), toml::Value::Integer(val as i64));
                 }
                 // Checked here, so that 0, 2.5 or "3" is named as such and not as a type.
-                for (k, max) in [("segments", MAX_SEGMENTS), ("units", MAX_UNITS)] {
+                let kind = d.get("type").and_then(|t| t.as_str()).unwrap_or("");
+                let most_segments = if kind == "rppd" { MAX_RPPD_SEGMENTS } else { MAX_SEGMENTS };
+                for (k, max) in [("segments", most_segments), ("units", MAX_UNITS)] {
                     if let Some(n) = d.get(k) {
                         if !n.as_integer().is_some_and(|c| (1..=max as i64).contains(&c)) {
                             bail!("device {dev}: {k} = {n} is not a whole number from 1 to {max}");
                         }
                     }
                 }
-                let mos = d.get("type").and_then(|t| t.as_str()) != Some("cap_cmim");
+                let mos = ["nmos", "nmos_iso", "pmos"].contains(&kind);
                 for k in ["w", "l"] {
                     let Some(given) = d.get(k).and_then(|x| x.as_str()).map(str::to_string) else { continue };
                     let (factor, name) = scaled(&given).with_context(|| format!("device {dev}: {k}"))?;
@@ -234,7 +263,8 @@ impl Design {
         Ok(d)
     }
 
-    /// Every terminal's net, bulk included, in the kit's order (d g s b; plus minus).
+    /// Every terminal's net, bulk included, in the kit's order (d g s b; plus minus; plus
+    /// minus b for rppd).
     pub fn pins(&self, dev: &Device) -> Result<Pins> {
         let need = |t: &'static str, v: &Option<String>| -> Result<(&'static str, String)> {
             match v {
@@ -249,11 +279,15 @@ impl Design {
             Ok(())
         };
         let names = match dev.kind {
-            Kind::CapCmim => {
+            Kind::CapCmim | Kind::Rppd => {
                 forbid("d", &dev.d)?;
                 forbid("g", &dev.g)?;
                 forbid("s", &dev.s)?;
-                vec![need("plus", &dev.plus)?, need("minus", &dev.minus)?]
+                let mut two = vec![need("plus", &dev.plus)?, need("minus", &dev.minus)?];
+                if dev.kind == Kind::Rppd {
+                    two.push(("b", self.ground.clone()));
+                }
+                two
             }
             _ => {
                 forbid("plus", &dev.plus)?;
@@ -274,6 +308,11 @@ impl Design {
 
     fn validate(&self) -> Result<()> {
         kit::check_kit(&self.kit)?;
+        // The block's subcircuit would stand in for the kit's own and call itself.
+        let models = [Kind::Nmos, Kind::Pmos, Kind::CapCmim, Kind::Rppd].map(|k| k.model());
+        if models.iter().any(|m| m.eq_ignore_ascii_case(&self.name)) {
+            bail!("block {} has the name of the kit's device {}", self.name, self.name.to_ascii_lowercase());
+        }
         if self.devices.is_empty() {
             bail!("block {} has no device", self.name);
         }
@@ -298,6 +337,9 @@ impl Design {
             }
             if !(dev.w.is_finite() && dev.l.is_finite() && dev.w > 0.0 && dev.l > 0.0) {
                 bail!("device {}: w and l must be positive numbers of um", dev.name);
+            }
+            if dev.kind == Kind::Rppd {
+                check_rppd(dev)?;
             }
             if dev.kind == Kind::CapCmim && dev.segments.is_some() {
                 bail!("device {}: a cap_cmim has no segments", dev.name);

@@ -40,6 +40,8 @@ pub const METAL5: Layer = l(67, 0, "Metal5");
 pub const TOPVIA1: Layer = l(125, 0, "TopVia1");
 pub const TOPMETAL1: Layer = l(126, 0, "TopMetal1");
 pub const VMIM: Layer = l(129, 0, "Vmim");
+pub const EXTBLOCK: Layer = l(111, 0, "EXTBlock");
+pub const POLYRES: Layer = l(128, 0, "PolyRes");
 pub const TEXT: Layer = l(63, 0, "TEXT");
 /// The cell outline each generator draws (prBoundary, 189/4).
 pub const PR_BOUNDARY: Layer = l(189, 4, "prBoundary");
@@ -48,5 +50,5 @@ pub const PR_BOUNDARY: Layer = l(189, 4, "prBoundary");
 pub const ALL: &[Layer] = &[
     ACTIV, GATPOLY, CONT, NSD, METAL1, METAL1_PIN, METAL1_TEXT, PSD, METAL2, METAL2_PIN, METAL2_TEXT, VIA1,
     SALBLOCK, VIA2, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, NBULAY, MIM, VIA3, METAL4, VIA4, METAL5, TOPVIA1,
-    TOPMETAL1, VMIM, TEXT, PR_BOUNDARY,
+    TOPMETAL1, VMIM, EXTBLOCK, POLYRES, TEXT, PR_BOUNDARY,
 ];

@@ -86,6 +86,22 @@ pub const CNT_G1: i64 = 90;
 /// Cnt.g2: min pSD overlap of Cont on pSD-Activ.
 pub const CNT_G2: i64 = 90;
 
+// ---- SalBlock, EXTBlock and the rppd resistor ----
+/// Sal.c: min SalBlock extension over Activ or GatPoly.
+pub const SAL_C: i64 = 200;
+/// EXTB.c: min EXTBlock space to pSD.
+pub const EXTB_C: i64 = 310;
+/// Rppd.a: min GatPoly width of an rppd.
+pub const RPPD_A: i64 = 500;
+/// Rppd.b (and pSD.n): min pSD enclosure of the rppd's GatPoly.
+pub const RPPD_B: i64 = 180;
+/// Rppd.c: min and max SalBlock space to the head's Cont.
+pub const RPPD_C: i64 = 200;
+/// Rppd.d: min EXTBlock enclosure of the rppd's GatPoly.
+pub const RPPD_D: i64 = 180;
+/// Rppd.e: min SalBlock length, so the least rppd length.
+pub const RPPD_E: i64 = 500;
+
 // ---- 5.16 Metal1 ----
 /// M1.a: min Metal1 width.
 pub const M1_A: i64 = 160;
@@ -218,6 +234,15 @@ pub const MOS_L_MAX: i64 = 10_000;
 pub const CMIM_MIN_SIDE: i64 = 2 * MIM_D + 2 * TV1_A + VMIM_SPACE;
 /// Max side of a cap_cmim: MIM.g (75 um x 75 um = 5625 um^2).
 pub const CMIM_MAX_SIDE: i64 = 75_000;
+/// GatPoly space between two neighbouring rppd segments: Gat.b. Each segment's head
+/// Metal1 is at most w - 0.04 um wide, so the heads keep 0.22 um, more than M1.b.
+pub const RPPD_SPACE: i64 = GAT_B;
+/// GatPoly of an rppd head past the SalBlock edge: Rppd.c to the Cont, Cnt.a, and Cnt.d
+/// beyond it. Both heads together are the model's lhead (0.86 um).
+pub const RPPD_HEAD: i64 = RPPD_C + CNT_A + CNT_D;
+/// Largest rppd width and segment length: the kit's own PCell limit (rppd_maxW and
+/// rppd_maxL, 1 mm). No layout rule bounds them.
+pub const RPPD_MAX: i64 = 1_000_000;
 /// Width of a mirror array's guard ring (its Activ and Metal1, and the rail bus over its
 /// bottom side): a Cont row keeps Cnt.c with 0.12 um to spare, and a Via1 has 0.105 um of
 /// Metal1 and Metal2 on each side (V1.c1, Mn.c1).

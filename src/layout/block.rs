@@ -46,6 +46,7 @@ pub fn draw_device(d: &Device) -> Result<Cell> {
         Kind::NmosIso => devices::nmos_iso(&d.name, w, l, d.segments()),
         Kind::Pmos => devices::pmos(&d.name, w, l, d.segments()),
         Kind::CapCmim => devices::cap_cmim_array(&d.name, w, l, d.units()),
+        Kind::Rppd => devices::rppd(&d.name, w, l, d.segments()),
     }
 }
 

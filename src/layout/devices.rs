@@ -1,5 +1,5 @@
-//! Device generators: sg13_lv_nmos (alone and in an isolated PWell), sg13_lv_pmos and
-//! cap_cmim, drawn from the rules in `kit::rules`. All coordinates in nm; each cell's
+//! Device generators: sg13_lv_nmos (alone and in an isolated PWell), sg13_lv_pmos,
+//! cap_cmim and rppd, drawn from the rules in `kit::rules`. All coordinates in nm; each cell's
 //! origin is the lower-left corner of its prBoundary, which keeps `CELL_MARGIN` clear
 //! around every drawn shape. The generators draw no labels: the level above labels
 //! its ports.
@@ -18,7 +18,7 @@ use anyhow::{bail, Result};
 
 use super::geom::{Cell, Rect, Terminal};
 use crate::kit::layers;
-use crate::design::{MAX_SEGMENTS, MAX_UNITS};
+use crate::design::{MAX_RPPD_SEGMENTS, MAX_SEGMENTS, MAX_UNITS};
 use crate::kit::rules::*;
 
 
@@ -277,6 +277,89 @@ pub fn pmos(name: &str, w: i64, l: i64, segments: u32) -> Result<Cell> {
     Ok(finish(cell))
 }
 
+fn check_rppd(name: &str, w: i64, l: i64, segments: u32) -> Result<()> {
+    if !(1..=MAX_RPPD_SEGMENTS).contains(&segments) {
+        bail!("{name}: {segments} segments, where 1 to {MAX_RPPD_SEGMENTS} are drawn");
+    }
+    check_range("w", name, w, RPPD_A, "Rppd.a: min GatPoly width", RPPD_MAX, "the kit's rppd limit")?;
+    check_range("l", name, l, RPPD_E, "Rppd.e: min SalBlock length", RPPD_MAX, "the kit's rppd limit")
+}
+
+/// rppd as `segments` straight GatPoly bars, each w wide and l long between its heads,
+/// side by side at w + RPPD_SPACE and joined in series by Metal1, alternately over the top
+/// and the bottom heads. Bar k runs along y with its body from y = 0 to l and a head of
+/// RPPD_HEAD at each end holding one row of Conts RPPD_C past the body. One SalBlock
+/// covers exactly the bodies, so each bar extracts as l long with no bend, and one pSD and
+/// one EXTBlock rectangle cover all the GatPoly with RPPD_B and RPPD_D to spare. PolyRes
+/// marks each body. The cell sits on the substrate and has its own ptap to the left.
+/// Terminals b (the ptap), plus (bar 0's bottom head) and minus (the last bar's free head).
+pub fn rppd(name: &str, w: i64, l: i64, segments: u32) -> Result<Cell> {
+    check_rppd(name, w, l, segments)?;
+    let n = segments as i64;
+    let pitch = w + RPPD_SPACE;
+    let mut cell = Cell::new(name);
+
+    // Bars, bodies and head Conts
+    let cont_y = [-RPPD_C - CNT_A, l + RPPD_C];
+    let mut heads: Vec<[Rect; 2]> = Vec::new();
+    for k in 0..n {
+        let x = k * pitch;
+        cell.add(layers::GATPOLY, Rect::new(x, -RPPD_HEAD, x + w, l + RPPD_HEAD));
+        cell.add(layers::POLYRES, Rect::new(x, 0, x + w, l));
+        let head = cont_y.map(|y| {
+            let (c0, c1) = cont_line(&mut cell, true, y + CNT_A / 2, x + CNT_D, x + w - CNT_D);
+            Rect::new(c0 - M1_C1, y - M1_C1, c1 + M1_C1, y + CNT_A + M1_C1)
+        });
+        for h in head {
+            cell.add(layers::METAL1, h);
+        }
+        heads.push(head);
+    }
+    let x_end = (n - 1) * pitch + w;
+    cell.add(layers::SALBLOCK, Rect::new(-SAL_C, 0, x_end + SAL_C, l));
+    let (side, end) = (SAL_C.max(RPPD_B).max(RPPD_D), RPPD_B.max(RPPD_D));
+    let implant = Rect::new(-side, -RPPD_HEAD - end, x_end + side, l + RPPD_HEAD + end);
+    cell.add(layers::PSD, implant);
+    cell.add(layers::EXTBLOCK, implant);
+
+    // Metal1 joins: bar k to bar k + 1 over the top for even k, the bottom for odd k
+    for k in 0..(n - 1) as usize {
+        let end = if k % 2 == 0 { 1 } else { 0 };
+        cell.add(layers::METAL1, heads[k][end].union(&heads[k + 1][end]));
+    }
+
+    // Terminals: plus left of bar 0, minus right of the last bar, each half a
+    // ROUTE_PITCH out and joined to its head by a bar as tall as the pad
+    let plus_head = heads[0][0];
+    let minus_head = heads[n as usize - 1][if n % 2 == 1 { 1 } else { 0 }];
+    let xp = floor_grid(plus_head.cx()) - ROUTE_PITCH / 2;
+    let xm = floor_grid(minus_head.cx()) + ROUTE_PITCH / 2;
+    let (yp, ym) = (plus_head.cy(), minus_head.cy());
+    let p_pad = pad(xp, yp);
+    let m_pad = pad(xm, ym);
+    cell.add(layers::METAL1, p_pad);
+    cell.add(layers::METAL1, m_pad);
+    cell.add(layers::METAL1, Rect::new(p_pad.x0, p_pad.y0, plus_head.x1, p_pad.y1));
+    cell.add(layers::METAL1, Rect::new(minus_head.x0, m_pad.y0, m_pad.x1, m_pad.y1));
+
+    // ptap: its pSD keeps EXTB.c from the EXTBlock, its landing ROUTE_PITCH from plus
+    let tap_psd = (TAP_W / 2 + PSD_C1).max((PSD_A + 1) / 2);
+    let xt = floor_grid((xp - ROUTE_PITCH).min(implant.x0 - EXTB_C - tap_psd));
+    let tap = Rect::new(xt - TAP_W / 2, yp - TAP_MIN_LEN / 2, xt + TAP_W / 2, yp + TAP_MIN_LEN / 2);
+    cell.add(layers::ACTIV, tap);
+    cell.add(layers::PSD, tap.grow(tap_psd - TAP_W / 2));
+    let (ty0, ty1) = cont_column(&mut cell, xt, tap.y0 + CNT_C, tap.y1 - CNT_C);
+    let strip_w = CNT_A + 40;
+    cell.add(layers::METAL1, Rect::new(xt - strip_w / 2, ty0 - M1_C1, xt + strip_w / 2, ty1 + M1_C1));
+    let b_pad = pad(xt, yp);
+    cell.add(layers::METAL1, b_pad);
+
+    cell.terminals.push(Terminal { name: "b".into(), metal1: b_pad, landing: (xt, yp) });
+    cell.terminals.push(Terminal { name: "plus".into(), metal1: p_pad, landing: (xp, yp) });
+    cell.terminals.push(Terminal { name: "minus".into(), metal1: m_pad, landing: (xm, ym) });
+    Ok(finish(cell))
+}
+
 fn check_cmim(name: &str, w: i64, l: i64) -> Result<()> {
     check_range("w", name, w, CMIM_MIN_SIDE, "CMIM_MIN_SIDE: two Vmim columns, so the TopMetal1 plate meets TM1.a", CMIM_MAX_SIDE, "MIM.g: max MIM area per device")?;
     check_range("l", name, l, CMIM_MIN_SIDE, "CMIM_MIN_SIDE: two Vmim rows, so the TopMetal1 plate meets TM1.a", CMIM_MAX_SIDE, "MIM.g: max MIM area per device")?;
@@ -477,8 +560,8 @@ mod tests {
         let top = c.bbox().unwrap().y1;
         for t in &c.terminals {
             let via = Rect::centred(t.landing.0, t.landing.1, V1_A, V1_A);
-            // A capacitor's terminal lands on Metal4, a MOS device's on Metal1.
-            let pad_layer = if ["plus", "minus"].contains(&t.name.as_str()) { layers::METAL4 } else { layers::METAL1 };
+            // A capacitor's terminal lands on Metal4, a MOS device's or a resistor's on Metal1.
+            let pad_layer = if c.on(layers::MIM).next().is_some() { layers::METAL4 } else { layers::METAL1 };
             assert!(enclosure(&t.metal1, &via) >= V1_C1, "{}: {} pad holds no via", c.name, t.name);
             assert!(c.on(pad_layer).any(|r| r.contains(&t.metal1)), "{}: {} pad not drawn", c.name, t.name);
             // The column up to the top edge holds no Metal2 but the landing's own pad.
@@ -803,5 +886,103 @@ mod tests {
         ] {
             assert!(e.to_string().contains(rule), "{e}");
         }
+    }
+
+    /// Index of the piece of `rs` (touching counts) that each rectangle belongs to.
+    fn pieces(rs: &[Rect]) -> Vec<usize> {
+        let mut id: Vec<usize> = (0..rs.len()).collect();
+        let root = |id: &mut Vec<usize>, mut i: usize| {
+            while id[i] != i {
+                i = id[i];
+            }
+            i
+        };
+        for i in 0..rs.len() {
+            for j in 0..i {
+                let (a, b) = (&rs[i], &rs[j]);
+                if a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1 {
+                    let (ri, rj) = (root(&mut id, i), root(&mut id, j));
+                    id[ri] = rj;
+                }
+            }
+        }
+        (0..rs.len()).map(|i| root(&mut id, i)).collect()
+    }
+
+    #[test]
+    fn an_rppd_reads_back_as_straight_bars_joined_in_metal1() {
+        for (w, l, n) in [(500, 20_000, 4u32), (500, 500, 1), (505, 2000, 2), (2000, 5000, 3), (500, 20_000, 63)] {
+            let c = roundtrip(&rppd(&format!("r_{w}_{l}_{n}"), w, l, n).unwrap());
+            check_spacing(&c);
+            check_terminals(&c, &["b", "plus", "minus"]);
+            let mut bars: Vec<Rect> = c.on(layers::GATPOLY).copied().collect();
+            bars.sort_by_key(|r| r.x0);
+            let mut bodies: Vec<Rect> = c.on(layers::POLYRES).copied().collect();
+            bodies.sort_by_key(|r| r.x0);
+            assert_eq!((bars.len(), bodies.len()), (n as usize, n as usize), "{}", c.name);
+            let sal: Vec<&Rect> = c.on(layers::SALBLOCK).collect();
+            let psd = c.on(layers::PSD).find(|p| p.contains(&bars[0])).unwrap();
+            let ext: Vec<&Rect> = c.on(layers::EXTBLOCK).collect();
+            assert_eq!((sal.len(), ext.len()), (1, 1));
+            for (bar, body) in bars.iter().zip(&bodies) {
+                // Exactly l of body between the heads, the SalBlock on the body alone
+                assert_eq!((bar.width(), body.width(), body.height()), (w, w, l), "{}", c.name);
+                assert_eq!((body.y0 - bar.y0, bar.y1 - body.y1), (RPPD_HEAD, RPPD_HEAD));
+                assert_eq!((sal[0].y0, sal[0].y1), (body.y0, body.y1));
+                assert!(sal[0].x0 <= bar.x0 - SAL_C && sal[0].x1 >= bar.x1 + SAL_C);
+                assert!(enclosure(psd, bar) >= RPPD_B && enclosure(ext[0], bar) >= RPPD_D);
+                // Conts: in the heads, RPPD_C from the SalBlock
+                let conts: Vec<&Rect> = c.on(layers::CONT).filter(|k| bar.overlaps(k)).collect();
+                assert!(conts.len() >= 2);
+                for k in conts {
+                    assert!(enclosure(bar, k) >= CNT_D);
+                    assert!(k.y0 - sal[0].y1 == RPPD_C || sal[0].y0 - k.y1 == RPPD_C, "{}: Cont at {k:?}", c.name);
+                }
+            }
+            for pair in bars.windows(2) {
+                assert_eq!(pair[1].x0 - pair[0].x1, RPPD_SPACE);
+            }
+            // The tap's pSD keeps EXTB.c from the EXTBlock.
+            for p in c.on(layers::PSD).filter(|p| !p.overlaps(ext[0])) {
+                assert!(gap(p, ext[0]).unwrap() >= EXTB_C, "{}", c.name);
+            }
+
+            // Metal1 joins: bar k to k + 1 over the top for even k, the bottom for odd k
+            let metal: Vec<Rect> = c.on(layers::METAL1).copied().collect();
+            let piece = pieces(&metal);
+            let at = |r: &Rect| piece[metal.iter().position(|m| m.contains(r)).expect("Cont under Metal1")];
+            let end = |bar: &Rect, top: bool| -> usize {
+                let k = c.on(layers::CONT).filter(|k| bar.overlaps(k) && (k.y0 > bar.cy()) == top).next().unwrap();
+                at(k)
+            };
+            for k in 0..bars.len().saturating_sub(1) {
+                let top = k % 2 == 0;
+                assert_eq!(end(&bars[k], top), end(&bars[k + 1], top), "{}: bars {k} and {} not joined", c.name, k + 1);
+                assert_ne!(end(&bars[k], !top), end(&bars[k + 1], !top), "{}: bars {k} and {} shorted", c.name, k + 1);
+            }
+            let pad_of = |name: &str| at(&c.terminal(name).unwrap().metal1);
+            assert_eq!(pad_of("plus"), end(&bars[0], false));
+            assert_eq!(pad_of("minus"), end(&bars[n as usize - 1], n % 2 == 1));
+            assert_ne!(pad_of("plus"), pad_of("minus"));
+            assert!(c.on(layers::ACTIV).all(|a| gap(a, ext[0]).is_some()));
+        }
+    }
+
+    #[test]
+    fn an_rppd_just_past_its_rules_fails() {
+        let e = rppd("r", RPPD_A - GRID, 20_000, 4).unwrap_err().to_string();
+        assert!(e.contains("below") && e.contains("Rppd.a"), "{e}");
+        let e = rppd("r", 500, RPPD_E - GRID, 4).unwrap_err().to_string();
+        assert!(e.contains("below") && e.contains("Rppd.e"), "{e}");
+        let e = rppd("r", 502, 20_000, 4).unwrap_err().to_string();
+        assert!(e.contains("grid"), "{e}");
+        let e = rppd("r", 500, RPPD_MAX + GRID, 1).unwrap_err().to_string();
+        assert!(e.contains("above"), "{e}");
+        for n in [0, MAX_RPPD_SEGMENTS + 1] {
+            let e = rppd("r", 500, 20_000, n).unwrap_err().to_string();
+            assert!(e.contains("segments"), "{e}");
+        }
+        assert!(rppd("r", RPPD_A, RPPD_E, 1).is_ok());
+        assert!(rppd("r", 500, 1000, MAX_RPPD_SEGMENTS).is_ok());
     }
 }

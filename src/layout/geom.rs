@@ -61,7 +61,7 @@ pub struct Label {
 /// `kit::rules::ROUTE_PITCH`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Terminal {
-    /// Terminal name: d, g, s, b (MOS), plus, minus (capacitor), ring, tap.
+    /// Terminal name: d, g, s, b (MOS), plus, minus (capacitor, resistor), ring, tap.
     pub name: String,
     /// The pad that belongs to this terminal and holds a whole via at the landing: Metal1
     /// under a Via1 for a MOS device, Metal4 under the Via4 of a capacitor's stack.

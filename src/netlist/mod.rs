@@ -42,6 +42,16 @@ pub fn subckt(d: &Design, command: &str) -> Result<String> {
                     writeln!(out, "X{}_{k} {} {} {} w={} l={}", dev.name, nets[0], nets[1], dev.kind.model(), um(dev.w), um(dev.l))?;
                 }
             }
+            // rppd: straight segments from plus to minus on the inner nets, each with no
+            // bend and its bulk on the ground net.
+            Kind::Rppd => {
+                let inner = dev.inner_nets();
+                let chain: Vec<&str> = std::iter::once(nets[0]).chain(inner.iter().map(String::as_str)).chain(std::iter::once(nets[1])).collect();
+                for (k, pair) in chain.windows(2).enumerate() {
+                    let name = if dev.segments() == 1 { dev.name.clone() } else { format!("{}_{}", dev.name, k + 1) };
+                    writeln!(out, "X{name} {} {} {} rppd w={} l={} b=0", pair[0], pair[1], nets[2], um(dev.w), um(dev.l))?;
+                }
+            }
             _ if dev.segments() == 1 => writeln!(out, "X{} {} {} {} {} {} w={} l={} ng=1 m=1", dev.name, nets[0], nets[1], nets[2], nets[3], dev.kind.model(), um(dev.w), um(dev.l))?,
             // A stack: X{NAME}_1 to X{NAME}_N from drain to source, on the inner nets
             // NAME_s1 to NAME_s(N-1) (the design refuses a net of its own by those names).

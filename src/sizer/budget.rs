@@ -63,8 +63,9 @@ impl Budget {
 }
 
 /// rppd from the kit's model files: sheet resistance at the typical and low corners
-/// (cornerRES.lib), temperature coefficients (model res_rppd) and the head length (subckt
-/// rppd), each in SI units.
+/// (cornerRES.lib), temperature coefficients (model res_rppd), the head length, the width
+/// offset of weff and the end resistance rzspec (subckt rppd), and the model's own width
+/// offset xw, each in SI units.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Rppd {
     pub rsh_typ: f64,
@@ -72,9 +73,21 @@ pub struct Rppd {
     pub tc1: f64,
     pub tc2: f64,
     pub lhead_m: f64,
+    pub dw_m: f64,
+    pub xw_m: f64,
+    /// Ohm m: each of the two ends adds rzspec / w.
+    pub rzspec: f64,
 }
 
 impl Rppd {
+    /// One straight segment (no bend) of w by l in m at sheet resistance `rsh`, as the kit's
+    /// model computes it: rsh l / (w + dw + xw) + 2 rzspec / w. The subckt passes weff =
+    /// w + dw to res_rppd, and r3_cmc widens it by xw again (given in um), so the body
+    /// sees w + 0.012 um. With weff alone R comes out 1.2 % high at w = 0.5 um.
+    pub fn segment_ohm(&self, rsh: f64, w_m: f64, l_m: f64) -> f64 {
+        rsh * l_m / (w_m + self.dw_m + self.xw_m) + 2.0 * self.rzspec / w_m
+    }
+
     /// Sheet resistance at the low corner and `temp_c`, over the typical one at 27 degC.
     pub fn low_hot_ratio(&self, temp_c: i32) -> f64 {
         let dt = temp_c as f64 - 27.0;
@@ -136,8 +149,26 @@ pub fn read_rppd(models: &Path) -> Result<Rppd> {
     let get = |text: &str, name: &str| -> Result<f64> {
         text.lines().find_map(|l| param(l, name)).ok_or_else(|| anyhow!("{}: rppd has no {name}", modf.display()))
     };
-    let r = Rppd { rsh_typ, rsh_bcs, tc1: get(&model, "tc1")?, tc2: get(&model, "tc2")?, lhead_m: get(&subckt, "lhead")? };
-    if !(r.rsh_typ > 0.0 && r.rsh_bcs > 0.0 && r.lhead_m > 0.0) {
+    // weff = w + dw, an expression that `param` does not read
+    let dw_m = subckt
+        .lines()
+        .find_map(|l| {
+            let low = l.to_ascii_lowercase().replace(' ', "");
+            let at = low.find("weff=w+")?;
+            low[at + 7..].split(|c: char| c.is_whitespace()).next()?.parse::<f64>().ok()
+        })
+        .ok_or_else(|| anyhow!("{}: rppd has no weff = w + number", modf.display()))?;
+    let r = Rppd {
+        rsh_typ,
+        rsh_bcs,
+        tc1: get(&model, "tc1")?,
+        tc2: get(&model, "tc2")?,
+        lhead_m: get(&subckt, "lhead")?,
+        dw_m,
+        xw_m: get(&model, "xw")? * 1e-6,
+        rzspec: get(&subckt, "rzspec")?,
+    };
+    if !(r.rsh_typ > 0.0 && r.rsh_bcs > 0.0 && r.lhead_m > 0.0 && r.dw_m >= 0.0 && r.xw_m >= 0.0 && r.rzspec >= 0.0) {
         bail!("rppd from {}: {r:?} is not a resistor", models.display());
     }
     Ok(r)

@@ -121,6 +121,31 @@ rule that binds changes with the size:
 | 30 um     | 0.51 um              | 0.62 um | TM1.b        |
 | 20.04 um  | 0.06 um past it      | 1.76 um | TM1.b        |
 
+## Resistors
+
+An rppd (`type = "rppd"`) is drawn as straight segments in series, joined in Metal1, because
+a bent rppd extracts long at every bend. `segments` gives the count (1 to 128, default 1),
+and `w` and `l` are the width and length of each segment, at least 0.5 um each (Rppd.a,
+Rppd.e) and on the 5 nm grid:
+
+    [[device]]
+    name = "R1"
+    type = "rppd"
+    segments = 4
+    w = 0.5
+    l = 20.0
+    plus = "VDD"
+    minus = "A"
+
+The netlist then holds XR1_1 to XR1_4 from plus to minus on the inner nets R1_s1 to R1_s3,
+each a kit rppd with `b=0` (no bend) and its bulk on the design's ground net. A design net
+with one of those names (in any case) is refused, and so is a block named like a kit device.
+The tiler draws the segments as GatPoly bars at a pitch of w + 0.18 um (Gat.b) under one
+SalBlock, pSD and EXTBlock, each body exactly l long between its contact heads. Neighbours
+are joined alternately over the top and the bottom heads. The cell lies on the substrate
+with its own ptap, and its terminals are plus, minus and b. The rppd document (section "The
+rppd resistor") gives the rules, the R formula and its check against the extracted netlist.
+
 ## Mirror arrays
 
 A block of ratioed current mirrors is described in designs/NAME.toml by one `[[array]]`
@@ -174,6 +199,7 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
     docs/sizer.md             the sizer's equations, search, lowpass2's budget, hand calculations, runs and attempts
     docs/lowpass1-sizing.md   the sizer's report (generated)
     docs/mirrors.md           mirrors: the arrays, their unit, placement and runs
+    docs/rppd.md              the rppd resistor: how it is drawn, its R formula and the check of R
     docs/mirrors-sizing.md    the unit sizer's report (generated)
     docs/ci-budget.md         CI's wall time per group
     doc/design_review.rst     the review table: R1 to R17, the second review's cases and the stacked cell's review
