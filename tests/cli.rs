@@ -1,14 +1,17 @@
 //! The command line: bad input gives a clear error, a non-zero exit, and leaves no GDS
-//! where a later step would read it.
+//! where a later step would read it; for blocks and for array descriptions.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-fn scratch(tag: &str) -> PathBuf {
+fn scratch(tag: &str) -> PathBuf { scratch_of(tag, "tests/cases/cli/designs") }
+
+/// A root whose designs/ holds a copy of the design files in `from`.
+fn scratch_of(tag: &str, from: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("ilogsizer-cli-{tag}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(dir.join("designs")).unwrap();
-    for f in std::fs::read_dir("tests/cases/cli/designs").unwrap() {
+    for f in std::fs::read_dir(from).unwrap() {
         let f = f.unwrap().path();
         std::fs::copy(&f, dir.join("designs").join(f.file_name().unwrap())).unwrap();
     }
@@ -47,5 +50,34 @@ fn an_unknown_block_a_size_no_rule_allows_and_nokit_fail() {
     let (ok, err) = run(&root, &["kit", "nokit"]);
     assert!(!ok && err.contains("unknown kit 'nokit'"), "{err}");
     assert!(!root.join("netlist").exists());
+    std::fs::remove_dir_all(&root).ok();
+}
+
+// ilogsizer array on descriptions it must refuse
+#[test]
+fn a_description_the_array_cannot_take_fails_and_leaves_no_gds() {
+    let root = scratch_of("arrays-bad", "tests/cases/arrays/bad/designs");
+    let cases = [
+        ("zero", "zero units"),
+        ("negative", "negative"),
+        ("half", "cannot place 1.5 units"),
+        ("toomany", "more than the 64"),
+        ("counts", "3 counts and ports has 2"),
+        ("railport", "used twice"),
+        ("nokit", "unknown kit 'nokit'"),
+        ("garbled", "does not parse"),
+        ("oddw", "does not split into two fingers"),
+        ("unsized", "sizing"),
+        ("absent", "no description"),
+    ];
+    for (name, why) in cases {
+        let gds = root.join("build/gds").join(format!("{name}.gds"));
+        std::fs::create_dir_all(gds.parent().unwrap()).unwrap();
+        std::fs::write(&gds, "an earlier run's").unwrap();
+        let (ok, err) = run(&root, &["array", name]);
+        assert!(!ok, "{name} passed");
+        assert!(err.contains(why), "{name}: {err}");
+        assert!(!gds.exists(), "{name}: an earlier GDS is left");
+    }
     std::fs::remove_dir_all(&root).ok();
 }
