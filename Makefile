@@ -8,7 +8,7 @@
 #   make check    cargo test, the array check on each array block, `signoff run` whole on
 #                 each block, `make klvs`, then the pending list
 
-BLOCKS   := lowpass1 mirrors
+BLOCKS   := lowpass1 mirrors ptat
 # Blocks drawn by `ilogsizer array` from an array description: the mirror arrays.
 ARRAYS   := mirrors
 CARGO    ?= cargo

@@ -47,7 +47,7 @@ fn op_cell(d1: f64, d2: f64, rtop: f64, p: f64, dout: f64, n1: f64, g: f64) -> S
 }
 
 fn schematic() -> String {
-    std::fs::read_to_string("tests/cases/ptat/ptat_schematic.sp").unwrap()
+    std::fs::read_to_string("netlist/ptat.spice").unwrap()
 }
 
 #[test]
@@ -95,7 +95,7 @@ fn the_pair_difference_keeps_its_sign_in_either_order() {
 
 #[test]
 fn a_cell_without_its_resistor_fails_the_op_bench() {
-    let cell = op_cell(0.35, 0.42, 0.07, 0.8, 0.35, 0.5, 0.15).replace("XR1_1 RTOP VSS VSS rppd w=0.5u l=20u b=0\n", "");
+    let cell = op_cell(0.35, 0.42, 0.07, 0.8, 0.35, 0.5, 0.15).replace("XR1_1 RTOP RB VSS rppd w=0.5u l=20u b=0\n", "");
     let log = run("benches/ptat/op.sp", &cell, "no-resistor");
     assert!(failed(&log), "ngspice reported no error:\n{log}");
     assert!(printed(&log, "r_kohm").is_err() && printed(&log, "iref_ratio").is_err(), "{log}");

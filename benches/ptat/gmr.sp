@@ -2,7 +2,9 @@
 .param vdd=1.2
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-xdut VDD VSS IREF ptat
+xdut VDD VSS IREF RB ptat
+* the resistor's lower end to ground through a 0 V source that reads the current in R
+VRB RB 0 0
 
 * IREF into a pMOS mirror like the array's (mirrors, mirp unit) and its 1:1 output
 VM PIN IREF 0
@@ -41,7 +43,7 @@ let gm_c = @n.xr3_1.nsg13_lv_nmos[gm]
 let sum_c = gm_c + @n.xr3_1.nsg13_lv_nmos[gds] + @n.xr3_1.nsg13_lv_nmos[gmb]
 let gm_3 = (gm_b + sum_b*gm_a/gds_a + gds_b*gm_c/sum_c)/(1 + sum_b/gds_a + gds_b/sum_c)
 let i_3 = @n.xr3_1.nsg13_lv_nmos[ids]
-let r_ohm = v(xdut.rtop)/abs(@n.xdut.xr1_1.nr1[ibody])
+let r_ohm = v(xdut.rtop)/i(vrb)
 let gm_r_lnk = gm_3*r_ohm/ln(8)
 let i3_over_iref = i_3/i(vm)
 let vds_rep_mv = 1000*v(rd)

@@ -2,7 +2,9 @@
 .param vdd=1.2 tramp=10u
 VDD VDD 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 VSS VSS 0 0
-xdut VDD VSS IREF ptat
+xdut VDD VSS IREF RB ptat
+* the resistor's lower end to ground through a 0 V source that reads the current in R
+VRB RB 0 0
 
 * IREF into a pMOS diode like the mirror array's input (mirrors, mirp unit)
 VM PIN IREF 0
@@ -14,15 +16,16 @@ CPIN PIN 0 1p
 .nodeset v(xdut.g)=0.15 v(xdut.n1)=0.45 v(xdut.d1)=0.35 v(xdut.d2)=0.4 v(xdut.rtop)=0.066
 + v(xdut.p)=0.8 v(xdut.x)=0
 
-* Gear, with a 0.2 us step limit through the fast ramp: the trapezoidal rule, or longer steps,
-* stop on a too small step at the pair's drains during the kick at -40 degC
+* Gear, with a 0.05 us step limit through the fast ramp: the trapezoidal rule, or longer steps,
+* stop on a too small step during the kick at -40 degC (the pair's drains on the schematic, the
+* start-up stack's inner nets on the extracted netlist at 0.2 us)
 .option method=gear itl4=100
 
 .control
 op
 let dc_iref = i(vm)
 
-tran 0.1u 210u 0 0.2u
+tran 0.05u 210u 0 0.05u
 meas tran i_fast find i(vm) at=210u
 let start_fast = i_fast/op1.dc_iref
 

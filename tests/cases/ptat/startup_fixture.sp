@@ -1,6 +1,6 @@
 * A stand-in for ptat whose IREF follows the supply through a first-order lag (1 Mohm and the
 * capacitance the test writes in place of {C}), for the startup bench's own tests.
-.subckt ptat VDD VSS IREF
+.subckt ptat VDD VSS IREF RB
 RF VDD F 1meg
 CF F VSS {C}
 BI IREF VSS I=100n*v(F)/1.2
