@@ -7,14 +7,22 @@ per block feeds both the netlister and the tiler. The target is a second-order
 Butterworth lowpass with a PTAT reference and ratioed common-centroid mirror arrays at
 1.2 V. Release 1 starts with `lowpass1`, the first-order lowpass of "Design and
 Implementation of Current Mode Filters Using Log Domain Techniques" (section 4.3.1,
-figure 4.2), in nMOS in weak inversion.
+figure 4.2), in nMOS in weak inversion. Release 2 adds the blocks that lowpass2 is built
+from: `mirrors`, its bias distribution as two ratioed common-centroid arrays, and `ptat`,
+its weak-inversion PTAT reference with an rppd resistor.
+
+| block | what | sign-off |
+|---|---|---|
+| lowpass1 | the first-order lowpass | signoff/lowpass1.toml |
+| mirrors | a pMOS and an nMOS mirror array (`ilogsizer array`) | signoff/mirrors.toml, with the array check and the kit's KLayout LVS |
+| ptat | the PTAT reference | signoff/ptat.toml |
 
 ## Two commands on a fresh machine
 
     make          # the main job: gm/ID tables, sizing, every block's netlist, GDS and LEF, and the
                   # extracted netlists with the wells' junctions, built from source into build/
-    make check    # the tests: cargo test, `signoff run` whole on each block, the kit's KLayout LVS
-                  # on each array block (`make klvs`), then signoff/pending
+    make check    # the tests: cargo test, the array check, `signoff run` whole on each block, the
+                  # kit's KLayout LVS on each array block (`make klvs`), then signoff/pending
 
 CI runs `.ci/run`, which installs what it uses, runs both, and fails when sign-off or the
 KLayout LVS step fails.
@@ -207,5 +215,8 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
     docs/mirrors-sizing.md    the unit sizer's report (generated)
     docs/array-check.md       the array check: dummies, guard ring and their ties, traced in the GDS
     docs/klvs.md              the kit's KLayout LVS deck on each array block
+    docs/ptat.md              ptat, the PTAT reference: hand analysis, benches, layout and runs
+    docs/ptat/predict.py      the hand figures of docs/ptat.md from the tables and the kit's model files
+    docs/rppd.md              the rppd resistor as straight segments, and its R against the kit's formula
     docs/ci-budget.md         CI's wall time per group
     doc/design_review.rst     the review table: R1 to R17, the second review's cases and the stacked cell's review

@@ -10,9 +10,9 @@ Its output IREF sinks the unit current, 100 nA at tt 27 degC, from the pMOS arra
 (mirrors, the table of ports). Every filter current is a ratio m of it, so the pole comes out as
 m ln K / (2 pi R C) with n and UT gone, and fc follows only R and C.
 
-The cell exists at schematic level: tests/cases/ptat/ptat_schematic.sp, written by hand. The
-design file designs/ptat.toml describes the same cell with the rppd kind of branch ptat-rppd and
-is not read by this branch's tool (section Design file).
+The cell is drawn from designs/ptat.toml by `ilogsizer netlist ptat` and `ilogsizer layout
+ptat`, and `signoff run signoff/ptat.toml` signs it off after extraction (section Layout). The
+resistor is drawn as straight rppd segments (the rppd document).
 
 ## Circuit
 
@@ -20,12 +20,13 @@ is not read by this branch's tool (section Design file).
 |---|---|---|
 | VDD, VSS | | supply (1.2 V) and ground |
 | IREF | into the pin | the unit current, sunk by an nMOS output; the pin's voltage must leave XMCO 4 UT + 30 mV |
+| RB | | the resistor's lower end, tied to VSS by the level above; a bench reads the current in R there |
 
 | device | size (um) | role |
 |---|---|---|
 | XM1 | 3 x (10 / 1), nmos | unit device of the pair, source on VSS |
 | XM2A to XM2H | 8 x 3 x (10 / 1), nmos_iso | the K = 8 units, one isolated well, sources on RTOP |
-| XR1 | 65 x rppd 0.5 / 20 | R, straight segments from RTOP to VSS |
+| XR1 | 65 x rppd 0.5 / 20 | R, straight segments from RTOP to RB |
 | XMC1 | 10 / 3, nmos_iso | diode cascode on XM1 (gate and drain on N1) |
 | XMC2A to XMC2H | 8 x 10 / 3, nmos_iso | cascodes of the K units, gates on N1 |
 | XMS | 12 x (0.4 / 0.13), nmos_iso | follower from N1 to G: the level shift of XM1's diode |
@@ -169,19 +170,22 @@ loop starts on its own.
 
 ## Benches
 
-Each deck instantiates `xdut VDD VSS IREF ptat`, feeds it from {vdd} and leaves the models to
-signoff. IREF goes into a pMOS diode like the array's input (27.6 um / 2 um) with 1 pF on PIN.
+Each deck instantiates `xdut VDD VSS IREF RB ptat`, feeds it from {vdd} and leaves the models to
+signoff. IREF goes into a pMOS diode like the array's input (27.6 um / 2 um) with 1 pF on PIN, and
+RB goes to ground through a 0 V source that reads the current in R. An extracted netlist renames
+the cell's devices, so the decks read no device of the cell: XM1's gm/ID and XMSU's current are
+read on copies in the deck whose terminals E sources hold at the cell's node voltages.
 
 | bench | figure | what |
 |---|---|---|
 | op | iref_na, idd_na | IREF, and the cell's own current from VDD |
-| op | r_kohm, ir_mv | R as V(RTOP) over the current of its first segment, and I R |
+| op | r_kohm, ir_mv | R as V(RTOP) over the current out of RB, and I R |
 | op | n_plateau | n of a copy of XM1 swept from 1 to 100 nA, at its highest gm/ID (as the tables read n) |
 | op | iref_ratio, ir_ratio | IREF R and I R over n UT ln K |
-| op | ic_unit | IC of XM1 from its gm/ID (EKV, with n_plateau) |
+| op | ic_unit | IC of XM1 from its gm/ID (EKV, with n_plateau), on a copy at XM1's VGS and VDS |
 | op | pair_dvds_mv | VDS of the K devices less VDS of XM1 |
 | op | vds_margin_mv | least VDS - 4 UT over XM1, XM2, XMC2, XMO, XMCO, XMP1 and XMS |
-| op | isu_pa | XMSU's current once started |
+| op | isu_pa | XMSU's current once started, on a copy at its node voltages |
 | gmr | gm_r_lnk | gm R / ln K of a copy of lowpass1's XM3 fed from IREF through a 1:1 pMOS mirror, its gm from the segments' PSP gm, gds and gmb |
 | gmr | fc_khz, c1_pf | gm over 2 pi C of lowpass1's C1 (55.615 um square), C read at 1 kHz |
 | startup | start_fast, start_slow | IREF 200 us after a 10 us and a 10 ms ramp over its DC value |
@@ -198,13 +202,14 @@ The op and gmr decks set a nodeset near the running point. From all zeros their 
 needs ngspice's source stepping at every corner (the kit's rppd model stops Newton's first
 attempts on the 65 segments), and in one design run without the nodeset source stepping failed
 at ss -40 degC and ngspice's transient fallback settled on a state that was not the cell's. The
-startup deck uses Gear integration, limited to 0.2 us steps through the fast ramp: with the
-trapezoidal rule, or longer steps, ngspice stops on a too small step at D1 during the kick at
--40 degC.
+startup deck uses Gear integration, limited to 0.05 us steps through the fast ramp: with the
+trapezoidal rule, or longer steps, ngspice stops on a too small step during the kick at -40 degC,
+at D1 on the schematic and, at 0.2 us, at the start-up stack's inner nets on the extracted
+netlist (tt and ss with R high, ss typical). Gear with a tighter reltol, maxord 2 or gmin did not
+help; a 0.05 us limit or a smaller chgtol and abstol did.
 
-signoff/ptat.toml lists the nine corners of lowpass2 and the cell's own rows, so that
-`signoff sim signoff/ptat.toml BENCH --schematic --at temp=-40,27,85` judges them on the
-schematic. It is not among the Makefile's blocks: there is no layout yet.
+signoff/ptat.toml lists the nine corners of lowpass2 and the cell's own rows at -40, 27 and 85
+degC. No limits of ptat are locked, so every row is the project's own.
 
 | row | figure | limit | why |
 |---|---|---|---|
@@ -281,23 +286,44 @@ counted three branches of 131.9 nA (396 nA).
 The scratch runs wrap the decks with the kit's corner sections in their own folders; they are
 not committed.
 
-## Design file
+## Layout
 
-designs/ptat.toml describes the cell in the format of branch ptat-rppd (type rppd, 65 segments).
-That branch's `ilogsizer netlist ptat` (built in a scratch export of commit 889c1e3) writes a
-netlist equal, device for device, to tests/cases/ptat/ptat_schematic.sp, and its `ilogsizer
-layout ptat` draws it in 113.3 um x 59.9 um (6,785.5 um^2). That layout has not been through
-drc, lvs or extraction.
+The tiler draws the cell from designs/ptat.toml in 113.3 um x 59.9 um (its LEF; signoff reads
+6,876.1 um^2 for the layout). The resistor's 65 segments and the start-up capacitor stand at
+the lower left, and the 19 isolated wells fill the middle row and the lower right.
+
+![ptat as drawn (Activ green, GatPoly red, NWell olive, Metal3 blue, Metal4 orange)](ptat/floorplan.png)
+
+`signoff run signoff/ptat.toml`, run of 2026-12-23 on the extracted netlist (commit "ptat: built
+from its design file"): `SIGNOFF PASS ptat: 7 passed; not applicable: goals, faults`. drc, lvs,
+pex and lef pass, and every own row holds at the nine corners and -40, 27 and 85 degC:
+
+| row | least | greatest | where the limit is closest |
+|---|---|---|---|
+| vds_margin (mV) | 102.1 | 279.7 | ff, R and C high, 85 degC |
+| ic_unit | 0.0227 | 0.0354 | ss, low, 85 degC |
+| iref_formula | 1.0098 | 1.0301 | ss, high, -40 degC |
+| pair_vds (mV) | -0.12 | 27.3 | ff, high, 85 degC |
+| startup_leak (pA) | 0.009 | 30.8 | ff, high, 85 degC |
+| idd (nA) | 141.7 | 268.8 | ff, low, 85 degC |
+| gm_r | 0.9748 | 0.9960 | ss, low, -40 degC |
+| start_fast, start_slow | 0.9998 | 1.0007 | tt, high, 85 degC |
+
+The extracted figures equal the schematic's within 0.3 % (the start-up leakage within 1 pA):
+the wiring's capacitance does not move a DC point, and the ramps end long before the reading.
+Magic leaves out the isolated wells' junctions (design review R11), so the extracted netlist
+holds none of the 19 wells' capacitance. The DC rows do not see it; the start-up rows are read
+200 us after the ramp, which leaves it room.
 
 ## Not done
 
-- No layout, extraction or post-layout runs; the rows hold the schematic only.
 - No Monte Carlo. By hand, the kit's 3.9 mV um on the pair alone (30 um^2 for XM1, 240 um^2
   for the K devices) gives sigma(VGS1 - VGS2) = 0.75 mV, 1.1 % of I R and of fc; the pMOS
   mirror's mismatch comes on top of it.
 - The hand model leaves out the mirror, copy and VDS errors; they are measured, up to +1.5 %
   at ff 85 degC.
-- The wells' junctions (the design review, R11) are not in the schematic.
+- The wells' junctions (the design review, R11) are in neither the schematic nor the extracted
+  netlist.
 - The dead state's exit at full supply rests on the leakage figures of the kit's models (at
   ss -40 degC the floor under 4.1 pA includes ngspice's gmin). A transient from a forced dead
   state at 1.2 V (uic) was tried and is not reported: two of nine corners stopped on a too small
