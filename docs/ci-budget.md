@@ -25,9 +25,12 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | mirrors' faults | `signoff run` faults: three patches of the tiler, each a rebuild of ilogsizer and of the GDS in a copy, then drc or `make check-array`; as printed by the two runs below | 41 s | 78 s |
 | klvs and check-array | `make klvs` (the kit's run_lvs.py on mirrors) and `make check-array`; tests/klvs.rs runs the deck five more times inside `cargo test` | 4.8 s and 0.3 s | 4.3 s and 0.3 s |
 | **whole `.ci/run`, array checks and faults** | fresh clone, empty HOME and CARGO_HOME, 169 tests, commit 6cbbbbb; both runs shared the machine with two other engineers' builds and ngspice runs (load average 4 to 6), so they read high | 118 s | 290 s |
+| signoff ptat | `signoff run signoff/ptat.toml`: drc, lvs, pex, lef, spec (op, gmr and startup at nine MOS and RC corners and three temperatures: 81 runs, the startup deck two transients each), as printed by the two runs below | drc 6 s, spec 106 s | drc 16 s, spec 390 s |
+| **whole `.ci/run`, ptat** | fresh clone, empty HOME and CARGO_HOME, 189 tests, commit fef5dd7, the machine otherwise idle | 252 s | 702 s |
 | **whole `.ci/run`, mirrors** | fresh clone, empty HOME and CARGO_HOME, 136 tests; 8 cores: commit f1bb35f; 2 cores: commit ab0d795 (documents only after it) | 79 s | 172 s |
 
-The whole of `.ci/run` on a fresh clone: 290 s under `taskset -c 0-1` and 118 s on 8 cores with
+The whole of `.ci/run` on a fresh clone: 702 s (11.7 minutes) under `taskset -c 0-1` and 252 s on 8
+cores with ptat (commit fef5dd7); ptat's spec is now the largest group. 290 s under `taskset -c 0-1` and 118 s on 8 cores with
 the array checks and faults (commit 6cbbbbb, on a shared machine); 172 s under `taskset -c 0-1` and 79 s on 8 cores with
 mirrors (2026-12-23); 125 s under `taskset -c 0-1` and 62 s on 8 cores with the floorplan (commit e4ed661); 141 s and 54 s with the sizer over its range (2026-12-23); 122 s (commit 990a6ea) and 81 s (commit 6f8b8d8) with the stacked cell; before it, 101 s and 57 s on one commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
 Each issue that adds a group adds its row here, timed the same way.
