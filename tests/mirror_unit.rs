@@ -4,6 +4,8 @@
 //! calculation (mirrors, section The unit) and with a Monte Carlo. Needs the committed tables and PDK_ROOT (the kit's
 //! mismatch parameters).
 
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use ilogsizer::array::{Description, Polarity, Unit};
@@ -185,14 +187,7 @@ fn the_predicted_sigma_agrees_with_a_monte_carlo() {
     // with the kit's mismatch models at tt 27 degC. Ran 2026-12-23: 1.281 % from the deck,
     // 1.300 % predicted. A 200-sample sigma scatters by about 5 %; 15 % holds them, and a
     // sqrt(2) or a factor of 2 falls outside.
-    let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the check needs the kit"));
-    let dir = std::env::temp_dir().join(format!("ilogsizer-unit-mc-{}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    std::fs::copy(pdk.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
-    std::fs::copy("tests/cases/mirrors/unit_mc.sp", dir.join("unit_mc.sp")).unwrap();
-    let out = std::process::Command::new("ngspice").args(["-b", "unit_mc.sp"]).current_dir(&dir).env("PDK", "ihp-sg13g2").output().expect("ngspice must run");
-    assert!(out.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&out.stderr));
-    let log = String::from_utf8_lossy(&out.stdout).into_owned();
+    let log = common::ngspice("tests/cases/mirrors/unit_mc.sp");
     let printed = |k: &str| ilogsizer::sizer::track::printed(&log, k).unwrap();
     assert_eq!(printed("samples"), 200.0);
     let s = sizing();
@@ -201,7 +196,6 @@ fn the_predicted_sigma_agrees_with_a_monte_carlo() {
     eprintln!("1:1 output of the mirn unit: Monte Carlo sigma {mc:.3} %, mean {mean:.3} %; predicted {predicted:.3} %");
     assert!((mc / predicted - 1.0).abs() <= 0.15, "Monte Carlo {mc} %, predicted {predicted} %");
     assert!(mean.abs() < 0.3, "mean {mean} %");
-    std::fs::remove_dir_all(&dir).ok();
 }
 
 /// Both arrays of designs/mirrors.toml have a unit. Under the hot current at every corner

@@ -27,18 +27,11 @@ fn the_bootstrapped_input_capacitance_agrees_with_an_ac_run() {
     // and drain on top). The sizer, which counts Cgd and the drain overlap whole and the rest
     // of Cgg with the source overlap by gds / (gm + gds), gives 3.15 fF; its first model,
     // Cgg - Cgs, gave 19.4 fF. 30 % holds a good model and rejects a factor of 2.
-    let dir = std::env::temp_dir().join(format!("ilogsizer-shift-{}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    std::fs::copy(pdk().join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
-    std::fs::copy("tests/cases/sizer/shift_admittance.sp", dir.join("shift_admittance.sp")).unwrap();
-    let out = std::process::Command::new("ngspice").args(["-b", "shift_admittance.sp"]).current_dir(&dir).env("PDK", "ihp-sg13g2").output().expect("ngspice must run");
-    assert!(out.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&out.stderr));
-    let log = String::from_utf8_lossy(&out.stdout).into_owned();
+    let log = common::ngspice("tests/cases/sizer/shift_admittance.sp");
     let deck = track::printed(&log, "cin_100k_ff").unwrap();
     let cgg = track::printed(&log, "cgg_ff").unwrap();
     let overlap = track::printed(&log, "cgdol_ff").unwrap() / 2.0;
     let id = track::printed(&log, "id_msh1_na").unwrap();
-    std::fs::remove_dir_all(&dir).ok();
 
     let c = sized_point();
     let f = c.corners.iter().find(|f| f.process == "tt" && f.temp_c == 27).unwrap();

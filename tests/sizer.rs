@@ -255,19 +255,11 @@ fn the_x2_gm_id_error_agrees_with_a_second_simulation() {
     // ss -40 degC and the sizer's VDS there, against the sizer's figure at the same corner.
     // Ran 2026-12-23: -0.194 dB from the deck, -0.204 dB from the sizer. 15 % holds them; a
     // factor of 2 or a swapped sign falls outside.
-    let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the check needs the kit"));
-    let dir = std::env::temp_dir().join(format!("ilogsizer-x2-gmid-{}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
-    std::fs::copy(pdk.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"), dir.join(".spiceinit")).unwrap();
-    std::fs::copy("tests/cases/sizer/x2_gmid.sp", dir.join("x2_gmid.sp")).unwrap();
-    let out = std::process::Command::new("ngspice").args(["-b", "x2_gmid.sp"]).current_dir(&dir).env("PDK", "ihp-sg13g2").output().expect("ngspice must run");
-    assert!(out.status.success(), "ngspice failed: {}", String::from_utf8_lossy(&out.stderr));
-    let log = String::from_utf8_lossy(&out.stdout).into_owned();
+    let log = common::ngspice("tests/cases/sizer/x2_gmid.sp");
     let deck = track::printed(&log, "err_db").unwrap();
     let (_, c) = sized_point();
     let f = c.corners.iter().find(|f| f.process == "ss" && f.temp_c == -40).unwrap();
     let sizer = f.gain_err_gmid_db.iter().find(|(s, _)| s == "x2").unwrap().1;
     eprintln!("x2 gm/ID gain error at ss -40 degC: deck {deck:.4} dB, sizer {sizer:.4} dB");
     assert!(deck < 0.0 && sizer < 0.0 && (sizer - deck).abs() <= 0.15 * deck.abs(), "deck {deck}, sizer {sizer}");
-    std::fs::remove_dir_all(&dir).ok();
 }
