@@ -34,13 +34,6 @@ fn nmos_kit(s: &Sizing) -> DeviceTables {
 /// The nMOS unit of the hand calculation.
 const MIRN: Unit = Unit { w: 21.2, l: 8.0, segments: 1 };
 
-fn err<T>(r: anyhow::Result<T>) -> String {
-    match r {
-        Ok(_) => panic!("must fail"),
-        Err(e) => format!("{e:#}"),
-    }
-}
-
 #[test]
 fn the_prediction_at_the_nmos_unit_is_the_hand_calculation() {
     let s = sizing();
@@ -158,26 +151,26 @@ fn a_missing_or_garbled_sizing_table_fails() {
         ("i_unit = 100e-9", "i_unit = \"100 nA\"", "garbled [sizing]"),
     ] {
         assert!(t.contains(from), "{from}");
-        let e = err(sizing_of(&t.replacen(from, to, 1)));
+        let e = common::err(sizing_of(&t.replacen(from, to, 1)));
         assert!(e.contains(why), "{from} -> {to}: {e}");
     }
     let bare = &t[..t.find("[sizing]").unwrap()];
-    assert!(err(size(Path::new("."), &models(), bare)).contains("no [sizing] table"));
+    assert!(common::err(size(Path::new("."), &models(), bare)).contains("no [sizing] table"));
 }
 
 #[test]
 fn missing_tables_fail() {
-    let e = err(size(Path::new("tests/cases"), &models(), &text()));
+    let e = common::err(size(Path::new("tests/cases"), &models(), &text()));
     assert!(e.contains("tests/cases/tables/sg13_lv_nmos_tt_27.csv"), "{e}");
     let s = sizing();
-    let e = err(DeviceTables::load(Path::new("tests/cases"), &models(), Polarity::Nmos, &s, &[]).map(|_| ()));
+    let e = common::err(DeviceTables::load(Path::new("tests/cases"), &models(), Polarity::Nmos, &s, &[]).map(|_| ()));
     assert!(e.contains("sg13_lv_nmos_tt_m40.csv"), "{e}");
 }
 
 #[test]
 fn no_unit_meets_the_bounds_and_the_nearest_bound_is_named() {
     let t = text().replace("sigma_max_pct = 1.3", "sigma_max_pct = 0.2");
-    let e = err(size(Path::new("."), &models(), &t));
+    let e = common::err(size(Path::new("."), &models(), &t));
     assert!(e.contains("array mirn: no unit meets the bounds up to a finger of 20 um; the nearest misses sigma of a 1:1 output"), "{e}");
 }
 

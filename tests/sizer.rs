@@ -23,13 +23,6 @@ fn point() -> BTreeMap<String, f64> { common::lowpass1_point(1.0, 55.615) }
 
 fn spec_of(t: &str) -> anyhow::Result<Spec> { Spec::from_design(&Design::parse_with(t, &point())?) }
 
-fn err<T>(r: anyhow::Result<T>) -> String {
-    match r {
-        Ok(_) => panic!("must fail"),
-        Err(e) => format!("{e:#}"),
-    }
-}
-
 #[test]
 fn the_smaller_of_two_areas_wins_in_either_order() {
     assert_eq!(pick_min(vec![(2.0, "a"), (1.0, "b")]).unwrap().1, "b");
@@ -40,23 +33,23 @@ fn the_smaller_of_two_areas_wins_in_either_order() {
 
 #[test]
 fn a_garbled_or_contradictory_specification_fails() {
-    assert!(err(spec_of(&text().replace("iout_min = 0.5", "iout_min = 1.3"))).contains("not under vdd"));
-    assert!(err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
-    assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
-    assert!(err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
-    assert!(err(spec_of(&text().replace("loops = [[3, 1.0], [4, 1.0]]", "loops = []"))).contains("loops must list"));
-    assert!(err(spec_of(&text().replace("loops = [[3, 1.0], [4, 1.0]]", "loops = [[0, 1.0]]"))).contains("loops must list"));
-    assert!(err(spec_of(&text().replace("w_sh = [1.0, 2.0, 4.0]", "w_sh = [-1.0]"))).contains("w_sh must list positive widths"));
-    assert!(err(spec_of(&text().replace("i_unit = 100e-9", "i_unit = \"loose\""))).contains("neither a current in A nor \"free\""));
-    assert!(err(spec_of(&text().replace("k_ratio = 8.0", "k_ratio = 1.0"))).contains("k_ratio above 1"));
+    assert!(common::err(spec_of(&text().replace("iout_min = 0.5", "iout_min = 1.3"))).contains("not under vdd"));
+    assert!(common::err(spec_of(&text().replace("ic_max = 0.05", "ic_max = 1.5"))).contains("not weak inversion"));
+    assert!(common::err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = \"fast\""))).contains("garbled [sizing]"));
+    assert!(common::err(spec_of(&text().replace("fc_hz = 100e3", "fc_hz = -1.0"))).contains("must be positive"));
+    assert!(common::err(spec_of(&text().replace("loops = [[3, 1.0], [4, 1.0]]", "loops = []"))).contains("loops must list"));
+    assert!(common::err(spec_of(&text().replace("loops = [[3, 1.0], [4, 1.0]]", "loops = [[0, 1.0]]"))).contains("loops must list"));
+    assert!(common::err(spec_of(&text().replace("w_sh = [1.0, 2.0, 4.0]", "w_sh = [-1.0]"))).contains("w_sh must list positive widths"));
+    assert!(common::err(spec_of(&text().replace("i_unit = 100e-9", "i_unit = \"loose\""))).contains("neither a current in A nor \"free\""));
+    assert!(common::err(spec_of(&text().replace("k_ratio = 8.0", "k_ratio = 1.0"))).contains("k_ratio above 1"));
     // Bias settings: a repeated or reserved name, a current that is not positive, an unknown key.
-    assert!(err(spec_of(&text().replace("name = \"x2\"", "name = \"fc_low\""))).contains("repeated"));
-    assert!(err(spec_of(&text().replace("name = \"x2\"", "name = \"nominal\""))).contains("named nominal"));
-    assert!(err(spec_of(&text().replace("i02 = 100e-9", "i02 = -100e-9"))).contains("must be positive"));
-    assert!(err(spec_of(&text().replace("i02 = 100e-9", "i02 = 100e-9\nvout = 0.6"))).contains("garbled [sizing]"));
+    assert!(common::err(spec_of(&text().replace("name = \"x2\"", "name = \"fc_low\""))).contains("repeated"));
+    assert!(common::err(spec_of(&text().replace("name = \"x2\"", "name = \"nominal\""))).contains("named nominal"));
+    assert!(common::err(spec_of(&text().replace("i02 = 100e-9", "i02 = -100e-9"))).contains("must be positive"));
+    assert!(common::err(spec_of(&text().replace("i02 = 100e-9", "i02 = 100e-9\nvout = 0.6"))).contains("garbled [sizing]"));
     // A design with no [sizing] table: nothing to size.
     let small = Design::load(Path::new("tests/cases"), "small").unwrap();
-    assert!(err(Spec::from_design(&small)).contains("has no [sizing] table"));
+    assert!(common::err(Spec::from_design(&small)).contains("has no [sizing] table"));
 }
 
 #[test]
@@ -125,7 +118,7 @@ fn a_specification_no_point_meets_names_the_bound() {
     std::fs::create_dir_all(root.join("designs")).unwrap();
     let _ = std::os::unix::fs::symlink(std::fs::canonicalize("tables").unwrap(), root.join("tables"));
     std::fs::write(root.join("designs/lowpass1.toml"), text().replace("area_max_um2 = 30000.0", "area_max_um2 = 1000.0")).unwrap();
-    let e = err(size(&root, "lowpass1", &models()));
+    let e = common::err(size(&root, "lowpass1", &models()));
     assert!(e.contains("no candidate meets every bound") && e.contains("area at all"), "{e}");
     std::fs::remove_dir_all(&root).ok();
 }
@@ -134,8 +127,8 @@ fn a_specification_no_point_meets_names_the_bound() {
 fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
     let log = "fc_khz = 1.0e2\ngain_db             =  -1.0e-01\nfc_low_khz = 25\ngain_x2_db = 6.0\nfc_khz = 1.1e2\n";
     assert_eq!(track::printed(log, "fc_khz").unwrap(), 110.0);
-    assert!(err(track::printed(log, "gain_low_db")).contains("printed no 'gain_low_db"));
-    assert!(err(track::printed("fc_khz = nan\n", "fc_khz")).contains("not a number"));
+    assert!(common::err(track::printed(log, "gain_low_db")).contains("printed no 'gain_low_db"));
+    assert!(common::err(track::printed("fc_khz = nan\n", "fc_khz")).contains("not a number"));
     let dir = std::env::temp_dir().join(format!("ilogsizer-track-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
     let design = "name = \"x\"\n";
@@ -149,11 +142,11 @@ fn the_tracking_step_reads_the_bench_and_refuses_a_stale_prediction() {
     assert!((f["gain_err_db"] + 0.1).abs() < 1e-12);
     assert!((f["fc_ratio_low"] - 25.0 / 30.0).abs() < 1e-12);
     assert!((f["gain_err_x2_db"] - (6.0 - 6.0206)).abs() < 1e-12);
-    assert!(err(track::prediction(&p, design, "ff", 85)).contains("no prediction at ff 85"));
-    assert!(err(track::prediction(&p, "name = \"y\"\n", "tt", 27)).contains("is stale"));
+    assert!(common::err(track::prediction(&p, design, "ff", 85)).contains("no prediction at ff 85"));
+    assert!(common::err(track::prediction(&p, "name = \"y\"\n", "tt", 27)).contains("is stale"));
     std::fs::write(&p, good.replace("tt,27,100", "tt,27,fast")).unwrap();
-    assert!(err(track::prediction(&p, design, "tt", 27)).contains("garbled line"));
-    assert!(err(track::prediction(&dir.join("none.csv"), design, "tt", 27)).contains("is missing"));
+    assert!(common::err(track::prediction(&p, design, "tt", 27)).contains("garbled line"));
+    assert!(common::err(track::prediction(&dir.join("none.csv"), design, "tt", 27)).contains("is missing"));
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -212,7 +205,7 @@ fn a_loop_of_mixed_construction_is_refused() {
     let mixed = t.replacen("name = \"M2\"\ntype = \"nmos_iso\"\nsegments = \"n_in\"\n", "name = \"M2\"\ntype = \"nmos_iso\"\n", 1);
     assert_ne!(mixed, t);
     let d = Design::parse_with(&mixed, &point()).unwrap();
-    assert!(err(ilogsizer::sizer::first_order::loop_segments(&d)).contains("same construction"));
+    assert!(common::err(ilogsizer::sizer::first_order::loop_segments(&d)).contains("same construction"));
     assert_eq!(ilogsizer::sizer::first_order::loop_segments(&Design::parse_with(&t, &point()).unwrap()).unwrap(), 3);
 }
 

@@ -16,13 +16,6 @@ fn models() -> PathBuf {
 
 fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
 
-fn err<T>(r: anyhow::Result<T>) -> String {
-    match r {
-        Ok(_) => panic!("must fail"),
-        Err(e) => format!("{e:#}"),
-    }
-}
-
 /// A scratch root holding `design` as designs/lowpass1.toml, with the committed tables.
 fn root_with(tag: &str, design: &str) -> PathBuf {
     let root = std::env::temp_dir().join(format!("ilogsizer-range-{tag}-{}", std::process::id()));
@@ -117,7 +110,7 @@ fn a_specification_just_past_each_end_of_the_range_fails() {
         if ok {
             assert!(r.is_ok(), "{new}: {:?}", r.err());
         } else {
-            assert!(err(r).contains(message), "{new}");
+            assert!(common::err(r).contains(message), "{new}");
         }
     }
     assert!(spec_of(&with(&t, "i_unit = 100e-9", "i_unit = \"free\"")).unwrap().is_free());
@@ -192,7 +185,7 @@ fn a_free_unit_current_that_no_point_meets_names_the_budget_bound() {
     // lowpass1's own budget: sigma 0.5 dB needs far more current than 2.5 uA allows.
     let d = with(&text(), "i_unit = 100e-9", "i_unit = \"free\"");
     let root = root_with("free-none", &d);
-    let e = err(size(&root, "lowpass1", &models()));
+    let e = common::err(size(&root, "lowpass1", &models()));
     std::fs::remove_dir_all(&root).ok();
     assert!(e.contains("no unit current from 25 to 200 nA meets every bound") && e.contains("lowpass2 gain sigma"), "{e}");
 }
@@ -218,13 +211,13 @@ fn the_budget_agrees_with_the_hand_calculation() {
 #[test]
 fn a_budget_without_its_hot_corner_or_with_a_garbled_entry_fails() {
     let t = text();
-    let e = err(spec_of(&with(&t, "unit_segments = 2", "unit_segments = 2\nunit_pitch = 3.0")));
+    let e = common::err(spec_of(&with(&t, "unit_segments = 2", "unit_segments = 2\nunit_pitch = 3.0")));
     assert!(e.contains("garbled [sizing] table"), "{e}");
     // The cell's corners without 85 degC: the budget's supply has no corner to read.
     let cold = with(&t, "corners = [[\"tt\", 27], [\"ss\", -40], [\"ff\", 85]]", "corners = [[\"tt\", 27], [\"ss\", -40]]");
     let spec = spec_of(&cold).unwrap();
     let kit = Kit::load(Path::new("."), &cold, &spec, &models()).unwrap();
-    let e = err(check(&cold, &spec, &kit, &point(1.0, 55.615)));
+    let e = common::err(check(&cold, &spec, &kit, &point(1.0, 55.615)));
     assert!(e.contains("needs the cell's figures at 85 degC"), "{e}");
 }
 

@@ -3,6 +3,15 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+/// The error of a call that must fail, with its causes; a success fails the test.
+#[allow(dead_code)]
+pub fn err<T>(r: anyhow::Result<T>) -> String {
+    match r {
+        Ok(_) => panic!("must fail"),
+        Err(e) => format!("{e:#}"),
+    }
+}
+
 /// Runs the deck at `path` with ngspice in a scratch folder of its own beside the kit's
 /// .spiceinit, and returns what it printed. A failed run fails the test.
 #[allow(dead_code)]
