@@ -1,9 +1,9 @@
 # ilogsizer: the main job builds every netlist and layout from source; `make check`
 # passes the tests and signs off each design.
 #
-#   make          gm/ID tables, sizing, netlists, GDS and LEF of every block, and the
+#   make          gm/ID tables, compiled databases, sizing, netlists, GDS and LEF of every block, and the
 #                 extracted netlists with the wells' junctions, into build/
-#   make views    copies the built tables, netlists, LEF and sizing report over the committed views
+#   make views    copies the built tables, netlists, LEF, sizing and compiler reports over the committed views
 #   make klvs     the kit's KLayout LVS deck on each array block against its netlist
 #   make check    cargo test, the array check on each array block, `signoff run` whole on
 #                 each block, `make klvs`, then the pending list
@@ -28,13 +28,20 @@ GDS      := $(BLOCKS:%=build/gds/%.gds)
 .PHONY: all views test check check-array signoff klvs pending clean FORCE
 .DELETE_ON_ERROR:
 
+# Blocks compiled from a state space ([filter] in designs/BLOCK.toml) into their design
+# database build/BLOCK/design.toml, with the report docs/BLOCK-compiled.md.
+COMPILED := lowpass1
+DBS      := $(COMPILED:%=build/%/design.toml)
 # Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
 # committed gm/ID tables.
 SIZED    := lowpass1
 SIZINGS  := $(SIZED:%=build/%/sizing.json)
 WELLS    := $(SIZED:%=build/extracted/%_wells.spice)
 
-all: $(TABLES) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS) $(PLACES) $(CDLS)
+all: $(TABLES) $(DBS) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS) $(PLACES) $(CDLS)
+
+build/%/design.toml build/views/docs/%-compiled.md: designs/%.toml $(BIN)
+	$(BIN) compile $* --out build/views
 
 # Magic's extraction (through signoff) with the isolated wells' junctions put back: the
 # netlist that signoff's spec check simulates for these blocks (design review R11).
@@ -53,7 +60,7 @@ $(BIN): FORCE
 	$(CARGO) build --release --locked
 
 # The sizer reads the committed tables: a change of them re-sizes.
-build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml $(BIN) $(wildcard tables/*.csv tables/widths/*.csv)
+build/%/sizing.json build/views/docs/%-sizing.md: designs/%.toml build/%/design.toml $(BIN) $(wildcard tables/*.csv tables/widths/*.csv)
 	$(BIN) size $* --out build/views
 
 # An array block's views in one run; the sizer reads the committed tables for its units.
@@ -66,10 +73,10 @@ $(foreach a,$(ARRAYS),build/views/netlist/$(a).spice build/gds/$(a).gds build/vi
 build/views/netlist/%.cdl: build/views/netlist/%.spice scripts/klvs.py
 	$(PYTHON) scripts/klvs.py cdl $< $@
 
-build/views/netlist/%.spice: designs/%.toml $(BIN) $(SIZINGS)
+build/views/netlist/%.spice: designs/%.toml $(BIN) $(DBS) $(SIZINGS)
 	$(BIN) netlist $* --out build/views
 
-build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(SIZINGS)
+build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(DBS) $(SIZINGS)
 	$(BIN) layout $* --out build/views
 
 views: all
@@ -78,6 +85,7 @@ views: all
 	mkdir -p placement && for a in $(ARRAYS); do cp build/views/placement/$$a.txt placement/; cp build/views/netlist/$$a.cdl netlist/; cp build/views/docs/$$a-sizing.md docs/; done
 	mkdir -p tables/widths && cp build/views/tables/*.csv tables/ && cp build/views/tables/widths/*.csv tables/widths/
 	for b in $(SIZED); do cp build/views/docs/$$b-sizing.md docs/; done
+	for b in $(COMPILED); do cp build/views/docs/$$b-compiled.md docs/; done
 
 test:
 	@mkdir -p build

@@ -2,6 +2,7 @@
 
 pub mod array;
 pub mod checks;
+pub mod compile;
 pub mod design;
 pub mod gmid;
 pub mod kit;
@@ -12,6 +13,17 @@ pub mod sizer;
 use std::path::Path;
 
 use anyhow::{Context, Result};
+
+/// FNV-1a, 64 bits, as hex: a fingerprint of a design file or a table, so that a sizing,
+/// a database or a prediction built from other inputs is found stale.
+pub fn fingerprint(bytes: &[u8]) -> String {
+    let mut h: u64 = 0xcbf29ce484222325;
+    for b in bytes {
+        h ^= *b as u64;
+        h = h.wrapping_mul(0x100000001b3);
+    }
+    format!("{h:016x}")
+}
 
 /// Writes a file through a temporary one beside it, moved into place only when the writer
 /// succeeds: a failed run leaves nothing half-written where a later step would read it.

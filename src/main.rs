@@ -3,7 +3,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use ilogsizer::design::Design;
@@ -33,6 +33,15 @@ enum Cmd {
     Layout {
         block: String,
         /// Folder that receives lef/ (default: the root, i.e. the committed view).
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Compiles designs/BLOCK.toml's state space into the design database
+    /// build/BLOCK/design.toml, with the report OUT/docs/BLOCK-compiled.md and, where the
+    /// compiler sets the capacitors, the predictions build/BLOCK/predict.csv.
+    Compile {
+        block: String,
+        /// Folder that receives docs/ (default: the root, i.e. the committed report).
         #[arg(long)]
         out: Option<PathBuf>,
     },
@@ -128,6 +137,32 @@ fn run(cli: Cli) -> Result<()> {
                 bb.height() as f64 / 1000.0,
                 b.area_um2()
             );
+        }
+        Cmd::Compile { block, out } => {
+            let (_, text) = Design::source(&cli.root, &block)?;
+            let models = std::env::var("PDK_ROOT").ok().map(|p| PathBuf::from(p).join("ihp-sg13g2/libs.tech/ngspice/models"));
+            let c = ilogsizer::compile::compile(&text, &cli.root, models.as_deref()).with_context(|| format!("compiling designs/{block}.toml"))?;
+            anyhow::ensure!(c.source.name == block, "designs/{block}.toml names the block '{}'", c.source.name);
+            let db = c.database(&block)?;
+            // Sizes left to the sizer are read at 1 here: the database must parse and validate.
+            let vars = match &c.sizes {
+                Some(v) => v.clone(),
+                None => Design::variables(&db)?.into_iter().map(|k| (k, 1.0)).collect(),
+            };
+            Design::parse_with(&db, &vars).with_context(|| format!("the database of {block}"))?;
+            let path = Design::database_path(&cli.root, &block);
+            ilogsizer::write_atomic(&path, |tmp| Ok(std::fs::write(tmp, &db)?))?;
+            let rep = out.unwrap_or_else(|| cli.root.clone()).join("docs").join(format!("{block}-compiled.md"));
+            let text = c.report(&block);
+            ilogsizer::write_atomic(&rep, |tmp| Ok(std::fs::write(tmp, &text)?))?;
+            let mut wrote = vec![path.display().to_string(), rep.display().to_string()];
+            if !c.predictions.is_empty() {
+                let pred = cli.root.join("build").join(&block).join("predict.csv");
+                let text = c.predict_csv(&block, &ilogsizer::fingerprint(db.as_bytes()));
+                ilogsizer::write_atomic(&pred, |tmp| Ok(std::fs::write(tmp, &text)?))?;
+                wrote.push(pred.display().to_string());
+            }
+            println!("wrote {}: {} devices, {} loops", wrote.join(", "), c.devices.len(), c.loops.len());
         }
         Cmd::Gmid { input, out, workers } => {
             let mut i = ilogsizer::gmid::sweep::Input::load(&cli.root.join(&input))?;

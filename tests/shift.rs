@@ -11,7 +11,7 @@ use ilogsizer::sizer::track;
 fn pdk() -> PathBuf { PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set: the check needs the kit")) }
 
 fn sized_point() -> ilogsizer::sizer::first_order::Checked {
-    let text = std::fs::read_to_string("designs/lowpass1.toml").unwrap();
+    let text = common::lowpass1_database();
     let vars = common::lowpass1_point(1.0, 55.615);
     let spec = Spec::from_design(&Design::parse_with(&text, &vars).unwrap()).unwrap();
     let kit = Kit::load(Path::new("."), &text, &spec, &pdk().join("ihp-sg13g2/libs.tech/ngspice/models")).unwrap();

@@ -17,7 +17,7 @@ fn models() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set")).join("ihp-sg13g2/libs.tech/ngspice/models")
 }
 
-fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
+fn text() -> String { common::lowpass1_database() }
 
 fn point() -> BTreeMap<String, f64> { common::lowpass1_point(1.0, 55.615) }
 

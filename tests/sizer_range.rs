@@ -14,7 +14,7 @@ fn models() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set")).join("ihp-sg13g2/libs.tech/ngspice/models")
 }
 
-fn text() -> String { std::fs::read_to_string("designs/lowpass1.toml").unwrap() }
+fn text() -> String { common::lowpass1_database() }
 
 /// A scratch root holding `design` as designs/lowpass1.toml, with the committed tables.
 fn root_with(tag: &str, design: &str) -> PathBuf {

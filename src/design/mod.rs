@@ -1,5 +1,7 @@
-//! The design description: one file per block (designs/NAME.toml) that both the
-//! netlister and the tiler read, so schematic and layout are two renderings of one intent.
+//! The design database: one per block, which the compiler writes (build/NAME/design.toml
+//! from a source with a [filter] table) or the designer draws (designs/NAME.toml), the sizer
+//! fills and both the netlister and the tiler read, so schematic and layout are two
+//! renderings of one intent.
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -74,6 +76,68 @@ pub struct Device {
     pub s: Option<String>,
     pub plus: Option<String>,
     pub minus: Option<String>,
+    /// DC current at the design point over the bias unit, where the compiler fixes it.
+    #[serde(default)]
+    pub current: Option<f64>,
+    /// A gate-source junction of a translinear loop (set by the compiler).
+    #[serde(default)]
+    pub junction: bool,
+}
+
+/// A bias the block takes or gives at a pin, as a ratio of the unit.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    pub pin: String,
+    /// The state-space entry it realizes (b1, a21, ...), or u for the input bias.
+    pub entry: String,
+    pub ratio: f64,
+    pub flow: String,
+    pub what: String,
+}
+
+/// A translinear loop the compiler built and checked.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LoopRecord {
+    pub clockwise: Vec<String>,
+    pub counter: Vec<String>,
+}
+
+/// The head of build/NAME/sizing.json: what the database needs of a sizing (the sizer
+/// writes the whole of it).
+#[derive(Debug, Clone, Deserialize)]
+pub struct SizingHead {
+    /// Fingerprint of the database as sized.
+    pub design: String,
+    pub tables: Vec<(String, String)>,
+    pub vars: BTreeMap<String, f64>,
+    pub i_unit: f64,
+}
+
+impl SizingHead {
+    pub fn path(root: &Path, block: &str) -> PathBuf { root.join("build").join(block).join("sizing.json") }
+
+    /// The sizing of `block`, which must have been made from `design_text` and from the
+    /// tables as they are now.
+    pub fn load_for(root: &Path, block: &str, design_text: &str) -> Result<SizingHead> {
+        let p = SizingHead::path(root, block);
+        if !p.exists() {
+            bail!("{} is missing: run `ilogsizer size {block}` first", p.display());
+        }
+        let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+        let s: SizingHead = serde_json::from_str(&text).map_err(|e| anyhow!("{}: garbled sizing: {e}", p.display()))?;
+        if s.design != crate::fingerprint(design_text.as_bytes()) {
+            bail!("{} is stale: designs/{block}.toml changed since it was sized; run `ilogsizer size {block}`", p.display());
+        }
+        for (file, fp) in &s.tables {
+            let bytes = std::fs::read(root.join(file)).with_context(|| format!("reading {file}, which the sizing used"))?;
+            if &crate::fingerprint(&bytes) != fp {
+                bail!("{} is stale: {file} changed since it was sized; run `ilogsizer size {block}`", p.display());
+            }
+        }
+        Ok(s)
+    }
 }
 
 impl Device {
@@ -144,6 +208,19 @@ pub struct Design {
     /// The sizer's specification and search space (read by `ilogsizer size`).
     #[serde(default)]
     pub sizing: Option<toml::Value>,
+    /// What the compiler records: its source's fingerprint, the scaled state space, H(s).
+    #[serde(default)]
+    pub compiled: Option<toml::Value>,
+    /// Sizes given by the database itself (taken from another block's sizing), in place of
+    /// build/NAME/sizing.json.
+    #[serde(default)]
+    pub sizes: Option<BTreeMap<String, f64>>,
+    #[serde(default, rename = "bias")]
+    pub biases: Vec<Bias>,
+    #[serde(default, rename = "loop")]
+    pub loops: Vec<LoopRecord>,
+    #[serde(default, rename = "prediction")]
+    pub predictions: Vec<toml::Value>,
 }
 
 /// A device's terminals and nets after validation, bulk included.
@@ -153,9 +230,8 @@ pub struct Pins {
 }
 
 impl Design {
-    /// designs/NAME.toml under `root`, read and validated. An unknown block is an error.
-    /// designs/BLOCK.toml under `root`, its text. An unknown block is an error.
-    pub fn text(root: &Path, block: &str) -> Result<(PathBuf, String)> {
+    /// designs/BLOCK.toml under `root`, its path and text. An unknown block is an error.
+    pub fn source(root: &Path, block: &str) -> Result<(PathBuf, String)> {
         if block.is_empty() || !block.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             bail!("'{block}' is not a block name (letters, digits and _ only)");
         }
@@ -167,15 +243,46 @@ impl Design {
         Ok((path, text))
     }
 
-    /// designs/BLOCK.toml under `root`, read and validated. Sizes given as the names of
-    /// sizer variables take their values from build/BLOCK/sizing.json, which must have
-    /// been written from this very design file.
+    /// The database of BLOCK under `root`, its path and text: designs/BLOCK.toml itself, or
+    /// for a compiler's source build/BLOCK/design.toml, which must have been compiled from
+    /// the source as it is now.
+    pub fn text(root: &Path, block: &str) -> Result<(PathBuf, String)> {
+        let (path, text) = Design::source(root, block)?;
+        if !crate::compile::is_source(&text) {
+            return Ok((path, text));
+        }
+        let db = Design::database_path(root, block);
+        if !db.exists() {
+            bail!("{} is missing: run `ilogsizer compile {block}` first", db.display());
+        }
+        let db_text = std::fs::read_to_string(&db).with_context(|| format!("reading {}", db.display()))?;
+        let v: toml::Value = toml::from_str(&db_text).map_err(|e| anyhow!("{}: garbled database: {e}", db.display()))?;
+        let recorded = v.get("compiled").and_then(|c| c.get("fingerprint")).and_then(|f| f.as_str()).unwrap_or("");
+        if recorded != crate::fingerprint(text.as_bytes()) {
+            bail!("{} is stale: designs/{block}.toml changed since it was compiled; run `ilogsizer compile {block}`", db.display());
+        }
+        Ok((db, db_text))
+    }
+
+    pub fn database_path(root: &Path, block: &str) -> PathBuf { root.join("build").join(block).join("design.toml") }
+
+    /// The database of BLOCK under `root`, read and validated. Sizes given as the names of
+    /// sizer variables take their values from the database's own [sizes], or else from
+    /// build/BLOCK/sizing.json, which must have been written from this very database.
     pub fn load(root: &Path, block: &str) -> Result<Design> {
         let (path, text) = Design::text(root, block)?;
-        let vars = if Design::variables(&text)?.is_empty() {
+        let own: Option<BTreeMap<String, f64>> = toml::from_str::<toml::Value>(&text)
+            .ok()
+            .and_then(|v| v.get("sizes").cloned())
+            .map(|s| s.try_into())
+            .transpose()
+            .map_err(|e| anyhow!("{}: garbled [sizes]: {e}", path.display()))?;
+        let vars = if let Some(v) = own {
+            v
+        } else if Design::variables(&text)?.is_empty() {
             BTreeMap::new()
         } else {
-            crate::sizer::sizing::Sizing::load_for(root, block, &text)?.vars
+            SizingHead::load_for(root, block, &text)?.vars
         };
         let d = Design::parse_with(&text, &vars).with_context(|| format!("in {}", path.display()))?;
         if d.name != block {

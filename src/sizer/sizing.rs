@@ -5,10 +5,9 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use super::fingerprint;
 
 /// One corner's predicted figures.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -83,21 +82,8 @@ impl Sizing {
     /// The sizing of `block`, which must have been made from `design_text` and from the
     /// tables as they are now.
     pub fn load_for(root: &Path, block: &str, design_text: &str) -> Result<Sizing> {
-        let p = path(root, block);
-        if !p.exists() {
-            bail!("{} is missing: run `ilogsizer size {block}` first", p.display());
-        }
-        let s = Sizing::read(&p)?;
-        if s.design != fingerprint(design_text.as_bytes()) {
-            bail!("{} is stale: designs/{block}.toml changed since it was sized; run `ilogsizer size {block}`", p.display());
-        }
-        for (file, fp) in &s.tables {
-            let bytes = std::fs::read(root.join(file)).with_context(|| format!("reading {file}, which the sizing used"))?;
-            if &fingerprint(&bytes) != fp {
-                bail!("{} is stale: {file} changed since it was sized; run `ilogsizer size {block}`", p.display());
-            }
-        }
-        Ok(s)
+        crate::design::SizingHead::load_for(root, block, design_text)?;
+        Sizing::read(&path(root, block))
     }
 
     /// The prediction at a process and temperature.

@@ -43,3 +43,11 @@ pub fn lowpass1_point(n_c: f64, side: f64) -> BTreeMap<String, f64> {
         ("k_i".into(), 1.0),
     ])
 }
+
+/// lowpass1's design database as `ilogsizer compile lowpass1` writes it, from
+/// designs/lowpass1.toml.
+#[allow(dead_code)]
+pub fn lowpass1_database() -> String {
+    let source = std::fs::read_to_string("designs/lowpass1.toml").unwrap();
+    ilogsizer::compile::compile(&source, Path::new("."), None).unwrap().database("lowpass1").unwrap()
+}
