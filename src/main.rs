@@ -244,7 +244,7 @@ fn run(cli: Cli) -> Result<()> {
             );
         }
         Cmd::CheckArray { name, gds } => {
-            let (d, _) = ilogsizer::array::load(&cli.root, &name)?;
+            let (d, _) = ilogsizer::sizer::unit::load(&cli.root, &name)?;
             let placements = ilogsizer::layout::array::place_all(&d)?;
             let drawing = ilogsizer::layout::array::draw(&d, &placements)?;
             let path = gds.unwrap_or_else(|| cli.root.join("build").join("gds").join(format!("{name}.gds")));
@@ -272,7 +272,7 @@ fn build_arrays(
     root: &std::path::Path,
     name: &str,
 ) -> Result<(ilogsizer::array::Description, Vec<ilogsizer::array::place::Placement>, ilogsizer::sizer::unit::UnitReport, block::Block)> {
-    let (d, report) = ilogsizer::array::load(root, name)?;
+    let (d, report) = ilogsizer::sizer::unit::load(root, name)?;
     let placements = ilogsizer::layout::array::place_all(&d)?;
     let b = ilogsizer::layout::array::build(&d, &placements)?;
     Ok((d, placements, report, b))

@@ -83,7 +83,7 @@ fn the_search_stops_at_the_first_width_that_meets_both_bounds() {
     let mut s = sizing();
     s.lengths_um = Some(vec![8.0]);
     let kit = nmos_kit(&s);
-    let d = Description::parse_with(&text(), &|_| Some(MIRN)).unwrap();
+    let d = Description::parse_with(&text(), &|_| Ok(MIRN)).unwrap();
     let a = d.arrays.iter().find(|a| a.name == "mirn").unwrap();
     let z = size_array(a, &kit, &s, &[ilogsizer::sizer::unit::Construction { segments: 1, l: 8.0 }]).unwrap();
     assert_eq!(z.chosen.unit, MIRN);

@@ -48,7 +48,7 @@ impl Unit {
     pub fn finger_w(&self) -> f64 { (self.w * 1000.0 / 2.0).round() / 1000.0 }
 }
 
-/// The unit as the description gives it: sizes, or "sized" for the sizer to choose.
+/// The unit as the description gives it: sizes, or "sized" to have it chosen from the tables.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(untagged)]
 pub enum UnitGiven {
@@ -98,7 +98,7 @@ pub struct Array {
     /// groups[0] is the input.
     pub groups: Vec<Group>,
     pub unit: Unit,
-    /// The unit was chosen by the sizer.
+    /// The unit was chosen from the tables, not given.
     pub sized: bool,
 }
 
@@ -161,8 +161,9 @@ fn is_name(s: &str) -> bool {
 }
 
 impl Description {
-    /// Reads a description. A unit left to the sizer takes `sized` (array name, unit).
-    pub fn parse_with(text: &str, sized: &dyn Fn(&str) -> Option<Unit>) -> Result<Description> {
+    /// Reads a description. Each unit given as "sized" comes from `sized` (array name), and
+    /// an error there stops the read.
+    pub fn parse_with(text: &str, sized: &dyn Fn(&str) -> Result<Unit>) -> Result<Description> {
         let t: Text = toml::from_str(text).map_err(|e| anyhow!("the array description does not parse: {e}"))?;
         crate::kit::check_kit(&t.kit)?;
         if !is_name(&t.name) || !is_name(&t.supply) || !is_name(&t.ground) || t.supply == t.ground {
@@ -193,7 +194,7 @@ impl Description {
             }
             let (unit, is_sized) = match &a.unit {
                 UnitGiven::Sizes(u) => (*u, false),
-                UnitGiven::Named(s) if s == "sized" => (sized(&a.name).ok_or_else(|| anyhow!("array {}: the unit is left to the sizer, and no sizing is given", a.name))?, true),
+                UnitGiven::Named(s) if s == "sized" => (sized(&a.name)?, true),
                 UnitGiven::Named(s) => bail!("array {}: unit = '{s}', where sizes {{ w, l, segments }} or \"sized\" are taken", a.name),
             };
             check_unit(&a.name, &unit)?;
@@ -203,7 +204,9 @@ impl Description {
         Ok(Description { name: t.name, supply: t.supply, ground: t.ground, about: t.about, arrays, sizing: t.sizing })
     }
 
-    pub fn parse(text: &str) -> Result<Description> { Description::parse_with(text, &|_| None) }
+    pub fn parse(text: &str) -> Result<Description> {
+        Description::parse_with(text, &|a| Err(anyhow!("array {a}: the unit is left to be sized, and no sizing is given")))
+    }
 
     /// Every port in the netlist's order: supply, ground, then each array's.
     pub fn ports(&self) -> Vec<String> {
@@ -220,24 +223,6 @@ impl Description {
         }
         Ok(path)
     }
-}
-
-/// Reads designs/NAME.toml under `root`, with the units left to the sizer sized from the
-/// committed tables and the kit's models under $PDK_ROOT.
-pub fn load(root: &Path, name: &str) -> Result<(Description, crate::sizer::unit::UnitReport)> {
-    let path = Description::path(root, name)?;
-    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let report = if text.contains("\"sized\"") {
-        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?);
-        crate::sizer::unit::size(root, &pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models"), &text)?
-    } else {
-        crate::sizer::unit::UnitReport::default()
-    };
-    let d = Description::parse_with(&text, &|a| report.units.get(a).copied()).with_context(|| format!("in {}", path.display()))?;
-    if d.name != name {
-        bail!("{} names the block '{}', not '{name}'", path.display(), d.name);
-    }
-    Ok((d, report))
 }
 
 fn check_unit(name: &str, u: &Unit) -> Result<()> {

@@ -1,7 +1,7 @@
 //! The mirror arrays' unit, from the gm/ID tables and the kit's mismatch parameters.
 
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
@@ -453,7 +453,7 @@ pub fn size_array(a: &Array, kit: &DeviceTables, s: &Sizing, cons: &[Constructio
 /// under root/tables and the kit's models folder.
 pub fn size(root: &Path, models: &Path, text: &str) -> Result<UnitReport> {
     let placeholder = Unit { w: 1.0, l: 1.0, segments: 1 };
-    let d = Description::parse_with(text, &|_| Some(placeholder))?;
+    let d = Description::parse_with(text, &|_| Ok(placeholder))?;
     let sized: Vec<&Array> = d.arrays.iter().filter(|a| a.sized).collect();
     if sized.is_empty() {
         return Ok(UnitReport::default());
@@ -480,6 +480,25 @@ pub fn size(root: &Path, models: &Path, text: &str) -> Result<UnitReport> {
     }
     let units = out.iter().map(|z| (z.name.clone(), z.chosen.unit)).collect();
     Ok(UnitReport { units, markdown: report(&d.name, &s, &kits.values().map(|(k, _)| (k.polarity, k.mismatch)).collect::<Vec<_>>(), &out) })
+}
+
+/// Reads designs/NAME.toml under `root`, with the units left to the sizer sized from the
+/// committed tables and the kit's models under $PDK_ROOT.
+pub fn load(root: &Path, name: &str) -> Result<(Description, UnitReport)> {
+    let path = Description::path(root, name)?;
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let report = if text.contains("\"sized\"") {
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?);
+        size(root, &pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models"), &text)?
+    } else {
+        UnitReport::default()
+    };
+    let sized = |a: &str| report.units.get(a).copied().ok_or_else(|| anyhow!("array {a}: the unit is left to the sizer, and no sizing is given"));
+    let d = Description::parse_with(&text, &sized).with_context(|| format!("in {}", path.display()))?;
+    if d.name != name {
+        bail!("{} names the block '{}', not '{name}'", path.display(), d.name);
+    }
+    Ok((d, report))
 }
 
 /// docs/NAME-sizing.md. Generated; its first line says so.
