@@ -219,4 +219,4 @@ over the committed ones; signoff's `rebuilt` check fails when they differ.
     docs/ptat/predict.py      the hand figures of docs/ptat.md from the tables and the kit's model files
     docs/rppd.md              the rppd resistor as straight segments, and its R against the kit's formula
     docs/ci-budget.md         CI's wall time per group
-    doc/design_review.rst     the review table: R1 to R17, the second review's cases and the stacked cell's review
+    docs/review.md            the review table: R1 to R17, the second review's cases and the stacked cell's review

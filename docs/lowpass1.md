@@ -209,7 +209,7 @@ the order tried:
 
 A reviewer who had no part in the change read the plan, the specification and the cell, and ran
 its own ngspice sweeps on the extracted netlist at 15 corners (tt, ss, ff, sf, fs at -40, 27 and
-85 degC). Its findings are S1 to S6 of the review table (doc/design_review.rst). Two of them are
+85 degC). Its findings are S1 to S6 of the review table (docs/review.md). Two of them are
 rules of the plan that no row had covered, and the op bench now prints the margin at the ac bench's
 other settings, with a row for each (on signoff/pending):
 
