@@ -9,6 +9,8 @@
 #                 each block, `make klvs`, then the pending list
 
 BLOCKS   := lowpass1 mirrors ptat
+# Blocks signed off at schematic level, with a netlist and no layout yet.
+SCHEMATICS := lowpass2
 # Blocks drawn by `ilogsizer array` from an array description: the mirror arrays.
 ARRAYS   := mirrors
 CARGO    ?= cargo
@@ -18,7 +20,7 @@ SHELL    := /bin/bash
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 KIT_LVS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice)
+NETLISTS := $(BLOCKS:%=build/views/netlist/%.spice) $(SCHEMATICS:%=build/views/netlist/%.spice)
 PLACES   := $(ARRAYS:%=build/views/placement/%.txt)
 CDLS     := $(ARRAYS:%=build/views/netlist/%.cdl)
 TABLES   := build/views/tables/isolbox.csv
@@ -30,7 +32,7 @@ GDS      := $(BLOCKS:%=build/gds/%.gds)
 
 # Blocks compiled from a state space ([filter] in designs/BLOCK.toml) into their design
 # database build/BLOCK/design.toml, with the report docs/BLOCK-compiled.md.
-COMPILED := lowpass1
+COMPILED := lowpass1 lowpass2
 DBS      := $(COMPILED:%=build/%/design.toml)
 # Blocks with sizes given by name are sized first (build/BLOCK/sizing.json), from the
 # committed gm/ID tables.
@@ -42,6 +44,9 @@ all: $(TABLES) $(DBS) $(SIZINGS) $(NETLISTS) $(GDS) $(LEFS) $(WELLS) $(PLACES) $
 
 build/%/design.toml build/views/docs/%-compiled.md: designs/%.toml $(BIN)
 	$(BIN) compile $* --out build/views
+
+# lowpass2's core takes lowpass1's sizes and unit, and reads n UT from the tables.
+build/lowpass2/design.toml: build/lowpass1/sizing.json $(wildcard tables/*.csv)
 
 # Magic's extraction (through signoff) with the isolated wells' junctions put back: the
 # netlist that signoff's spec check simulates for these blocks (design review R11).
@@ -82,6 +87,7 @@ build/gds/%.gds build/views/lef/%.lef: designs/%.toml $(BIN) $(DBS) $(SIZINGS)
 views: all
 	mkdir -p netlist lef
 	for b in $(BLOCKS); do cp build/views/netlist/$$b.spice netlist/; cp build/views/lef/$$b.lef lef/; done
+	for b in $(SCHEMATICS); do cp build/views/netlist/$$b.spice netlist/; done
 	mkdir -p placement && for a in $(ARRAYS); do cp build/views/placement/$$a.txt placement/; cp build/views/netlist/$$a.cdl netlist/; cp build/views/docs/$$a-sizing.md docs/; done
 	mkdir -p tables/widths && cp build/views/tables/*.csv tables/ && cp build/views/tables/widths/*.csv tables/widths/
 	for b in $(SIZED); do cp build/views/docs/$$b-sizing.md docs/; done
@@ -100,7 +106,7 @@ check-array: $(ARRAYS:%=build/gds/%.gds) $(BIN)
 	done; exit $$fail
 
 signoff: all
-	@set -e; for b in $(BLOCKS); do \
+	@set -e; for b in $(BLOCKS) $(SCHEMATICS); do \
 	  echo "== signoff run signoff/$$b.toml"; \
 	  $(SIGNOFF) run signoff/$$b.toml; \
 	done

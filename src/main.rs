@@ -210,8 +210,27 @@ fn run(cli: Cli) -> Result<()> {
             let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| anyhow::anyhow!("reading {}: {e}", dir.join("run.log").display()))?;
             let (_, text) = ilogsizer::design::Design::text(&cli.root, &block)?;
             let pred = cli.root.join("build").join(&block).join("predict.csv");
-            let p = ilogsizer::sizer::track::prediction(&pred, &text, &process, temp.round() as i32)?;
-            for (k, v) in ilogsizer::sizer::track::figures(&log, &p)? {
+            let temp = temp.round() as i32;
+            let d = Design::load(&cli.root, &block)?;
+            // A compiled block with its own predictions: f3db over the prediction from the ac
+            // bench, at typical RC only; the loop devices' IC from the op bench.
+            let figures = if d.predictions.is_empty() {
+                let p = ilogsizer::sizer::track::prediction(&pred, &text, &process, temp)?;
+                ilogsizer::sizer::track::figures(&log, &p)?
+            } else if log.lines().any(|l| l.trim_start().starts_with("ids_")) {
+                ilogsizer::compile::track::inversion(&log, &d, &cli.root.join("tables"), &process, temp)?
+            } else {
+                let corner = env("SIGNOFF_CORNER")?;
+                let limits = cli.root.join("signoff").join(format!("{block}.limits.toml"));
+                let spec = std::fs::read_to_string(&limits).with_context(|| format!("reading {}", limits.display()))?;
+                let measured = ilogsizer::sizer::track::printed(&log, "f3db_khz")?;
+                if ilogsizer::compile::track::typical_rc(&spec, &corner)? {
+                    vec![("f3db_ratio".to_string(), measured / ilogsizer::compile::track::predicted_f3db(&pred, &text, &process, temp)?)]
+                } else {
+                    vec![]
+                }
+            };
+            for (k, v) in figures {
                 println!("{k} = {v:.6e}");
             }
         }

@@ -92,7 +92,7 @@ impl Tag {
 }
 
 /// What every cell shares: the pMOS rail that biases the followers (the first coupling's
-/// IF3 pin), the nMOS gate that biases the couplings' shifts (its IF2 diode), the input
+/// IF3 pin), the nMOS gate that biases the subtractions' shifts (its IF2 diode), the input
 /// device's name, and the followers' current in units of the bias unit.
 #[derive(Debug, Clone)]
 pub struct Shared {
@@ -134,7 +134,10 @@ pub fn input(sh: &Shared, out_follower: &str) -> Vec<Dev> {
 /// A coupling from `from` (IIN or a state's node) into state node `to` with bias `ratio`:
 /// M2 a level-shifted diode on the far node at the bias, M3 on the near node with M2's gate,
 /// so that M3 carries the bias times x_from / x_to. The bias is sunk again from the far node.
-pub fn coupling(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64) -> Vec<Dev> {
+pub fn coupling(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64) -> Vec<Dev> { coupling_into(t, sh, from, to, ratio, true) }
+
+/// A coupling into `to`, a state's capacitor node or (`state` false) a subtraction's node.
+fn coupling_into(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64, state: bool) -> Vec<Dev> {
     let (m2, m3, mc2, mc3, msh2) = (t.of("M2"), t.of("M3"), t.of("MC2"), t.of("MC3"), t.of("MSH2"));
     let (y2, y3, g3, t2) = (t.of("Y2"), t.of("Y3"), t.of("G3"), t.of("T2"));
     let (mf2, mf2c, mf2d, mf2cd, mf3, mf3d) = (t.of("MF2"), t.of("MF2C"), t.of("MF2D"), t.of("MF2CD"), t.of("MF3"), t.of("MF3D"));
@@ -142,11 +145,12 @@ pub fn coupling(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64) -> Vec<D
     let input = &sh.input;
     vec![
         Dev::looped(m2.clone(), "nmos_iso", format!("thesis Q2, level-shifted diode, loop, stack as X{input}"), &y2, &g3, from, ratio).at(1, 0),
-        Dev::looped(m3.clone(), "nmos_iso", format!("thesis Q3, pole device on the cap node, loop, stack as X{input}"), &y3, &g3, to, ratio).at(1, 1),
+        Dev::looped(m3.clone(), "nmos_iso", if state { format!("thesis Q3, pole device on the cap node, loop, stack as X{input}") } else { format!("as thesis Q3, on the subtraction's node {to} at the copy of the near state, loop, stack as X{input}") }, &y3, &g3, to, ratio)
+            .at(1, 1),
         Dev::mos(mc2.clone(), "nmos_iso", scaled(20.0), float(3.0), format!("diode cascode on X{m2} (drain shift)"), &t2, &t2, &y2).at(1, 2).carries(ratio),
         Dev::mos(mc3.clone(), "nmos_iso", scaled(17.0), float(3.0), format!("cascode on X{m3}, gate on {t2} (matches X{mc2})"), "VDD", &t2, &y3).at(1, 3).carries(ratio),
         Dev::mos(msh2.clone(), "nmos_iso", name("w_sh2"), float(10.0), format!("level shift of X{m2}'s diode ({t2} to {g3}), not in the loop"), "VDD", &t2, &g3).at(1, 4),
-        Dev::mos(t.of("MB2"), "nmos", name("w_b2"), float(3.0), format!("bias sink of {msh2} from the {} diode, a quarter of its width: {msh2} needs little current", sh.n_rail.replace("F2M", "IF2")), &g3, &sh.n_rail, "VSS").at(1, 5),
+        Dev::mos(t.of("MB2"), "nmos", name("w_b2"), float(3.0), format!("bias sink of {msh2} from the {if2} diode, a quarter of its width: {msh2} needs little current"), &g3, &f2m, "VSS").at(1, 5),
         Dev::mos(mf2.clone(), "nmos", scaled(12.0), float(3.0), format!("I02 sink from {from} (thesis IF2), lower device; cascode {mf2c}"), &f2e, &f2m, "VSS").at(2, 4).carries(ratio),
         Dev::mos(mf2c.clone(), "nmos_iso", scaled(2.0), float(10.0), format!("cascode of {mf2}"), from, &if2, &f2e).at(2, 5).carries(ratio),
         Dev::mos(mf2d, "nmos", scaled(12.0), float(3.0), format!("{if2} lower diode"), &f2m, &f2m, "VSS").at(2, 6).carries(ratio),
@@ -157,32 +161,29 @@ pub fn coupling(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64) -> Vec<D
     ]
 }
 
-/// A subtraction: sinks the bias times x_from / x_to from state node `to`. MSA, a
-/// level-shifted diode on the far state's follower output, sets QS one VGS above it; MSC, a
-/// follower held by its own FVF and biased by a copy of x_to (MSE, gated like an output
-/// device), takes QS down by exactly x_to's VGS; MSD, gated from there, sinks the
-/// difference from the near node through its diode cascode MSCD.
-pub fn subtraction(t: &Tag, sh: &Shared, from: &StateNets, to: &StateNets, ratio: f64) -> Vec<Dev> {
-    let (msa, msca, mssh, msc, mse, msce, mspe, msd) = (t.of("MSA"), t.of("MSCA"), t.of("MSSH"), t.of("MSC"), t.of("MSE"), t.of("MSCE"), t.of("MSPE"), t.of("MSD"));
-    let (ys, ts, qs, xs, gs, ps, yse, ysd, is3) = (t.of("YS"), t.of("TS"), t.of("QS"), t.of("XS"), t.of("GS"), t.of("PS"), t.of("YSE"), t.of("YSD"), t.of("IS3"));
+/// A subtraction: sinks the bias times x_from / x_to from state node `to`. A coupling from
+/// the far state into the subtraction's own node GS sets GS so that its M3, held at x_to by
+/// MSE (gated like an output device from the near state's follower), carries exactly that:
+/// GS sits at the VGS of the bias times x_from / x_to, plus one follower shift. MSHS, a
+/// follower matched to the states' own, takes GS down to GS2, and MSD, gated there, sinks
+/// the difference from the near node through its diode cascode MSCD.
+pub fn subtraction(t: &Tag, coupling_tag: &Tag, sh: &Shared, from: &StateNets, to: &StateNets, ratio: f64) -> Vec<Dev> {
+    let (mse, mshs, msd) = (t.of("MSE"), t.of("MSHS"), t.of("MSD"));
+    let (gs, gs2, xs, yse, ysd) = (t.of("GS"), t.of("GS2"), t.of("XS"), t.of("YSE"), t.of("YSD"));
     let input = &sh.input;
-    vec![
-        Dev::looped(mse.clone(), "nmos", format!("copy of the near state from its follower output {} (as an output device), loop, stack as X{input}", to.gate), &yse, &to.gate, "VSS", 1.0).at(0, 0),
-        Dev::mos(msce, "nmos_iso", scaled(20.0), float(3.0), format!("cascode of X{mse}, gate on {} (as an output cascode)", to.node), &ps, &to.node, &yse).at(0, 1).carries(1.0),
-        Dev::looped(msd.clone(), "nmos", format!("subtraction sink from {}: the bias times the far state over the near one, loop, stack as X{input}", to.node), &ysd, &gs, "VSS", ratio).at(0, 2),
-        Dev::mos(t.of("MSCD"), "nmos_iso", scaled(20.0), float(3.0), format!("diode cascode on X{msd} from {} (drain shift, as XMCI)", to.node), &to.node, &to.node, &ysd).at(0, 3).carries(ratio),
-        Dev::mos(t.of("MSPD"), "nmos", scaled(0.4), float(6.0), format!("FVF shunt holding {gs}"), &gs, &xs, "VSS").segments(Value::Integer(2)).at(0, 4).carries(1.0),
-        Dev::looped(msa.clone(), "nmos_iso", format!("level-shifted diode on {} at the subtraction's bias, loop, stack as X{input}", from.gate), &ys, &qs, &from.gate, ratio).at(1, 0),
-        Dev::looped(msc.clone(), "nmos_iso", format!("FVF follower from {qs} to {gs} at the copy of the near state, loop, stack as X{input}"), &xs, &qs, &gs, 1.0).at(1, 1),
-        Dev::mos(msca, "nmos_iso", scaled(20.0), float(3.0), format!("diode cascode on X{msa} (drain shift)"), &ts, &ts, &ys).at(1, 2).carries(ratio),
-        Dev::mos(mssh.clone(), "nmos_iso", name("w_sh2"), float(10.0), format!("level shift of X{msa}'s diode ({ts} to {qs}), not in the loop"), "VDD", &ts, &qs).at(1, 4),
-        Dev::mos(t.of("MSB"), "nmos", name("w_b2"), float(3.0), format!("bias sink of {mssh} from the {} diode", sh.n_rail.replace("F2M", "IF2")), &qs, &sh.n_rail, "VSS").at(1, 5),
-        Dev::mos(t.of("MSF3"), "pmos", scaled(12.0), float(9.0), format!("source of the subtraction's bias into {ts}, mirror of {is3} (1:1), as XMF3"), &ts, &is3, "VDD").segments(Value::Integer(2)).at(3, 1).carries(ratio),
-        Dev::mos(t.of("MSF3D"), "pmos", scaled(12.0), float(9.0), format!("{is3} pin diode (current leaves the pin)"), &is3, &is3, "VDD").segments(Value::Integer(2)).at(3, 2).carries(ratio),
-        Dev::mos(mspe.clone(), "pmos", scaled(12.0), float(9.0), format!("diode of X{mse}'s copy"), &ps, &ps, "VDD").segments(Value::Integer(2)).at(3, 3).carries(1.0),
-        Dev::mos(t.of("MSPB"), "pmos", scaled(12.0), float(9.0), format!("FVF bias of X{msc}, mirror of X{mspe} (1:1)"), &xs, &ps, "VDD").segments(Value::Integer(2)).at(3, 4).carries(1.0),
-        Dev::mos(t.of("MSCC"), "pmos", scaled(1.5), float(2.0), format!("FVF compensation, gate capacitor on {xs}"), "VDD", &xs, "VDD").at(4, 1),
-    ]
+    let f = sh.follower_ratio;
+    let mut out = coupling_into(coupling_tag, sh, &from.node, &gs, ratio, false);
+    out.extend([
+        Dev::looped(mse.clone(), "nmos", format!("copy of the near state from its follower output {} (as an output device), holds the subtraction's M3 at it, loop, stack as X{input}", to.gate), &yse, &to.gate, "VSS", 1.0).at(0, 0),
+        Dev::mos(t.of("MSCE"), "nmos_iso", scaled(20.0), float(3.0), format!("diode cascode on X{mse} from {gs} (drain shift, as XMCI)"), &gs, &gs, &yse).at(0, 1).carries(1.0),
+        Dev::mos(mshs, "nmos_iso", name("w_sh"), float(10.0), format!("level shift ({gs} to {gs2}), FVF follower, in the loop, matched to X{}", from.follower), &xs, &gs, &gs2).at(0, 2).carries(f).junction(),
+        Dev::mos(t.of("MSPD"), "nmos", scaled(0.4), float(6.0), format!("FVF shunt holding {gs2}"), &gs2, &xs, "VSS").segments(Value::Integer(2)).at(0, 3).carries(f),
+        Dev::looped(msd.clone(), "nmos", format!("subtraction sink from {}: the bias times the far state over the near one, loop, stack as X{input}", to.node), &ysd, &gs2, "VSS", ratio).at(0, 4),
+        Dev::mos(t.of("MSCD"), "nmos_iso", scaled(20.0), float(3.0), format!("diode cascode on X{msd} from {} (drain shift, as XMCI)", to.node), &to.node, &to.node, &ysd).at(0, 5).carries(ratio),
+        Dev::mos(t.of("MSPB"), "pmos", scaled(10.0), float(9.0), format!("FVF bias, mirror of {} (10:12)", sh.p_rail), &xs, &sh.p_rail, "VDD").segments(Value::Integer(2)).at(3, 0).carries(f),
+        Dev::mos(t.of("MSCC"), "pmos", scaled(1.5), float(2.0), format!("FVF compensation, gate capacitor on {xs}"), "VDD", &xs, "VDD").at(4, 0),
+    ]);
+    out
 }
 
 /// A state: its capacitor, its constant loss when A_ii < 0 (a cascoded sink mirrored from

@@ -8,6 +8,7 @@
 pub mod cells;
 pub mod loops;
 pub mod space;
+pub mod track;
 pub mod transfer;
 
 use std::collections::BTreeMap;
@@ -253,9 +254,11 @@ fn build_cells(terms: &[StateTerm], outputs: &[(usize, f64)], n: usize) -> Resul
     let couplings: Vec<&StateTerm> = terms.iter().filter(|t| matches!(t.kind, TermKind::Input | TermKind::Coupling(_))).collect();
     let subs: Vec<&StateTerm> = terms.iter().filter(|t| matches!(t.kind, TermKind::Subtraction(_))).collect();
     let tag = |t: &StateTerm, many: bool| Tag(if many { t.entry().to_ascii_uppercase() } else { String::new() });
+    // Every subtraction holds a coupling of its own, so the couplings are tagged beside it.
+    let coupled = couplings.len() + subs.len() > 1;
     let state_tag = |i: usize| Tag(if n > 1 { format!("X{}", i + 1) } else { String::new() });
     let first = couplings.iter().copied().find(|t| t.kind == TermKind::Input).ok_or_else(|| anyhow!("[filter] b is zero: the input reaches no state"))?;
-    let first_tag = tag(first, couplings.len() > 1);
+    let first_tag = tag(first, coupled);
     let sh = Shared { p_rail: first_tag.of("IF3"), n_rail: first_tag.of("F2M"), input: "MIN".into(), follower_ratio: FOLLOWER_MIRROR * first.ratio };
     let (out_state, out_ratio) = outputs[0];
     let out_nets = StateNets::of(&state_tag(out_state));
@@ -280,11 +283,11 @@ fn build_cells(terms: &[StateTerm], outputs: &[(usize, f64)], n: usize) -> Resul
                 TermKind::Coupling(j) => StateNets::of(&state_tag(j)).node,
                 _ => "IIN".to_string(),
             };
-            push(cells::coupling(&tag(t, couplings.len() > 1), &sh, &from, &near.node, t.ratio), &mut devices);
+            push(cells::coupling(&tag(t, coupled), &sh, &from, &near.node, t.ratio), &mut devices);
         }
         for t in subs.iter().filter(|t| t.node == i) {
             let TermKind::Subtraction(j) = t.kind else { unreachable!() };
-            push(cells::subtraction(&tag(t, subs.len() > 1), &sh, &StateNets::of(&state_tag(j)), &near, t.ratio), &mut devices);
+            push(cells::subtraction(&tag(t, subs.len() > 1), &tag(t, true), &sh, &StateNets::of(&state_tag(j)), &near, t.ratio), &mut devices);
         }
         let loss = terms.iter().find(|t| t.node == i && t.kind == TermKind::Loss).map(|t| t.ratio);
         let st = state_tag(i);
