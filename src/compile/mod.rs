@@ -72,11 +72,6 @@ pub struct Source {
     pub sizing: Option<Value>,
 }
 
-/// True where a design file is a compiler's source (it has a [filter] table).
-pub fn is_source(text: &str) -> bool {
-    toml::from_str::<Value>(text).ok().and_then(|v| v.get("filter").cloned()).is_some()
-}
-
 impl Filter {
     /// The state space the table gives; a missing or doubled one is refused.
     pub fn state_space(&self) -> Result<StateSpace> {
@@ -647,10 +642,31 @@ impl Compiled {
         for l in &self.loops {
             let _ = writeln!(r, "| {} | {} |", l.clockwise().join(" "), l.counter().join(" "));
         }
-        let poly = |p: &[f64]| p.iter().enumerate().rev().map(|(k, v)| match k { 0 => format!("{v:.4}"), 1 => format!("{v:.4} s"), _ => format!("{v:.4} s^{k}") }).collect::<Vec<_>>().join(" + ");
+        let poly = |p: &[f64]| {
+            let t: Vec<String> = p.iter().enumerate().rev().filter(|(_, v)| v.abs() > 1e-12).map(|(k, v)| match k { 0 => format!("{v:.4}"), 1 => format!("{v:.4} s"), _ => format!("{v:.4} s^{k}") }).collect();
+            t.join(" + ")
+        };
         let _ = writeln!(r, "\n## The transfer function\n\nFrom the cells' node equations, in units of w0: H(s) = ({}) / ({}), DC gain {:.4}.", poly(&self.normalized.num), poly(&self.normalized.den), self.normalized.dc_gain());
-        if let Some(q) = self.normalized.q() {
-            let _ = writeln!(r, "Q = {q:.4}, f3db / f0 = {:.4}.", self.normalized.f3db_hz().unwrap_or(f64::NAN) / self.normalized.f0_hz());
+        // The same in the thesis's form, with I the unit current and C_i the states' capacitors.
+        let caps = &self.source.filter.caps;
+        let least = self.terms.iter().map(|t| t.weight).fold(f64::MAX, f64::min);
+        let den = &self.normalized.den;
+        match n {
+            1 => {
+                let _ = writeln!(r, "In the form of the thesis's section 4.3.1: w0 = I01 / (C1 n UT) = {:.4} I / (C1 n UT), a1 = I02 / I01 = {:.4}.", den[0] * caps[0] / least, self.normalized.dc_gain());
+            }
+            2 => {
+                let k = (den[0] * caps[0] * caps[1]).sqrt() / least;
+                let _ = writeln!(
+                    r,
+                    "In the form of the thesis's section 4.3.7 (equations 4.47 to 4.49): w0 = sqrt(I01 I03) / (sqrt(C1 C2) n UT) = {k:.4} I / (sqrt(C1 C2) n UT), w0 / Q = Id / (C2 n UT) = {:.4} I / (C2 n UT), Q = {:.4}, DC gain I02 / I03 = {:.4}; f3db / f0 = {:.4}.",
+                    den[1] * caps[1] / least,
+                    self.normalized.q().unwrap_or(f64::NAN),
+                    self.normalized.dc_gain(),
+                    self.normalized.f3db_hz().unwrap_or(f64::NAN) / self.normalized.f0_hz()
+                );
+            }
+            _ => {}
         }
         if let (Some(u), Some(cs)) = (self.unit, &self.caps_f) {
             let fs: Vec<String> = cs.iter().enumerate().map(|(i, c)| format!("C{} = {:.3} pF", i + 1, c * 1e12)).collect();

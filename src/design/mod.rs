@@ -248,7 +248,7 @@ impl Design {
     /// the source as it is now.
     pub fn text(root: &Path, block: &str) -> Result<(PathBuf, String)> {
         let (path, text) = Design::source(root, block)?;
-        if !crate::compile::is_source(&text) {
+        if !Design::is_source(&text) {
             return Ok((path, text));
         }
         let db = Design::database_path(root, block);
@@ -263,6 +263,9 @@ impl Design {
         }
         Ok((db, db_text))
     }
+
+    /// True where a design file is the compiler's source (it has a [filter] table).
+    pub fn is_source(text: &str) -> bool { toml::from_str::<toml::Value>(text).ok().is_some_and(|v| v.get("filter").is_some()) }
 
     pub fn database_path(root: &Path, block: &str) -> PathBuf { root.join("build").join(block).join("design.toml") }
 

@@ -487,7 +487,10 @@ pub fn size(root: &Path, models: &Path, text: &str) -> Result<UnitReport> {
 pub fn load(root: &Path, name: &str) -> Result<(Description, UnitReport)> {
     let path = Description::path(root, name)?;
     let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let report = if text.contains("\"sized\"") {
+    let wants_sizing = toml::from_str::<toml::Value>(&text).ok().and_then(|v| v.get("array").and_then(|a| a.as_array()).cloned()).is_some_and(|arrays| {
+        arrays.iter().any(|a| a.get("unit").and_then(|u| u.as_str()) == Some("sized"))
+    });
+    let report = if wants_sizing {
         let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?);
         size(root, &pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models"), &text)?
     } else {
