@@ -1,0 +1,10 @@
+# two capacitors for one state
+name = "capslength"
+kit = "ihp-sg13g2"
+
+[filter]
+a = [[-1.0]]
+b = [1.0]
+c = [1.0]
+d = 0.0
+caps = [1.0, 1.0]

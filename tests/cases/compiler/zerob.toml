@@ -1,0 +1,10 @@
+# input reaches no state
+name = "zerob"
+kit = "ihp-sg13g2"
+
+[filter]
+a = [[-1.0]]
+b = [0.0]
+c = [1.0]
+d = 0.0
+caps = [1.0]
