@@ -141,7 +141,17 @@ fn run(cli: Cli) -> Result<()> {
         Cmd::Compile { block, out } => {
             let (_, text) = Design::source(&cli.root, &block)?;
             let models = std::env::var("PDK_ROOT").ok().map(|p| PathBuf::from(p).join("ihp-sg13g2/libs.tech/ngspice/models"));
-            let c = ilogsizer::compile::compile(&text, &cli.root, models.as_deref()).with_context(|| format!("compiling designs/{block}.toml"))?;
+            // A failed compile leaves no database or prediction of an earlier one.
+            let path = Design::database_path(&cli.root, &block);
+            let pred = cli.root.join("build").join(&block).join("predict.csv");
+            let c = match ilogsizer::compile::compile(&text, &cli.root, models.as_deref()) {
+                Ok(c) => c,
+                Err(e) => {
+                    let _ = std::fs::remove_file(&path);
+                    let _ = std::fs::remove_file(&pred);
+                    return Err(e.context(format!("compiling designs/{block}.toml")));
+                }
+            };
             anyhow::ensure!(c.source.name == block, "designs/{block}.toml names the block '{}'", c.source.name);
             let db = c.database(&block)?;
             // Sizes left to the sizer are read at 1 here: the database must parse and validate.
@@ -150,14 +160,12 @@ fn run(cli: Cli) -> Result<()> {
                 None => Design::variables(&db)?.into_iter().map(|k| (k, 1.0)).collect(),
             };
             Design::parse_with(&db, &vars).with_context(|| format!("the database of {block}"))?;
-            let path = Design::database_path(&cli.root, &block);
             ilogsizer::write_atomic(&path, |tmp| Ok(std::fs::write(tmp, &db)?))?;
             let rep = out.unwrap_or_else(|| cli.root.clone()).join("docs").join(format!("{block}-compiled.md"));
             let text = c.report(&block);
             ilogsizer::write_atomic(&rep, |tmp| Ok(std::fs::write(tmp, &text)?))?;
             let mut wrote = vec![path.display().to_string(), rep.display().to_string()];
             if !c.predictions.is_empty() {
-                let pred = cli.root.join("build").join(&block).join("predict.csv");
                 let text = c.predict_csv(&block, &ilogsizer::fingerprint(db.as_bytes()));
                 ilogsizer::write_atomic(&pred, |tmp| Ok(std::fs::write(tmp, &text)?))?;
                 wrote.push(pred.display().to_string());

@@ -212,6 +212,12 @@ fn a_good_source_compiles_in_a_scratch_root() {
     assert!(db.exists() && report.exists());
     // No fc_hz, so no predictions.
     assert!(!predict.exists());
+    // The same block broken: the earlier database is gone, so no later step reads it.
+    let bad = std::fs::read_to_string("tests/cases/compiler/rhp.toml").unwrap().replace("name = \"rhp\"", "name = \"good\"");
+    std::fs::write(root.join("designs/good.toml"), bad).unwrap();
+    let (ok, e) = run(&root, &["compile", "good"]);
+    assert!(!ok && e.contains("left half plane"), "{e}");
+    assert!(!db.exists());
     std::fs::remove_dir_all(&root).ok();
 }
 
@@ -225,7 +231,7 @@ fn a_zero_b_is_refused_and_writes_nothing() { refused("zerob", &["[filter] b is 
 fn a_non_square_a_is_refused_and_writes_nothing() { refused("nonsquare", &["[filter] a is not square", "row 1 has 2 entries"]); }
 
 #[test]
-fn a_c_of_the_wrong_length_is_refused_and_writes_nothing() { refused("clength", &["[filter] c has 2 entries", "1 states"]); }
+fn a_c_of_the_wrong_length_is_refused_and_writes_nothing() { refused("clength", &["[filter] c has 2 entries", "a is 1 by 1"]); }
 
 #[test]
 fn a_nan_in_a_is_refused_and_writes_nothing() { refused("nan", &["[filter] a[1][1] = NaN is not a number"]); }
@@ -240,7 +246,7 @@ fn a_positive_diagonal_entry_is_refused_and_writes_nothing() { refused("posdiag"
 fn a_nonzero_d_is_refused_and_writes_nothing() { refused("dnonzero", &["[filter] d = 0.5"]); }
 
 #[test]
-fn caps_of_the_wrong_length_are_refused_and_write_nothing() { refused("capslength", &["[filter] caps has 2 entries", "1 states"]); }
+fn caps_of_the_wrong_length_are_refused_and_write_nothing() { refused("capslength", &["[filter] caps has 2 entries", "a is 1 by 1"]); }
 
 #[test]
 fn a_garbled_source_is_refused_at_its_line_and_writes_nothing() { refused("garbled", &["garbled design file", "line 6", "a = [[-1.0]]]"]); }
@@ -286,7 +292,6 @@ fn the_unit_is_the_least_weight_in_either_order_of_the_caps() {
 }
 
 #[test]
-#[ignore = "listed miss: the subtraction's M3 is booked at the term's bias, not at MSE's copy of the near state, so a12 above the unit fails the loop check"]
 fn a_subtraction_above_the_unit_compiles_with_its_node_balanced() {
     // The thesis example with C1 = 2 C2: b1 and a12 at twice the unit.
     let c = compiled("a = [[0.0, -1.0], [1.0, -1.0]]\nb = [1.0, 0.0]\nc = [0.0, 1.0]\nd = 0.0\ncaps = [2.0, 1.0]\n");

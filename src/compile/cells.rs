@@ -137,7 +137,11 @@ pub fn input(sh: &Shared, out_follower: &str) -> Vec<Dev> {
 pub fn coupling(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64) -> Vec<Dev> { coupling_into(t, sh, from, to, ratio, true) }
 
 /// A coupling into `to`, a state's capacitor node or (`state` false) a subtraction's node.
+/// Into a state, M3 carries the bias times x_from / x_to, which is the bias at DC; into a
+/// subtraction's node it carries whatever MSE gives it, the near state's DC current (the
+/// unit, since the states are scaled to it).
 fn coupling_into(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64, state: bool) -> Vec<Dev> {
+    let near = if state { ratio } else { 1.0 };
     let (m2, m3, mc2, mc3, msh2) = (t.of("M2"), t.of("M3"), t.of("MC2"), t.of("MC3"), t.of("MSH2"));
     let (y2, y3, g3, t2) = (t.of("Y2"), t.of("Y3"), t.of("G3"), t.of("T2"));
     let (mf2, mf2c, mf2d, mf2cd, mf3, mf3d) = (t.of("MF2"), t.of("MF2C"), t.of("MF2D"), t.of("MF2CD"), t.of("MF3"), t.of("MF3D"));
@@ -146,9 +150,10 @@ fn coupling_into(t: &Tag, sh: &Shared, from: &str, to: &str, ratio: f64, state: 
     vec![
         Dev::looped(m2.clone(), "nmos_iso", format!("thesis Q2, level-shifted diode, loop, stack as X{input}"), &y2, &g3, from, ratio).at(1, 0),
         Dev::looped(m3.clone(), "nmos_iso", if state { format!("thesis Q3, pole device on the cap node, loop, stack as X{input}") } else { format!("as thesis Q3, on the subtraction's node {to} at the copy of the near state, loop, stack as X{input}") }, &y3, &g3, to, ratio)
-            .at(1, 1),
+            .at(1, 1)
+            .carries(near),
         Dev::mos(mc2.clone(), "nmos_iso", scaled(20.0), float(3.0), format!("diode cascode on X{m2} (drain shift)"), &t2, &t2, &y2).at(1, 2).carries(ratio),
-        Dev::mos(mc3.clone(), "nmos_iso", scaled(17.0), float(3.0), format!("cascode on X{m3}, gate on {t2} (matches X{mc2})"), "VDD", &t2, &y3).at(1, 3).carries(ratio),
+        Dev::mos(mc3.clone(), "nmos_iso", scaled(17.0), float(3.0), format!("cascode on X{m3}, gate on {t2} (matches X{mc2})"), "VDD", &t2, &y3).at(1, 3).carries(near),
         Dev::mos(msh2.clone(), "nmos_iso", name("w_sh2"), float(10.0), format!("level shift of X{m2}'s diode ({t2} to {g3}), not in the loop"), "VDD", &t2, &g3).at(1, 4),
         Dev::mos(t.of("MB2"), "nmos", name("w_b2"), float(3.0), format!("bias sink of {msh2} from the {if2} diode, a quarter of its width: {msh2} needs little current"), &g3, &f2m, "VSS").at(1, 5),
         Dev::mos(mf2.clone(), "nmos", scaled(12.0), float(3.0), format!("I02 sink from {from} (thesis IF2), lower device; cascode {mf2c}"), &f2e, &f2m, "VSS").at(2, 4).carries(ratio),

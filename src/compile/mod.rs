@@ -129,7 +129,7 @@ impl StateTerm {
 pub fn terms(s: &StateSpace, caps: &[f64]) -> Result<(Vec<StateTerm>, Vec<(usize, f64)>)> {
     let n = s.order();
     if caps.len() != n {
-        bail!("[filter] caps has {} entries, where the state space has {n} states", caps.len());
+        bail!("[filter] caps has {} entries, where a is {n} by {n}", caps.len());
     }
     for (i, c) in caps.iter().enumerate() {
         if !(c.is_finite() && *c > 0.0) {

@@ -43,7 +43,7 @@ impl StateSpace {
         }
         for (name, v) in [("b", &self.b), ("c", &self.c)] {
             if v.len() != n {
-                bail!("[filter] {name} has {} entries, where a has {n} states", v.len());
+                bail!("[filter] {name} has {} entries, where a is {n} by {n}", v.len());
             }
             for (i, x) in v.iter().enumerate() {
                 if !x.is_finite() {

@@ -40,3 +40,4 @@ Each holds the rule of the thesis's section 2.2 at the design point.
 ## The transfer function
 
 From the cells' node equations, in units of w0: H(s) = (1.0000) / (1.0000 s + 1.0000), DC gain 1.0000.
+In the form of the thesis's section 4.3.1: w0 = I01 / (C1 n UT) = 1.0000 I / (C1 n UT), a1 = I02 / I01 = 1.0000.

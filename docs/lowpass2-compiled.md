@@ -48,8 +48,8 @@ Each holds the rule of the thesis's section 2.2 at the design point.
 
 ## The transfer function
 
-From the cells' node equations, in units of w0: H(s) = (0.0000 s + 1.0000) / (1.0000 s^2 + 1.4142 s + 1.0000), DC gain 1.0000.
-Q = 0.7071, f3db / f0 = 1.0000.
+From the cells' node equations, in units of w0: H(s) = (1.0000) / (1.0000 s^2 + 1.4142 s + 1.0000), DC gain 1.0000.
+In the form of the thesis's section 4.3.7 (equations 4.47 to 4.49): w0 = sqrt(I01 I03) / (sqrt(C1 C2) n UT) = 1.0000 I / (sqrt(C1 C2) n UT), w0 / Q = Id / (C2 n UT) = 1.0000 I / (C2 n UT), Q = 0.7071, DC gain I02 / I03 = 1.0000; f3db / f0 = 1.0000.
 
 ## Predictions
 
