@@ -160,9 +160,9 @@ and IF2_B1 take the unit into the pin, IF3_A12, IF3_A21 and IF3_B1 give it out.
 
 | corner | n UT (mV) | predicted f3db (kHz) | measured f3db (kHz) | ratio | DC gain (dB) | att. at 1 MHz (dB) | from a Butterworth (dB) |
 |---|---|---|---|---|---|---|---|
-| tt 27 degC | 32.95 | 92.99 | 95.25 | 1.024 | -0.39 | 40.97 | 0.22 |
-| ss -40 degC | 25.71 | 119.17 | 117.51 | 0.986 | -0.53 | 37.48 | 0.28 |
-| ff 85 degC | 39.34 | 77.88 | 77.47 | 0.995 | -1.00 | 44.42 | 1.48 |
+| tt 27 degC | 32.95 | 92.99 | 95.25 | 1.024 | -0.39 | 40.97 | 0.24 |
+| ss -40 degC | 25.71 | 119.17 | 117.51 | 0.986 | -0.53 | 37.48 | 0.29 |
+| ff 85 degC | 39.34 | 77.88 | 77.47 | 0.995 | -1.00 | 44.42 | 1.46 |
 
 Measured: `signoff run signoff/lowpass2.toml` of 2026-12-23 on the schematic (benches/lowpass2/ac.sp
 and op.sp). Over all 27 corner points of the specification:
@@ -175,7 +175,7 @@ and op.sp). Over all 27 corner points of the specification:
 | att_1mhz | >= 36 dB | 34.48 to 46.45 dB | missed at -40 degC with RC low |
 | gain_sigma | <= 0.5 dB | 0.683 dB (40 samples, tt) | missed |
 | f3db_track (own) | 0.95 to 1.05 | 0.986 to 1.024 at the three points | met |
-| bw_shape (own) | <= 0.5 dB | 0.22, 0.28, 1.48 dB at the three points | missed at ff 85 degC |
+| bw_shape (own) | <= 0.5 dB | 0.24, 0.29, 1.46 dB at the three points | missed at ff 85 degC |
 
 With cap_cmim low at 85 degC (design review R19) the attenuation at 1 MHz reads 41.99 dB at tt
 and 42.37 dB at ff. The op bench gives every loop device's IC at most 0.0485 (ss -40 degC) and

@@ -29,7 +29,7 @@ or a margin is missed, no row fails), *note*.
 | R16 | easing the IC limit needs a gain prediction | at the old x2 setting MOUT sat at IC 0.06 to 0.13 | blocks | IC <= 0.05 at every bench setting; the ac bench's settings keep IOUT at 100 nA; the sizer reports the gm/ID part of the x2 error | tests/sizer.rs (IC at x2 just past the limit; the bench's settings against the design's; the x2 gm/ID error against ngspice, -0.204 against -0.194 dB at ss -40 degC) | met for IC; VDS at the settings is S1 and S2 |
 | R17 | no route to the area row | lowpass1 used 18,819 um^2 outside its MIM for one state | blocks | a floorplan per state before lowpass2 is drawn | the floorplan of docs/lowpass1.md (four rows around one channel, the capacitor over the devices, shared ring walls): lowpass1 drawn in 7,319 um^2; the budget report's area line, two sections, the reference and the arrays at the tiler's packing, 25,563 um^2 (docs/sizer.md) | met in the budget (4,437 um^2 to spare); lowpass2 is not drawn |
 | R18 | matching area on the FVF nodes is bounded by the input loop's stability | MIN and MOUT at twice their gate area peak G1 by 11.7 and 12.1 dB near 2 MHz; the shifts at four times theirs by 10.5 and 11.6 dB | blocks | the sizer models the input loop and holds G1's peaking over IIN to 1 dB at every corner and temperature, with the compensation sized with the areas | not covered here: the sizer over cell kinds (issue 19) models the loop; an own gated row of G1's peaking at schematic level (issue 20) and after extraction (issue 21) | not built; lowpass2's core runs at lowpass1's sizes, whose G1 peaks 0.9 / 0.7 / 2.1 dB (the review's run) |
-| R19 | the attenuation row leaves no room for the input loop's lift | lowpass1's IOUT at 1 MHz lies 0.8 to 2.0 dB over a first-order response of its f3db; a 93 kHz design at 116 kHz reads 35.4 dB | blocks | the input loop damped to 0.5 dB of excess at 1 MHz; the sizer predicts att_1mhz with the loop and sets fc_nom from it | lowpass2's core at schematic level: att_1mhz at all 27 corner points, at 85 degC with cap_cmim low 41.99 dB (tt) and 42.37 dB (ff); bw_shape_ff_hot reads the lift as 1.48 dB over a Butterworth at ff 85 degC (signoff run of 2026-12-23, docs/compiler.md); the sizer's prediction with the loop is issue 19's, after extraction issue 21's | open: att_1mhz 34.48 dB at -40 degC with RC low (bias at pins), bw_shape_ff_hot missed (pending) |
+| R19 | the attenuation row leaves no room for the input loop's lift | lowpass1's IOUT at 1 MHz lies 0.8 to 2.0 dB over a first-order response of its f3db; a 93 kHz design at 116 kHz reads 35.4 dB | blocks | the input loop damped to 0.5 dB of excess at 1 MHz; the sizer predicts att_1mhz with the loop and sets fc_nom from it | lowpass2's core at schematic level: att_1mhz at all 27 corner points, at 85 degC with cap_cmim low 41.99 dB (tt) and 42.37 dB (ff); bw_shape_ff_hot reads the lift as 1.46 dB over a Butterworth at ff 85 degC (signoff run of 2026-12-23, docs/compiler.md); the sizer's prediction with the loop is issue 19's, after extraction issue 21's | open: att_1mhz 34.48 dB at -40 degC with RC low (bias at pins), bw_shape_ff_hot missed (pending) |
 | R20 | the fc codes cannot be sized with these cells | no 5:1 span of the biases keeps every VDS margin at ss -40 and ff 85 degC | blocks | a code is offered only where every limit holds; tune_ratio prints the span that results | not covered here: the sizer's codes (issue 19) and the op bench at the lowest and highest code (issue 20) | not built; lowpass2's core has no B1:B0 pins |
 | R21 | bias units at IC up to 10 do not fit the pMOS outputs at ss -40 degC | a pMOS unit at IC 3.4 lets its cascoded output rise only to 0.58 V | blocks | nMOS units at IC 1 or more, pMOS at IC 2 or less or with a low-voltage cascode; every output's margin checked | not covered here: the bias distribution (issue 20), ratio_err_pins on the new arrays | not built; mirrors:spec:ratio_err_pins pending |
 | R22 | the reference's output copy spreads IREF | extracted ptat: IREF sigma 4.14 % over 40 samples, 1.38 % in R | blocks | the output copy sized as a matched unit; an own Monte Carlo row holds IREF's sigma to 1.5 % | not covered here: ptat's Monte Carlo row and the hand analysis (issue 20) | not built |
