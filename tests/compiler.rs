@@ -409,3 +409,18 @@ fn lowpass2s_capacitors_meet_fc_by_equation_4_48() {
     assert!(within(caps[0], 2.0 * c2, 0.01), "C1 {:e} F for {:e} F", caps[0], 2.0 * c2);
     std::fs::remove_dir_all(&root).ok();
 }
+
+#[test]
+fn every_pin_of_lowpass2s_core_names_its_entry_and_one_biases_the_followers() {
+    let c = compiled("butterworth = 2\ncaps = [2.0, 1.0]\n");
+    let pins: Vec<&String> = c.ports.iter().filter(|p| *p != "VDD" && *p != "VSS").collect();
+    assert_eq!(pins.len(), c.biases.len());
+    for p in pins {
+        let b = c.biases.iter().find(|b| &b.pin == p).unwrap_or_else(|| panic!("no bias for {p}"));
+        assert!(!b.entry.is_empty() && (b.ratio - 1.0).abs() < 1e-12, "{b:?}");
+    }
+    let entry = |p: &str| c.biases.iter().find(|b| b.pin == p).unwrap().entry.clone();
+    assert_eq!([entry("IF2_A12"), entry("IF3_A21"), entry("IF1_X2"), entry("IF2_B1")], ["a12", "a21", "a22", "b1"]);
+    let followers: Vec<&str> = c.biases.iter().filter(|b| b.what.contains("followers")).map(|b| b.pin.as_str()).collect();
+    assert_eq!(followers, ["IF3_B1"]);
+}

@@ -245,7 +245,13 @@ const FOLLOWER_MIRROR: f64 = 10.0 / 12.0;
 
 /// The cells of the terms, in the block's order: the input; for each state, its couplings
 /// from the input and the other states, its subtractions and the state itself; the output.
-fn build_cells(terms: &[StateTerm], outputs: &[(usize, f64)], n: usize) -> Result<Vec<Dev>> {
+fn build_cells(terms: &[StateTerm], outputs: &[(usize, f64)], n: usize) -> Result<(Vec<Dev>, Vec<crate::design::Bias>)> {
+    use crate::design::Bias;
+    let bias = |pin: String, t: &StateTerm, flow: &str, what: &str| Bias { pin, entry: t.entry(), ratio: t.ratio, flow: flow.into(), what: what.into() };
+    let mut biases = vec![
+        Bias { pin: "IIN".into(), entry: "u".into(), ratio: 1.0, flow: "into the pin".into(), what: "the DC input bias, with the signal on it".into() },
+        Bias { pin: "IOUT".into(), entry: format!("c{}", outputs[0].0 + 1), ratio: outputs[0].1, flow: "sunk at the pin".into(), what: "the DC output current".into() },
+    ];
     let couplings: Vec<&StateTerm> = terms.iter().filter(|t| matches!(t.kind, TermKind::Input | TermKind::Coupling(_))).collect();
     let subs: Vec<&StateTerm> = terms.iter().filter(|t| matches!(t.kind, TermKind::Subtraction(_))).collect();
     let tag = |t: &StateTerm, many: bool| Tag(if many { t.entry().to_ascii_uppercase() } else { String::new() });
@@ -278,13 +284,23 @@ fn build_cells(terms: &[StateTerm], outputs: &[(usize, f64)], n: usize) -> Resul
                 TermKind::Coupling(j) => StateNets::of(&state_tag(j)).node,
                 _ => "IIN".to_string(),
             };
-            push(cells::coupling(&tag(t, coupled), &sh, &from, &near.node, t.ratio), &mut devices);
+            let g = tag(t, coupled);
+            push(cells::coupling(&g, &sh, &from, &near.node, t.ratio), &mut devices);
+            biases.push(bias(g.of("IF2"), t, "into the pin", "the coupling's bias, sunk again from its far node"));
+            biases.push(bias(g.of("IF3"), t, "out of the pin", "the coupling's bias, sourced into its level-shifted diode"));
         }
         for t in subs.iter().filter(|t| t.node == i) {
             let TermKind::Subtraction(j) = t.kind else { unreachable!() };
-            push(cells::subtraction(&tag(t, subs.len() > 1), &tag(t, true), &sh, &StateNets::of(&state_tag(j)), &near, t.ratio), &mut devices);
+            let g = tag(t, true);
+            push(cells::subtraction(&tag(t, subs.len() > 1), &g, &sh, &StateNets::of(&state_tag(j)), &near, t.ratio), &mut devices);
+            biases.push(bias(g.of("IF2"), t, "into the pin", "the subtraction's bias, sunk again from the far state's node"));
+            biases.push(bias(g.of("IF3"), t, "out of the pin", "the subtraction's bias, sourced into its level-shifted diode"));
         }
-        let loss = terms.iter().find(|t| t.node == i && t.kind == TermKind::Loss).map(|t| t.ratio);
+        let loss_term = terms.iter().find(|t| t.node == i && t.kind == TermKind::Loss);
+        if let Some(t) = loss_term {
+            biases.push(bias(state_tag(i).of("IF1"), t, "into the pin", "the state's constant loss"));
+        }
+        let loss = loss_term.map(|t| t.ratio);
         let st = state_tag(i);
         let cap = if n > 1 {
             let k = format!("x{}", i + 1);
@@ -296,7 +312,12 @@ fn build_cells(terms: &[StateTerm], outputs: &[(usize, f64)], n: usize) -> Resul
     }
     push(cells::output(&out_nets, out_ratio), &mut devices);
     devices.sort_by_key(|d| (d.band, d.slot, d.cell));
-    Ok(devices)
+    // The first coupling's IF3 also biases the followers.
+    if let Some(b) = biases.iter_mut().find(|b| b.pin == sh.p_rail) {
+        b.what.push_str("; the followers mirror it at 10:12");
+    }
+    biases.sort_by(|a, b| a.pin.cmp(&b.pin));
+    Ok((devices, biases))
 }
 
 /// The junctions of the loop devices: source, gate, current and W/L.
@@ -314,46 +335,6 @@ pub fn junctions(devices: &[Dev]) -> Result<Vec<Junction>> {
         out.push(Junction { device: d.name.clone(), polarity, source: pin("s")?, gate: pin("g")?, current, aspect });
     }
     Ok(out)
-}
-
-/// Pins of the cells, with what each bias does.
-fn biases(devices: &[Dev], terms: &[StateTerm], outputs: &[(usize, f64)]) -> Vec<crate::design::Bias> {
-    use crate::design::Bias;
-    let mut out = vec![
-        Bias { pin: "IIN".into(), entry: "u".into(), ratio: 1.0, flow: "into the pin".into(), what: "the DC input bias, with the signal on it".into() },
-        Bias { pin: "IOUT".into(), entry: format!("c{}", outputs[0].0 + 1), ratio: outputs[0].1, flow: "sunk at the pin".into(), what: "the DC output current".into() },
-    ];
-    let owner = |pin: &str| devices.iter().find(|d| d.pins.iter().any(|p| p.0 == "d" && p.1 == pin) && d.pins.iter().any(|p| p.0 == "g" && p.1 == pin));
-    for d in devices {
-        for (k, net) in &d.pins {
-            if *k != "d" || !(net.starts_with("IF") || net.starts_with("IS")) || out.iter().any(|b| &b.pin == net) {
-                continue;
-            }
-            let Some(diode) = owner(net) else { continue };
-            let ratio = diode.current.unwrap_or(f64::NAN);
-            let t = terms.iter().find(|t| (t.ratio - ratio).abs() < 1e-12 && bias_of(net, t)).map(|t| t.entry()).unwrap_or_default();
-            let (flow, what) = match &net[..3] {
-                "IF1" => ("into the pin", "the state's constant loss"),
-                "IF2" => ("into the pin", "the coupling's bias, sunk again from its far node"),
-                "IF3" => ("out of the pin", "the coupling's bias, sourced into its level-shifted diode; the followers mirror it at 10:12"),
-                _ => ("out of the pin", "the subtraction's bias, sourced into its level-shifted diode"),
-            };
-            out.push(Bias { pin: net.clone(), entry: t, ratio, flow: flow.into(), what: what.into() });
-        }
-    }
-    out.sort_by(|a, b| a.pin.cmp(&b.pin));
-    out
-}
-
-/// Whether a pin's name belongs to a term: its tag names the term, or none is needed.
-fn bias_of(pin: &str, t: &StateTerm) -> bool {
-    let tag = pin.split_once('_').map(|(_, t)| t.to_string());
-    let kind_ok = match &pin[..3] {
-        "IF1" => t.kind == TermKind::Loss,
-        "IF2" | "IF3" => matches!(t.kind, TermKind::Input | TermKind::Coupling(_)),
-        _ => matches!(t.kind, TermKind::Subtraction(_)),
-    };
-    kind_ok && tag.map_or(true, |g| g == t.entry().to_ascii_uppercase() || g == format!("X{}", t.node + 1))
 }
 
 /// The normalized point: unit input and states, capacitors C_i / least weight, n UT 1, so
@@ -416,7 +397,7 @@ pub fn compile(text: &str, root: &Path, models: Option<&Path>) -> Result<Compile
     let scaled = s.scaled()?;
     let (terms, outputs) = terms(&scaled, &f.caps)?;
     let n = scaled.order();
-    let devices = build_cells(&terms, &outputs, n)?;
+    let (devices, biases) = build_cells(&terms, &outputs, n)?;
     let loops = loops::find(&junctions(&devices)?, "VSS");
     for l in &loops {
         l.check()?;
@@ -443,7 +424,6 @@ pub fn compile(text: &str, root: &Path, models: Option<&Path>) -> Result<Compile
     }
     pins.sort();
     let ports: Vec<String> = ["VDD", "VSS", "IIN", "IOUT"].iter().map(|p| p.to_string()).chain(pins).collect();
-    let biases = biases(&devices, &terms, &outputs);
     let mut c = Compiled {
         fingerprint: crate::fingerprint(text.as_bytes()),
         source: source.clone(),

@@ -25,11 +25,11 @@ Each bias is a ratio of the unit, the DC input bias.
 | pin | entry | ratio | flow | what |
 |---|---|---|---|---|
 | IF1_X2 | a22 | 1.0000 | into the pin | the state's constant loss |
-| IF2_A12 |  | 1.0000 | into the pin | the coupling's bias, sunk again from its far node |
+| IF2_A12 | a12 | 1.0000 | into the pin | the subtraction's bias, sunk again from the far state's node |
 | IF2_A21 | a21 | 1.0000 | into the pin | the coupling's bias, sunk again from its far node |
 | IF2_B1 | b1 | 1.0000 | into the pin | the coupling's bias, sunk again from its far node |
-| IF3_A12 |  | 1.0000 | out of the pin | the coupling's bias, sourced into its level-shifted diode; the followers mirror it at 10:12 |
-| IF3_A21 | a21 | 1.0000 | out of the pin | the coupling's bias, sourced into its level-shifted diode; the followers mirror it at 10:12 |
+| IF3_A12 | a12 | 1.0000 | out of the pin | the subtraction's bias, sourced into its level-shifted diode |
+| IF3_A21 | a21 | 1.0000 | out of the pin | the coupling's bias, sourced into its level-shifted diode |
 | IF3_B1 | b1 | 1.0000 | out of the pin | the coupling's bias, sourced into its level-shifted diode; the followers mirror it at 10:12 |
 | IIN | u | 1.0000 | into the pin | the DC input bias, with the signal on it |
 | IOUT | c2 | 1.0000 | sunk at the pin | the DC output current |
