@@ -451,7 +451,7 @@ pub fn compile(text: &str, root: &Path, models: Option<&Path>) -> Result<Compile
 }
 
 /// Units and side (um) of the least array of equal squares, each within MIM.g, holding `c`.
-pub fn mim_units(cmim: &crate::sizer::kitcap::Cmim, c: f64) -> Option<(u32, f64)> {
+pub fn mim_units(cmim: &crate::kit::cap::Cmim, c: f64) -> Option<(u32, f64)> {
     let most = crate::kit::rules::MIM_G_NM2 as f64 * 1e-6;
     (1..=crate::design::MAX_UNITS).map(|n| (n, cmim.side_for(c / n as f64))).find(|(_, s)| s * s <= most + 1e-9)
 }
@@ -479,7 +479,7 @@ fn size_caps(c: &mut Compiled, root: &Path, models: &Path, fc: f64) -> Result<()
     // H(s) = H_n(s / w0), so f3db = w0 times the normalized one.
     let w0 = fc / c.normalized.f3db_hz().ok_or_else(|| anyhow!("the compiled response has no -3 dB point"))?;
     let c_unit = unit / (least * nut0 * w0);
-    let cmim = crate::sizer::kitcap::read(models, "cap_typ")?;
+    let cmim = crate::kit::cap::read(models, "cap_typ")?;
     let mut caps = Vec::new();
     for (i, rel) in f.caps.iter().enumerate() {
         let want = rel * c_unit;

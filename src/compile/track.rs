@@ -7,7 +7,19 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::design::Design;
-use crate::sizer::track::printed;
+
+/// The last value printed as `name = number` in a bench's log.
+pub fn printed(log: &str, name: &str) -> Result<f64> {
+    log.lines()
+        .filter_map(|l| l.split_once('='))
+        .filter(|(k, _)| k.trim() == name)
+        .last()
+        .ok_or_else(|| anyhow!("the bench printed no '{name} = number'"))
+        .and_then(|(_, v)| {
+            v.split_whitespace().next().and_then(|x| x.parse::<f64>().ok()).filter(|x| x.is_finite())
+                .ok_or_else(|| anyhow!("the bench printed '{name} ={v}', not a number"))
+        })
+}
 
 /// The prediction file's f3db at a process and temperature, kHz. The file must come from the
 /// database as it is now.

@@ -1,6 +1,7 @@
 //! Facts of the one kit that ilogsizer knows: IHP SG13G2. Every number the tiler uses
 //! lives here, each with the name of the rule it comes from.
 
+pub mod cap;
 pub mod layers;
 pub mod route;
 pub mod rules;

@@ -3,10 +3,10 @@
 
 pub mod budget;
 pub mod first_order;
-pub mod kitcap;
 pub mod mismatch;
 pub mod sizing;
 pub mod track;
 pub mod unit;
 
 pub use crate::fingerprint;
+pub use crate::kit::cap as kitcap;

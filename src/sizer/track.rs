@@ -8,18 +8,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use super::fingerprint;
 use super::sizing::Prediction;
 
-/// The last value printed as `name = number` in a bench's log.
-pub fn printed(log: &str, name: &str) -> Result<f64> {
-    log.lines()
-        .filter_map(|l| l.split_once('='))
-        .filter(|(k, _)| k.trim() == name)
-        .last()
-        .ok_or_else(|| anyhow!("the bench printed no '{name} = number'"))
-        .and_then(|(_, v)| {
-            v.split_whitespace().next().and_then(|x| x.parse::<f64>().ok()).filter(|x| x.is_finite())
-                .ok_or_else(|| anyhow!("the bench printed '{name} ={v}', not a number"))
-        })
-}
+pub use crate::compile::track::printed;
 
 /// The prediction file's line at a process and temperature. The file must come from the
 /// design file as it is now.

@@ -55,12 +55,12 @@ KLayout LVS step fails.
     signoff/                 NAME.toml, the locked NAME.limits.toml copies, pending
     src/design/              the design database that every later step reads
     src/compile/             the state-space compiler: cells, translinear loops, H(s), predictions
-    src/kit/                 SG13G2 layers and rules, each with its rule name
+    src/kit/                 SG13G2 layers and rules, each with its rule name, and cap_cmim's model
     src/array/               array descriptions, common-centroid placement, the arrays' netlist
     src/layout/              device generators, block router, array tiler, GDS and LEF, isolated wells
     src/checks/              the array check and the net tracer it runs on
     src/gmid/                ngspice sweeps, table reader and interpolator
-    src/sizer/               the equation sizer, kit cap and mismatch readers, tracking step
+    src/sizer/               the equation sizer, the mirror unit sizer, mismatch reader, tracking step
     docs/                    hand analysis, review table, CI budget
     tests/                   cases written here, fixtures taken from elsewhere, faults
     scripts/klvs.py          the kit's KLayout LVS deck on one block, and its verdict

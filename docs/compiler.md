@@ -128,9 +128,10 @@ records its source's fingerprint, and every reader refuses a database older than
 A hand-drawn block (ptat) is its own database.
 
 The database is the floor of the house. The compiler writes it, the sizer fills it, and the
-netlister and the tiler read it. No lower room imports the sizer: the design reads a sizing's
-variables through its own reader, and the array compiler no longer calls the unit sizer (the
-sizer's `unit::load` sizes the units and then reads the description).
+netlister and the tiler read it. No room below the sizer imports it: the design reads a
+sizing's variables through its own reader, cap_cmim's model is read by the kit's module, and
+the array compiler no longer calls the unit sizer (the sizer's `unit::load` sizes the units
+and then reads the description).
 
 ## lowpass1 from its state space
 
