@@ -27,6 +27,8 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | **whole `.ci/run`, array checks and faults** | fresh clone, empty HOME and CARGO_HOME, 169 tests, commit 6cbbbbb; both runs shared the machine with two other engineers' builds and ngspice runs (load average 4 to 6), so they read high | 118 s | 290 s |
 | signoff ptat | `signoff run signoff/ptat.toml`: drc, lvs, pex, lef, spec (op, gmr and startup at nine MOS and RC corners and three temperatures: 81 runs, the startup deck two transients each), as printed by the two runs below | drc 6 s, spec 106 s | drc 16 s, spec 390 s |
 | **whole `.ci/run`, ptat** | fresh clone, empty HOME and CARGO_HOME, 189 tests, commit fef5dd7, the machine otherwise idle | 252 s | 702 s |
+| signoff lowpass2 (core, schematic) | `signoff run signoff/lowpass2.toml`: spec alone (ac and op at 27 corner points, 40 mismatch samples of ac at tt, the post step after each run), no layout to check; `ilogsizer compile` of lowpass1 and lowpass2 is part of `make all` and under a second; as printed by the two runs of 2026-12-23 on the commit "cap_cmim's model reader moves to the kit" | 8.8 s | 32.4 s |
+| **whole `.ci/run`, compiler** | fresh clone, empty HOME and CARGO_HOME, 222 tests, commit "lowpass2's benches: the ac bench sweeps 400 points a decade", the machine otherwise idle but for this session's ngspice runs | 271 s | see below |
 | **whole `.ci/run`, mirrors** | fresh clone, empty HOME and CARGO_HOME, 136 tests; 8 cores: commit f1bb35f; 2 cores: commit ab0d795 (documents only after it) | 79 s | 172 s |
 
 The whole of `.ci/run` on a fresh clone: 702 s (11.7 minutes) under `taskset -c 0-1` and 252 s on 8
