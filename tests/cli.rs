@@ -81,3 +81,20 @@ fn a_description_the_array_cannot_take_fails_and_leaves_no_gds() {
     }
     std::fs::remove_dir_all(&root).ok();
 }
+
+// a unit left to the sizer, in either TOML quote
+#[test]
+fn a_unit_written_sized_in_single_quotes_is_sized() {
+    let root = std::env::temp_dir().join(format!("ilogsizer-cli-single-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&root);
+    std::fs::create_dir_all(root.join("designs")).unwrap();
+    std::os::unix::fs::symlink(std::fs::canonicalize("tables").unwrap(), root.join("tables")).unwrap();
+    std::fs::copy("designs/gmid.toml", root.join("designs/gmid.toml")).unwrap();
+    let text = std::fs::read_to_string("designs/mirrors.toml").unwrap();
+    assert!(text.contains("unit = \"sized\""));
+    std::fs::write(root.join("designs/mirrors.toml"), text.replace("unit = \"sized\"", "unit = 'sized'")).unwrap();
+    let (ok, err) = run(&root, &["array", "mirrors", "--out", root.join("views").to_str().unwrap()]);
+    assert!(ok, "{err}");
+    assert!(root.join("views/docs/mirrors-sizing.md").exists());
+    std::fs::remove_dir_all(&root).ok();
+}
