@@ -183,11 +183,16 @@ fn an_output_drawn_twice_as_wide_breaks_lowpass1s_loop_naming_mout_and_min() {
 }
 
 #[test]
-fn a_loop_short_of_one_junction_is_refused_or_never_forms() {
-    // With MSHO no longer a junction the rest is a tree, so no loop is found or checked.
+fn a_loop_short_of_one_junction_is_refused() {
+    // With MSHO no longer a junction the rest is a tree: no loop forms, and every junction
+    // left hangs.
     let mut devices = lowpass1().devices;
     devices.iter_mut().find(|d| d.name == "MSHO").unwrap().junction = false;
-    assert!(loops::find(&compile::junctions(&devices).unwrap(), "VSS").is_empty());
+    let junctions = compile::junctions(&devices).unwrap();
+    assert!(loops::find(&junctions, "VSS").is_empty());
+    let e = err(loops::check_all(&junctions, "VSS"));
+    assert!(e.contains("close no translinear loop") && e.contains("MIN") && e.contains("MOUT"), "{e}");
+    loops::check_all(&compile::junctions(&lowpass1().devices).unwrap(), "VSS").unwrap();
 
     // MOUT's gate moved to N5, past MSHO, leaves two junctions up against three down.
     let mut devices = lowpass1().devices;

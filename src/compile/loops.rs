@@ -167,6 +167,20 @@ pub fn find(junctions: &[Junction], root: &str) -> Vec<Loop> {
     loops
 }
 
+/// Every loop of the junctions, each held to the rule; and every junction must close one, so
+/// that a loop the cells broke (a junction left hanging) is refused too.
+pub fn check_all(junctions: &[Junction], root: &str) -> Result<Vec<Loop>> {
+    let loops = find(junctions, root);
+    for l in &loops {
+        l.check()?;
+    }
+    let hanging: Vec<&str> = junctions.iter().filter(|j| !loops.iter().any(|l| l.steps.iter().any(|s| s.0.device == j.device))).map(|j| j.device.as_str()).collect();
+    if !hanging.is_empty() {
+        bail!("the junctions of {} close no translinear loop: a loop of the cells is broken", hanging.join(", "));
+    }
+    Ok(loops)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

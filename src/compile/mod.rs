@@ -398,10 +398,7 @@ pub fn compile(text: &str, root: &Path, models: Option<&Path>) -> Result<Compile
     let (terms, outputs) = terms(&scaled, &f.caps)?;
     let n = scaled.order();
     let (devices, biases) = build_cells(&terms, &outputs, n)?;
-    let loops = loops::find(&junctions(&devices)?, "VSS");
-    for l in &loops {
-        l.check()?;
-    }
+    let loops = loops::check_all(&junctions(&devices)?, "VSS")?;
     // The cells' own equations must give the state space's H(s) back.
     let normalized = normalized_point(&terms, &outputs, &f.caps).transfer();
     let want = reference(&scaled);
