@@ -78,7 +78,8 @@ spanning tree grown from VSS, and one loop for each junction that closes a cycle
 hold the rule of the thesis's section 2.2: as many clockwise as counter-clockwise junctions of
 each polarity, and equal products of I / (W/L) both ways at the design point. W/L is kept as a
 number times the sizer's variables, so that a ratio that depends on a size not yet chosen is
-refused too, and so is a junction that closes no loop (a loop the cells left open). A loop that breaks the rule stops the compile with its devices named.
+refused too. A junction that closes no loop (a loop the cells left open) is refused as well. A
+loop that breaks the rule stops the compile with its devices named.
 
 | block | clockwise | counter-clockwise |
 |---|---|---|
