@@ -62,10 +62,11 @@ The subtraction is the one new construction. We need a current I x_j / x_i out o
 an nMOS with its source on node i can only push current in. The cell therefore computes the
 gate voltage of a grounded sink: a coupling from state j sets GS one VGS of (I x_j / x_i) above
 a follower shift, because its M3 is held at x_i by MSE. The first cut copied x_i into the cell
-through a 1:1 pMOS mirror of 12 um x 18 um devices instead; that mirror's pole near 200 kHz sat
-inside the filter's band, and the schematic gave f3db 58.1 kHz against 93 kHz and 8.1 dB from a
-Butterworth at tt 27 degC (`signoff sim signoff/lowpass2.toml ac --corner tt`, first cut). The
-present cell keeps every signal node at a follower's or a level-shifted diode's impedance.
+through a 1:1 pMOS mirror of 12 um x 18 um devices instead. By hand that mirror's pole lies
+near 200 kHz (about 2.5 uS over 2 pF of gate), inside the filter's band, and the schematic gave
+f3db 58.1 kHz against 93 kHz and 8.1 dB from a Butterworth at tt 27 degC
+(`signoff sim signoff/lowpass2.toml ac --corner tt`, first cut). The present cell keeps every
+signal node at a follower's or a level-shifted diode's impedance.
 
 Devices are placed by band (the loop's front, the couplings, the nMOS sinks, the pMOS sources,
 the compensation, the capacitors) and then by slot, so that equal devices of several cells
@@ -103,8 +104,9 @@ In the thesis's terms (I01 the coupling a21, I02 the input coupling b1, I03 the 
 Id the loss a22) the derived H(s) reads as equation 4.47, so w0 = sqrt(I01 I03) /
 (sqrt(C1 C2) n UT), Q = sqrt(C2 / C1) sqrt(I01 I03) / Id and the DC gain is I02 / I03; a first
 order state gives w0 = I01 / (C n UT) and a1 = I02 / I01 (section 4.3.1). tests/compiler.rs
-holds the compiled figures to those equations at one point each within 0.1 %, with unequal
-currents.
+holds the compiled figures to those equations at one point each within 0.1 %, the second-order
+one with unequal currents. A first-order state scaled to the input bias always has I02 = I01,
+so its gain goes into the output device's width (b = 2 draws MOUT at 2 w_in).
 
 The thesis's example of section 4.3.8 (C1 = C2 = 30 pF, every current 50 uA) gives f0 =
 10.26 MHz and Q = 1 by equations 4.48 and 4.49 with VT = 25.85 mV. The thesis prints 6 MHz as
