@@ -28,10 +28,12 @@ CARGO_HOME (so cargo fetches its crates), once on this machine's 8 cores and onc
 | signoff ptat | `signoff run signoff/ptat.toml`: drc, lvs, pex, lef, spec (op, gmr and startup at nine MOS and RC corners and three temperatures: 81 runs, the startup deck two transients each), as printed by the two runs below | drc 6 s, spec 106 s | drc 16 s, spec 390 s |
 | **whole `.ci/run`, ptat** | fresh clone, empty HOME and CARGO_HOME, 189 tests, commit fef5dd7, the machine otherwise idle | 252 s | 702 s |
 | signoff lowpass2 (core, schematic) | `signoff run signoff/lowpass2.toml`: spec alone (ac and op at 27 corner points, 40 mismatch samples of ac at tt, the post step after each run), no layout to check; `ilogsizer compile` of lowpass1 and lowpass2 is part of `make all` and under a second; as printed by the two runs of 2026-12-23 on the commit "cap_cmim's model reader moves to the kit" | 8.8 s | 32.4 s |
-| **whole `.ci/run`, compiler** | fresh clone, empty HOME and CARGO_HOME, 222 tests, commit "lowpass2's benches: the ac bench sweeps 400 points a decade", the machine otherwise idle but for this session's ngspice runs | 271 s | see below |
+| **whole `.ci/run`, compiler** | fresh clone, empty HOME and CARGO_HOME; 8 cores: 223 tests, commit b3aad51, while this session also ran cargo test; 2 cores: 224 tests, commit e5edc8b, the machine otherwise idle | 258 s | 739 s |
 | **whole `.ci/run`, mirrors** | fresh clone, empty HOME and CARGO_HOME, 136 tests; 8 cores: commit f1bb35f; 2 cores: commit ab0d795 (documents only after it) | 79 s | 172 s |
 
-The whole of `.ci/run` on a fresh clone: 702 s (11.7 minutes) under `taskset -c 0-1` and 252 s on 8
+The whole of `.ci/run` on a fresh clone: 739 s (12.3 minutes) under `taskset -c 0-1` (commit e5edc8b)
+and 258 s on 8 cores (commit b3aad51) with the compiler and lowpass2's core at schematic level;
+702 s (11.7 minutes) under `taskset -c 0-1` and 252 s on 8
 cores with ptat (commit fef5dd7); ptat's spec is now the largest group. 290 s under `taskset -c 0-1` and 118 s on 8 cores with
 the array checks and faults (commit 6cbbbbb, on a shared machine); 172 s under `taskset -c 0-1` and 79 s on 8 cores with
 mirrors (2026-12-23); 125 s under `taskset -c 0-1` and 62 s on 8 cores with the floorplan (commit e4ed661); 141 s and 54 s with the sizer over its range (2026-12-23); 122 s (commit 990a6ea) and 81 s (commit 6f8b8d8) with the stacked cell; before it, 101 s and 57 s on one commit. The groups above were timed earlier the same day, before the sizer and the wells' step; the whole-run figures are the ones that bound CI.
