@@ -447,12 +447,6 @@ pub fn compile(text: &str, root: &Path, models: Option<&Path>) -> Result<Compile
     Ok(c)
 }
 
-/// Units and side (um) of the least array of equal squares, each within MIM.g, holding `c`.
-pub fn mim_units(cmim: &crate::kit::cap::Cmim, c: f64) -> Option<(u32, f64)> {
-    let most = crate::kit::rules::MIM_G_NM2 as f64 * 1e-6;
-    (1..=crate::design::MAX_UNITS).map(|n| (n, cmim.side_for(c / n as f64))).find(|(_, s)| s * s <= most + 1e-9)
-}
-
 /// The capacitors from fc at the first corner and the predictions at every corner.
 fn size_caps(c: &mut Compiled, root: &Path, models: &Path, fc: f64) -> Result<()> {
     let f = c.source.filter.clone();
@@ -480,7 +474,7 @@ fn size_caps(c: &mut Compiled, root: &Path, models: &Path, fc: f64) -> Result<()
     let mut caps = Vec::new();
     for (i, rel) in f.caps.iter().enumerate() {
         let want = rel * c_unit;
-        let (units, side) = mim_units(&cmim, want).ok_or_else(|| anyhow!("C{} of {:.2} pF needs more than {} MIM units", i + 1, want * 1e12, crate::design::MAX_UNITS))?;
+        let (units, side) = cmim.units_for(want).ok_or_else(|| anyhow!("C{} of {:.2} pF needs more than {} MIM units", i + 1, want * 1e12, crate::design::MAX_UNITS))?;
         vars.insert(format!("c_side_x{}", i + 1), side);
         vars.insert(format!("n_c_x{}", i + 1), units as f64);
         caps.push(cmim.capacitance(side, side) * units as f64);

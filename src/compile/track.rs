@@ -21,32 +21,42 @@ pub fn printed(log: &str, name: &str) -> Result<f64> {
         })
 }
 
-/// The prediction file's f3db at a process and temperature, kHz. The file must come from the
-/// database as it is now.
-pub fn predicted_f3db(path: &Path, db_text: &str, process: &str, temp_c: i32) -> Result<f64> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("the prediction file {} is missing: run `ilogsizer compile`", path.display()))?;
+/// The numbers after process and temperature on a prediction file's line at `process` and
+/// `temp_c`. The file must carry `columns` and come from the database `db_text` as it is now;
+/// `command` is the one that writes it, named in the errors.
+pub fn prediction_row(path: &Path, db_text: &str, columns: &[&str], command: &str, process: &str, temp_c: i32) -> Result<Vec<f64>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("the prediction file {} is missing: run `{command}`", path.display()))?;
     let fp = crate::fingerprint(db_text.as_bytes());
     let recorded = text.lines().next().unwrap_or("").rsplit_once("design ").map(|(_, f)| f.trim()).unwrap_or("");
     if recorded != fp {
-        bail!("{} is stale: it was made from another database (design {recorded}, now {fp}); run `ilogsizer compile`", path.display());
+        bail!("{} is stale: it was made from another design file (design {recorded}, now {fp}); run `{command}`", path.display());
     }
     let mut lines = text.lines().filter(|l| !l.starts_with('#'));
-    if lines.next().unwrap_or("").split(',').collect::<Vec<_>>() != ["process", "temp_c", "f3db_khz", "gain_db", "att_1mhz_db"] {
-        bail!("{}: the columns are not process,temp_c,f3db_khz,gain_db,att_1mhz_db", path.display());
+    if lines.next().unwrap_or("").split(',').collect::<Vec<_>>() != columns {
+        bail!("{}: the columns are not {}", path.display(), columns.join(","));
     }
     for l in lines {
         let f: Vec<&str> = l.split(',').collect();
         let garbled = || anyhow!("{}: garbled line '{l}'", path.display());
-        if f.len() != 5 {
+        if f.len() != columns.len() {
             return Err(garbled());
         }
         let t: i32 = f[1].trim().parse().map_err(|_| garbled())?;
-        let v: f64 = f[2].trim().parse().ok().filter(|x: &f64| x.is_finite() && *x > 0.0).ok_or_else(garbled)?;
+        let v: Vec<f64> = f[2..].iter().map(|x| x.trim().parse::<f64>().ok().filter(|x| x.is_finite()).ok_or_else(garbled)).collect::<Result<_>>()?;
         if f[0] == process && t == temp_c {
             return Ok(v);
         }
     }
     bail!("{}: no prediction at {process} {temp_c} degC", path.display())
+}
+
+/// The prediction file's f3db at a process and temperature, kHz.
+pub fn predicted_f3db(path: &Path, db_text: &str, process: &str, temp_c: i32) -> Result<f64> {
+    let row = prediction_row(path, db_text, &["process", "temp_c", "f3db_khz", "gain_db", "att_1mhz_db"], "ilogsizer compile", process, temp_c)?;
+    if !(row[0] > 0.0) {
+        bail!("{}: f3db {} kHz at {process} {temp_c} degC is not a frequency", path.display(), row[0]);
+    }
+    Ok(row[0])
 }
 
 /// Whether the corner named `corner` in a specification's text has typical resistors and

@@ -17,6 +17,13 @@ pub struct Cmim {
 impl Cmim {
     pub fn capacitance(&self, w_um: f64, l_um: f64) -> f64 { self.carea * w_um * l_um + self.cjsw * 2.0 * (w_um + l_um) }
 
+    /// Units and side (um) of the least array of equal squares, each within MIM.g, that holds
+    /// `c` (F); None past the most units of one array.
+    pub fn units_for(&self, c: f64) -> Option<(u32, f64)> {
+        let most = crate::kit::rules::MIM_G_NM2 as f64 * 1e-6;
+        (1..=crate::design::MAX_UNITS).map(|n| (n, self.side_for(c / n as f64))).find(|(_, s)| s * s <= most + 1e-9)
+    }
+
     /// The square side (um, on a 5 nm grid, rounded up) whose capacitance is at least `c`.
     pub fn side_for(&self, c: f64) -> f64 {
         // carea s^2 + 4 cjsw s - c = 0

@@ -878,10 +878,7 @@ fn c_least(kit: &Kit) -> f64 {
 
 /// Units and side (um) of the least array of equal squares, each within MIM.g, that holds
 /// `c` (F); None past MAX_UNITS.
-pub fn mim_units(kit: &Kit, c: f64) -> Option<(u32, f64)> {
-    let most = crate::kit::rules::MIM_G_NM2 as f64 * 1e-6;
-    (1..=crate::design::MAX_UNITS).map(|n| (n, kit.cmim.side_for(c / n as f64))).find(|(_, s)| s * s <= most + 1e-9)
-}
+pub fn mim_units(kit: &Kit, c: f64) -> Option<(u32, f64)> { kit.cmim.units_for(c) }
 
 /// Completes a choice (w_in from IC; C1's side and units from the pole at the first corner,
 /// three rounds as the node's parasitics follow the sizes) and checks it. A choice that can't
