@@ -2,7 +2,7 @@
 # passes the tests and signs off each design.
 #
 #   make          gm/ID tables, compiled databases, sizing, netlists, GDS and LEF of every block, and the
-#                 extracted netlists with the wells' junctions, into build/
+#                 lowpass1's extracted netlist with its wells' junctions, into build/
 #   make views    copies the built tables, netlists, LEF, sizing and compiler reports over the committed views
 #   make klvs     the kit's KLayout LVS deck on each array block against its netlist
 #   make check    cargo test, the array check on each array block, `signoff run` whole on

@@ -24,7 +24,7 @@ level with its bias at pins.
 ## Two commands on a fresh machine
 
     make          # the main job: gm/ID tables, compiled databases, sizing, every block's netlist,
-                  # GDS and LEF, and the extracted netlists with the wells' junctions, into build/
+                  # GDS and LEF, and lowpass1's extracted netlist with its wells' junctions, into build/
     make check    # the tests: cargo test, the array check, `signoff run` whole on each block, the
                   # kit's KLayout LVS on each array block (`make klvs`), then signoff/pending
 

@@ -151,10 +151,12 @@ channel currents exceed the leakage under them, the loop's gain is K: with no dr
 device carries K times the unit's current at the same VGS, and the mirror returns it to the
 unit's side. At ss -40 degC, the coldest case, the unit device carries 4.1 pA at VGS = 0, against
 0.11 to 0.44 pA with its gate 0.1 to 0.5 V below its source (probe run below). So the loop
-leaves a dead state by itself, and XMSU shortens the way out: after a 10 us ramp IREF reaches
-99 % within 11 us of the ramp's start with XMSU and within 156 us without it. On a 10 ms ramp
-IREF reaches 99 % when VDD passes 0.76 to 0.96 V, the same with and without XMSU, so there the
-loop starts on its own.
+leaves a dead state by itself, and XMSU shortens the way out.
+
+The rest of this section, and the table, hold without the isolated wells' junctions (section
+Layout). There, after a 10 us ramp IREF reaches 99 % within 11 us of the ramp's start with XMSU
+and within 156 us without it. On a 10 ms ramp IREF reaches 99 % when VDD passes 0.76 to 0.96 V,
+the same with and without XMSU, so there the loop starts on its own.
 
 | MOS, RC | 99 % after a 10 us ramp's start, -40/27/85 degC (us) | without XMSU (us) | VDD at 99 % on the 10 ms ramp (V) |
 |---|---|---|---|
@@ -167,6 +169,10 @@ loop starts on its own.
 | ff, typ | 7.9 / 5.7 / 4.0 | 28.4 / 9.8 / 4.6 | 0.820 / 0.768 / 0.757 |
 | ff, low | 8.0 / 5.8 / 4.2 | 27.6 / 9.8 / 4.8 | 0.824 / 0.775 / 0.757 |
 | ff, high | 7.8 / 5.7 / 3.8 | 29.1 / 9.7 / 4.3 | 0.812 / 0.761 / 0.760 |
+
+With the junctions, the start after a 10 us ramp was seen failing at ss -40 degC. The start-up
+pulse does not start the loop, and IREF stays near zero until the loop starts on its own, far
+later than the table.
 
 ## Benches
 
@@ -312,8 +318,8 @@ pex and lef pass, and every own row holds at the nine corners and -40, 27 and 85
 The extracted figures equal the schematic's within 0.3 % (the start-up leakage within 1 pA):
 the wiring's capacitance does not move a DC point, and the ramps end long before the reading.
 Magic leaves out the isolated wells' junctions (design review R11), so the extracted netlist
-holds none of the 19 wells' capacitance. The DC rows do not see it; the start-up rows are read
-200 us after the ramp, which leaves it room.
+holds none of the 19 wells' capacitance. The DC rows do not see it. With the junctions, the
+start_fast row fails at ss -40 degC (section Start-up).
 
 ## Not done
 
